@@ -1,0 +1,286 @@
+# ==============================================================================
+# mirror.py   Ratioed hv current mirror primitive
+# ==============================================================================
+
+import re
+from dataclasses import dataclass
+from typing import Any
+
+import klayout.db as db
+
+from ..plan import Pin, Plan, contact_row, snap
+from ..tech import DEVICES, Kit
+from ..units import FieldError, count, length, spice_length, to_dbu
+from .ring import GuardRing
+
+NET = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
+DUMMY = "DUMMY"
+
+# drawing pitches of this generator, nm
+ROW_GAP = 600
+TRACK = 300
+TRACK_SPACE = 300
+TRACK_TOP = 600
+CLEARANCE = 1000
+GATE_PAD = (400, 660)
+POLY_TOP = 750
+
+
+@dataclass(frozen=True)
+class Branch:
+    """One side of a mirror: a named device of repeated units and its drain net."""
+
+    name: str
+    units: int
+    drain: str
+
+
+@dataclass(frozen=True)
+class HvMirror:
+    """Ratioed mirror of one repeated hv unit device, interdigitated, in its guard ring."""
+
+    name: str
+    model: str
+    unit_width: Any
+    unit_length: Any
+    branches: tuple[Branch, ...]
+    gate: str
+    diode: str | None = None
+    dummies: int = 1
+    ring: str = ""
+    kit: Kit | None = None
+
+    def __post_init__(self):
+        from ..tech import kit as default_kit
+
+        owner = f"HvMirror {self.name}"
+        if self.kit is None:
+            object.__setattr__(self, "kit", default_kit())
+        if self.model not in DEVICES:
+            raise FieldError(owner, "model", f"{self.model!r} is not one of {', '.join(DEVICES)}")
+        grid = self.kit.grid_nm
+        object.__setattr__(self, "unit_width", length(
+            owner, "unit_width", self.unit_width, grid, self.kit.minimum(self.model, "W")))
+        object.__setattr__(self, "unit_length", length(
+            owner, "unit_length", self.unit_length, grid, self.kit.minimum(self.model, "L")))
+        count(owner, "dummies", self.dummies)
+        if not isinstance(self.branches, tuple) or not self.branches:
+            raise FieldError(owner, "branches", "needs a tuple of at least one Branch")
+        names = set()
+        for branch in self.branches:
+            if not isinstance(branch, Branch):
+                raise FieldError(owner, "branches", f"{branch!r} is not a Branch")
+            count(owner, f"branches[{branch.name}].units", branch.units)
+            if not NET.match(str(branch.name)) or branch.name in names or branch.name == DUMMY:
+                raise FieldError(owner, "branches", f"branch name {branch.name!r} is not a new plain name")
+            names.add(branch.name)
+            if not NET.match(str(branch.drain)) or branch.drain in (self.rail, self.gate):
+                if not (branch.drain == self.gate and branch.name == self.diode):
+                    raise FieldError(owner, "branches", f"drain {branch.drain!r} of {branch.name} is not a free net")
+        if not NET.match(str(self.gate)) or self.gate == self.rail:
+            raise FieldError(owner, "gate", f"{self.gate!r} is not a plain net name other than {self.rail}")
+        if self.diode is not None:
+            diode = [b for b in self.branches if b.name == self.diode]
+            if not diode:
+                raise FieldError(owner, "diode", f"{self.diode!r} names no branch")
+            if diode[0].drain != self.gate:
+                raise FieldError(owner, "diode", f"{self.diode} drains to {diode[0].drain}, not to the gate {self.gate}")
+        if not self.ring:
+            object.__setattr__(self, "ring", "ring_p" if self.tap == "ptap" else "ring_n")
+
+    # --------------------------------------------------------------------------
+    # Nets
+    # --------------------------------------------------------------------------
+
+    @property
+    def tap(self) -> str:
+        return "ptap" if self.model == "sg13_hv_nmos" else "ntap"
+
+    @property
+    def rail(self) -> str:
+        return "VSS" if self.model == "sg13_hv_nmos" else "VIN"
+
+    @property
+    def drains(self) -> list[str]:
+        nets = []
+        for branch in self.branches:
+            if branch.drain not in nets:
+                nets.append(branch.drain)
+        return nets
+
+    @property
+    def ports(self) -> list[str]:
+        nets = list(self.drains)
+        if self.diode is None:
+            nets.append(self.gate)
+        return nets + [self.rail]
+
+    def pattern(self) -> list[str]:
+        """Unit order along the row, dummies at both ends."""
+        units = interleave({b.name: b.units for b in self.branches})
+        return [DUMMY] * self.dummies + units + [DUMMY] * self.dummies
+
+    # --------------------------------------------------------------------------
+    # SPICE
+    # --------------------------------------------------------------------------
+
+    def spice(self) -> str:
+        size = f"w={spice_length(self.unit_width)} l={spice_length(self.unit_length)} ng=1"
+        drain = {b.name: b.drain for b in self.branches}
+        lines = [f"* {self.name}: {self.model} mirror, unit {size}, order {' '.join(self.pattern())}",
+                 f".subckt {self.name} {' '.join(self.ports)}"]
+        numbers: dict[str, int] = {}
+        for unit in self.pattern():
+            numbers[unit] = numbers.get(unit, 0) + 1
+            if unit == DUMMY:
+                nets = [self.rail] * 4
+            else:
+                nets = [drain[unit], self.gate, self.rail, self.rail]
+            lines.append(f"X{unit}_{numbers[unit]} {' '.join(nets)} {self.model} {size}")
+        lines.append(f".ends {self.name}")
+        return "\n".join(lines) + "\n"
+
+    # --------------------------------------------------------------------------
+    # Layout
+    # --------------------------------------------------------------------------
+
+    def plan(self) -> Plan:
+        return self._draw()[0].normalised(self.kit)
+
+    def _draw(self) -> tuple[Plan, GuardRing]:
+        kit = self.kit
+        width, gate_length = spice_length(self.unit_width), spice_length(self.unit_length)
+        outline = kit.outline(self.model, width, gate_length)
+        high = to_dbu(self.unit_width)
+        pitch = snap(outline.active.width() + ROW_GAP, kit.grid_nm)
+        pattern = self.pattern()
+        plan = Plan(self.name)
+        ports = {net: "SIGNAL" for net in self.ports}
+        ports[self.rail] = "GROUND" if self.rail == "VSS" else "POWER"
+        plan.ports = [(net, ports[net]) for net in self.ports]
+
+        # tracks below the row, rail first
+        nets = [self.rail] + self.drains
+        track_y = {net: -(TRACK_TOP + TRACK // 2 + k * (TRACK + TRACK_SPACE)) for k, net in enumerate(nets)}
+        via, pad = kit.rule("V1_a"), kit.rule("V1_a") + 2 * kit.rule("V1_c1")
+
+        # units
+        drain = {b.name: b.drain for b in self.branches}
+        gates = []
+        for index, unit in enumerate(pattern):
+            at = db.Trans(index * pitch, 0)
+            plan.devices.append(_device(self.model, width, gate_length, at))
+            source_strip, drain_strip = (s.transformed(at) for s in outline.strips)
+            strip_nets = [self.rail, self.rail if unit == DUMMY else drain[unit]]
+            for strip, net in zip((source_strip, drain_strip), strip_nets):
+                x, y = strip.center().x, track_y[net]
+                plan.add("Metal1.drawing", db.Box(strip.left, y - pad // 2, strip.right, strip.bottom))
+                plan.add("Metal1.drawing", db.Box(x - pad // 2, y - pad // 2, x + pad // 2, y + pad // 2))
+                plan.add("Via1.drawing", db.Box(x - via // 2, y - via // 2, x + via // 2, y + via // 2))
+            gate = outline.gate.transformed(at)
+            gates.append(gate)
+            self._gate_contact(plan, gate, high)
+            if unit == DUMMY:
+                left_end = index < self.dummies
+                strip = source_strip if left_end else drain_strip
+                plan.add("Metal1.drawing", db.Box(strip.left, high, strip.right, high + GATE_PAD[1]))
+                link = db.Box(strip.left if left_end else gate.left, high + GATE_PAD[0],
+                              gate.right if left_end else strip.right, high + GATE_PAD[1])
+                plan.add("Metal1.drawing", link)
+
+        # gate bus over the real units
+        real = [gates[i] for i, unit in enumerate(pattern) if unit != DUMMY]
+        bus = plan.add("Metal1.drawing", db.Box(real[0].left, high + GATE_PAD[0], real[-1].right, high + GATE_PAD[1]))
+        gate_y = bus.center().y
+        via_x = bus.left + 400
+        plan.add("Via1.drawing", db.Box(via_x - via // 2, gate_y - via // 2, via_x + via // 2, gate_y + via // 2))
+
+        # shared implants and oxide over the whole row
+        extents = [outline.extent.transformed(d.at) for d in plan.devices]
+        row = extents[0] + extents[-1]
+        oxide = row
+        plan.add("ThickGateOx.drawing", oxide)
+        if self.model == "sg13_hv_pmos":
+            implant = kit.rule("pSD_c")
+            plan.add("pSD.drawing", db.Box(row.left + kit.rule("NW_c") - implant, -kit.rule("pSD_i1"),
+                                           row.right - kit.rule("NW_c") + implant, high + kit.rule("pSD_i1")))
+
+        # ring around the core, tracks and gate run out to the west edge
+        east = max(box.right for _, box in plan.shapes if _ == "Metal1.drawing") + TRACK
+        bottom = min(track_y.values()) - TRACK // 2
+        core = oxide + db.Box(row.left, bottom, east, bottom)
+        region = core.enlarged(CLEARANCE, CLEARANCE)
+        ring = self._ring(region)
+        ring_plan = ring.draw()
+        plan.children.append((ring_plan, db.Trans(region.left, region.bottom)))
+        outer = plan.boundary(kit)
+        west = outer.left
+
+        for net in nets:
+            y = track_y[net]
+            plan.add("Metal2.drawing", db.Box(west, y - TRACK // 2, east, y + TRACK // 2))
+            if net != self.rail:
+                plan.pins.append(Pin(net, "Metal2.drawing", db.Box(west, y - TRACK // 2, region.left, y + TRACK // 2)))
+        stub_low, stub_high = gate_y - TRACK // 2, gate_y + TRACK // 2
+        if self.diode is None:
+            plan.add("Metal2.drawing", db.Box(west, stub_low, via_x + pad // 2, stub_high))
+            plan.pins.append(Pin(self.gate, "Metal2.drawing", db.Box(west, stub_low, region.left, stub_high)))
+        else:
+            strap_x = via_x + 700
+            diode_y = track_y[self.gate]
+            plan.add("Metal2.drawing", db.Box(via_x - pad // 2, stub_low, strap_x + TRACK // 2, stub_high))
+            for y in (gate_y, diode_y):
+                plan.add("Via2.drawing", db.Box(strap_x - via // 2, y - via // 2, strap_x + via // 2, y + via // 2))
+            plan.add("Metal3.drawing", db.Box(strap_x - TRACK // 2, diode_y - pad // 2,
+                                              strap_x + TRACK // 2, stub_high))
+
+        # rail track to the ring's west side
+        side = ring.sides()[0].transformed(db.Trans(region.left, region.bottom))
+        x, y = side.center().x, track_y[self.rail]
+        plan.add("Via1.drawing", db.Box(x - via // 2, y - via // 2, x + via // 2, y + via // 2))
+        for box in ring.sides():
+            plan.pins.append(Pin(self.rail, "Metal1.drawing", box.transformed(db.Trans(region.left, region.bottom))))
+        plan.pins.append(Pin(self.rail, "Metal2.drawing", db.Box(west, y - TRACK // 2, region.left, y + TRACK // 2)))
+
+        for layer in ("Metal1.drawing", "Metal2.drawing", "Metal3.drawing"):
+            plan.obstructions.append((layer, region))
+        return plan, ring
+
+    def guard(self) -> GuardRing:
+        """The guard ring that this mirror draws around itself."""
+        return self._draw()[1]
+
+    def _ring(self, region: db.Box) -> GuardRing:
+        return GuardRing(self.ring, self.tap, f"{region.width()} nm", f"{region.height()} nm", kit=self.kit)
+
+    def _gate_contact(self, plan: Plan, gate: db.Box, high: int) -> None:
+        kit = self.kit
+        size, space = kit.rule("Cnt_a"), kit.rule("Cnt_b")
+        plan.add("GatPoly.drawing", db.Box(gate.left, high, gate.right, high + POLY_TOP))
+        band = db.Box(gate.left, high + GATE_PAD[0], gate.right, high + GATE_PAD[1])
+        enclosure = kit.rule("Cnt_d")
+        row = db.Box(gate.left, band.center().y - size // 2 - enclosure, gate.right, band.center().y + size // 2 + enclosure)
+        for box in contact_row(row, size, space, enclosure, kit.grid_nm, horizontal=True):
+            plan.add("Cont.drawing", box)
+        plan.add("Metal1.drawing", band)
+
+
+def _device(model: str, width: str, gate_length: str, at: db.Trans):
+    from ..plan import Device
+    return Device(model, width, gate_length, at)
+
+
+def interleave(units: dict[str, int]) -> list[str]:
+    """Spread the units of each branch evenly, mirrored about the middle of the row."""
+    halves = {name: number // 2 for name, number in units.items()}
+    total = sum(halves.values())
+    placed = {name: 0 for name in units}
+    half = []
+    for position in range(total):
+        lag = {name: halves[name] * (position + 1) / total - placed[name]
+               for name in units if placed[name] < halves[name]}
+        pick = max(lag, key=lambda name: (lag[name], -list(units).index(name)))
+        placed[pick] += 1
+        half.append(pick)
+    middle = [name for name, number in units.items() if number % 2]
+    return half + middle + half[::-1]

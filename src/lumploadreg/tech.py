@@ -1,0 +1,156 @@
+# ==============================================================================
+# tech.py   SG13G2 layers, rules and device PCells from the kit
+# ==============================================================================
+
+import json
+import os
+import re
+import sys
+from dataclasses import dataclass
+from functools import cache
+from pathlib import Path
+
+import klayout.db as db
+
+SUPPORTED = ("ihp-sg13g2",)
+
+# device PCells and their kit models
+DEVICES = {
+    "sg13_hv_nmos": "nmosHV",
+    "sg13_hv_pmos": "pmosHV",
+}
+
+
+class KitError(RuntimeError):
+    """The process kit is missing, unsupported or unreadable."""
+
+
+@dataclass(frozen=True)
+class DeviceOutline:
+    """Drawn extent of one single-finger device, in nm from its origin."""
+
+    active: db.Box
+    strips: tuple[db.Box, db.Box]
+    gate: db.Box
+    extent: db.Box
+
+
+class Kit:
+    """Layers, rules and PCells of one process kit under PDK_ROOT."""
+
+    def __init__(self, name: str, root: Path):
+        if name not in SUPPORTED:
+            raise KitError(f"kit {name!r} is not supported; lumploadreg draws for {', '.join(SUPPORTED)}")
+        self.name = name
+        self.root = root / name
+        self.klayout = self.root / "libs.tech" / "klayout"
+        properties = self.klayout / "tech" / "sg13g2.lyp"
+        rules = self.klayout / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
+        for path in (properties, rules):
+            if not path.is_file():
+                raise KitError(f"kit {name!r}: {path} is missing")
+        self.layers = _read_layers(properties)
+        self.rules = json.loads(rules.read_text())["techParams"]
+        self.grid_nm = int(round(float(self.rules["grid"]) * 1000))
+        self._library = None
+
+    # --------------------------------------------------------------------------
+    # Layers and rules
+    # --------------------------------------------------------------------------
+
+    def layer(self, name: str) -> tuple[int, int]:
+        """GDS layer and datatype of a layer such as Metal1.drawing."""
+        if name not in self.layers:
+            raise KitError(f"kit {self.name!r} has no layer {name!r}")
+        return self.layers[name]
+
+    def rule(self, name: str) -> int:
+        """A length rule of the kit, in nm."""
+        if name not in self.rules:
+            raise KitError(f"kit {self.name!r} has no rule {name!r}")
+        return int(round(float(self.rules[name]) * 1000))
+
+    def minimum(self, model: str, what: str) -> float:
+        """Smallest width or length of a device model, in um."""
+        key = f"{DEVICES[model]}_min{what}"
+        if key not in self.rules:
+            raise KitError(f"kit {self.name!r} has no rule {key!r}")
+        return float(str(self.rules[key]).rstrip("u"))
+
+    # --------------------------------------------------------------------------
+    # PCells
+    # --------------------------------------------------------------------------
+
+    def library(self) -> db.Library:
+        """The kit's SG13_dev PCell library, loaded in this process."""
+        if self._library is None:
+            for folder in ("python", "python/pycell4klayout-api/source/python"):
+                path = str(self.klayout / folder)
+                if path not in sys.path:
+                    sys.path.append(path)
+            try:
+                import sg13g2_pycell_lib  # noqa: F401
+            except Exception as error:
+                raise KitError(f"kit {self.name!r}: PCell library does not load ({error})") from None
+            self._library = db.Library.library_by_name("SG13_dev")
+            if self._library is None:
+                raise KitError(f"kit {self.name!r}: library SG13_dev is not registered")
+        return self._library
+
+    def layout(self) -> db.Layout:
+        """An empty layout of this kit, 1 nm database unit."""
+        self.library()
+        layout = db.Layout()
+        layout.dbu = 0.001
+        layout.technology_name = "sg13g2"
+        return layout
+
+    def device_cell(self, layout: db.Layout, model: str, width: str, length: str) -> db.Cell:
+        """A single-finger device PCell variant in the given layout."""
+        cell = layout.create_cell(DEVICES[model], "SG13_dev", {"w": width, "l": length, "ng": "1"})
+        if cell is None:
+            raise KitError(f"kit {self.name!r}: PCell {DEVICES[model]} did not draw")
+        return cell
+
+    def outline(self, model: str, width: str, length: str) -> DeviceOutline:
+        """Active, source and drain strips and gate of one drawn device."""
+        return _outline(self, model, width, length)
+
+
+@cache
+def _outline(kit: Kit, model: str, width: str, length: str) -> DeviceOutline:
+    layout = kit.layout()
+    cell = kit.device_cell(layout, model, width, length)
+
+    def region(name):
+        index = layout.find_layer(*kit.layer(name))
+        return db.Region(cell.begin_shapes_rec(index)).merged() if index is not None else db.Region()
+
+    active = region("Activ.drawing")
+    strips = sorted((box for box in region("Metal1.drawing").each()), key=lambda p: p.bbox().left)
+    gate = region("GatPoly.drawing")
+    if active.count() != 1 or len(strips) != 2 or gate.count() != 1:
+        raise KitError(f"kit {kit.name!r}: {DEVICES[model]} w={width} l={length} has an unexpected drawing")
+    return DeviceOutline(active.bbox(), (strips[0].bbox(), strips[1].bbox()), gate.bbox(), cell.bbox())
+
+
+def _read_layers(path: Path) -> dict[str, tuple[int, int]]:
+    text = path.read_text()
+    layers = {}
+    for block in re.findall(r"<properties>(.*?)</properties>", text, re.S):
+        name = re.search(r"<name>(.*?)</name>", block)
+        source = re.search(r"<source>(\d+)/(\d+)(?:@\d+)?</source>", block)
+        if name and source:
+            layers[name.group(1)] = (int(source.group(1)), int(source.group(2)))
+    if "Metal1.drawing" not in layers:
+        raise KitError(f"{path}: no layer table found")
+    return layers
+
+
+@cache
+def kit(name: str = "ihp-sg13g2") -> Kit:
+    """A kit under PDK_ROOT, SG13G2 unless named."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    return Kit(name, Path(root))

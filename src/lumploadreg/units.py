@@ -1,0 +1,71 @@
+# ==============================================================================
+# units.py   Quantities with units and their field checks
+# ==============================================================================
+
+from typing import Any
+
+import pint
+
+ureg = pint.UnitRegistry()
+Quantity = ureg.Quantity
+
+
+class FieldError(ValueError):
+    """A field of a primitive holds a value it must not."""
+
+    def __init__(self, owner: str, field: str, message: str):
+        super().__init__(f"{owner}.{field}: {message}")
+        self.owner = owner
+        self.field = field
+
+
+# ------------------------------------------------------------------------------
+# Parsing
+# ------------------------------------------------------------------------------
+
+def quantity(owner: str, field: str, value: Any, dimension: str) -> Quantity:
+    """Return value as a Quantity of the given dimension, or raise FieldError."""
+    if isinstance(value, str):
+        try:
+            value = Quantity(value)
+        except Exception as error:
+            raise FieldError(owner, field, f"cannot read {value!r} as a quantity ({error})") from None
+    if not isinstance(value, Quantity):
+        raise FieldError(owner, field, f"needs a quantity with units of {dimension}, got {value!r}")
+    if not value.check(dimension):
+        raise FieldError(owner, field, f"{value} is not a {dimension} ({value.dimensionality})")
+    return value
+
+
+def length(owner: str, field: str, value: Any, grid_nm: int, minimum_um: float | None = None) -> Quantity:
+    """A positive length on the manufacturing grid, at least minimum_um."""
+    value = quantity(owner, field, value, "[length]")
+    nm = value.to("nm").magnitude
+    if not nm > 0:
+        raise FieldError(owner, field, f"{value} is not a positive length")
+    if abs(nm / grid_nm - round(nm / grid_nm)) > 1e-6:
+        raise FieldError(owner, field, f"{value} is off the {grid_nm} nm manufacturing grid")
+    if minimum_um is not None and nm < minimum_um * 1000 - 1e-6:
+        raise FieldError(owner, field, f"{value} is under the kit's minimum of {minimum_um} um")
+    return value
+
+
+def count(owner: str, field: str, value: Any, minimum: int = 1) -> int:
+    """A whole number of at least minimum."""
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise FieldError(owner, field, f"needs a whole number, got {value!r}")
+    if value < minimum:
+        raise FieldError(owner, field, f"{value} is under the minimum of {minimum}")
+    return value
+
+
+def to_dbu(value: Quantity) -> int:
+    """Length in database units of 1 nm."""
+    return int(round(value.to("nm").magnitude))
+
+
+def spice_length(value: Quantity) -> str:
+    """Length as a SPICE number in micrometres, such as 5u or 0.45u."""
+    microns = round(value.to("um").magnitude, 4)
+    text = f"{microns:.4f}".rstrip("0").rstrip(".")
+    return f"{text}u"

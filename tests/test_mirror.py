@@ -1,0 +1,183 @@
+# ==============================================================================
+# test_mirror.py   HvMirror netlist, pattern, layout and field checks
+# ==============================================================================
+
+import re
+from dataclasses import replace
+
+import klayout.db as db
+import pytest
+
+from lumploadreg.cells import mirror_fold, mirror_top
+from lumploadreg.primitives.mirror import DUMMY, Branch, HvMirror, interleave
+from lumploadreg.units import FieldError
+
+DEVICE = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) (sg13_hv_[np]mos) w=(\S+) l=(\S+) ng=1$")
+
+
+def devices(text):
+    return [DEVICE.match(line).groups() for line in text.splitlines() if line.startswith("X")]
+
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+
+def test_mirror_top_netlist():
+    mirror = mirror_top()
+    text = mirror.spice()
+    assert ".subckt mirror_top C B VIN" in text
+    found = devices(text)
+    assert len(found) == 6
+    assert all(d[5] == "sg13_hv_pmos" and d[6] == "5u" and d[7] == "4u" for d in found)
+    m10 = [d for d in found if d[0].startswith("M10_")]
+    m9 = [d for d in found if d[0].startswith("M9_")]
+    assert len(m10) == 2 and all(d[1:5] == ("C", "C", "VIN", "VIN") for d in m10)
+    assert len(m9) == 2 and all(d[1:5] == ("B", "C", "VIN", "VIN") for d in m9)
+
+
+def test_mirror_fold_netlist():
+    text = mirror_fold().spice()
+    assert ".subckt mirror_fold A A2 VBN VSS" in text
+    found = devices(text)
+    assert len(found) == 6
+    assert all(d[5] == "sg13_hv_nmos" and d[6] == "5u" and d[7] == "20u" for d in found)
+    assert sorted(d[1] for d in found if not d[0].startswith(DUMMY)) == ["A", "A", "A2", "A2"]
+
+
+@pytest.mark.parametrize("make", [mirror_top, mirror_fold])
+def test_dummies_tied_off_at_both_ends(make):
+    mirror = make()
+    found = devices(mirror.spice())
+    assert found[0][0].startswith(DUMMY) and found[-1][0].startswith(DUMMY)
+    for dummy in (found[0], found[-1]):
+        assert dummy[1:5] == (mirror.rail,) * 4
+    assert sum(d[0].startswith(DUMMY) for d in found) == 2
+
+
+def test_ratio_and_more_dummies():
+    mirror = replace(mirror_top(), branches=(Branch("M10", 1, "C"), Branch("M9", 3, "B")), dummies=2)
+    found = devices(mirror.spice())
+    assert len(found) == 8
+    assert [d[0].split("_")[0] for d in found].count("M9") == 3
+    assert mirror.pattern()[:2] == [DUMMY, DUMMY] and mirror.pattern()[-2:] == [DUMMY, DUMMY]
+
+
+def test_no_multiplier_on_devices():
+    for make in (mirror_top, mirror_fold):
+        assert " m=" not in make().spice()
+
+
+# ------------------------------------------------------------------------------
+# Interdigitation
+# ------------------------------------------------------------------------------
+
+def centroid(pattern, name):
+    places = [i for i, unit in enumerate(pattern) if unit == name]
+    return sum(places) / len(places)
+
+
+def test_abba():
+    assert interleave({"A": 2, "B": 2}) == ["A", "B", "B", "A"]
+
+
+@pytest.mark.parametrize("units", [{"A": 2, "B": 6}, {"B": 6, "A": 2}, {"A": 4, "B": 12}, {"B": 4, "A": 2}])
+def test_unequal_counts_in_both_orders(units):
+    pattern = interleave(units)
+    assert pattern == pattern[::-1]
+    for name, number in units.items():
+        assert pattern.count(name) == number
+        assert centroid(pattern, name) == pytest.approx((len(pattern) - 1) / 2)
+
+
+def test_spread_not_clustered():
+    pattern = interleave({"A": 2, "B": 6})
+    assert pattern.index("A") in (1, 2)
+
+
+# ------------------------------------------------------------------------------
+# Layout and LEF
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["mirror_top", "mirror_fold"])
+def test_gds_devices_and_labels(built, sg13g2, name):
+    layout = db.Layout()
+    layout.read(str(built / "gds" / f"{name}.gds"))
+    top = layout.top_cell()
+    assert top.name == name
+    kinds = [layout.cell(i.cell_index).basic_name() for i in top.each_inst()]
+    assert kinds.count("nmosHV" if name == "mirror_fold" else "pmosHV") == 6
+    labels = set()
+    for layer in ("Metal1.text", "Metal2.text"):
+        for shape in top.shapes(layout.layer(*sg13g2.layer(layer))).each():
+            labels.add(shape.text_string)
+    mirror = mirror_top() if name == "mirror_top" else mirror_fold()
+    assert labels == set(mirror.ports)
+
+
+@pytest.mark.parametrize("name", ["mirror_top", "mirror_fold", "ring_n", "ring_p"])
+def test_lef_pins_and_size(built, name):
+    text = (built / "views" / f"{name}.lef").read_text()
+    layout = db.Layout()
+    layout.read(str(built / "gds" / f"{name}.gds"))
+    box = layout.top_cell().dbbox()
+    size = re.search(r"SIZE (\S+) BY (\S+) ;", text)
+    assert float(size.group(1)) == pytest.approx(box.width(), abs=1e-3)
+    assert float(size.group(2)) == pytest.approx(box.height(), abs=1e-3)
+    ports = re.search(r"\.subckt \S+ (.*)", (built / "views" / f"{name}.spice").read_text()).group(1).split()
+    for port in ports:
+        assert re.search(rf"PIN {port}\n.*?PORT\n\s+LAYER Metal\d ;\n\s+RECT", text, re.S), port
+    assert text.count("PIN ") == len(ports)
+
+
+def test_committed_views_match(built):
+    from pathlib import Path
+    views = Path(__file__).resolve().parents[1] / "views"
+    for built_view in sorted((built / "views").iterdir()):
+        assert (views / built_view.name).read_text() == built_view.read_text(), built_view.name
+
+
+# ------------------------------------------------------------------------------
+# Field checks
+# ------------------------------------------------------------------------------
+
+def test_wrong_unit():
+    with pytest.raises(FieldError, match="mirror_top.unit_width: .*not a \\[length\\]"):
+        replace(mirror_top(), unit_width="5 pF")
+
+
+def test_zero_size():
+    with pytest.raises(FieldError, match="mirror_fold.unit_length: .*not a positive length"):
+        replace(mirror_fold(), unit_length="0 um")
+
+
+def test_finger_under_minimum():
+    replace(mirror_top(), unit_width="0.3 um")
+    with pytest.raises(FieldError, match="unit_width: .*under the kit's minimum of 0.3 um"):
+        replace(mirror_top(), unit_width="0.295 um")
+    with pytest.raises(FieldError, match="unit_length: .*under the kit's minimum of 0.4 um"):
+        replace(mirror_top(), unit_length="0.395 um")
+
+
+def test_off_grid():
+    with pytest.raises(FieldError, match="unit_width: .*manufacturing grid"):
+        replace(mirror_fold(), unit_width="5.002 um")
+
+
+@pytest.mark.parametrize("change, field", [
+    ({"unit_width": "five microns"}, "unit_width"),
+    ({"model": "nokit_nmos"}, "model"),
+    ({"branches": ()}, "branches"),
+    ({"branches": [Branch("M11", 2, "A")]}, "branches"),
+    ({"branches": (Branch("M11", 0, "A"),)}, r"branches\[M11\]\.units"),
+    ({"branches": (Branch("M11", 2, "A"), Branch("M11", 2, "A2"))}, "branches"),
+    ({"branches": (Branch("M11", 2, "VSS"),)}, "branches"),
+    ({"branches": (Branch("M 11", 2, "A"),)}, "branches"),
+    ({"gate": "VSS"}, "gate"),
+    ({"diode": "M99"}, "diode"),
+    ({"diode": "M11"}, "diode"),
+    ({"dummies": 0}, "dummies"),
+])
+def test_garbled_fields(change, field):
+    with pytest.raises(FieldError, match=rf"HvMirror mirror_fold\.{field}"):
+        replace(mirror_fold(), **change)

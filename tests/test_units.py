@@ -1,0 +1,54 @@
+# ==============================================================================
+# test_units.py   Field checks of quantities
+# ==============================================================================
+
+import pytest
+
+from lumploadreg.units import FieldError, Quantity, count, length, spice_length
+
+
+def test_length_accepts_text_and_quantity():
+    assert length("Cell", "width", "5 um", 5).to("um").magnitude == 5
+    assert length("Cell", "width", Quantity(450, "nm"), 5).to("um").magnitude == pytest.approx(0.45)
+
+
+def test_wrong_unit_names_field():
+    with pytest.raises(FieldError, match=r"Cell\.width: .* not a \[length\]"):
+        length("Cell", "width", "5 V", 5)
+
+
+@pytest.mark.parametrize("value", ["0 um", "-1 um", Quantity(0, "m")])
+def test_zero_or_negative_size(value):
+    with pytest.raises(FieldError, match="width: .*not a positive length"):
+        length("Cell", "width", value, 5)
+
+
+@pytest.mark.parametrize("value", ["5 uu", "abc", "", 5.0, None, [5]])
+def test_garbled_input(value):
+    with pytest.raises(FieldError, match="Cell.width"):
+        length("Cell", "width", value, 5)
+
+
+def test_grid_step_just_past():
+    assert length("Cell", "width", "5.005 um", 5)
+    with pytest.raises(FieldError, match="off the 5 nm manufacturing grid"):
+        length("Cell", "width", "5.004 um", 5)
+
+
+def test_minimum_just_past():
+    assert length("Cell", "length", "0.45 um", 5, 0.45)
+    with pytest.raises(FieldError, match="under the kit's minimum of 0.45 um"):
+        length("Cell", "length", "0.445 um", 5, 0.45)
+
+
+def test_count():
+    assert count("Cell", "units", 1) == 1
+    for value in (0, -2, True, 1.0, "2"):
+        with pytest.raises(FieldError, match="Cell.units"):
+            count("Cell", "units", value)
+
+
+def test_spice_length():
+    assert spice_length(Quantity("5 um")) == "5u"
+    assert spice_length(Quantity("450 nm")) == "0.45u"
+    assert spice_length(Quantity("20 um")) == "20u"

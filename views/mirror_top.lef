@@ -1,0 +1,54 @@
+# Written by lumploadreg (python -m lumploadreg) from the mirror_top object; do not edit.
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO mirror_top
+  CLASS BLOCK ;
+  ORIGIN 0 0 ;
+  FOREIGN mirror_top 0 0 ;
+  SIZE 37.560 BY 12.960 ;
+  SYMMETRY X Y ;
+  PIN C
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+        LAYER Metal2 ;
+          RECT 0.000 3.220 1.620 3.520 ;
+    END
+  END C
+  PIN B
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+        LAYER Metal2 ;
+          RECT 0.000 2.620 1.620 2.920 ;
+    END
+  END B
+  PIN VIN
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+        LAYER Metal1 ;
+          RECT 0.620 0.620 1.620 12.340 ;
+        LAYER Metal1 ;
+          RECT 35.940 0.620 36.940 12.340 ;
+        LAYER Metal1 ;
+          RECT 1.620 0.620 35.940 1.620 ;
+        LAYER Metal1 ;
+          RECT 1.620 11.340 35.940 12.340 ;
+        LAYER Metal2 ;
+          RECT 0.000 3.820 1.620 4.120 ;
+    END
+  END VIN
+  OBS
+        LAYER Metal1 ;
+          RECT 1.620 1.620 35.940 11.340 ;
+        LAYER Metal2 ;
+          RECT 1.620 1.620 35.940 11.340 ;
+        LAYER Metal3 ;
+          RECT 1.620 1.620 35.940 11.340 ;
+  END
+END mirror_top
+
+END LIBRARY
