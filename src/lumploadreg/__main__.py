@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from .cells import CELLS
+from .cells import CELLS, SIZES
 from .plan import lef_text, write_gds
 from .tech import KitError
 from .units import FieldError
@@ -18,17 +18,18 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="lumploadreg", description="write the views of the wlreg cells")
     parser.add_argument("--gds", type=Path, default=Path("build/gds"))
     parser.add_argument("--views", type=Path, default=Path("build/views"))
-    parser.add_argument("cells", nargs="*", default=list(CELLS))
+    parser.add_argument("cells", nargs="*", default=list(CELLS) + list(SIZES))
     args = parser.parse_args(argv)
 
-    unknown = [name for name in args.cells if name not in CELLS]
+    makers = CELLS | SIZES
+    unknown = [name for name in args.cells if name not in makers]
     if unknown:
         print(f"lumploadreg: no cell named {', '.join(unknown)}", file=sys.stderr)
         return 2
     args.views.mkdir(parents=True, exist_ok=True)
     try:
         for name in args.cells:
-            primitive = CELLS[name]()
+            primitive = makers[name]()
             plan = primitive.plan()
             write_gds(plan, primitive.kit, args.gds / f"{name}.gds")
             (args.views / f"{name}.spice").write_text(HEADER.format(name=name) + primitive.spice())

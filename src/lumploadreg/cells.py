@@ -2,6 +2,8 @@
 # cells.py   The wlreg primitive cells with their initial sizes
 # ==============================================================================
 
+from dataclasses import replace
+
 from .primitives.mirror import Branch, HvMirror
 from .primitives.ring import GuardRing
 
@@ -41,9 +43,51 @@ def ring_p() -> GuardRing:
     return mirror_fold().guard()
 
 
+# ------------------------------------------------------------------------------
+# Generator corner sizes
+# ------------------------------------------------------------------------------
+# Not part of wlreg.  They take the mirror generator to the kit's smallest
+# devices, to a 1:3 ratio, to three branches and to an nmos diode, so that
+# sign-off sees every arrangement the regulator may ask for.
+
+def mirror_min_n() -> HvMirror:
+    return replace(mirror_fold(), name="mirror_min_n", unit_width="0.3 um", unit_length="0.45 um",
+                   ring="ring_min_n")
+
+
+def mirror_min_p() -> HvMirror:
+    return replace(mirror_top(), name="mirror_min_p", unit_width="0.3 um", unit_length="0.4 um",
+                   ring="ring_min_p")
+
+
+def mirror_ratio3() -> HvMirror:
+    return replace(mirror_top(), name="mirror_ratio3", unit_width="2.5 um", unit_length="1 um",
+                   branches=(Branch("M10", 1, "C"), Branch("M9", 3, "B")), dummies=2, ring="ring_ratio3")
+
+
+def mirror_three() -> HvMirror:
+    return replace(mirror_fold(), name="mirror_three", unit_width="1.23 um", unit_length="0.93 um",
+                   branches=(Branch("MA", 2, "A"), Branch("MB", 4, "B"), Branch("MC", 2, "C")),
+                   ring="ring_three")
+
+
+def mirror_diode_n() -> HvMirror:
+    return replace(mirror_fold(), name="mirror_diode_n", unit_width="3 um", unit_length="2 um",
+                   branches=(Branch("MA", 1, "G"), Branch("MB", 2, "B")), gate="G", diode="MA",
+                   ring="ring_diode_n")
+
+
 CELLS = {
     "mirror_top": mirror_top,
     "mirror_fold": mirror_fold,
     "ring_n": ring_n,
     "ring_p": ring_p,
+}
+
+SIZES = {
+    "mirror_min_n": mirror_min_n,
+    "mirror_min_p": mirror_min_p,
+    "mirror_ratio3": mirror_ratio3,
+    "mirror_three": mirror_three,
+    "mirror_diode_n": mirror_diode_n,
 }
