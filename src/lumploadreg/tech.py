@@ -32,6 +32,8 @@ class DeviceOutline:
     active: db.Box
     strips: tuple[db.Box, db.Box]
     gate: db.Box
+    oxide: db.Box
+    implant: db.Box | None
     extent: db.Box
 
 
@@ -131,7 +133,10 @@ def _outline(kit: Kit, model: str, width: str, length: str) -> DeviceOutline:
     gate = region("GatPoly.drawing")
     if active.count() != 1 or len(strips) != 2 or gate.count() != 1:
         raise KitError(f"kit {kit.name!r}: {DEVICES[model]} w={width} l={length} has an unexpected drawing")
-    return DeviceOutline(active.bbox(), (strips[0].bbox(), strips[1].bbox()), gate.bbox(), cell.bbox())
+    oxide = region("ThickGateOx.drawing")
+    implant = region("pSD.drawing")
+    return DeviceOutline(active.bbox(), (strips[0].bbox(), strips[1].bbox()), gate.bbox(), oxide.bbox(),
+                         implant.bbox() if not implant.is_empty() else None, cell.bbox())
 
 
 def _read_layers(path: Path) -> dict[str, tuple[int, int]]:

@@ -8,7 +8,7 @@ from typing import Any
 
 import klayout.db as db
 
-from ..plan import Pin, Plan, contact_row, snap
+from ..plan import Device, Pin, Plan, contact_row, snap
 from ..tech import DEVICES, Kit
 from ..units import FieldError, count, length, spice_length, to_dbu
 from .ring import GuardRing
@@ -24,6 +24,8 @@ TRACK_TOP = 600
 CLEARANCE = 1000
 GATE_PAD = (400, 660)
 POLY_TOP = 750
+GATE_VIA = 400
+STRAP = 700
 
 
 @dataclass(frozen=True)
@@ -169,7 +171,7 @@ class HvMirror:
         gates = []
         for index, unit in enumerate(pattern):
             at = db.Trans(index * pitch, 0)
-            plan.devices.append(_device(self.model, width, gate_length, at))
+            plan.devices.append(Device(self.model, width, gate_length, at))
             source_strip, drain_strip = (s.transformed(at) for s in outline.strips)
             strip_nets = [self.rail, self.rail if unit == DUMMY else drain[unit]]
             for strip, net in zip((source_strip, drain_strip), strip_nets):
@@ -192,23 +194,21 @@ class HvMirror:
         real = [gates[i] for i, unit in enumerate(pattern) if unit != DUMMY]
         bus = plan.add("Metal1.drawing", db.Box(real[0].left, high + GATE_PAD[0], real[-1].right, high + GATE_PAD[1]))
         gate_y = bus.center().y
-        via_x = bus.left + 400
+        via_x = bus.left + GATE_VIA
         plan.add("Via1.drawing", db.Box(via_x - via // 2, gate_y - via // 2, via_x + via // 2, gate_y + via // 2))
 
-        # shared implants and oxide over the whole row
-        extents = [outline.extent.transformed(d.at) for d in plan.devices]
-        row = extents[0] + extents[-1]
-        oxide = row
-        plan.add("ThickGateOx.drawing", oxide)
-        if self.model == "sg13_hv_pmos":
-            implant = kit.rule("pSD_c")
-            plan.add("pSD.drawing", db.Box(row.left + kit.rule("NW_c") - implant, -kit.rule("pSD_i1"),
-                                           row.right - kit.rule("NW_c") + implant, high + kit.rule("pSD_i1")))
+        # The kit's PCells draw oxide and implant per device with gaps under the
+        # minimum space between them, so both are filled across the whole row.
+        first, last = plan.devices[0].at, plan.devices[-1].at
+        row = outline.extent.transformed(first) + outline.extent.transformed(last)
+        oxide = plan.add("ThickGateOx.drawing", outline.oxide.transformed(first) + outline.oxide.transformed(last))
+        if outline.implant is not None:
+            plan.add("pSD.drawing", outline.implant.transformed(first) + outline.implant.transformed(last))
 
         # ring around the core, tracks and gate run out to the west edge
-        east = max(box.right for _, box in plan.shapes if _ == "Metal1.drawing") + TRACK
+        east = max(box.right for layer, box in plan.shapes if layer == "Metal1.drawing") + TRACK
         bottom = min(track_y.values()) - TRACK // 2
-        core = oxide + db.Box(row.left, bottom, east, bottom)
+        core = row + oxide + db.Box(row.left, bottom, east, bottom)
         region = core.enlarged(CLEARANCE, CLEARANCE)
         ring = self._ring(region)
         ring_plan = ring.draw()
@@ -226,7 +226,7 @@ class HvMirror:
             plan.add("Metal2.drawing", db.Box(west, stub_low, via_x + pad // 2, stub_high))
             plan.pins.append(Pin(self.gate, "Metal2.drawing", db.Box(west, stub_low, region.left, stub_high)))
         else:
-            strap_x = via_x + 700
+            strap_x = via_x + STRAP
             diode_y = track_y[self.gate]
             plan.add("Metal2.drawing", db.Box(via_x - pad // 2, stub_low, strap_x + TRACK // 2, stub_high))
             for y in (gate_y, diode_y):
@@ -263,11 +263,6 @@ class HvMirror:
         for box in contact_row(row, size, space, enclosure, kit.grid_nm, horizontal=True):
             plan.add("Cont.drawing", box)
         plan.add("Metal1.drawing", band)
-
-
-def _device(model: str, width: str, gate_length: str, at: db.Trans):
-    from ..plan import Device
-    return Device(model, width, gate_length, at)
 
 
 def interleave(units: dict[str, int]) -> list[str]:
