@@ -47,8 +47,8 @@ def ring_p() -> GuardRing:
 # Generator corner sizes
 # ------------------------------------------------------------------------------
 # Not part of wlreg.  They take the mirror generator to the kit's smallest
-# devices, to a 1:3 ratio, to three branches and to an nmos diode, so that
-# sign-off sees every arrangement the regulator may ask for.
+# devices, to a 1:3 ratio, to three branches, to an nmos diode and to a lone
+# diode unit, so that sign-off sees every arrangement the regulator may ask for.
 
 def mirror_min_n() -> HvMirror:
     return replace(mirror_fold(), name="mirror_min_n", unit_width="0.3 um", unit_length="0.45 um",
@@ -77,6 +77,11 @@ def mirror_diode_n() -> HvMirror:
                    ring="ring_diode_n")
 
 
+def mirror_single() -> HvMirror:
+    return replace(mirror_top(), name="mirror_single", unit_width="0.3 um", unit_length="0.4 um",
+                   branches=(Branch("MD", 1, "C"),), diode="MD", ring="ring_single")
+
+
 CELLS = {
     "mirror_top": mirror_top,
     "mirror_fold": mirror_fold,
@@ -90,4 +95,5 @@ SIZES = {
     "mirror_ratio3": mirror_ratio3,
     "mirror_three": mirror_three,
     "mirror_diode_n": mirror_diode_n,
+    "mirror_single": mirror_single,
 }

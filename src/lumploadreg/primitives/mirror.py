@@ -194,7 +194,7 @@ class HvMirror:
         real = [gates[i] for i, unit in enumerate(pattern) if unit != DUMMY]
         bus = plan.add("Metal1.drawing", db.Box(real[0].left, high + GATE_PAD[0], real[-1].right, high + GATE_PAD[1]))
         gate_y = bus.center().y
-        via_x = bus.left + GATE_VIA
+        via_x = bus.left + snap(min(GATE_VIA, bus.width() // 2), kit.grid_nm)
         plan.add("Via1.drawing", db.Box(via_x - via // 2, gate_y - via // 2, via_x + via // 2, gate_y + via // 2))
 
         # The kit's PCells draw oxide and implant per device with gaps under the

@@ -18,6 +18,11 @@ the specification is open and listed in signoff/pending, with its reason.
 | ring_n      | ntap ring to VIN of mirror_top, n-well inside | drc, lef, pex, rebuilt; lvs open |
 | ring_p      | ptap ring to VSS of mirror_fold               | drc, lef, pex, rebuilt; lvs open |
 
+Six more mirror cells, mirror_min_n, mirror_min_p, mirror_ratio3, mirror_three,
+mirror_diode_n and mirror_single, are not part of wlreg. They take the generator to
+the kit's smallest hv devices, a 1:3 ratio, three branches, an nmos diode and a
+lone diode unit, and pass through the same sign-off checks as the wlreg cells.
+
 The lvs check of signoff refuses a cell whose schematic holds no device, which a
 guard ring is. Both ring cells therefore stay open in signoff/pending. The closed
 ring and its label are checked by `python -m lumploadreg.checks NET GDS` in the
