@@ -7,7 +7,7 @@ MACRO mirror_min_p
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN mirror_min_p 0 0 ;
-  SIZE 15.960 BY 8.260 ;
+  SIZE 15.960 BY 8.390 ;
   SYMMETRY X Y ;
   PIN C
     DIRECTION INOUT ;
@@ -30,24 +30,24 @@ MACRO mirror_min_p
     USE POWER ;
     PORT
         LAYER Metal1 ;
-          RECT 0.620 0.620 1.620 7.640 ;
+          RECT 0.620 0.620 1.620 7.770 ;
         LAYER Metal1 ;
-          RECT 14.340 0.620 15.340 7.640 ;
+          RECT 14.340 0.620 15.340 7.770 ;
         LAYER Metal1 ;
           RECT 1.620 0.620 14.340 1.620 ;
         LAYER Metal1 ;
-          RECT 1.620 6.640 14.340 7.640 ;
+          RECT 1.620 6.770 14.340 7.770 ;
         LAYER Metal2 ;
           RECT 0.000 3.820 1.620 4.120 ;
     END
   END VIN
   OBS
         LAYER Metal1 ;
-          RECT 1.620 1.620 14.340 6.640 ;
+          RECT 1.620 1.620 14.340 6.770 ;
         LAYER Metal2 ;
-          RECT 1.620 1.620 14.340 6.640 ;
+          RECT 1.620 1.620 14.340 6.770 ;
         LAYER Metal3 ;
-          RECT 1.620 1.620 14.340 6.640 ;
+          RECT 1.620 1.620 14.340 6.770 ;
   END
 END mirror_min_p
 

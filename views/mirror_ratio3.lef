@@ -7,7 +7,7 @@ MACRO mirror_ratio3
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN mirror_ratio3 0 0 ;
-  SIZE 24.120 BY 10.460 ;
+  SIZE 24.120 BY 10.590 ;
   SYMMETRY X Y ;
   PIN C
     DIRECTION INOUT ;
@@ -30,24 +30,24 @@ MACRO mirror_ratio3
     USE POWER ;
     PORT
         LAYER Metal1 ;
-          RECT 0.620 0.620 1.620 9.840 ;
+          RECT 0.620 0.620 1.620 9.970 ;
         LAYER Metal1 ;
-          RECT 22.500 0.620 23.500 9.840 ;
+          RECT 22.500 0.620 23.500 9.970 ;
         LAYER Metal1 ;
           RECT 1.620 0.620 22.500 1.620 ;
         LAYER Metal1 ;
-          RECT 1.620 8.840 22.500 9.840 ;
+          RECT 1.620 8.970 22.500 9.970 ;
         LAYER Metal2 ;
           RECT 0.000 3.820 1.620 4.120 ;
     END
   END VIN
   OBS
         LAYER Metal1 ;
-          RECT 1.620 1.620 22.500 8.840 ;
+          RECT 1.620 1.620 22.500 8.970 ;
         LAYER Metal2 ;
-          RECT 1.620 1.620 22.500 8.840 ;
+          RECT 1.620 1.620 22.500 8.970 ;
         LAYER Metal3 ;
-          RECT 1.620 1.620 22.500 8.840 ;
+          RECT 1.620 1.620 22.500 8.970 ;
   END
 END mirror_ratio3
 

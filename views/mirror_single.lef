@@ -7,7 +7,7 @@ MACRO mirror_single
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN mirror_single 0 0 ;
-  SIZE 10.920 BY 7.660 ;
+  SIZE 10.920 BY 7.790 ;
   SYMMETRY X Y ;
   PIN C
     DIRECTION INOUT ;
@@ -22,24 +22,24 @@ MACRO mirror_single
     USE POWER ;
     PORT
         LAYER Metal1 ;
-          RECT 0.620 0.620 1.620 7.040 ;
+          RECT 0.620 0.620 1.620 7.170 ;
         LAYER Metal1 ;
-          RECT 9.300 0.620 10.300 7.040 ;
+          RECT 9.300 0.620 10.300 7.170 ;
         LAYER Metal1 ;
           RECT 1.620 0.620 9.300 1.620 ;
         LAYER Metal1 ;
-          RECT 1.620 6.040 9.300 7.040 ;
+          RECT 1.620 6.170 9.300 7.170 ;
         LAYER Metal2 ;
           RECT 0.000 3.220 1.620 3.520 ;
     END
   END VIN
   OBS
         LAYER Metal1 ;
-          RECT 1.620 1.620 9.300 6.040 ;
+          RECT 1.620 1.620 9.300 6.170 ;
         LAYER Metal2 ;
-          RECT 1.620 1.620 9.300 6.040 ;
+          RECT 1.620 1.620 9.300 6.170 ;
         LAYER Metal3 ;
-          RECT 1.620 1.620 9.300 6.040 ;
+          RECT 1.620 1.620 9.300 6.170 ;
   END
 END mirror_single
 

@@ -7,7 +7,7 @@ MACRO mirror_three
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN mirror_three 0 0 ;
-  SIZE 26.425 BY 8.810 ;
+  SIZE 26.425 BY 9.040 ;
   SYMMETRY X Y ;
   PIN A
     DIRECTION INOUT ;
@@ -46,24 +46,24 @@ MACRO mirror_three
     USE GROUND ;
     PORT
         LAYER Metal1 ;
-          RECT 0.180 0.180 1.180 8.630 ;
+          RECT 0.180 0.180 1.180 8.860 ;
         LAYER Metal1 ;
-          RECT 25.245 0.180 26.245 8.630 ;
+          RECT 25.245 0.180 26.245 8.860 ;
         LAYER Metal1 ;
           RECT 1.180 0.180 25.245 1.180 ;
         LAYER Metal1 ;
-          RECT 1.180 7.630 25.245 8.630 ;
+          RECT 1.180 7.860 25.245 8.860 ;
         LAYER Metal2 ;
           RECT 0.000 3.980 1.180 4.280 ;
     END
   END VSS
   OBS
         LAYER Metal1 ;
-          RECT 1.180 1.180 25.245 7.630 ;
+          RECT 1.180 1.180 25.245 7.860 ;
         LAYER Metal2 ;
-          RECT 1.180 1.180 25.245 7.630 ;
+          RECT 1.180 1.180 25.245 7.860 ;
         LAYER Metal3 ;
-          RECT 1.180 1.180 25.245 7.630 ;
+          RECT 1.180 1.180 25.245 7.860 ;
   END
 END mirror_three
 

@@ -7,7 +7,7 @@ MACRO mirror_top
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN mirror_top 0 0 ;
-  SIZE 37.560 BY 12.960 ;
+  SIZE 37.560 BY 13.090 ;
   SYMMETRY X Y ;
   PIN C
     DIRECTION INOUT ;
@@ -30,24 +30,24 @@ MACRO mirror_top
     USE POWER ;
     PORT
         LAYER Metal1 ;
-          RECT 0.620 0.620 1.620 12.340 ;
+          RECT 0.620 0.620 1.620 12.470 ;
         LAYER Metal1 ;
-          RECT 35.940 0.620 36.940 12.340 ;
+          RECT 35.940 0.620 36.940 12.470 ;
         LAYER Metal1 ;
           RECT 1.620 0.620 35.940 1.620 ;
         LAYER Metal1 ;
-          RECT 1.620 11.340 35.940 12.340 ;
+          RECT 1.620 11.470 35.940 12.470 ;
         LAYER Metal2 ;
           RECT 0.000 3.820 1.620 4.120 ;
     END
   END VIN
   OBS
         LAYER Metal1 ;
-          RECT 1.620 1.620 35.940 11.340 ;
+          RECT 1.620 1.620 35.940 11.470 ;
         LAYER Metal2 ;
-          RECT 1.620 1.620 35.940 11.340 ;
+          RECT 1.620 1.620 35.940 11.470 ;
         LAYER Metal3 ;
-          RECT 1.620 1.620 35.940 11.340 ;
+          RECT 1.620 1.620 35.940 11.470 ;
   END
 END mirror_top
 

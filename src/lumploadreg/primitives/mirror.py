@@ -201,14 +201,14 @@ class HvMirror:
         # minimum space between them, so both are filled across the whole row.
         first, last = plan.devices[0].at, plan.devices[-1].at
         row = outline.extent.transformed(first) + outline.extent.transformed(last)
-        oxide = plan.add("ThickGateOx.drawing", outline.oxide.transformed(first) + outline.oxide.transformed(last))
+        plan.add("ThickGateOx.drawing", outline.oxide.transformed(first) + outline.oxide.transformed(last))
         if outline.implant is not None:
             plan.add("pSD.drawing", outline.implant.transformed(first) + outline.implant.transformed(last))
 
         # ring around the core, tracks and gate run out to the west edge
         east = max(box.right for layer, box in plan.shapes if layer == "Metal1.drawing") + TRACK
         bottom = min(track_y.values()) - TRACK // 2
-        core = row + oxide + db.Box(row.left, bottom, east, bottom)
+        core = plan.boundary(kit) + db.Box(row.left, bottom, east, bottom)
         region = core.enlarged(CLEARANCE, CLEARANCE)
         ring = self._ring(region)
         ring_plan = ring.draw()
