@@ -6,28 +6,53 @@ export PDK        := ihp-sg13g2
 export PDK_ROOT   ?= /opt/pdk
 export PYTHONPATH := src
 
-PYTHON  ?= .venv/bin/python
+PYTHON3 ?= $(shell command -v python3.11 || command -v python3)
+VENV    := .venv
+PYTHON  := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all build views test signoff clean
+.PHONY: all build views test unit signoff clean
 
 all: views signoff
 
+# ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+# Made anew when missing or older than pyproject.toml.  The stamp is written
+# last, so an install that stops halfway is tried again on the next run.
+
+$(VENV)/installed: pyproject.toml
+	rm -rf $(VENV)
+	$(PYTHON3) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Views
+# ------------------------------------------------------------------------------
+
 # generated views, build/ only
-build:
+build: $(VENV)/installed
 	$(PYTHON) -m lumploadreg --gds build/gds --views build/views
 
 # committed SPICE and LEF views
 views: build
 	cp build/views/*.spice build/views/*.lef views/
 
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+# The unit tests read the views that build wrote, so one make run draws every
+# cell once.
+
+test: unit signoff
+
+unit: build
+	LUMPLOADREG_BUILD=$(CURDIR)/build $(PYTHON) -m pytest -q -p no:cacheprovider
+
 signoff: build
 	$(SIGNOFF) run signoff/wlreg.toml
 	$(SIGNOFF) run signoff/rom8x8.toml
-
-test: build
-	$(PYTHON) -m pytest -q -p no:cacheprovider
-	$(MAKE) --no-print-directory signoff
 
 clean:
 	rm -rf build

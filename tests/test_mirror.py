@@ -8,7 +8,7 @@ from dataclasses import replace
 import klayout.db as db
 import pytest
 
-from lumploadreg.cells import mirror_fold, mirror_top
+from lumploadreg.cells import mirror_fold, mirror_series, mirror_stack3, mirror_top
 from lumploadreg.primitives.mirror import DUMMY, Branch, HvMirror, interleave
 from lumploadreg.units import FieldError
 
@@ -41,11 +41,35 @@ def test_mirror_fold_netlist():
     assert ".subckt mirror_fold A A2 VBN VSS" in text
     found = devices(text)
     assert len(found) == 6
-    assert all(d[5] == "sg13_hv_nmos" and d[6] == "5u" and d[7] == "20u" for d in found)
+    assert all(d[5] == "sg13_hv_nmos" and d[6] == "5u" and d[7] == "10u" for d in found)
     assert sorted(d[1] for d in found if not d[0].startswith(DUMMY)) == ["A", "A", "A2", "A2"]
 
 
-@pytest.mark.parametrize("make", [mirror_top, mirror_fold])
+def test_series_stacks_chain_from_the_rail():
+    found = devices(mirror_series().spice())
+    assert len(found) == 10
+    real = {d[0]: d[1:5] for d in found if not d[0].startswith(DUMMY)}
+    assert len(real) == 8
+    for unit in ("M11_1", "M11_2", "M12_1", "M12_2"):
+        drain = "A" if unit.startswith("M11") else "A2"
+        assert real[f"{unit}_1"] == (f"{unit}_n1", "VBN", "VSS", "VSS")
+        assert real[f"{unit}_2"] == (drain, "VBN", f"{unit}_n1", "VSS")
+
+
+def test_series_diode_stack_of_three():
+    found = {d[0]: d[1:5] for d in devices(mirror_stack3().spice())}
+    assert len(found) == 14
+    assert found["MD_1_1"] == ("MD_1_n1", "C", "VIN", "VIN")
+    assert found["MD_1_2"] == ("MD_1_n2", "C", "MD_1_n1", "VIN")
+    assert found["MD_1_3"] == ("C", "C", "MD_1_n2", "VIN")
+    assert found["MO_2_3"] == ("B", "C", "MO_2_n2", "VIN")
+
+
+def test_series_one_keeps_single_devices():
+    assert replace(mirror_series(), series=1).spice().replace("mirror_series", "mirror_fold") == mirror_fold().spice()
+
+
+@pytest.mark.parametrize("make", [mirror_top, mirror_fold, mirror_series, mirror_stack3])
 def test_dummies_tied_off_at_both_ends(make):
     mirror = make()
     found = devices(mirror.spice())
@@ -99,23 +123,25 @@ def test_spread_not_clustered():
 # Layout and LEF
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", ["mirror_top", "mirror_fold"])
-def test_gds_devices_and_labels(built, sg13g2, name):
+@pytest.mark.parametrize("make, kind, number", [
+    (mirror_top, "pmosHV", 6), (mirror_fold, "nmosHV", 6), (mirror_series, "nmosHV", 10), (mirror_stack3, "pmosHV", 14),
+])
+def test_gds_devices_and_labels(built, sg13g2, make, kind, number):
+    mirror = make()
     layout = db.Layout()
-    layout.read(str(built / "gds" / f"{name}.gds"))
+    layout.read(str(built / "gds" / f"{mirror.name}.gds"))
     top = layout.top_cell()
-    assert top.name == name
+    assert top.name == mirror.name
     kinds = [layout.cell(i.cell_index).basic_name() for i in top.each_inst()]
-    assert kinds.count("nmosHV" if name == "mirror_fold" else "pmosHV") == 6
+    assert kinds.count(kind) == number
     labels = set()
     for layer in ("Metal1.text", "Metal2.text"):
         for shape in top.shapes(layout.layer(*sg13g2.layer(layer))).each():
             labels.add(shape.text_string)
-    mirror = mirror_top() if name == "mirror_top" else mirror_fold()
     assert labels == set(mirror.ports)
 
 
-@pytest.mark.parametrize("name", ["mirror_top", "mirror_fold", "ring_n", "ring_p"])
+@pytest.mark.parametrize("name", ["mirror_top", "mirror_fold", "mirror_series", "ring_n", "ring_p"])
 def test_lef_pins_and_size(built, name):
     text = (built / "views" / f"{name}.lef").read_text()
     layout = db.Layout()
@@ -151,12 +177,38 @@ def test_zero_size():
         replace(mirror_fold(), unit_length="0 um")
 
 
-def test_finger_under_minimum():
-    replace(mirror_top(), unit_width="0.3 um")
-    with pytest.raises(FieldError, match="unit_width: .*under the kit's minimum of 0.3 um"):
-        replace(mirror_top(), unit_width="0.295 um")
-    with pytest.raises(FieldError, match="unit_length: .*under the kit's minimum of 0.4 um"):
-        replace(mirror_top(), unit_length="0.395 um")
+# each limit of the kit's range, just inside and one grid step past
+LIMITS = [
+    (mirror_top, "unit_length", "0.4 um", "0.395 um", "0.4 to 10 um"),
+    (mirror_top, "unit_length", "10 um", "10.005 um", "0.4 to 10 um"),
+    (mirror_top, "unit_width", "0.3 um", "0.295 um", "0.3 to 10 um"),
+    (mirror_top, "unit_width", "10 um", "10.005 um", "0.3 to 10 um"),
+    (mirror_fold, "unit_length", "0.45 um", "0.445 um", "0.45 to 10 um"),
+    (mirror_fold, "unit_length", "10 um", "10.005 um", "0.45 to 10 um"),
+    (mirror_fold, "unit_width", "0.3 um", "0.295 um", "0.3 to 10 um"),
+    (mirror_fold, "unit_width", "10 um", "10.005 um", "0.3 to 10 um"),
+]
+
+
+@pytest.mark.parametrize("make, field, inside, past, span", LIMITS)
+def test_kit_range_just_inside_and_past(make, field, inside, past, span):
+    assert replace(make(), **{field: inside})
+    with pytest.raises(FieldError, match=rf"HvMirror {make.__name__}\.{field}: {past.split()[0]} micrometer "
+                                         rf"is outside the kit's range of {span}"):
+        replace(make(), **{field: past})
+
+
+def test_range_comes_from_the_kit(kit_copy):
+    other = kit_copy({"nmosHV_maxL": "8u"})
+    assert replace(mirror_fold(), unit_length="8 um", kit=other)
+    with pytest.raises(FieldError, match="outside the kit's range of 0.45 to 8 um"):
+        replace(mirror_fold(), kit=other)
+
+
+def test_long_channel_in_series():
+    assert replace(mirror_fold(), unit_length="10 um", series=2)
+    with pytest.raises(FieldError, match="unit_length: 20 micrometer is outside"):
+        replace(mirror_fold(), unit_length="20 um")
 
 
 def test_off_grid():
@@ -177,6 +229,8 @@ def test_off_grid():
     ({"diode": "M99"}, "diode"),
     ({"diode": "M11"}, "diode"),
     ({"dummies": 0}, "dummies"),
+    ({"series": 0}, "series"),
+    ({"series": 2.0}, "series"),
 ])
 def test_garbled_fields(change, field):
     with pytest.raises(FieldError, match=rf"HvMirror mirror_fold\.{field}"):

@@ -9,7 +9,7 @@ import subprocess
 
 import pytest
 
-from lumploadreg.cells import mirror_fold, mirror_ratio3, mirror_top
+from lumploadreg.cells import mirror_fold, mirror_ratio3, mirror_series, mirror_top
 
 # Drains are held at the diode voltage by a controlled source, so the mirror
 # has no systematic error and the current ratio is the unit ratio alone.  A
@@ -61,13 +61,39 @@ XT C B VIN mirror_ratio3"""
 
 
 def test_mirror_fold_sinks_match_the_reference(tmp_path):
-    bench = """Iref VIN VBN 17.5u
-XR1 VBN VBN VSS VSS sg13_hv_nmos w=5u l=20u ng=1
-XR2 VBN VBN VSS VSS sg13_hv_nmos w=5u l=20u ng=1
+    bench = """Iref VIN VBN 10.5u
+XR1 VBN VBN VSS VSS sg13_hv_nmos w=5u l=10u ng=1
+XR2 VBN VBN VSS VSS sg13_hv_nmos w=5u l=10u ng=1
 EA A 0 VBN 0 1
 EA2 A2 0 VBN 0 1
 XF A A2 VBN VSS mirror_fold"""
     values = run(tmp_path, mirror_fold().spice(), bench, "v(vbn) i(ea) i(ea2)")
     assert 0.5 < values["v(vbn)"] < 2.5
-    assert values["i(ea)"] == pytest.approx(-17.5e-6, rel=1e-3)
-    assert values["i(ea2)"] == pytest.approx(-17.5e-6, rel=1e-3)
+    assert values["i(ea)"] == pytest.approx(-10.5e-6, rel=1e-3)
+    assert values["i(ea2)"] == pytest.approx(-10.5e-6, rel=1e-3)
+
+
+# The stacked sinks are matched by a reference of the same stacks, and their
+# 20 um channel must draw less than the 10 um sinks at the same gate voltage.
+def test_mirror_series_sinks_match_a_stacked_reference(tmp_path):
+    bench = """Iref VIN VBN 10.5u
+XR1 N1 VBN VSS VSS sg13_hv_nmos w=5u l=10u ng=1
+XR2 VBN VBN N1 VSS sg13_hv_nmos w=5u l=10u ng=1
+XR3 N2 VBN VSS VSS sg13_hv_nmos w=5u l=10u ng=1
+XR4 VBN VBN N2 VSS sg13_hv_nmos w=5u l=10u ng=1
+EA A 0 VBN 0 1
+EA2 A2 0 VBN 0 1
+XS A A2 VBN VSS mirror_series
+VG G 0 1.2
+XF A3 A4 G VSS mirror_fold
+XT A5 A6 G VSS mirror_series
+VA3 A3 0 1.5
+VA5 A5 0 1.5
+VA4 A4 0 1.5
+VA6 A6 0 1.5"""
+    netlist = mirror_series().spice() + mirror_fold().spice()
+    values = run(tmp_path, netlist, bench, "v(vbn) i(ea) i(ea2) i(va3) i(va5)")
+    assert 0.5 < values["v(vbn)"] < 2.5
+    assert values["i(ea)"] == pytest.approx(-10.5e-6, rel=1e-3)
+    assert values["i(ea2)"] == pytest.approx(-10.5e-6, rel=1e-3)
+    assert 0.3 < values["i(va5)"] / values["i(va3)"] < 0.7

@@ -2,8 +2,6 @@
 # test_tech.py   Kit layers, rules and PCells
 # ==============================================================================
 
-from pathlib import Path
-
 import pytest
 
 from lumploadreg.tech import Kit, KitError, kit
@@ -16,10 +14,15 @@ def test_layers_from_the_kit(sg13g2):
     assert sg13g2.grid_nm == 5
 
 
-def test_hv_minimums(sg13g2):
-    assert sg13g2.minimum("sg13_hv_nmos", "L") == pytest.approx(0.45)
-    assert sg13g2.minimum("sg13_hv_pmos", "L") == pytest.approx(0.40)
-    assert sg13g2.minimum("sg13_hv_nmos", "W") == pytest.approx(0.30)
+def test_hv_range_from_the_kit(sg13g2):
+    nmos, pmos = sg13g2.device_range("sg13_hv_nmos"), sg13g2.device_range("sg13_hv_pmos")
+    assert (nmos.min_width, nmos.max_width, nmos.min_length, nmos.max_length) == (0.3, 10, 0.45, 10)
+    assert (pmos.min_width, pmos.max_width, pmos.min_length, pmos.max_length) == (0.3, 10, 0.4, 10)
+
+
+def test_unknown_device_model(sg13g2):
+    with pytest.raises(KitError, match="no device model 'nokit_nmos'"):
+        sg13g2.device_range("nokit_nmos")
 
 
 def test_unknown_layer_and_rule(sg13g2):
@@ -39,19 +42,37 @@ def test_kit_folder_missing(tmp_path):
         Kit("ihp-sg13g2", tmp_path)
 
 
-def test_garbled_layer_table(tmp_path, sg13g2):
-    folder = tmp_path / "ihp-sg13g2" / "libs.tech" / "klayout"
-    (folder / "tech").mkdir(parents=True)
-    (folder / "python" / "sg13g2_pycell_lib").mkdir(parents=True)
-    (folder / "tech" / "sg13g2.lyp").write_text("<layer-properties><properties>garbled")
-    rules = sg13g2.klayout / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
-    (folder / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json").write_text(rules.read_text())
+def test_garbled_layer_table(kit_copy):
     with pytest.raises(KitError, match="no layer table"):
-        Kit("ihp-sg13g2", tmp_path)
+        kit_copy(layers="<layer-properties><properties>garbled")
+
+
+def test_range_entry_missing(kit_copy):
+    other = kit_copy({"nmosHV_maxL": None})
+    with pytest.raises(KitError, match="no rule 'nmosHV_maxL'"):
+        other.device_range("sg13_hv_nmos")
+
+
+@pytest.mark.parametrize("value", ["ten", "", "10", "-1u", "0u", "10um", "1e1u"])
+def test_range_entry_garbled(kit_copy, value):
+    other = kit_copy({"pmosHV_minW": value})
+    with pytest.raises(KitError, match="pmosHV_minW = .* is not a length"):
+        other.device_range("sg13_hv_pmos")
+
+
+def test_range_entry_upside_down(kit_copy):
+    other = kit_copy({"nmosHV_minL": "12u"})
+    with pytest.raises(KitError, match="minimum over its maximum"):
+        other.device_range("sg13_hv_nmos")
+
+
+def test_range_follows_the_kit(kit_copy):
+    other = kit_copy({"nmosHV_maxL": "8u"})
+    assert other.device_range("sg13_hv_nmos").max_length == 8
 
 
 def test_device_outline(sg13g2):
-    outline = sg13g2.outline("sg13_hv_nmos", "5u", "20u")
+    outline = sg13g2.outline("sg13_hv_nmos", "5u", "10u")
     assert outline.active.height() == 5000
-    assert outline.gate.width() == 20000
+    assert outline.gate.width() == 10000
     assert outline.strips[0].right < outline.gate.left < outline.gate.right < outline.strips[1].left

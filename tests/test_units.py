@@ -41,6 +41,20 @@ def test_minimum_just_past():
         length("Cell", "length", "0.445 um", 5, 0.45)
 
 
+def test_maximum_just_past():
+    assert length("Cell", "length", "10 um", 5, maximum_um=10)
+    with pytest.raises(FieldError, match="over the kit's maximum of 10 um"):
+        length("Cell", "length", "10.005 um", 5, maximum_um=10)
+
+
+@pytest.mark.parametrize("value", ["0.445 um", "10.005 um"])
+def test_range_just_past_names_both_ends(value):
+    assert length("Cell", "length", "0.45 um", 5, 0.45, 10)
+    assert length("Cell", "length", "10 um", 5, 0.45, 10)
+    with pytest.raises(FieldError, match=r"Cell\.length: .* is outside the kit's range of 0.45 to 10 um"):
+        length("Cell", "length", value, 5, 0.45, 10)
+
+
 def test_count():
     assert count("Cell", "units", 1) == 1
     for value in (0, -2, True, 1.0, "2"):

@@ -7,7 +7,7 @@ MACRO ring_p
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN ring_p 0 0 ;
-  SIZE 132.005 BY 12.210 ;
+  SIZE 72.005 BY 12.210 ;
   SYMMETRY X Y ;
   PIN VSS
     DIRECTION INOUT ;
@@ -16,11 +16,11 @@ MACRO ring_p
         LAYER Metal1 ;
           RECT 0.180 0.180 1.180 12.030 ;
         LAYER Metal1 ;
-          RECT 130.825 0.180 131.825 12.030 ;
+          RECT 70.825 0.180 71.825 12.030 ;
         LAYER Metal1 ;
-          RECT 1.180 0.180 130.825 1.180 ;
+          RECT 1.180 0.180 70.825 1.180 ;
         LAYER Metal1 ;
-          RECT 1.180 11.030 130.825 12.030 ;
+          RECT 1.180 11.030 70.825 12.030 ;
     END
   END VSS
   OBS

@@ -23,12 +23,12 @@ def mirror_top() -> HvMirror:
 
 
 def mirror_fold() -> HvMirror:
-    """Folding sinks M11 at node A and M12 at node A2, 10/20 um each, gate VBN."""
+    """Folding sinks M11 at node A and M12 at node A2, 10/10 um each, gate VBN."""
     return HvMirror(
         name="mirror_fold",
         model="sg13_hv_nmos",
         unit_width="5 um",
-        unit_length="20 um",
+        unit_length="10 um",
         branches=(Branch("M11", 2, "A"), Branch("M12", 2, "A2")),
         gate="VBN",
         ring="ring_p",
@@ -47,8 +47,9 @@ def ring_p() -> GuardRing:
 # Generator corner sizes
 # ------------------------------------------------------------------------------
 # Not part of wlreg.  They take the mirror generator to the kit's smallest
-# devices, to a 1:3 ratio, to three branches, to an nmos diode and to a lone
-# diode unit, so that sign-off sees every arrangement the regulator may ask for.
+# devices, to a 1:3 ratio, to three branches, to an nmos diode, to a lone
+# diode unit and to channels longer than one device may be, so that sign-off
+# sees every arrangement the regulator may ask for.
 
 def mirror_min_n() -> HvMirror:
     return replace(mirror_fold(), name="mirror_min_n", unit_width="0.3 um", unit_length="0.45 um",
@@ -82,6 +83,17 @@ def mirror_single() -> HvMirror:
                    branches=(Branch("MD", 1, "C"),), diode="MD", ring="ring_single")
 
 
+def mirror_series() -> HvMirror:
+    """Sinks of 10/20 um each, every 20 um channel two 5/10 um devices in series."""
+    return replace(mirror_fold(), name="mirror_series", series=2, ring="ring_series")
+
+
+def mirror_stack3() -> HvMirror:
+    return replace(mirror_top(), name="mirror_stack3", unit_width="1 um", unit_length="0.4 um",
+                   branches=(Branch("MD", 2, "C"), Branch("MO", 2, "B")), diode="MD", series=3,
+                   ring="ring_stack3")
+
+
 CELLS = {
     "mirror_top": mirror_top,
     "mirror_fold": mirror_fold,
@@ -96,4 +108,6 @@ SIZES = {
     "mirror_three": mirror_three,
     "mirror_diode_n": mirror_diode_n,
     "mirror_single": mirror_single,
+    "mirror_series": mirror_series,
+    "mirror_stack3": mirror_stack3,
 }

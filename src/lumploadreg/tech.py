@@ -21,8 +21,22 @@ DEVICES = {
 }
 
 
+# a PCell length parameter, such as 0.45u
+MICRONS = re.compile(r"([0-9]+(?:\.[0-9]*)?)u")
+
+
 class KitError(RuntimeError):
     """The process kit is missing, unsupported or unreadable."""
+
+
+@dataclass(frozen=True)
+class DeviceRange:
+    """Finger width and length that the kit documents for one device, in um."""
+
+    min_width: float
+    max_width: float
+    min_length: float
+    max_length: float
 
 
 @dataclass(frozen=True)
@@ -72,12 +86,23 @@ class Kit:
             raise KitError(f"kit {self.name!r} has no rule {name!r}")
         return int(round(float(self.rules[name]) * 1000))
 
-    def minimum(self, model: str, what: str) -> float:
-        """Smallest width or length of a device model, in um."""
-        key = f"{DEVICES[model]}_min{what}"
-        if key not in self.rules:
-            raise KitError(f"kit {self.name!r} has no rule {key!r}")
-        return float(str(self.rules[key]).rstrip("u"))
+    def device_range(self, model: str) -> DeviceRange:
+        """Documented finger width and length range of a device model, in um."""
+        if model not in DEVICES:
+            raise KitError(f"kit {self.name!r} has no device model {model!r}")
+        values = {}
+        for bound in ("minW", "maxW", "minL", "maxL"):
+            key = f"{DEVICES[model]}_{bound}"
+            if key not in self.rules:
+                raise KitError(f"kit {self.name!r} has no rule {key!r}")
+            text = str(self.rules[key]).strip()
+            match = MICRONS.fullmatch(text)
+            if not match or not float(match.group(1)) > 0:
+                raise KitError(f"kit {self.name!r}: rule {key} = {text!r} is not a length such as '10u'")
+            values[bound] = float(match.group(1))
+        if values["minW"] > values["maxW"] or values["minL"] > values["maxL"]:
+            raise KitError(f"kit {self.name!r}: {DEVICES[model]} range {values} has a minimum over its maximum")
+        return DeviceRange(values["minW"], values["maxW"], values["minL"], values["maxL"])
 
     # --------------------------------------------------------------------------
     # PCells

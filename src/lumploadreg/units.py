@@ -37,16 +37,23 @@ def quantity(owner: str, field: str, value: Any, dimension: str) -> Quantity:
     return value
 
 
-def length(owner: str, field: str, value: Any, grid_nm: int, minimum_um: float | None = None) -> Quantity:
-    """A positive length on the manufacturing grid, at least minimum_um."""
+def length(owner: str, field: str, value: Any, grid_nm: int, minimum_um: float | None = None,
+           maximum_um: float | None = None) -> Quantity:
+    """A positive length on the manufacturing grid, from minimum_um to maximum_um."""
     value = quantity(owner, field, value, "[length]")
     nm = value.to("nm").magnitude
     if not nm > 0:
         raise FieldError(owner, field, f"{value} is not a positive length")
     if abs(nm / grid_nm - round(nm / grid_nm)) > 1e-6:
         raise FieldError(owner, field, f"{value} is off the {grid_nm} nm manufacturing grid")
-    if minimum_um is not None and nm < minimum_um * 1000 - 1e-6:
-        raise FieldError(owner, field, f"{value} is under the kit's minimum of {minimum_um} um")
+    low = minimum_um is not None and nm < minimum_um * 1000 - 1e-6
+    high = maximum_um is not None and nm > maximum_um * 1000 + 1e-6
+    if (low or high) and minimum_um is not None and maximum_um is not None:
+        raise FieldError(owner, field, f"{value} is outside the kit's range of {minimum_um:g} to {maximum_um:g} um")
+    if low:
+        raise FieldError(owner, field, f"{value} is under the kit's minimum of {minimum_um:g} um")
+    if high:
+        raise FieldError(owner, field, f"{value} is over the kit's maximum of {maximum_um:g} um")
     return value
 
 

@@ -39,7 +39,11 @@ class Branch:
 
 @dataclass(frozen=True)
 class HvMirror:
-    """Ratioed mirror of one repeated hv unit device, interdigitated, in its guard ring."""
+    """Ratioed mirror of one repeated hv unit device, interdigitated, in its guard ring.
+
+    A unit is series devices of unit_length each in a stack, so a channel
+    longer than the kit allows for one device is drawn within its range.
+    """
 
     name: str
     model: str
@@ -49,6 +53,7 @@ class HvMirror:
     gate: str
     diode: str | None = None
     dummies: int = 1
+    series: int = 1
     ring: str = ""
     kit: Kit | None = None
 
@@ -60,12 +65,13 @@ class HvMirror:
             object.__setattr__(self, "kit", default_kit())
         if self.model not in DEVICES:
             raise FieldError(owner, "model", f"{self.model!r} is not one of {', '.join(DEVICES)}")
-        grid = self.kit.grid_nm
+        grid, span = self.kit.grid_nm, self.kit.device_range(self.model)
         object.__setattr__(self, "unit_width", length(
-            owner, "unit_width", self.unit_width, grid, self.kit.minimum(self.model, "W")))
+            owner, "unit_width", self.unit_width, grid, span.min_width, span.max_width))
         object.__setattr__(self, "unit_length", length(
-            owner, "unit_length", self.unit_length, grid, self.kit.minimum(self.model, "L")))
+            owner, "unit_length", self.unit_length, grid, span.min_length, span.max_length))
         count(owner, "dummies", self.dummies)
+        count(owner, "series", self.series)
         if not isinstance(self.branches, tuple) or not self.branches:
             raise FieldError(owner, "branches", "needs a tuple of at least one Branch")
         names = set()
@@ -122,23 +128,40 @@ class HvMirror:
         units = interleave({b.name: b.units for b in self.branches})
         return [DUMMY] * self.dummies + units + [DUMMY] * self.dummies
 
+    def slots(self) -> list[tuple[str, int, int]]:
+        """Drawn devices along the row as (unit, place in its stack, stack height).
+
+        A dummy is one device, however many a unit stacks.
+        """
+        return [(unit, 1, 1) if unit == DUMMY else (unit, place, self.series)
+                for unit in self.pattern()
+                for place in range(1, (1 if unit == DUMMY else self.series) + 1)]
+
     # --------------------------------------------------------------------------
     # SPICE
     # --------------------------------------------------------------------------
 
     def spice(self) -> str:
         size = f"w={spice_length(self.unit_width)} l={spice_length(self.unit_length)} ng=1"
+        stack = f" in stacks of {self.series}" if self.series > 1 else ""
         drain = {b.name: b.drain for b in self.branches}
-        lines = [f"* {self.name}: {self.model} mirror, unit {size}, order {' '.join(self.pattern())}",
+        lines = [f"* {self.name}: {self.model} mirror, unit {size}{stack}, order {' '.join(self.pattern())}",
                  f".subckt {self.name} {' '.join(self.ports)}"]
         numbers: dict[str, int] = {}
-        for unit in self.pattern():
-            numbers[unit] = numbers.get(unit, 0) + 1
+        for unit, place, height in self.slots():
+            if place == 1:
+                numbers[unit] = numbers.get(unit, 0) + 1
+            name = f"{unit}_{numbers[unit]}"
             if unit == DUMMY:
                 nets = [self.rail] * 4
             else:
-                nets = [drain[unit], self.gate, self.rail, self.rail]
-            lines.append(f"X{unit}_{numbers[unit]} {' '.join(nets)} {self.model} {size}")
+                # stack nodes counted from the rail
+                source = self.rail if place == 1 else f"{name}_n{place - 1}"
+                top = drain[unit] if place == height else f"{name}_n{place}"
+                nets = [top, self.gate, source, self.rail]
+            if height > 1:
+                name = f"{name}_{place}"
+            lines.append(f"X{name} {' '.join(nets)} {self.model} {size}")
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
 
@@ -155,7 +178,7 @@ class HvMirror:
         outline = kit.outline(self.model, width, gate_length)
         high = to_dbu(self.unit_width)
         pitch = snap(outline.active.width() + ROW_GAP, kit.grid_nm)
-        pattern = self.pattern()
+        slots = self.slots()
         plan = Plan(self.name)
         ports = {net: "SIGNAL" for net in self.ports}
         ports[self.rail] = "GROUND" if self.rail == "VSS" else "POWER"
@@ -166,19 +189,26 @@ class HvMirror:
         track_y = {net: -(TRACK_TOP + TRACK // 2 + k * (TRACK + TRACK_SPACE)) for k, net in enumerate(nets)}
         via, pad = kit.rule("V1_a"), kit.rule("V1_a") + 2 * kit.rule("V1_c1")
 
-        # units
+        # units, each stack joined strip to strip in Metal1 and only its ends on tracks
         drain = {b.name: b.drain for b in self.branches}
         gates = []
-        for index, unit in enumerate(pattern):
+        for index, (unit, place, height) in enumerate(slots):
             at = db.Trans(index * pitch, 0)
             plan.devices.append(Device(self.model, width, gate_length, at))
             source_strip, drain_strip = (s.transformed(at) for s in outline.strips)
-            strip_nets = [self.rail, self.rail if unit == DUMMY else drain[unit]]
+            strip_nets = [self.rail if place == 1 else None,
+                          (self.rail if unit == DUMMY else drain[unit]) if place == height else None]
             for strip, net in zip((source_strip, drain_strip), strip_nets):
+                if net is None:
+                    continue
                 x, y = strip.center().x, track_y[net]
                 plan.add("Metal1.drawing", db.Box(strip.left, y - pad // 2, strip.right, strip.bottom))
                 plan.add("Metal1.drawing", db.Box(x - pad // 2, y - pad // 2, x + pad // 2, y + pad // 2))
                 plan.add("Via1.drawing", db.Box(x - via // 2, y - via // 2, x + via // 2, y + via // 2))
+            if place < height:
+                following = outline.strips[0].transformed(db.Trans((index + 1) * pitch, 0))
+                plan.add("Metal1.drawing", db.Box(drain_strip.left, drain_strip.bottom,
+                                                  following.right, drain_strip.top))
             gate = outline.gate.transformed(at)
             gates.append(gate)
             self._gate_contact(plan, gate, high)
@@ -191,7 +221,7 @@ class HvMirror:
                 plan.add("Metal1.drawing", link)
 
         # gate bus over the real units
-        real = [gates[i] for i, unit in enumerate(pattern) if unit != DUMMY]
+        real = [gates[i] for i, (unit, _, _) in enumerate(slots) if unit != DUMMY]
         bus = plan.add("Metal1.drawing", db.Box(real[0].left, high + GATE_PAD[0], real[-1].right, high + GATE_PAD[1]))
         gate_y = bus.center().y
         via_x = bus.left + snap(min(GATE_VIA, bus.width() // 2), kit.grid_nm)

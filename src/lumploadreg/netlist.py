@@ -1,0 +1,204 @@
+# ==============================================================================
+# netlist.py   Size range scan of hv devices in SPICE netlists
+# ==============================================================================
+
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from .tech import Kit, KitError, kit as default_kit
+
+MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
+
+# a SPICE number with an optional scale suffix, such as 0.45u or 1e-6
+NUMBER = re.compile(r"([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[+-]?[0-9]+)?)(meg|[fpnumkgt])?", re.I)
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+          "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+# a name=value parameter, the value ending at a blank
+PARAMETER = re.compile(r"(?<!\S)([A-Za-z_]\w*)\s*=\s*([^\s=]*)(?=\s|$)")
+
+# comparison slack, a tenth of a nanometre
+TOLERANCE_UM = 1e-4
+
+
+class NetlistError(ValueError):
+    """A netlist line that cannot be read, so the scan cannot run."""
+
+
+@dataclass(frozen=True)
+class Device:
+    """One sg13_hv device instance, sizes in um."""
+
+    where: str
+    instance: str
+    model: str
+    width: float
+    length: float
+    fingers: int
+
+    @property
+    def finger_width(self) -> float:
+        return self.width / self.fingers
+
+
+# ------------------------------------------------------------------------------
+# Parsing
+# ------------------------------------------------------------------------------
+
+def spice_number(text: str) -> float:
+    """The value of a SPICE number such as 450n, or raise ValueError."""
+    match = NUMBER.fullmatch(text.strip())
+    if not match:
+        raise ValueError(f"{text!r} is not a SPICE number (scale suffixes f p n u m k meg g t only)")
+    return float(match.group(1)) * SCALES.get((match.group(2) or "").lower(), 1.0)
+
+
+def statements(text: str, source: str = "") -> list[tuple[int, str]]:
+    """Logical lines with their first line number, continuations joined and comments dropped."""
+    joined = []
+    for number, line in enumerate(text.splitlines(), start=1):
+
+        # inline comments, '$' only after a blank because net names can hold it
+        line = re.split(r";|(?:^|\s)\$", line, maxsplit=1)[0].rstrip()
+        stripped = line.lstrip()
+        if not stripped or stripped.startswith("*"):
+            continue
+
+        if stripped.startswith("+"):
+            if not joined:
+                raise NetlistError(f"{_where(source, number)}: continuation '+' with no line to continue")
+            first, previous = joined[-1]
+            joined[-1] = (first, f"{previous} {stripped[1:]}")
+        else:
+            joined.append((number, stripped))
+    return joined
+
+
+def devices(text: str, source: str = "") -> list[Device]:
+    """Every sg13_hv_nmos and sg13_hv_pmos instance of a netlist."""
+    found = []
+    for number, line in statements(text, source):
+        if line[0] not in "XxMm":
+            continue
+        where = _where(source, number)
+        instance = line.split()[0]
+
+        # name=value pairs, the rest are nodes and the model
+        parameters = {}
+        for key, value in PARAMETER.findall(line):
+            if key.lower() in parameters:
+                raise NetlistError(f"{where}: {instance} sets {key} twice")
+            parameters[key.lower()] = value
+        names = PARAMETER.sub(" ", line).split()[1:]
+        models = {name.lower() for name in names if name.lower() in MODELS}
+        if not models:
+            continue
+        if len(models) > 1:
+            raise NetlistError(f"{where}: {instance} names more than one device model")
+        if any("=" in name for name in names):
+            raise NetlistError(f"{where}: {instance} has a parameter that cannot be read ({line})")
+
+        # w is the total width of all fingers, ng defaults to one finger
+        sizes = {}
+        for key in ("w", "l"):
+            if key not in parameters:
+                raise NetlistError(f"{where}: {instance} has no {key}= parameter")
+            try:
+                sizes[key] = spice_number(parameters[key]) * 1e6
+            except ValueError as error:
+                raise NetlistError(f"{where}: {instance} {key}: {error}") from None
+            if not sizes[key] > 0:
+                raise NetlistError(f"{where}: {instance} {key}={parameters[key]} is not a positive length")
+        try:
+            fingers = spice_number(parameters.get("ng", "1"))
+        except ValueError as error:
+            raise NetlistError(f"{where}: {instance} ng: {error}") from None
+        if fingers < 1 or not fingers.is_integer():
+            raise NetlistError(f"{where}: {instance} ng={parameters['ng']} is not a whole number of fingers")
+
+        found.append(Device(where, instance, models.pop(), sizes["w"], sizes["l"], int(fingers)))
+    return found
+
+
+def _where(source: str, number: int) -> str:
+    return f"{source}:{number}" if source else f"line {number}"
+
+
+# ------------------------------------------------------------------------------
+# Range check
+# ------------------------------------------------------------------------------
+
+def range_problems(text: str, kit: Kit | None = None, source: str = "") -> list[str]:
+    """One line per device whose finger width or length is outside the kit's range."""
+    kit = kit or default_kit()
+    problems = []
+    for device in devices(text, source):
+        limits = kit.device_range(device.model)
+        faults = []
+        checks = (("finger width", device.finger_width, limits.min_width, limits.max_width),
+                  ("length", device.length, limits.min_length, limits.max_length))
+        for name, value, low, high in checks:
+            if value < low - TOLERANCE_UM or value > high + TOLERANCE_UM:
+                faults.append(f"{name} {value:g} um is outside {low:g} to {high:g} um")
+        if faults:
+            problems.append(f"{device.where}: {device.instance} {device.model} " + " and ".join(faults))
+    return problems
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def netlist_files(argument: str) -> list[Path]:
+    """The netlist itself, or every *.spice file of a folder."""
+    path = Path(argument)
+    if path.is_dir():
+        files = sorted(path.glob("*.spice"))
+        if not files:
+            raise NetlistError(f"{path}: folder holds no *.spice netlists")
+        return files
+    if not path.is_file():
+        raise NetlistError(f"{path}: no such netlist")
+    return [path]
+
+
+def main(argv: list[str] | None = None) -> int:
+    """python -m lumploadreg.netlist FILE|FOLDER ... prints every out-of-range device."""
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv:
+        print("usage: python -m lumploadreg.netlist FILE|FOLDER ...", file=sys.stderr)
+        return 2
+
+    unreadable = failed = False
+    for argument in argv:
+        try:
+            files = netlist_files(argument)
+        except NetlistError as error:
+            print(f"error {error}")
+            unreadable = True
+            continue
+        for path in files:
+            try:
+                text = path.read_text()
+                count = len(devices(text, str(path)))
+                problems = range_problems(text, source=str(path))
+            except NetlistError as error:
+                print(f"error {error}")
+                unreadable = True
+                continue
+            except (OSError, UnicodeDecodeError, KitError) as error:
+                print(f"error {path}: {error}")
+                unreadable = True
+                continue
+            for line in problems:
+                print(f"fail {line}")
+            failed = failed or bool(problems)
+            verdict = "fail" if problems else "pass"
+            print(f"{verdict} {path}: {count} sg13_hv devices, {len(problems)} outside the kit's range")
+    return 2 if unreadable else 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,62 @@
+# Written by lumploadreg (python -m lumploadreg) from the mirror_series object; do not edit.
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO mirror_series
+  CLASS BLOCK ;
+  ORIGIN 0 0 ;
+  FOREIGN mirror_series 0 0 ;
+  SIZE 117.125 BY 12.210 ;
+  SYMMETRY X Y ;
+  PIN A
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+        LAYER Metal2 ;
+          RECT 0.000 2.780 1.180 3.080 ;
+    END
+  END A
+  PIN A2
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+        LAYER Metal2 ;
+          RECT 0.000 2.180 1.180 2.480 ;
+    END
+  END A2
+  PIN VBN
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+        LAYER Metal2 ;
+          RECT 0.000 9.660 1.180 9.960 ;
+    END
+  END VBN
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+        LAYER Metal1 ;
+          RECT 0.180 0.180 1.180 12.030 ;
+        LAYER Metal1 ;
+          RECT 115.945 0.180 116.945 12.030 ;
+        LAYER Metal1 ;
+          RECT 1.180 0.180 115.945 1.180 ;
+        LAYER Metal1 ;
+          RECT 1.180 11.030 115.945 12.030 ;
+        LAYER Metal2 ;
+          RECT 0.000 3.380 1.180 3.680 ;
+    END
+  END VSS
+  OBS
+        LAYER Metal1 ;
+          RECT 1.180 1.180 115.945 11.030 ;
+        LAYER Metal2 ;
+          RECT 1.180 1.180 115.945 11.030 ;
+        LAYER Metal3 ;
+          RECT 1.180 1.180 115.945 11.030 ;
+  END
+END mirror_series
+
+END LIBRARY

@@ -14,14 +14,29 @@ the specification is open and listed in signoff/pending, with its reason.
 | Cell        | Content                                        | Sign-off |
 |-------------|------------------------------------------------|----------|
 | mirror_top  | M10 diode and M9, sg13_hv_pmos 2 x 5/4 um each, in ring_n | drc, lvs, lef, pex, rebuilt |
-| mirror_fold | M11 and M12, sg13_hv_nmos 2 x 5/20 um each, gate VBN, in ring_p | drc, lvs, lef, pex, rebuilt |
+| mirror_fold | M11 and M12, sg13_hv_nmos 2 x 5/10 um each, gate VBN, in ring_p | drc, lvs, lef, pex, rebuilt |
 | ring_n      | ntap ring to VIN of mirror_top, n-well inside | drc, lef, pex, rebuilt; lvs open |
 | ring_p      | ptap ring to VSS of mirror_fold               | drc, lef, pex, rebuilt; lvs open |
 
-Six more mirror cells, mirror_min_n, mirror_min_p, mirror_ratio3, mirror_three,
-mirror_diode_n and mirror_single, are not part of wlreg. They take the generator to
-the kit's smallest hv devices, a 1:3 ratio, three branches, an nmos diode and a
-lone diode unit, and pass through the same sign-off checks as the wlreg cells.
+Eight more mirror cells are not part of wlreg. They take the generator to the
+corners of what the regulator may ask for, and pass through the same sign-off
+checks as the wlreg cells. They are listed in the table below.
+
+| Cell           | Arrangement |
+|----------------|-------------|
+| mirror_min_n   | nmos at the kit's smallest device, 0.3/0.45 um |
+| mirror_min_p   | pmos diode at the kit's smallest device, 0.3/0.4 um |
+| mirror_ratio3  | 1:3 pmos diode mirror, two dummies at each end |
+| mirror_three   | three nmos branches of 2, 4 and 2 units |
+| mirror_diode_n | nmos diode of one unit beside two |
+| mirror_single  | one pmos diode unit alone |
+| mirror_series  | the sinks of mirror_fold with a 20 um channel, each two 5/10 um devices in series |
+| mirror_stack3  | pmos diode mirror whose units are stacks of three devices |
+
+The 1:3 mirror of mirror_ratio3 has two branches with an odd number of units, and
+one row cannot give both the same centroid. Its offset is measured from the GDS by
+tests/test_centroid.py and stays a listed miss in that file until the generator can
+draw two rows.
 
 The lvs check of signoff refuses a cell whose schematic holds no device, which a
 guard ring is. Both ring cells therefore stay open in signoff/pending. The closed
@@ -40,15 +55,39 @@ Two commands are needed, from the project's root:
     make        # views and sign-off
     make test   # unit tests and sign-off
 
+Both work on a fresh clone. make creates the Python environment .venv from
+pyproject.toml (with Python 3.11) when it is missing or older than pyproject.toml,
+and sets PDK=ihp-sg13g2 and, unless given, PDK_ROOT=/opt/pdk, because the machine
+defaults to another kit. `make test` draws every cell once and runs the unit tests
+on those views before sign-off.
+
 `make views` writes the GDS of every cell into build/gds and the SPICE and LEF
 views into build/views, then copies the SPICE and LEF views into views/, where they
 are committed. The sign-off configuration declares them as rebuilt views, so sign-off
 fails when a committed view differs from the one just built. GDS files are never
 committed.
 
-`.ci/run` installs the Python packages into .venv, checks that ngspice, klayout,
-magic, netgen, openvaf and signoff are present, and runs `make test`. It sets
-PDK=ihp-sg13g2, because the machine defaults to another kit.
+The machine tools that the project expects are given in the table below. None of
+them can be installed by pip.
+
+| Tool       | Used by |
+|------------|---------|
+| make       | every step |
+| python3.11 | the generator and the unit tests, in .venv |
+| ngspice    | mirror simulations in the unit tests, sign-off |
+| klayout    | sign-off DRC |
+| magic      | sign-off extraction |
+| netgen     | sign-off LVS |
+| openvaf    | the behavioural model, once it exists |
+| signoff    | `make signoff` |
+| ihp-sg13g2 | the kit under PDK_ROOT, for layers, PCells and models |
+
+`.ci/run` installs make from Debian where it is missing, checks every other tool
+and the kit first, and stops with `ci: missing on this machine: NAME` (or
+`ci: no ihp-sg13g2 kit under PDK_ROOT`) before anything runs. It then calls
+`make test`. Under make alone a missing tool stops the first step that calls it,
+with the shell's `No such file or directory` and make's error 127, and a missing
+ngspice fails the mirror simulation tests.
 
 ## 3 Sign-off
 
@@ -65,8 +104,15 @@ edited here.
 ## 4 Generator
 
 Each primitive is a frozen dataclass whose sizes are pint quantities, checked for
-dimension, sign, the kit's 5 nm manufacturing grid and the kit's smallest device
-when the object is built. One object writes a SPICE subcircuit, a GDS cell and a LEF
+dimension, sign and the kit's 5 nm manufacturing grid when the object is built.
+Every hv device must lie inside the range that the kit documents for its PCell, a
+finger width of 0.3 to 10 um and a length of 0.45 um (nmos) or 0.4 um (pmos) to
+10 um. The range is read from the kit's PCell technology file (the keys
+nmosHV_minW to pmosHV_maxL), and a size outside it is refused with a FieldError
+that names the field, the value and the range. A longer channel is drawn as a stack
+of devices in series (the series field of HvMirror), each inside the range.
+`python -m lumploadreg.netlist views/*.spice` scans every committed view for an hv
+device outside the range, and the unit tests run it. One object writes a SPICE subcircuit, a GDS cell and a LEF
 macro. The GDS is drawn with klayout.db and the kit's SG13_dev PCells, loaded in
 process, and the layers and rules are read from the kit under PDK_ROOT. gdstk is
 not used, because the kit's device PCells are KLayout PCells and only klayout.db
