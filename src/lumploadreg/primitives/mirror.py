@@ -41,8 +41,8 @@ class Branch:
 class HvMirror:
     """Ratioed mirror of one repeated hv unit device, interdigitated, in its guard ring.
 
-    A unit is series devices of unit_length each in a stack, so a channel
-    longer than the kit allows for one device is drawn within its range.
+    A unit is a stack of series devices of unit_length each, so a channel
+    longer than the kit allows for one device is drawn inside its range.
     """
 
     name: str
