@@ -34,7 +34,8 @@ def test_ratio3_offset_by_hand(built, sg13g2):
     # DUMMY DUMMY M9 M10 M9 M9 DUMMY DUMMY puts M10 (C) at slot 3, left of M9 (B) at (2 + 4 + 5) / 3
     centroids = branch_centroids(built / "gds" / "mirror_ratio3.gds", sg13g2)
     expected = 2 / 3 * pitch(mirror_ratio3(), sg13g2)
-    assert abs(centroids["B"] - centroids["C"] - expected) <= sg13g2.grid_nm
+    assert abs(centroids["B"][0] - centroids["C"][0] - expected) <= sg13g2.grid_nm
+    assert centroids["B"][1] == centroids["C"][1]
 
 
 # Two odd branches in one row cannot share a centroid, so this stays a listed miss.
@@ -59,7 +60,7 @@ def test_moved_diode_device(tmp_path, sg13g2, steps):
     write_gds(plan, sg13g2, gds)
 
     centroids = branch_centroids(gds, sg13g2)
-    assert centroids["G"] - centroids["B"] == steps * sg13g2.grid_nm
+    assert centroids["G"][0] - centroids["B"][0] == steps * sg13g2.grid_nm
     problems = centroid_problems(gds, sg13g2)
     if abs(steps) == 1:
         assert problems == []
@@ -80,7 +81,7 @@ def test_series_devices_counted(tmp_path, sg13g2):
     plan.devices[index] = replace(device, at=db.Trans(4 * sg13g2.grid_nm, 0) * device.at)
     write_gds(plan, sg13g2, gds)
     after = branch_centroids(gds, sg13g2)
-    assert after["A"] - before["A"] == sg13g2.grid_nm
+    assert after["A"][0] - before["A"][0] == sg13g2.grid_nm
     assert after["A2"] == before["A2"]
 
 

@@ -5,6 +5,8 @@
 from dataclasses import replace
 
 from .primitives.mirror import Branch, HvMirror
+from .primitives.pair import DiffPair, Half
+from .primitives.resistor import Resistor, ResistorArray
 from .primitives.ring import GuardRing
 
 
@@ -33,6 +35,34 @@ def mirror_fold() -> HvMirror:
         gate="VBN",
         ring="ring_p",
     )
+
+
+def pair_in() -> DiffPair:
+    """Input pair M1 (gate VREF, drain A) and M2 (gate FB, drain A2), 16/10 um each, four units of 4/10."""
+    return DiffPair(
+        name="pair_in",
+        unit_width="4 um",
+        unit_length="10 um",
+        units=4,
+        first=Half("M1", "A", "VREF"),
+        second=Half("M2", "A2", "FB"),
+        source="TAIL",
+    )
+
+
+def rdiv() -> ResistorArray:
+    """Divider R1 of 13 units from VOUT to FB over R2 of 12 units to VSS, units of about 10 kOhm."""
+    return ResistorArray(
+        name="rdiv",
+        unit_width="0.5 um",
+        unit_length="19.2 um",
+        resistors=(Resistor("R1", 13, "VOUT", "FB"), Resistor("R2", 12, "FB", "VSS")),
+    )
+
+
+def rbias() -> ResistorArray:
+    """RB of the beta multiplier, 10 units of rdiv's size from NRB to VSS."""
+    return replace(rdiv(), name="rbias", resistors=(Resistor("RB", 10, "NRB", "VSS"),), ring="")
 
 
 def ring_n() -> GuardRing:
@@ -99,6 +129,9 @@ CELLS = {
     "mirror_fold": mirror_fold,
     "ring_n": ring_n,
     "ring_p": ring_p,
+    "pair_in": pair_in,
+    "rdiv": rdiv,
+    "rbias": rbias,
 }
 
 SIZES = {

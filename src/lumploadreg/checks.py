@@ -3,12 +3,13 @@
 # ==============================================================================
 
 import sys
+from dataclasses import dataclass
 from itertools import combinations
 from pathlib import Path
 
 import klayout.db as db
 
-from .tech import DEVICES, Kit, kit as default_kit
+from .tech import DEVICES, RESISTORS, Kit, kit as default_kit
 
 
 class CheckError(RuntimeError):
@@ -77,118 +78,249 @@ def ring_problems(gds: Path, net: str, kit: Kit | None = None) -> list[str]:
 
 
 # ------------------------------------------------------------------------------
-# Mirror centroids
+# Nets
 # ------------------------------------------------------------------------------
 
-def _polygons(layout: db.Layout, cell: db.Cell, kit: Kit, name: str) -> list[db.Polygon]:
-    return list(_region(layout, cell, kit.layer(name)).each())
+# routing layers and the vias between them
+METALS = ("Metal1", "Metal2", "Metal3")
+VIAS = (("Via1", "Metal1", "Metal2"), ("Via2", "Metal2", "Metal3"))
 
 
-def _holding(polygons: list[db.Polygon], point: db.Point) -> int | None:
-    found = [k for k, polygon in enumerate(polygons) if polygon.inside(point)]
-    return found[0] if found else None
+class Nets:
+    """Metal pieces of a top cell joined through vias, with the labels of each net."""
+
+    def __init__(self, layout: db.Layout, top: db.Cell, kit: Kit):
+        self.pieces = {metal: list(_region(layout, top, kit.layer(f"{metal}.drawing")).each()) for metal in METALS}
+        self.parent = {(metal, k): (metal, k) for metal in METALS for k in range(len(self.pieces[metal]))}
+        for via, lower, upper in VIAS:
+            for cut in _region(layout, top, kit.layer(f"{via}.drawing")).each():
+                below, above = self.piece(lower, cut.bbox().center()), self.piece(upper, cut.bbox().center())
+                if below is not None and above is not None:
+                    self.parent[self.root(below)] = self.root(above)
+        self.labels: dict[tuple[str, int], set[str]] = {}
+        for metal in METALS:
+            index = layout.find_layer(*kit.layer(f"{metal}.text"))
+            for shape in (top.shapes(index).each() if index is not None else []):
+                piece = self.piece(metal, shape.text_pos) if shape.is_text() else None
+                if piece is not None:
+                    self.labels.setdefault(self.root(piece), set()).add(shape.text_string)
+
+    def piece(self, metal: str, point: db.Point) -> tuple[str, int] | None:
+        found = [k for k, polygon in enumerate(self.pieces[metal]) if polygon.inside(point)]
+        return (metal, found[0]) if found else None
+
+    def root(self, piece: tuple[str, int]) -> tuple[str, int]:
+        while self.parent[piece] != piece:
+            self.parent[piece] = self.parent[self.parent[piece]]
+            piece = self.parent[piece]
+        return piece
+
+    def net(self, point: db.Point) -> tuple[str, int] | None:
+        """The net of the Metal1 piece under a point."""
+        piece = self.piece("Metal1", point)
+        return None if piece is None else self.root(piece)
+
+    def names(self, net: tuple[str, int]) -> set[str]:
+        return self.labels.get(net, set())
+
+    def alone(self, net: tuple[str, int]) -> bool:
+        """A lone unlabelled Metal1 piece, such as the bridge inside a series stack."""
+        members = sum(1 for piece in self.parent if self.root(piece) == net)
+        return members == 1 and not self.names(net)
 
 
-def branch_centroids(gds: Path, kit: Kit | None = None) -> dict[str, float]:
-    """Mean x of the gate centres of every device stack draining to each net, in nm.
-
-    A stack is a run of devices joined right strip to left strip in Metal1
-    without a via. Its far strip must reach exactly one Metal2 track with a
-    Metal2 label, which names its drain. A stack whose far strip reaches the
-    same track as its near strip is tied off (a dummy) and left out.
-    """
-    kit = kit or default_kit()
+def _read_nets(gds: Path, kit: Kit) -> tuple[db.Layout, db.Cell, Nets]:
 
     # The PCell library must be registered before reading, so that device
-    # cells come back as PCell variants with their width and length.
+    # cells come back as PCell variants with their parameters.
     kit.library()
     layout, top = read_top(gds)
     if abs(layout.dbu - 0.001) > 1e-9:
         raise CheckError(f"{gds}: database unit {layout.dbu} um, expected 0.001")
-    models = {basic: model for model, basic in DEVICES.items()}
+    return layout, top, Nets(layout, top, kit)
 
-    # devices along the row
-    devices = []
+
+def _placed(layout: db.Layout, top: db.Cell, gds: Path, basics: dict[str, str], keys: tuple[str, ...]):
+    """Upright single PCell instances in the top cell whose basic name is in basics."""
     for instance in top.each_inst():
         cell = layout.cell(instance.cell_index)
-        if cell.basic_name() not in models:
+        if cell.basic_name() not in basics:
             continue
         where = f"{gds}: {cell.basic_name()} at {instance.trans.disp}"
         parameters = cell.pcell_parameters_by_name() if cell.is_pcell_variant() else {}
-        if not all(key in parameters for key in ("w", "l", "ng")) or str(parameters["ng"]) != "1":
-            raise CheckError(f"{where} is not a single-finger kit PCell ({parameters or 'no parameters'})")
+        if not all(key in parameters for key in keys):
+            raise CheckError(f"{where} is not a kit PCell with {', '.join(keys)} ({parameters or 'no parameters'})")
         if instance.is_complex() or instance.trans.rot != 0 or instance.is_regular_array():
             raise CheckError(f"{where} is rotated, mirrored, scaled or arrayed, not one upright device")
-        outline = kit.outline(models[cell.basic_name()], str(parameters["w"]), str(parameters["l"]))
-        gate = outline.gate.transformed(instance.trans)
-        strips = tuple(strip.transformed(instance.trans) for strip in outline.strips)
-        devices.append(((gate.left + gate.right) / 2, strips, where))
+        yield basics[cell.basic_name()], parameters, instance.trans, where
+
+
+# ------------------------------------------------------------------------------
+# Transistor centroids
+# ------------------------------------------------------------------------------
+
+def branch_centroids(gds: Path, kit: Kit | None = None) -> dict[str, tuple[float, float]]:
+    """Mean gate centre (x, y) of every device stack draining to each net, in nm.
+
+    A stack is a run of devices joined drain strip to source strip by a lone
+    Metal1 piece. Its far strip must lie on a net with exactly one label, which
+    names the branch. A stack whose far strip is on the same net as its near
+    strip is tied off (a dummy) and left out.
+    """
+    kit = kit or default_kit()
+    layout, top, nets = _read_nets(gds, kit)
+    models = {basic: model for model, basic in DEVICES.items()}
+
+    # devices with their gate centre and the nets of both strips
+    devices = []
+    for model, parameters, trans, where in _placed(layout, top, gds, models, ("w", "l", "ng")):
+        if str(parameters["ng"]) != "1":
+            raise CheckError(f"{where} is not a single-finger kit PCell (ng={parameters['ng']})")
+        outline = kit.outline(model, str(parameters["w"]), str(parameters["l"]))
+        gate = outline.gate.transformed(trans)
+        ends = [nets.net(strip.transformed(trans).center()) for strip in outline.strips]
+        if None in ends:
+            raise CheckError(f"{where}: a strip lies on no Metal1")
+        devices.append(((gate.left + gate.right) / 2, (gate.bottom + gate.top) / 2, ends[0], ends[1], where))
     if not devices:
         raise CheckError(f"{gds}: no nmosHV or pmosHV device in {top.name}")
-    devices.sort(key=lambda device: device[0])
+    devices.sort(key=lambda device: (device[1], device[0]))
 
-    # Metal1 pieces and the Metal2 tracks each reaches through Via1
-    metal1 = _polygons(layout, top, kit, "Metal1.drawing")
-    metal2 = _polygons(layout, top, kit, "Metal2.drawing")
-    tracks: dict[int, set[int]] = {}
-    for via in _polygons(layout, top, kit, "Via1.drawing"):
-        lower, upper = _holding(metal1, via.bbox().center()), _holding(metal2, via.bbox().center())
-        if lower is not None and upper is not None:
-            tracks.setdefault(lower, set()).add(upper)
-    labels: dict[int, set[str]] = {}
-    index = layout.find_layer(*kit.layer("Metal2.text"))
-    for shape in (top.shapes(index).each() if index is not None else []):
-        if shape.is_text():
-            track = _holding(metal2, shape.text_pos)
-            if track is not None:
-                labels.setdefault(track, set()).add(shape.text_string)
-
-    # near and far piece of every device
-    near = [_holding(metal1, strips[0].center()) for _, strips, _ in devices]
-    far = [_holding(metal1, strips[1].center()) for _, strips, _ in devices]
-    if None in near + far:
-        raise CheckError(f"{devices[(near + far).index(None) % len(devices)][2]}: a strip lies on no Metal1")
-
-    # stacks followed from the near strip on a track to the far strip on a track
-    gates: dict[str, list[float]] = {}
+    # stacks followed from a near strip on a routed net to a far strip on one
+    gates: dict[str, list[tuple[float, float]]] = {}
     visited = set()
     for start in range(len(devices)):
-        if not tracks.get(near[start]):
+        if nets.alone(devices[start][2]):
             continue
         stack = [start]
-        while not tracks.get(far[stack[-1]]):
-            following = [k for k in range(len(devices)) if k != stack[-1] and near[k] == far[stack[-1]]]
+        while nets.alone(devices[stack[-1]][3]):
+            following = [k for k in range(len(devices)) if k != stack[-1] and devices[k][2] == devices[stack[-1]][3]]
             if len(following) != 1 or following[0] in stack:
-                raise CheckError(f"{devices[stack[-1]][2]}: drain strip reaches no Metal2 track")
+                raise CheckError(f"{devices[stack[-1]][4]}: drain strip reaches no Metal2 track")
             stack.append(following[0])
         visited.update(stack)
-        source, drain = tracks[near[start]], tracks[far[stack[-1]]]
+        source, drain = devices[start][2], devices[stack[-1]][3]
         if drain == source:
             continue
-        names = set().union(*(labels.get(track, set()) for track in drain))
-        if len(drain) != 1 or len(names) != 1:
-            raise CheckError(f"{devices[stack[-1]][2]}: drain reaches {len(drain)} Metal2 tracks "
-                             f"labelled {sorted(names)}, expected one labelled track")
-        gates.setdefault(names.pop(), []).extend(devices[k][0] for k in stack)
-    lost = [devices[k][2] for k in range(len(devices)) if k not in visited]
+        names = nets.names(drain)
+        if len(names) != 1:
+            raise CheckError(f"{devices[stack[-1]][4]}: drain net carries labels {sorted(names)}, expected one")
+        gates.setdefault(next(iter(names)), []).extend(devices[k][:2] for k in stack)
+    lost = [devices[k][4] for k in range(len(devices)) if k not in visited]
     if lost:
-        raise CheckError(f"{lost[0]}: in no stack that starts on a Metal2 track ({len(lost)} such devices)")
+        raise CheckError(f"{lost[0]}: in no stack that starts on a routed net ({len(lost)} such devices)")
     if not gates:
         raise CheckError(f"{gds}: every device in {top.name} is tied off, no branch drains to a track")
-    return {net: sum(centres) / len(centres) for net, centres in gates.items()}
+    return {net: _mean(points) for net, points in gates.items()}
+
+
+def _mean(points: list[tuple[float, float]]) -> tuple[float, float]:
+    return sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points)
+
+
+# ------------------------------------------------------------------------------
+# Resistor chains
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Chain:
+    """Units in series between two labelled nets, with the centroid of their bodies in nm."""
+
+    start: str
+    end: str
+    units: int
+    centroid: tuple[float, float]
+
+
+def resistor_chains(gds: Path, kit: Kit | None = None) -> dict[str, Chain]:
+    """Every chain of resistor units between labelled nets, named START-END in label order.
+
+    A unit whose two heads share a net is tied off (a dummy) and left out. An
+    unlabelled net must join exactly two units.
+    """
+    kit = kit or default_kit()
+    layout, top, nets = _read_nets(gds, kit)
+
+    # units with their body centre and the nets of both heads
+    units = []
+    for model, parameters, trans, where in _placed(layout, top, gds, dict(RESISTORS), ("w", "l", "b")):
+        if str(parameters["b"]) != "0":
+            raise CheckError(f"{where} is bent (b={parameters['b']}), not a straight unit")
+        outline = kit.resistor_outline(model, str(parameters["w"]), str(parameters["l"]))
+        ends = [nets.net(head.transformed(trans).center()) for head in outline.heads]
+        if None in ends:
+            raise CheckError(f"{where}: a head lies on no Metal1")
+        body = outline.body.transformed(trans)
+        units.append(((body.left + body.right) / 2, (body.bottom + body.top) / 2, ends, where))
+    if not units:
+        raise CheckError(f"{gds}: no rppd unit in {top.name}")
+
+    # walk from every labelled net through unlabelled nets of two units
+    joined: dict[tuple[str, int], list[int]] = {}
+    for k, (_, _, ends, _) in enumerate(units):
+        if ends[0] != ends[1]:
+            for net in ends:
+                joined.setdefault(net, []).append(k)
+    for net, members in joined.items():
+        names = nets.names(net)
+        if len(names) > 1:
+            raise CheckError(f"{units[members[0]][3]}: a head's net carries labels {sorted(names)}")
+        if not names and len(members) != 2:
+            raise CheckError(f"{units[members[0]][3]}: an unlabelled net joins {len(members)} units, not two")
+    chains: dict[str, Chain] = {}
+    walked = set()
+    for net in sorted(joined, key=lambda net: sorted(nets.names(net))):
+        if not nets.names(net):
+            continue
+        for first in joined[net]:
+            if first in walked:
+                continue
+            path, here, unit = [], net, first
+            while True:
+                path.append(unit)
+                walked.add(unit)
+                ends = units[unit][2]
+                here = ends[1] if ends[0] == here else ends[0]
+                if nets.names(here):
+                    break
+                unit = next(k for k in joined[here] if k != unit)
+            start, end = sorted((next(iter(nets.names(net))), next(iter(nets.names(here)))))
+            name = f"{start}-{end}"
+            while name in chains:
+                name = f"{name}'"
+            chains[name] = Chain(start, end, len(path), _mean([units[k][:2] for k in path]))
+    if not chains:
+        raise CheckError(f"{gds}: every unit in {top.name} is tied off, no chain joins two labelled nets")
+    return chains
+
+
+# ------------------------------------------------------------------------------
+# Common centroid
+# ------------------------------------------------------------------------------
+
+def centroids(gds: Path, kit: Kit | None = None) -> dict[str, tuple[float, float]]:
+    """Centroid of each transistor branch, or of each resistor chain where the cell holds no transistor."""
+    kit = kit or default_kit()
+    kit.library()
+    layout, top = read_top(gds)
+    basics = {layout.cell(instance.cell_index).basic_name() for instance in top.each_inst()}
+    if basics & set(DEVICES.values()):
+        return branch_centroids(gds, kit)
+    if basics & set(RESISTORS.values()):
+        return {name: chain.centroid for name, chain in resistor_chains(gds, kit).items()}
+    raise CheckError(f"{gds}: no nmosHV, pmosHV or rppd device in {top.name}")
 
 
 def centroid_problems(gds: Path, kit: Kit | None = None) -> list[str]:
-    """One line for each pair of branches whose centroids differ by more than one grid step."""
+    """One line for each pair whose centroids differ by more than one grid step along x or y."""
     kit = kit or default_kit()
-    centroids = branch_centroids(gds, kit)
     problems = []
-    for (first, left), (second, right) in combinations(centroids.items(), 2):
-        offset = right - left
-        if abs(offset) > kit.grid_nm:
-            problems.append(f"{Path(gds).stem}: {first} centroid at {left / 1000:.4f} um, {second} at "
-                            f"{right / 1000:.4f} um, offset {offset / 1000:+.4f} um "
-                            f"over the {kit.grid_nm} nm grid step")
+    for (first, left), (second, right) in combinations(centroids(gds, kit).items(), 2):
+        offset = (right[0] - left[0], right[1] - left[1])
+        if max(abs(offset[0]), abs(offset[1])) > kit.grid_nm:
+            problems.append(f"{Path(gds).stem}: {first} centroid at ({left[0] / 1000:.4f}, {left[1] / 1000:.4f}) um, "
+                            f"{second} at ({right[0] / 1000:.4f}, {right[1] / 1000:.4f}) um, offset "
+                            f"({offset[0] / 1000:+.4f}, {offset[1] / 1000:+.4f}) um over the {kit.grid_nm} nm grid step")
     return problems
 
 

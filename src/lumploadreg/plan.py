@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .tech import Kit
+from .tech import RESISTORS, Kit
 
 # LEF metal names by drawing layer
 LEF_LAYERS = {
@@ -33,6 +33,11 @@ class Device:
     width: str
     length: str
     at: db.Trans
+
+    def extent(self, kit: Kit) -> db.Box:
+        if self.model in RESISTORS:
+            return kit.resistor_outline(self.model, self.width, self.length).extent.transformed(self.at)
+        return kit.outline(self.model, self.width, self.length).extent.transformed(self.at)
 
 
 @dataclass
@@ -80,7 +85,7 @@ class Plan:
         for _, shape in self.shapes:
             box += shape
         for device in self.devices:
-            box += kit.outline(device.model, device.width, device.length).extent.transformed(device.at)
+            box += device.extent(kit)
         for child, at in self.children:
             box += child.boundary(kit).transformed(at)
         return box
@@ -118,7 +123,10 @@ def _draw(plan: Plan, kit: Kit, layout: db.Layout, top: bool) -> db.Cell:
     for layer, box in plan.shapes:
         cell.shapes(layout.layer(*kit.layer(layer))).insert(box)
     for device in plan.devices:
-        pcell = kit.device_cell(layout, device.model, device.width, device.length)
+        if device.model in RESISTORS:
+            pcell = kit.resistor_cell(layout, device.model, device.width, device.length)
+        else:
+            pcell = kit.device_cell(layout, device.model, device.width, device.length)
         cell.insert(db.CellInstArray(pcell.cell_index(), device.at))
     for child, at in plan.children:
         sub = _draw(child, kit, layout, top=False)

@@ -19,10 +19,13 @@ DEVICES = {
     "sg13_hv_nmos": "nmosHV",
     "sg13_hv_pmos": "pmosHV",
 }
+RESISTORS = {
+    "rppd": "rppd",
+}
 
-
-# a PCell length parameter, such as 0.45u
-MICRONS = re.compile(r"([0-9]+(?:\.[0-9]*)?)u")
+# a PCell length parameter, such as 0.45u, or 1m for a millimetre
+MICRONS = re.compile(r"([0-9]+(?:\.[0-9]*)?)(u|m)")
+SCALE_UM = {"u": 1.0, "m": 1000.0}
 
 
 class KitError(RuntimeError):
@@ -48,6 +51,15 @@ class DeviceOutline:
     gate: db.Box
     oxide: db.Box
     implant: db.Box | None
+    extent: db.Box
+
+
+@dataclass(frozen=True)
+class ResistorOutline:
+    """Drawn extent of one straight resistor unit, in nm from its origin."""
+
+    body: db.Box
+    heads: tuple[db.Box, db.Box]
     extent: db.Box
 
 
@@ -88,20 +100,21 @@ class Kit:
 
     def device_range(self, model: str) -> DeviceRange:
         """Documented finger width and length range of a device model, in um."""
-        if model not in DEVICES:
+        cells = DEVICES | RESISTORS
+        if model not in cells:
             raise KitError(f"kit {self.name!r} has no device model {model!r}")
         values = {}
         for bound in ("minW", "maxW", "minL", "maxL"):
-            key = f"{DEVICES[model]}_{bound}"
+            key = f"{cells[model]}_{bound}"
             if key not in self.rules:
                 raise KitError(f"kit {self.name!r} has no rule {key!r}")
             text = str(self.rules[key]).strip()
             match = MICRONS.fullmatch(text)
             if not match or not float(match.group(1)) > 0:
                 raise KitError(f"kit {self.name!r}: rule {key} = {text!r} is not a length such as '10u'")
-            values[bound] = float(match.group(1))
+            values[bound] = float(match.group(1)) * SCALE_UM[match.group(2)]
         if values["minW"] > values["maxW"] or values["minL"] > values["maxL"]:
-            raise KitError(f"kit {self.name!r}: {DEVICES[model]} range {values} has a minimum over its maximum")
+            raise KitError(f"kit {self.name!r}: {cells[model]} range {values} has a minimum over its maximum")
         return DeviceRange(values["minW"], values["maxW"], values["minL"], values["maxL"])
 
     # --------------------------------------------------------------------------
@@ -143,6 +156,19 @@ class Kit:
         """Active, source and drain strips and gate of one drawn device."""
         return _outline(self, model, width, length)
 
+    def resistor_cell(self, layout: db.Layout, model: str, width: str, length: str) -> db.Cell:
+        """A straight resistor PCell variant, no bends, in the given layout."""
+        if model not in RESISTORS:
+            raise KitError(f"kit {self.name!r} has no resistor model {model!r}")
+        cell = layout.create_cell(RESISTORS[model], "SG13_dev", {"w": width, "l": length, "b": "0"})
+        if cell is None:
+            raise KitError(f"kit {self.name!r}: PCell {RESISTORS[model]} did not draw")
+        return cell
+
+    def resistor_outline(self, model: str, width: str, length: str) -> ResistorOutline:
+        """Body and the Metal1 heads, lower first, of one drawn resistor unit."""
+        return _resistor_outline(self, model, width, length)
+
 
 @cache
 def _outline(kit: Kit, model: str, width: str, length: str) -> DeviceOutline:
@@ -162,6 +188,20 @@ def _outline(kit: Kit, model: str, width: str, length: str) -> DeviceOutline:
     implant = region("pSD.drawing")
     return DeviceOutline(active.bbox(), (strips[0].bbox(), strips[1].bbox()), gate.bbox(), oxide.bbox(),
                          implant.bbox() if not implant.is_empty() else None, cell.bbox())
+
+
+@cache
+def _resistor_outline(kit: Kit, model: str, width: str, length: str) -> ResistorOutline:
+    layout = kit.layout()
+    cell = kit.resistor_cell(layout, model, width, length)
+    index = layout.find_layer(*kit.layer("Metal1.drawing"))
+    heads = sorted((polygon.bbox() for polygon in db.Region(cell.begin_shapes_rec(index)).merged().each()),
+                   key=lambda box: box.bottom)
+    index = layout.find_layer(*kit.layer("PolyRes.drawing"))
+    body = db.Region(cell.begin_shapes_rec(index)).merged() if index is not None else db.Region()
+    if len(heads) != 2 or body.count() != 1:
+        raise KitError(f"kit {kit.name!r}: {RESISTORS[model]} w={width} l={length} has an unexpected drawing")
+    return ResistorOutline(body.bbox(), (heads[0], heads[1]), cell.bbox())
 
 
 def _read_layers(path: Path) -> dict[str, tuple[int, int]]:

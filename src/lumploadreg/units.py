@@ -2,12 +2,16 @@
 # units.py   Quantities with units and their field checks
 # ==============================================================================
 
+import re
 from typing import Any
 
 import pint
 
 ureg = pint.UnitRegistry()
 Quantity = ureg.Quantity
+
+# a plain SPICE net or instance name
+NET = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 
 
 class FieldError(ValueError):

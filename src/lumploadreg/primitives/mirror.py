@@ -2,28 +2,21 @@
 # mirror.py   Ratioed hv current mirror primitive
 # ==============================================================================
 
-import re
 from dataclasses import dataclass
 from typing import Any
 
 import klayout.db as db
 
-from ..plan import Device, Pin, Plan, contact_row, snap
+from ..plan import Device, Pin, Plan, snap
 from ..tech import DEVICES, Kit
-from ..units import FieldError, count, length, spice_length, to_dbu
+from ..units import NET, FieldError, count, length, spice_length, to_dbu
+from .draw import (CLEARANCE, GATE_PAD, ROW_GAP, TRACK, TRACK_SPACE, TRACK_TOP, drop, gate_contact, square,
+                   tie_gate, via_pad)
 from .ring import GuardRing
 
-NET = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 DUMMY = "DUMMY"
 
-# drawing pitches of this generator, nm
-ROW_GAP = 600
-TRACK = 300
-TRACK_SPACE = 300
-TRACK_TOP = 600
-CLEARANCE = 1000
-GATE_PAD = (400, 660)
-POLY_TOP = 750
+# drawing pitches of the mirror, nm
 GATE_VIA = 400
 STRAP = 700
 
@@ -187,7 +180,7 @@ class HvMirror:
         # tracks below the row, rail first
         nets = [self.rail] + self.drains
         track_y = {net: -(TRACK_TOP + TRACK // 2 + k * (TRACK + TRACK_SPACE)) for k, net in enumerate(nets)}
-        via, pad = kit.rule("V1_a"), kit.rule("V1_a") + 2 * kit.rule("V1_c1")
+        via, pad = kit.rule("V1_a"), via_pad(kit)
 
         # units, each stack joined strip to strip in Metal1 and only its ends on tracks
         drain = {b.name: b.drain for b in self.branches}
@@ -199,33 +192,24 @@ class HvMirror:
             strip_nets = [self.rail if place == 1 else None,
                           (self.rail if unit == DUMMY else drain[unit]) if place == height else None]
             for strip, net in zip((source_strip, drain_strip), strip_nets):
-                if net is None:
-                    continue
-                x, y = strip.center().x, track_y[net]
-                plan.add("Metal1.drawing", db.Box(strip.left, y - pad // 2, strip.right, strip.bottom))
-                plan.add("Metal1.drawing", db.Box(x - pad // 2, y - pad // 2, x + pad // 2, y + pad // 2))
-                plan.add("Via1.drawing", db.Box(x - via // 2, y - via // 2, x + via // 2, y + via // 2))
+                if net is not None:
+                    drop(plan, kit, strip, track_y[net])
             if place < height:
                 following = outline.strips[0].transformed(db.Trans((index + 1) * pitch, 0))
                 plan.add("Metal1.drawing", db.Box(drain_strip.left, drain_strip.bottom,
                                                   following.right, drain_strip.top))
             gate = outline.gate.transformed(at)
             gates.append(gate)
-            self._gate_contact(plan, gate, high)
+            gate_contact(plan, kit, gate, high)
             if unit == DUMMY:
-                left_end = index < self.dummies
-                strip = source_strip if left_end else drain_strip
-                plan.add("Metal1.drawing", db.Box(strip.left, high, strip.right, high + GATE_PAD[1]))
-                link = db.Box(strip.left if left_end else gate.left, high + GATE_PAD[0],
-                              gate.right if left_end else strip.right, high + GATE_PAD[1])
-                plan.add("Metal1.drawing", link)
+                tie_gate(plan, gate, source_strip if index < self.dummies else drain_strip, high)
 
         # gate bus over the real units
         real = [gates[i] for i, (unit, _, _) in enumerate(slots) if unit != DUMMY]
         bus = plan.add("Metal1.drawing", db.Box(real[0].left, high + GATE_PAD[0], real[-1].right, high + GATE_PAD[1]))
         gate_y = bus.center().y
         via_x = bus.left + snap(min(GATE_VIA, bus.width() // 2), kit.grid_nm)
-        plan.add("Via1.drawing", db.Box(via_x - via // 2, gate_y - via // 2, via_x + via // 2, gate_y + via // 2))
+        square(plan, "Via1.drawing", via_x, gate_y, via)
 
         # The kit's PCells draw oxide and implant per device with gaps under the
         # minimum space between them, so both are filled across the whole row.
@@ -260,14 +244,14 @@ class HvMirror:
             diode_y = track_y[self.gate]
             plan.add("Metal2.drawing", db.Box(via_x - pad // 2, stub_low, strap_x + TRACK // 2, stub_high))
             for y in (gate_y, diode_y):
-                plan.add("Via2.drawing", db.Box(strap_x - via // 2, y - via // 2, strap_x + via // 2, y + via // 2))
+                square(plan, "Via2.drawing", strap_x, y, via)
             plan.add("Metal3.drawing", db.Box(strap_x - TRACK // 2, diode_y - pad // 2,
                                               strap_x + TRACK // 2, stub_high))
 
         # rail track to the ring's west side
         side = ring.sides()[0].transformed(db.Trans(region.left, region.bottom))
         x, y = side.center().x, track_y[self.rail]
-        plan.add("Via1.drawing", db.Box(x - via // 2, y - via // 2, x + via // 2, y + via // 2))
+        square(plan, "Via1.drawing", x, y, via)
         for box in ring.sides():
             plan.pins.append(Pin(self.rail, "Metal1.drawing", box.transformed(db.Trans(region.left, region.bottom))))
         plan.pins.append(Pin(self.rail, "Metal2.drawing", db.Box(west, y - TRACK // 2, region.left, y + TRACK // 2)))
@@ -282,17 +266,6 @@ class HvMirror:
 
     def _ring(self, region: db.Box) -> GuardRing:
         return GuardRing(self.ring, self.tap, f"{region.width()} nm", f"{region.height()} nm", kit=self.kit)
-
-    def _gate_contact(self, plan: Plan, gate: db.Box, high: int) -> None:
-        kit = self.kit
-        size, space = kit.rule("Cnt_a"), kit.rule("Cnt_b")
-        plan.add("GatPoly.drawing", db.Box(gate.left, high, gate.right, high + POLY_TOP))
-        band = db.Box(gate.left, high + GATE_PAD[0], gate.right, high + GATE_PAD[1])
-        enclosure = kit.rule("Cnt_d")
-        row = db.Box(gate.left, band.center().y - size // 2 - enclosure, gate.right, band.center().y + size // 2 + enclosure)
-        for box in contact_row(row, size, space, enclosure, kit.grid_nm, horizontal=True):
-            plan.add("Cont.drawing", box)
-        plan.add("Metal1.drawing", band)
 
 
 def interleave(units: dict[str, int]) -> list[str]:

@@ -9,14 +9,18 @@ import klayout.db as db
 
 from ..plan import Pin, Plan, contact_row
 from ..tech import Kit
-from ..units import FieldError, length, to_dbu
+from ..units import NET, FieldError, length, to_dbu
 
 TAPS = {"ptap": "VSS", "ntap": "VIN"}
 
 
 @dataclass(frozen=True)
 class GuardRing:
-    """A closed substrate (ptap) or n-well (ntap) tap ring around a region."""
+    """A closed substrate (ptap) or n-well (ntap) tap ring around a region.
+
+    An ntap ring ties its n-well to VIN unless another net is named, such as
+    the common source of a pair in its own well.
+    """
 
     name: str
     tap: str
@@ -24,6 +28,7 @@ class GuardRing:
     height: Any
     ring_width: Any = "1 um"
     kit: Kit | None = None
+    net: str = ""
 
     def __post_init__(self):
         from ..tech import kit as default_kit
@@ -33,15 +38,17 @@ class GuardRing:
             object.__setattr__(self, "kit", default_kit())
         if self.tap not in TAPS:
             raise FieldError(owner, "tap", f"{self.tap!r} is neither 'ptap' nor 'ntap'")
+        if not self.net:
+            object.__setattr__(self, "net", TAPS[self.tap])
+        if self.tap == "ptap" and self.net != TAPS["ptap"]:
+            raise FieldError(owner, "net", f"a ptap ring ties the substrate, which is {TAPS['ptap']}, not {self.net!r}")
+        if not NET.match(str(self.net)):
+            raise FieldError(owner, "net", f"{self.net!r} is not a plain net name")
         grid = self.kit.grid_nm
         tap_minimum = self.kit.rule("Cnt_a") + 2 * self.kit.rule("Cnt_c")
         for name in ("width", "height"):
             object.__setattr__(self, name, length(owner, name, getattr(self, name), grid, tap_minimum / 1000))
         object.__setattr__(self, "ring_width", length(owner, "ring_width", self.ring_width, grid, tap_minimum / 1000))
-
-    @property
-    def net(self) -> str:
-        return TAPS[self.tap]
 
     # --------------------------------------------------------------------------
     # Geometry
