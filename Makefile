@@ -31,13 +31,15 @@ $(VENV)/installed: pyproject.toml
 # Views
 # ------------------------------------------------------------------------------
 
-# generated views, build/ only
+# generated views and primitive tables, build/ only
 build: $(VENV)/installed
 	$(PYTHON) -m lumploadreg --gds build/gds --views build/views
+	$(PYTHON) -m lumploadreg.doc build/doc/primitives.rst
 
-# committed SPICE and LEF views
+# committed SPICE and LEF views and doc/primitives.rst
 views: build
 	cp build/views/*.spice build/views/*.lef views/
+	cp build/doc/primitives.rst doc/primitives.rst
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

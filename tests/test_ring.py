@@ -108,3 +108,21 @@ def test_ring_netlist_has_only_its_port():
 def test_ring_fields(change, field):
     with pytest.raises(FieldError, match=rf"GuardRing ring_p\.{field}"):
         replace(ring_p(), **change)
+
+
+def test_ring_of_its_own_well(tmp_path, sg13g2):
+    ring = replace(ring_n(), name="ring_tail", net="TAIL")
+    assert ring.spice().splitlines()[1] == ".subckt ring_tail TAIL"
+    path = write(ring.draw(), sg13g2, tmp_path, "ring_tail")
+    assert ring_problems(path, "TAIL", sg13g2) == []
+    assert len(ring_problems(path, "VIN", sg13g2)) == 1
+
+
+@pytest.mark.parametrize("ring, net, message", [
+    (ring_p, "TAIL", "ties the substrate"),
+    (ring_n, "1TAIL", "not a plain net name"),
+    (ring_n, "TAIL B", "not a plain net name"),
+])
+def test_ring_net_refused(ring, net, message):
+    with pytest.raises(FieldError, match=rf"\.net: .*{message}"):
+        replace(ring(), net=net)

@@ -76,3 +76,45 @@ def test_device_outline(sg13g2):
     assert outline.active.height() == 5000
     assert outline.gate.width() == 10000
     assert outline.strips[0].right < outline.gate.left < outline.gate.right < outline.strips[1].left
+
+
+# ------------------------------------------------------------------------------
+# rppd unit
+# ------------------------------------------------------------------------------
+
+def test_rppd_range_from_the_kit(sg13g2):
+    rppd = sg13g2.device_range("rppd")
+    assert (rppd.min_width, rppd.max_width, rppd.min_length, rppd.max_length) == (0.5, 1000, 0.5, 1000)
+
+
+def test_range_in_millimetres(kit_copy):
+    assert kit_copy({"rppd_maxL": "2m"}).device_range("rppd").max_length == 2000
+
+
+def test_rppd_outline(sg13g2):
+    outline = sg13g2.resistor_outline("rppd", "0.5u", "19.2u")
+    assert (outline.body.width(), outline.body.height()) == (500, 19200)
+    assert outline.heads[0].top <= outline.body.bottom < outline.body.top <= outline.heads[1].bottom
+
+
+@pytest.mark.parametrize("width, length, ohms", [(0.5, 19.2, 10005.61), (1.0, 19.2, 5032.23)])
+def test_unit_resistance(sg13g2, width, length, ohms):
+    # 260 l / (w + 0.006) + 2 x 35 / w, lengths in um
+    assert sg13g2.resistance("rppd", width, length) == pytest.approx(ohms, abs=0.01)
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("rppdG2_rspec", None, "no rule 'rppdG2_rspec'"),
+    ("rppdG2_rspec", "abc", "is not a positive number"),
+    ("rppdG2_rspec", "-260", "is not a positive number"),
+    ("rppd_rzspec", "-35e-6", "is not a non-negative number"),
+    ("rppdG2_lwd", "0.006um", "is not a non-negative number"),
+])
+def test_resistance_entry_missing_or_garbled(kit_copy, key, value, message):
+    with pytest.raises(KitError, match=message):
+        kit_copy({key: value}).resistance("rppd", 0.5, 19.2)
+
+
+def test_unknown_resistor_model(sg13g2):
+    with pytest.raises(KitError, match="no resistor model 'nokit_rppd'"):
+        sg13g2.resistance("nokit_rppd", 0.5, 19.2)

@@ -76,10 +76,11 @@ def ring_p() -> GuardRing:
 # ------------------------------------------------------------------------------
 # Generator corner sizes
 # ------------------------------------------------------------------------------
-# Not part of wlreg.  They take the mirror generator to the kit's smallest
+# Not part of wlreg.  They take the generators to the kit's smallest
 # devices, to a 1:3 ratio, to three branches, to an nmos diode, to a lone
-# diode unit and to channels longer than one device may be, so that sign-off
-# sees every arrangement the regulator may ask for.
+# diode unit, to channels longer than one device may be, to a pair of eight
+# units and to a string of three resistors, so that sign-off sees every
+# arrangement the regulator may ask for.
 
 def mirror_min_n() -> HvMirror:
     return replace(mirror_fold(), name="mirror_min_n", unit_width="0.3 um", unit_length="0.45 um",
@@ -124,6 +125,27 @@ def mirror_stack3() -> HvMirror:
                    ring="ring_stack3")
 
 
+def pair_min() -> DiffPair:
+    return replace(pair_in(), name="pair_min", unit_width="0.3 um", unit_length="0.4 um", ring="")
+
+
+def pair_eight() -> DiffPair:
+    return replace(pair_in(), name="pair_eight", unit_width="2 um", unit_length="1 um", units=8, dummies=2,
+                   ring="")
+
+
+def rarray_min() -> ResistorArray:
+    return replace(rdiv(), name="rarray_min", unit_width="0.5 um", unit_length="0.5 um",
+                   resistors=(Resistor("RA", 2, "T", "M"), Resistor("RB", 2, "M", "VSS")), ring="")
+
+
+def rarray_three() -> ResistorArray:
+    """A lone odd unit in the middle of a string of three resistors."""
+    return replace(rdiv(), name="rarray_three", unit_width="1 um", unit_length="5 um",
+                   resistors=(Resistor("RA", 1, "T", "M1"), Resistor("RB", 4, "M1", "M2"),
+                              Resistor("RC", 6, "M2", "VSS")), ring="")
+
+
 CELLS = {
     "mirror_top": mirror_top,
     "mirror_fold": mirror_fold,
@@ -143,4 +165,8 @@ SIZES = {
     "mirror_single": mirror_single,
     "mirror_series": mirror_series,
     "mirror_stack3": mirror_stack3,
+    "pair_min": pair_min,
+    "pair_eight": pair_eight,
+    "rarray_min": rarray_min,
+    "rarray_three": rarray_three,
 }

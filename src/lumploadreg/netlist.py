@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .tech import Kit, KitError, kit as default_kit
+from .tech import RESISTORS, Kit, KitError, kit as default_kit
 
 MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 
@@ -21,6 +21,9 @@ PARAMETER = re.compile(r"(?<!\S)([A-Za-z_]\w*)\s*=\s*([^\s=]*)(?=\s|$)")
 
 # comparison slack, a tenth of a nanometre
 TOLERANCE_UM = 1e-4
+
+# relative slack of a divider ratio, under what one 5 nm grid step of one unit moves
+RATIO_TOLERANCE = 1e-6
 
 
 class NetlistError(ValueError):
@@ -145,6 +148,106 @@ def range_problems(text: str, kit: Kit | None = None, source: str = "") -> list[
         if faults:
             problems.append(f"{device.where}: {device.instance} {device.model} " + " and ".join(faults))
     return problems
+
+
+# ------------------------------------------------------------------------------
+# Resistor chains
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Unit:
+    """One straight resistor instance, sizes in um."""
+
+    where: str
+    instance: str
+    model: str
+    ends: tuple[str, str]
+    body: str
+    width: float
+    length: float
+
+
+def resistor_units(text: str, source: str = "") -> list[Unit]:
+    """Every rppd instance of a netlist, with both ends and the substrate node."""
+    found = []
+    for number, line in statements(text, source):
+        if line[0] not in "Xx":
+            continue
+        where = _where(source, number)
+        names = PARAMETER.sub(" ", line).split()
+        if len(names) < 2 or names[-1].lower() not in RESISTORS:
+            continue
+        instance, nodes, model = names[0], names[1:-1], names[-1].lower()
+        if len(nodes) != 3:
+            raise NetlistError(f"{where}: {instance} {model} has {len(nodes)} nodes, expected two ends and the substrate")
+        parameters = {key.lower(): value for key, value in PARAMETER.findall(line)}
+        sizes = {}
+        for key in ("w", "l"):
+            try:
+                sizes[key] = spice_number(parameters[key]) * 1e6
+            except KeyError:
+                raise NetlistError(f"{where}: {instance} has no {key}= parameter") from None
+            except ValueError as error:
+                raise NetlistError(f"{where}: {instance} {key}: {error}") from None
+            if not sizes[key] > 0:
+                raise NetlistError(f"{where}: {instance} {key}={parameters[key]} is not a positive length")
+        if parameters.get("b", "0") not in ("0", "0.0"):
+            raise NetlistError(f"{where}: {instance} has b={parameters['b']}, only straight units are read")
+        found.append(Unit(where, instance, model, (nodes[0], nodes[1]), nodes[2], sizes["w"], sizes["l"]))
+    return found
+
+
+def chain_resistance(text: str, start: str, end: str, kit: Kit | None = None, source: str = "") -> float:
+    """Nominal resistance in ohm of the series chain of units from net start to net end.
+
+    Units with both ends on one net are dummies and are left out. Every net
+    inside the chain must join exactly two units.
+    """
+    kit = kit or default_kit()
+    units = [unit for unit in resistor_units(text, source) if unit.ends[0] != unit.ends[1]]
+    joined: dict[str, list[int]] = {}
+    for k, unit in enumerate(units):
+        for net in unit.ends:
+            joined.setdefault(net, []).append(k)
+    label = source or "netlist"
+    if start not in joined:
+        raise NetlistError(f"{label}: no resistor unit ends on {start}")
+
+    # walk each unit on start through nets of two units, keep the walks that reach end
+    reached, stops = [], []
+    for first in joined[start]:
+        total, here, unit = 0.0, start, first
+        while True:
+            total += kit.resistance(units[unit].model, units[unit].width, units[unit].length)
+            ends = units[unit].ends
+            here = ends[1] if ends[0] == here else ends[0]
+            following = [k for k in joined[here] if k != unit]
+            if here == end:
+                reached.append(total)
+                break
+            if here == start or len(following) != 1:
+                stops.append(here)
+                break
+            unit = following[0]
+    if len(reached) != 1:
+        raise NetlistError(f"{label}: {len(reached)} chains of units join {start} to {end}, expected one "
+                           f"(other walks stop at {', '.join(stops) or 'no net'})")
+    return reached[0]
+
+
+def divider_ratio(text: str, top: str, tap: str, bottom: str, kit: Kit | None = None, source: str = "") -> float:
+    """Upper over lower resistance of a divider from top through tap to bottom."""
+    return chain_resistance(text, top, tap, kit, source) / chain_resistance(text, tap, bottom, kit, source)
+
+
+def divider_problems(text: str, top: str, tap: str, bottom: str, expected: float, kit: Kit | None = None,
+                     source: str = "") -> list[str]:
+    """One line when the divider ratio differs from expected by more than RATIO_TOLERANCE of it."""
+    ratio = divider_ratio(text, top, tap, bottom, kit, source)
+    if abs(ratio / expected - 1) > RATIO_TOLERANCE:
+        return [f"{source or 'netlist'}: {top}-{tap} over {tap}-{bottom} is {ratio:.6f}, "
+                f"expected {expected:.6f} within {RATIO_TOLERANCE:g} of it"]
+    return []
 
 
 # ------------------------------------------------------------------------------

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import json
+import math
 import os
 import re
 import sys
@@ -26,6 +27,10 @@ RESISTORS = {
 # a PCell length parameter, such as 0.45u, or 1m for a millimetre
 MICRONS = re.compile(r"([0-9]+(?:\.[0-9]*)?)(u|m)")
 SCALE_UM = {"u": 1.0, "m": 1000.0}
+
+# a plain number of the kit's technology file, such as 260.0, 35e-6 or 0.006u
+NUMBER = re.compile(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)([fpnumk]?)")
+SCALE_SI = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
 class KitError(RuntimeError):
@@ -116,6 +121,31 @@ class Kit:
         if values["minW"] > values["maxW"] or values["minL"] > values["maxL"]:
             raise KitError(f"kit {self.name!r}: {cells[model]} range {values} has a minimum over its maximum")
         return DeviceRange(values["minW"], values["maxW"], values["minL"], values["maxL"])
+
+    def resistance(self, model: str, width_um: float, length_um: float) -> float:
+        """Nominal resistance of one straight unit in ohm, by the formula of the kit's PCell.
+
+        R = Rspec l / (w + lwd) + 2 Rzspec / w, with the body's sheet
+        resistance, the line width delta and the head resistance per width.
+        """
+        if model not in RESISTORS:
+            raise KitError(f"kit {self.name!r} has no resistor model {model!r}")
+        cell = RESISTORS[model]
+        keys = {"rspec": (f"{cell}G2_rspec", "positive"), "rzspec": (f"{cell}_rzspec", "non-negative"),
+                "lwd": (f"{cell}G2_lwd", "non-negative")}
+        values = {}
+        for name, (key, least) in keys.items():
+            if key not in self.rules:
+                raise KitError(f"kit {self.name!r} has no rule {key!r}")
+            text = str(self.rules[key]).strip()
+            match = NUMBER.fullmatch(text)
+            value = float(match.group(1)) * SCALE_SI[match.group(2)] if match else math.nan
+            if not math.isfinite(value) or not (value > 0 if least == "positive" else value >= 0):
+                raise KitError(f"kit {self.name!r}: rule {key} = {text!r} is not a {least} number "
+                               f"such as '260.0' or '0.006u'")
+            values[name] = value
+        values["lwd"] *= 1e6
+        return values["rspec"] * length_um / (width_um + values["lwd"]) + 2 * values["rzspec"] * 1e6 / width_um
 
     # --------------------------------------------------------------------------
     # PCells

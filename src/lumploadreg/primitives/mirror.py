@@ -9,9 +9,10 @@ import klayout.db as db
 
 from ..plan import Device, Pin, Plan, snap
 from ..tech import DEVICES, Kit
-from ..units import NET, FieldError, count, length, spice_length, to_dbu
+from ..units import NET, FieldError, count, spice_length, to_dbu
 from .draw import (CLEARANCE, GATE_PAD, ROW_GAP, TRACK, TRACK_SPACE, TRACK_TOP, drop, gate_contact, square,
                    tie_gate, via_pad)
+from .fields import unit_size
 from .ring import GuardRing
 
 DUMMY = "DUMMY"
@@ -51,18 +52,10 @@ class HvMirror:
     kit: Kit | None = None
 
     def __post_init__(self):
-        from ..tech import kit as default_kit
-
         owner = f"HvMirror {self.name}"
-        if self.kit is None:
-            object.__setattr__(self, "kit", default_kit())
         if self.model not in DEVICES:
             raise FieldError(owner, "model", f"{self.model!r} is not one of {', '.join(DEVICES)}")
-        grid, span = self.kit.grid_nm, self.kit.device_range(self.model)
-        object.__setattr__(self, "unit_width", length(
-            owner, "unit_width", self.unit_width, grid, span.min_width, span.max_width))
-        object.__setattr__(self, "unit_length", length(
-            owner, "unit_length", self.unit_length, grid, span.min_length, span.max_length))
+        unit_size(self, owner, self.model)
         count(owner, "dummies", self.dummies)
         count(owner, "series", self.series)
         if not isinstance(self.branches, tuple) or not self.branches:

@@ -9,9 +9,10 @@ import klayout.db as db
 
 from ..plan import Device, Pin, Plan, snap
 from ..tech import Kit
-from ..units import NET, FieldError, count, length, spice_length, to_dbu
+from ..units import NET, FieldError, count, spice_length, to_dbu
 from .draw import (CLEARANCE, GATE_PAD, ROW_GAP, TRACK, TRACK_SPACE, TRACK_TOP, drop, gate_contact, square,
                    tie_gate, track, via_pad)
+from .fields import unit_size
 from .mirror import DUMMY
 from .ring import GuardRing
 
@@ -50,16 +51,8 @@ class DiffPair:
     kit: Kit | None = None
 
     def __post_init__(self):
-        from ..tech import kit as default_kit
-
         owner = f"DiffPair {self.name}"
-        if self.kit is None:
-            object.__setattr__(self, "kit", default_kit())
-        grid, span = self.kit.grid_nm, self.kit.device_range(MODEL)
-        object.__setattr__(self, "unit_width", length(
-            owner, "unit_width", self.unit_width, grid, span.min_width, span.max_width))
-        object.__setattr__(self, "unit_length", length(
-            owner, "unit_length", self.unit_length, grid, span.min_length, span.max_length))
+        unit_size(self, owner, MODEL)
         count(owner, "units", self.units)
         if self.units % 4:
             raise FieldError(owner, "units", f"{self.units} is no multiple of 4, which ABBA over BAAB needs")
@@ -73,9 +66,11 @@ class DiffPair:
                     raise FieldError(owner, field, f"{value!r} is not a plain name")
         if not NET.match(str(self.source)):
             raise FieldError(owner, "source", f"{self.source!r} is not a plain net name")
-        nets = [self.first.drain, self.second.drain, self.first.gate, self.second.gate, self.source]
-        if len(set(nets)) != len(nets):
-            raise FieldError(owner, "first", f"nets {' '.join(nets)} are not five different nets")
+        nets = [("first", self.first.drain), ("second", self.second.drain), ("first", self.first.gate),
+                ("second", self.second.gate), ("source", self.source)]
+        for k, (field, net) in enumerate(nets):
+            if net in [other for _, other in nets[:k]]:
+                raise FieldError(owner, field, f"net {net} is used twice, the pair needs five different nets")
         if self.first.name == self.second.name:
             raise FieldError(owner, "second", f"both devices are named {self.first.name}")
         if not self.ring:

@@ -10,8 +10,9 @@ import klayout.db as db
 
 from ..plan import Device, Pin, Plan, snap
 from ..tech import Kit
-from ..units import NET, FieldError, count, length, spice_length
+from ..units import NET, FieldError, count, spice_length
 from .draw import CLEARANCE, ROW_GAP, TRACK, TRACK_SPACE, TRACK_TOP, drop, square, track, via_pad
+from .fields import unit_size
 from .mirror import DUMMY, interleave
 from .ring import GuardRing
 
@@ -56,16 +57,8 @@ class ResistorArray:
     kit: Kit | None = None
 
     def __post_init__(self):
-        from ..tech import kit as default_kit
-
         owner = f"ResistorArray {self.name}"
-        if self.kit is None:
-            object.__setattr__(self, "kit", default_kit())
-        grid, span = self.kit.grid_nm, self.kit.device_range(MODEL)
-        object.__setattr__(self, "unit_width", length(
-            owner, "unit_width", self.unit_width, grid, span.min_width, span.max_width))
-        object.__setattr__(self, "unit_length", length(
-            owner, "unit_length", self.unit_length, grid, span.min_length, span.max_length))
+        unit_size(self, owner, MODEL)
         count(owner, "dummies", self.dummies)
         if not isinstance(self.resistors, tuple) or not self.resistors:
             raise FieldError(owner, "resistors", "needs a tuple of at least one Resistor")
@@ -82,6 +75,12 @@ class ResistorArray:
                     raise FieldError(owner, "resistors", f"net {net!r} of {resistor.name} is not a plain name")
             if resistor.start == resistor.end:
                 raise FieldError(owner, "resistors", f"{resistor.name} starts and ends on {resistor.start}")
+        inner = {f"{r.name}_n{k}" for r in self.resistors for k in range(1, r.units)}
+        for resistor in self.resistors:
+            for net in (resistor.start, resistor.end):
+                if net in inner:
+                    raise FieldError(owner, "resistors", f"net {net} of {resistor.name} is named like a node "
+                                                         f"inside a chain")
         if not self.ring:
             object.__setattr__(self, "ring", f"ring_{self.name}")
         self.sides()
@@ -144,8 +143,7 @@ class ResistorArray:
 
     def nodes(self, resistor: Resistor) -> list[tuple[str, str]]:
         """The two nets of each unit of a resistor, in chain order."""
-        slots = self.chains()[resistor.name]
-        names = [resistor.start] + [f"{resistor.name}_n{k}" for k in range(1, len(slots))] + [resistor.end]
+        names = [resistor.start] + [f"{resistor.name}_n{k}" for k in range(1, resistor.units)] + [resistor.end]
         return list(zip(names, names[1:]))
 
     # --------------------------------------------------------------------------
@@ -154,7 +152,8 @@ class ResistorArray:
 
     def spice(self) -> str:
         size = f"w={spice_length(self.unit_width)} l={spice_length(self.unit_length)} b=0"
-        chains = ", ".join(f"{r.name} {r.units} units {r.start} to {r.end}" for r in self.resistors)
+        chains = ", ".join(f"{r.name} {r.units} unit{'s' if r.units > 1 else ''} {r.start} to {r.end}"
+                           for r in self.resistors)
         lines = [f"* {self.name}: {MODEL} array, unit {size}, {chains}, order {' '.join(self.pattern())}",
                  f".subckt {self.name} {' '.join(self.ports)}"]
         units = {r.name: iter(self.nodes(r)) for r in self.resistors}

@@ -17,8 +17,11 @@ the specification is open and listed in signoff/pending, with its reason.
 | mirror_fold | M11 and M12, sg13_hv_nmos 2 x 5/10 um each, gate VBN, in ring_p | drc, lvs, lef, pex, rebuilt |
 | ring_n      | ntap ring to VIN of mirror_top, n-well inside | drc, lef, pex, rebuilt; lvs open |
 | ring_p      | ptap ring to VSS of mirror_fold               | drc, lef, pex, rebuilt; lvs open |
+| pair_in     | M1 (gate VREF, drain A) and M2 (gate FB, drain A2), sg13_hv_pmos 4 x 4/10 um each, ABBA over BAAB, own n-well at TAIL | drc, lvs, lef, pex, rebuilt |
+| rdiv        | R1 of 13 and R2 of 12 rppd units (0.5/19.2 um, 10.006 kOhm each by the PCell formula) from VOUT through FB to VSS, in a ptap ring | drc, lvs, lef, pex, rebuilt |
+| rbias       | RB of 10 rppd units of the same size from NRB to VSS, in a ptap ring | drc, lvs, lef, pex, rebuilt |
 
-Eight more mirror cells are not part of wlreg. They take the generator to the
+Twelve more cells are not part of wlreg. They take the generators to the
 corners of what the regulator may ask for, and pass through the same sign-off
 checks as the wlreg cells. They are listed in the table below.
 
@@ -32,11 +35,25 @@ checks as the wlreg cells. They are listed in the table below.
 | mirror_single  | one pmos diode unit alone |
 | mirror_series  | the sinks of mirror_fold with a 20 um channel, each two 5/10 um devices in series |
 | mirror_stack3  | pmos diode mirror whose units are stacks of three devices |
+| pair_min       | the input pair at the kit's smallest pmos, 0.3/0.4 um |
+| pair_eight     | a pair of eight 2/1 um units each, two dummies at each end of both rows |
+| rarray_min     | two resistors of two rppd units at the kit's smallest unit, 0.5/0.5 um |
+| rarray_three   | a string of three resistors of 1, 4 and 6 units, the lone unit in the middle |
 
 The 1:3 mirror of mirror_ratio3 has two branches with an odd number of units, and
 one row cannot give both the same centroid. Its offset is measured from the GDS by
 tests/test_centroid.py and stays a listed miss in that file until the generator can
 draw two rows.
+
+The pair and the resistor arrays are common centroid by construction. Their
+centroids are measured from the GDS by `lumploadreg.checks.centroids`, which traces
+each device to its labelled net through Metal1 to Metal3 and the vias, and the
+tests require every pair of branches or chains to agree within the 5 nm grid step
+in x and in y. The rdiv netlist gives R1/R2 = 13/12 by `lumploadreg.netlist.divider_ratio`,
+and ngspice puts FB at 1.2 V for VOUT at 2.5 V (tests/test_divider.py). ngspice
+simulates each rppd unit at 9.89 kOhm, 1.2 % under the 10.006 kOhm of the kit's
+PCell formula, because the model adds its own line width delta on top of the
+subcircuit's. The ratio is not affected.
 
 The lvs check of signoff refuses a cell whose schematic holds no device, which a
 guard ring is. Both ring cells therefore stay open in signoff/pending. The closed
@@ -117,6 +134,18 @@ macro. The GDS is drawn with klayout.db and the kit's SG13_dev PCells, loaded in
 process, and the layers and rules are read from the kit under PDK_ROOT. gdstk is
 not used, because the kit's device PCells are KLayout PCells and only klayout.db
 can draw them in process.
+
+The primitives and their fields are given in the table below. doc/primitives.rst
+holds the unit device, arrangement, centroids and dummies of every cell. It is
+written by `python -m lumploadreg.doc` during `make build`, committed, and declared
+as a rebuilt view, so sign-off fails when it is stale.
+
+| Primitive     | Fields | Arrangement |
+|---------------|--------|-------------|
+| HvMirror      | model, unit size, branches, gate, diode, dummies, series | one row, branches interleaved about the middle |
+| DiffPair      | unit size, units (a multiple of 4), first and second half, source, dummies | ABBA over BAAB in two rows, own n-well at the source |
+| ResistorArray | rppd unit size, resistors (name, units, start and end net), dummies | one row, resistors interleaved about the middle, each unit straight with the PCell's own l |
+| GuardRing     | tap, inner size, ring width, net | closed ptap ring on VSS or ntap ring on VIN or a named well net |
 
 | Package  | Use |
 |----------|-----|
