@@ -9,7 +9,7 @@ import klayout.db as db
 import pytest
 
 from lumploadreg.cells import mirror_fold, mirror_series, mirror_stack3, mirror_top
-from lumploadreg.primitives.mirror import DUMMY, Branch, HvMirror, interleave
+from lumploadreg.primitives.mirror import DUMMY, Branch, interleave
 from lumploadreg.units import FieldError
 
 DEVICE = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) (sg13_hv_[np]mos) w=(\S+) l=(\S+) ng=1$")

@@ -10,7 +10,7 @@ import pytest
 
 from lumploadreg.cells import rbias, rdiv
 from lumploadreg.checks import CheckError, centroid_problems, resistor_chains
-from lumploadreg.plan import write_gds
+from lumploadreg.plan import Device, Pin, Plan, write_gds
 from lumploadreg.primitives.mirror import DUMMY
 from lumploadreg.primitives.resistor import Resistor
 from lumploadreg.units import FieldError
@@ -248,3 +248,20 @@ def test_minimum_width_passes():
 def test_net_named_like_an_inner_node():
     with pytest.raises(FieldError, match=r"ResistorArray rdiv\.resistors: net R1_n1 of R2 is named like a node"):
         replace(rdiv(), resistors=(Resistor("R1", 3, "VOUT", "FB"), Resistor("R2", 2, "R1_n1", "VSS")))
+
+
+def test_unit_loop_off_every_labelled_net(tmp_path, sg13g2):
+    # two units joined head to head at both ends, beside one unit from A to B
+    outline = sg13g2.resistor_outline("rppd", "0.5u", "5u")
+    plan = Plan("loop")
+    for k in range(3):
+        plan.devices.append(Device("rppd", "0.5u", "5u", db.Trans(k * 3000, 0)))
+    heads = [[head.transformed(device.at) for head in outline.heads] for device in plan.devices]
+    for side in (0, 1):
+        plan.add("Metal1.drawing", heads[1][side] + heads[2][side])
+    for net, head in (("A", heads[0][0]), ("B", heads[0][1])):
+        plan.pins.append(Pin(net, "Metal1.drawing", head))
+    gds = tmp_path / "loop.gds"
+    write_gds(plan, sg13g2, gds)
+    with pytest.raises(CheckError, match="in no chain that starts on a labelled net"):
+        resistor_chains(gds, sg13g2)

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .netlist import walk
 from .tech import DEVICES, RESISTORS, Kit, kit as default_kit
 
 
@@ -275,20 +276,19 @@ def resistor_chains(gds: Path, kit: Kit | None = None) -> dict[str, Chain]:
         for first in joined[net]:
             if first in walked:
                 continue
-            path, here, unit = [], net, first
-            while True:
-                path.append(unit)
-                walked.add(unit)
-                ends = units[unit][2]
-                here = ends[1] if ends[0] == here else ends[0]
-                if nets.names(here):
-                    break
-                unit = next(k for k in joined[here] if k != unit)
+            path, here = walk([unit[2] for unit in units], joined, net, first, lambda net: bool(nets.names(net)))
+            walked.update(path)
+            if not nets.names(here):
+                raise CheckError(f"{units[path[-1]][3]}: the chain from {sorted(nets.names(net))[0]} closes on "
+                                 f"itself without reaching a labelled net")
             start, end = sorted((next(iter(nets.names(net))), next(iter(nets.names(here)))))
             name = f"{start}-{end}"
             while name in chains:
                 name = f"{name}'"
             chains[name] = Chain(start, end, len(path), _mean([units[k][:2] for k in path]))
+    lost = [units[k][3] for k in range(len(units)) if units[k][2][0] != units[k][2][1] and k not in walked]
+    if lost:
+        raise CheckError(f"{lost[0]}: in no chain that starts on a labelled net ({len(lost)} such units)")
     if not chains:
         raise CheckError(f"{gds}: every unit in {top.name} is tied off, no chain joins two labelled nets")
     return chains

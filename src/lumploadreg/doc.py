@@ -14,7 +14,7 @@ from .primitives.resistor import MODEL as RESISTOR_MODEL
 from .primitives.resistor import RAIL as RESISTOR_RAIL
 from .primitives.resistor import ResistorArray
 from .primitives.ring import GuardRing
-from .tech import RESISTORS, Kit, KitError
+from .tech import RESISTORS, KitError
 from .units import FieldError, Quantity
 
 USAGE = "usage: python -m lumploadreg.doc OUTPUT.rst"

@@ -4,6 +4,7 @@
 
 import re
 import sys
+from collections.abc import Callable, Hashable, Sequence
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -197,6 +198,23 @@ def resistor_units(text: str, source: str = "") -> list[Unit]:
     return found
 
 
+def walk(ends: Sequence[tuple[Hashable, Hashable]], joined: dict[Hashable, list[int]], net: Hashable, unit: int,
+         stop: Callable[[Hashable], bool]) -> tuple[list[int], Hashable]:
+    """Units in series from net through unit, up to the first net where stop holds or the chain forks.
+
+    Returns the units walked and the net where the walk ended. ends holds the
+    two nets of every unit and joined the units on every net.
+    """
+    path = []
+    while True:
+        path.append(unit)
+        here = ends[unit][1] if ends[unit][0] == net else ends[unit][0]
+        following = [k for k in joined[here] if k != unit]
+        if stop(here) or len(following) != 1 or following[0] in path:
+            return path, here
+        net, unit = here, following[0]
+
+
 def chain_resistance(text: str, start: str, end: str, kit: Kit | None = None, source: str = "") -> float:
     """Nominal resistance in ohm of the series chain of units from net start to net end.
 
@@ -216,19 +234,11 @@ def chain_resistance(text: str, start: str, end: str, kit: Kit | None = None, so
     # walk each unit on start through nets of two units, keep the walks that reach end
     reached, stops = [], []
     for first in joined[start]:
-        total, here, unit = 0.0, start, first
-        while True:
-            total += kit.resistance(units[unit].model, units[unit].width, units[unit].length)
-            ends = units[unit].ends
-            here = ends[1] if ends[0] == here else ends[0]
-            following = [k for k in joined[here] if k != unit]
-            if here == end:
-                reached.append(total)
-                break
-            if here == start or len(following) != 1:
-                stops.append(here)
-                break
-            unit = following[0]
+        path, here = walk([unit.ends for unit in units], joined, start, first, lambda net: net in (start, end))
+        if here != end:
+            stops.append(str(here))
+            continue
+        reached.append(sum(kit.resistance(units[k].model, units[k].width, units[k].length) for k in path))
     if len(reached) != 1:
         raise NetlistError(f"{label}: {len(reached)} chains of units join {start} to {end}, expected one "
                            f"(other walks stop at {', '.join(stops) or 'no net'})")

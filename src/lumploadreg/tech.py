@@ -177,9 +177,12 @@ class Kit:
 
     def device_cell(self, layout: db.Layout, model: str, width: str, length: str) -> db.Cell:
         """A single-finger device PCell variant in the given layout."""
-        cell = layout.create_cell(DEVICES[model], "SG13_dev", {"w": width, "l": length, "ng": "1"})
+        return self._pcell(layout, DEVICES[model], {"w": width, "l": length, "ng": "1"})
+
+    def _pcell(self, layout: db.Layout, basic: str, parameters: dict[str, str]) -> db.Cell:
+        cell = layout.create_cell(basic, "SG13_dev", parameters)
         if cell is None:
-            raise KitError(f"kit {self.name!r}: PCell {DEVICES[model]} did not draw")
+            raise KitError(f"kit {self.name!r}: PCell {basic} did not draw")
         return cell
 
     def outline(self, model: str, width: str, length: str) -> DeviceOutline:
@@ -190,10 +193,7 @@ class Kit:
         """A straight resistor PCell variant, no bends, in the given layout."""
         if model not in RESISTORS:
             raise KitError(f"kit {self.name!r} has no resistor model {model!r}")
-        cell = layout.create_cell(RESISTORS[model], "SG13_dev", {"w": width, "l": length, "b": "0"})
-        if cell is None:
-            raise KitError(f"kit {self.name!r}: PCell {RESISTORS[model]} did not draw")
-        return cell
+        return self._pcell(layout, RESISTORS[model], {"w": width, "l": length, "b": "0"})
 
     def resistor_outline(self, model: str, width: str, length: str) -> ResistorOutline:
         """Body and the Metal1 heads, lower first, of one drawn resistor unit."""

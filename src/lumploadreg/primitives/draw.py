@@ -4,8 +4,9 @@
 
 import klayout.db as db
 
-from ..plan import Plan, contact_row
+from ..plan import Pin, Plan, contact_row
 from ..tech import Kit
+from .ring import GuardRing
 
 # drawing pitches of the primitives, nm
 ROW_GAP = 600
@@ -62,3 +63,18 @@ def tie_gate(plan: Plan, gate: db.Box, strip: db.Box, high: int) -> None:
     left = strip.right < gate.left
     plan.add("Metal1.drawing", db.Box(strip.left if left else gate.left, high + GATE_PAD[0],
                                       gate.right if left else strip.right, high + GATE_PAD[1]))
+
+
+def enclose(plan: Plan, kit: Kit, core: db.Box, name: str, tap: str, net: str) -> tuple[db.Box, int, int]:
+    """Draw a guard ring on net around core, its sides as the net's first pins.
+
+    Returns the region inside the ring, the cell's west edge and the x of
+    the ring's west side, where tracks of the net drop onto it.
+    """
+    region = core.enlarged(CLEARANCE, CLEARANCE)
+    ring = GuardRing(name, tap, f"{region.width()} nm", f"{region.height()} nm", net=net, kit=kit)
+    origin = db.Trans(region.left, region.bottom)
+    plan.children.append((ring.draw(), origin))
+    for box in ring.sides():
+        plan.pins.append(Pin(net, "Metal1.drawing", box.transformed(origin)))
+    return region, plan.boundary(kit).left, ring.sides()[0].transformed(origin).center().x

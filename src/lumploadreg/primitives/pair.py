@@ -10,11 +10,10 @@ import klayout.db as db
 from ..plan import Device, Pin, Plan, snap
 from ..tech import Kit
 from ..units import NET, FieldError, count, spice_length, to_dbu
-from .draw import (CLEARANCE, GATE_PAD, ROW_GAP, TRACK, TRACK_SPACE, TRACK_TOP, drop, gate_contact, square,
-                   tie_gate, track, via_pad)
+from .draw import (GATE_PAD, ROW_GAP, TRACK, TRACK_SPACE, TRACK_TOP, drop, enclose, gate_contact, square, tie_gate,
+                   track, via_pad)
 from .fields import unit_size
 from .mirror import DUMMY
-from .ring import GuardRing
 
 MODEL = "sg13_hv_pmos"
 
@@ -189,17 +188,9 @@ class DiffPair:
         top = max(tracks[1].values()) + TRACK // 2
         row = outline.extent.transformed(first)
         core = plan.boundary(kit) + db.Box(row.left, bottom, east, top)
-        region = core.enlarged(CLEARANCE, CLEARANCE)
-        ring = GuardRing(self.ring, "ntap", f"{region.width()} nm", f"{region.height()} nm",
-                         net=self.source, kit=kit)
-        origin = db.Trans(region.left, region.bottom)
-        plan.children.append((ring.draw(), origin))
-        west = plan.boundary(kit).left
-        for box in ring.sides():
-            plan.pins.append(Pin(self.source, "Metal1.drawing", box.transformed(origin)))
+        region, west, side_x = enclose(plan, kit, core, self.ring, "ntap", self.source)
 
         # source tracks cross the ring's west side, and they and the first row's tracks leave as pins
-        side_x = ring.sides()[0].transformed(origin).center().x
         for r in range(2):
             for net, y in tracks[r].items():
                 end = column[net] + pad // 2 if net in column else east

@@ -11,10 +11,9 @@ import klayout.db as db
 from ..plan import Device, Pin, Plan, snap
 from ..tech import Kit
 from ..units import NET, FieldError, count, spice_length
-from .draw import CLEARANCE, ROW_GAP, TRACK, TRACK_SPACE, TRACK_TOP, drop, square, track, via_pad
+from .draw import ROW_GAP, TRACK, TRACK_SPACE, TRACK_TOP, drop, enclose, square, track, via_pad
 from .fields import unit_size
 from .mirror import DUMMY, interleave
-from .ring import GuardRing
 
 MODEL = "rppd"
 RAIL = "VSS"
@@ -213,16 +212,9 @@ class ResistorArray:
         row = plan.boundary(kit)
         east = row.right
         core = row + db.Box(row.left, min(y_of.values()) - TRACK // 2, east, max(y_of.values()) + TRACK // 2)
-        region = core.enlarged(CLEARANCE, CLEARANCE)
-        ring = GuardRing(self.ring, "ptap", f"{region.width()} nm", f"{region.height()} nm", kit=kit)
-        origin = db.Trans(region.left, region.bottom)
-        plan.children.append((ring.draw(), origin))
-        west = plan.boundary(kit).left
-        for box in ring.sides():
-            plan.pins.append(Pin(RAIL, "Metal1.drawing", box.transformed(origin)))
+        region, west, side_x = enclose(plan, kit, core, self.ring, "ptap", RAIL)
 
         # Metal2 runs, ports from the west edge
-        side_x = ring.sides()[0].transformed(origin).center().x
         for link in sorted(levels, key=lambda link: (link.side, levels[link])):
             y = y_of[link]
             right = heads[link.slots[-1]][link.side].center().x + pad // 2

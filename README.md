@@ -18,7 +18,7 @@ the specification is open and listed in signoff/pending, with its reason.
 | ring_n      | ntap ring to VIN of mirror_top, n-well inside | drc, lef, pex, rebuilt; lvs open |
 | ring_p      | ptap ring to VSS of mirror_fold               | drc, lef, pex, rebuilt; lvs open |
 | pair_in     | M1 (gate VREF, drain A) and M2 (gate FB, drain A2), sg13_hv_pmos 4 x 4/10 um each, ABBA over BAAB, own n-well at TAIL | drc, lvs, lef, pex, rebuilt |
-| rdiv        | R1 of 13 and R2 of 12 rppd units (0.5/19.2 um, 10.006 kOhm each by the PCell formula) from VOUT through FB to VSS, in a ptap ring | drc, lvs, lef, pex, rebuilt |
+| rdiv        | R1 of 13 and R2 of 12 rppd units (0.5/19.2 um, 10.006 kOhm each by the PCell formula, doc/primitives.rst) from VOUT through FB to VSS, in a ptap ring | drc, lvs, lef, pex, rebuilt |
 | rbias       | RB of 10 rppd units of the same size from NRB to VSS, in a ptap ring | drc, lvs, lef, pex, rebuilt |
 
 Twelve more cells are not part of wlreg. They take the generators to the
@@ -50,10 +50,11 @@ centroids are measured from the GDS by `lumploadreg.checks.centroids`, which tra
 each device to its labelled net through Metal1 to Metal3 and the vias, and the
 tests require every pair of branches or chains to agree within the 5 nm grid step
 in x and in y. The rdiv netlist gives R1/R2 = 13/12 by `lumploadreg.netlist.divider_ratio`,
-and ngspice puts FB at 1.2 V for VOUT at 2.5 V (tests/test_divider.py). ngspice
-simulates each rppd unit at 9.89 kOhm, 1.2 % under the 10.006 kOhm of the kit's
-PCell formula, because the model adds its own line width delta on top of the
-subcircuit's. The ratio is not affected.
+and ngspice puts FB at 1.2 V for VOUT at 2.5 V. In that run (test_rdiv_in_ngspice
+of tests/test_divider.py, res_typ, 27 C) each rppd unit simulates at 9.89 kOhm,
+1.2 % under the 10.006 kOhm that `Kit.resistance` gives by the kit's PCell formula,
+because the model adds its own line width delta on top of the subcircuit's. The
+ratio is not affected.
 
 The lvs check of signoff refuses a cell whose schematic holds no device, which a
 guard ring is. Both ring cells therefore stay open in signoff/pending. The closed
