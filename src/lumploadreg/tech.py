@@ -85,6 +85,8 @@ class Kit:
         self.layers = _read_layers(properties)
         self.rules = json.loads(rules.read_text())["techParams"]
         self.grid_nm = int(round(float(self.rules["grid"]) * 1000))
+        self.deck = self.klayout / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
+        self._deck_rules = None
         self._library = None
 
     # --------------------------------------------------------------------------
@@ -102,6 +104,23 @@ class Kit:
         if name not in self.rules:
             raise KitError(f"kit {self.name!r} has no rule {name!r}")
         return int(round(float(self.rules[name]) * 1000))
+
+    def deck_rule(self, name: str) -> int:
+        """A value of the kit's DRC deck, such as LU_b or M1_e_w, in nm."""
+        if self._deck_rules is None:
+            try:
+                rules = json.loads(self.deck.read_text())["drc_rules"]
+            except (OSError, ValueError, KeyError, TypeError) as error:
+                raise KitError(f"kit {self.name!r}: DRC rule table {self.deck} is unreadable ({error})") from None
+            if not isinstance(rules, dict):
+                raise KitError(f"kit {self.name!r}: DRC rule table {self.deck} holds no rule table")
+            self._deck_rules = rules
+        if name not in self._deck_rules:
+            raise KitError(f"kit {self.name!r} has no DRC rule {name!r}")
+        value = self._deck_rules[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise KitError(f"kit {self.name!r}: DRC rule {name} = {value!r} is not a positive length in um")
+        return int(round(value * 1000))
 
     def device_range(self, model: str) -> DeviceRange:
         """Documented finger width and length range of a device model, in um."""
