@@ -11,7 +11,7 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all build views test unit signoff clean
+.PHONY: all build layouts views test unit checks signoff clean
 
 all: views signoff
 
@@ -32,9 +32,11 @@ $(VENV)/installed: pyproject.toml
 # ------------------------------------------------------------------------------
 
 # generated views and primitive tables, build/ only
-build: $(VENV)/installed
-	$(PYTHON) -m lumploadreg --gds build/gds --views build/views
+build: layouts
 	$(PYTHON) -m lumploadreg.doc build/doc/primitives.rst
+
+layouts: $(VENV)/installed
+	$(PYTHON) -m lumploadreg --gds build/gds --views build/views
 
 # committed SPICE and LEF views and doc/primitives.rst
 views: build
@@ -47,10 +49,14 @@ views: build
 # The unit tests read the views that build wrote, so one make run draws every
 # cell once.
 
-test: unit signoff
+test: unit checks signoff
 
 unit: build
 	LUMPLOADREG_BUILD=$(CURDIR)/build $(PYTHON) -m pytest -q -p no:cacheprovider
+
+# own layout rules and structure on every built GDS
+checks: layouts
+	$(PYTHON) -m lumploadreg.checks build/gds/*.gds
 
 signoff: build
 	$(SIGNOFF) run signoff/wlreg.toml

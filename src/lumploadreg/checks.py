@@ -38,6 +38,25 @@ def _region(layout: db.Layout, cell: db.Cell, layer: tuple[int, int]) -> db.Regi
     return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
+def read_drawn(gds: Path) -> tuple[db.Layout, db.Cell]:
+    """The top cell of a GDS in 1 nm units, which must hold shapes."""
+    layout, top = read_top(gds)
+    if abs(layout.dbu - 0.001) > 1e-9:
+        raise CheckError(f"{gds}: database unit {layout.dbu} um, expected 0.001")
+    if top.bbox().empty():
+        raise CheckError(f"{gds}: top cell {top.name} is empty")
+    return layout, top
+
+
+def centre(box: db.Box) -> tuple[float, float]:
+    return (box.left + box.right) / 2, (box.bottom + box.top) / 2
+
+
+def layer(layout: db.Layout, cell: db.Cell, kit: Kit, name: str) -> db.Region:
+    """Merged shapes of a named kit layer in a cell and every cell below it."""
+    return _region(layout, cell, kit.layer(name))
+
+
 # ------------------------------------------------------------------------------
 # Guard ring
 # ------------------------------------------------------------------------------
@@ -325,25 +344,30 @@ def centroid_problems(gds: Path, kit: Kit | None = None) -> list[str]:
 
 
 def main(argv: list[str] | None = None) -> int:
-    """python -m lumploadreg.checks NET GDS ... prints every ring problem."""
+    """python -m lumploadreg.checks GDS ... prints every own-rule violation and structural fault."""
+    from .rules import spacing_problems, tie_problems
+    from .structure import structure_faults
+
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) < 2:
-        print("usage: python -m lumploadreg.checks NET GDS ...", file=sys.stderr)
+    if not argv:
+        print("usage: python -m lumploadreg.checks GDS ...", file=sys.stderr)
         return 2
-    net, files = argv[0], argv[1:]
-    failed = False
-    for gds in files:
+    kit = default_kit()
+    failed = 0
+    for gds in argv:
         try:
-            problems = ring_problems(Path(gds), net)
+            found = [*tie_problems(Path(gds), kit), *spacing_problems(Path(gds), kit), *structure_faults(Path(gds), kit)]
         except CheckError as error:
             print(f"error {error}")
-            failed = True
+            failed += 1
             continue
-        for line in problems:
-            print(f"fail {line}")
-        failed = failed or bool(problems)
-        if not problems:
-            print(f"pass {gds}: one closed ring labelled {net}")
+        for problem in found:
+            print(f"fail {problem}")
+        if found:
+            failed += 1
+        else:
+            print(f"pass {Path(gds).stem}: LU.b, wide-line spacing, rings closed, resistor rows end in dummies")
+    print(f"checks: {len(argv) - failed} of {len(argv)} layouts clean")
     return 1 if failed else 0
 
 

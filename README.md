@@ -58,9 +58,10 @@ ratio is not affected.
 
 The lvs check of signoff refuses a cell whose schematic holds no device, which a
 guard ring is. Both ring cells therefore stay open in signoff/pending. The closed
-ring and its label are checked by `python -m lumploadreg.checks NET GDS` in the
-tests, and the tie of each ring to the device bodies is compared by lvs of the
-mirror cell that holds it.
+ring and its label are checked by `lumploadreg.checks.ring_problems` in
+tests/test_ring.py, every ring by the structure check of `make checks`
+(Section 5), and the tie of each ring to the device bodies is compared by lvs of
+the mirror cell that holds it.
 
 The two stretch rows of the specification (psrr_stretch and area) are printed by
 signoff as not measured. They gate nothing, and signoff admits no pending row under
@@ -148,8 +149,45 @@ as a rebuilt view, so sign-off fails when it is stale.
 | ResistorArray | rppd unit size, resistors (name, units, start and end net), dummies | one row, resistors interleaved about the middle, each unit straight with the PCell's own l |
 | GuardRing     | tap, inner size, ring width, net | closed ptap ring on VSS or ntap ring on VIN or a named well net |
 
+The packages that the generator imports are given in the table below.
+
 | Package  | Use |
 |----------|-----|
 | klayout  | GDS drawing with the kit's PCells, own layout checks |
 | pint     | quantities with units in every primitive field |
 | pytest   | unit tests |
+
+## 5 Own layout checks
+
+`make checks` runs `python -m lumploadreg.checks` on every GDS in build/gds, and
+`make test` runs it between the unit tests and sign-off. It prints one line for
+every violation, with its place and measured value, and fails on a missing, empty
+or unreadable GDS. The limits are read from the kit's DRC rule table and are given
+in the table below.
+
+| Check | Rule |
+|-------|------|
+| LU.b | Every part of an N+ Activ area outside an n-well lies within 20 um of a pSD substrate tie |
+| M1.e, M1.f | Metal1 space 0.22 um beside a line wider than 0.3 um over a run above 1 um, 0.6 um where width and run pass 10 um |
+| M2.e to M5.f | Metal2 to Metal5 space 0.24 um beside a line wider than 0.39 um over a run above 1 um, 0.6 um where width and run pass 10 um |
+| TM2.bR | TopMetal2 space 5 um beside a line wider than 5 um over a run above 50 um |
+| Rings | Every tap bent into a ring is one closed loop in Activ and Metal1, and every nmos channel and rppd body lies inside a closed ptap ring and every pmos channel inside a closed ntap ring |
+| Dummies | Both end units of every rppd row are dummies, with their two heads on one net |
+
+The tie distance is exact. The ties are grown by a 1024-sided polygon of 20 um
+radius, whose chord error is under 0.1 nm, and every N+ part left outside is
+reported with the distance of its farthest corner. A wide line is the part of a
+layer that survives shrinking and growing by half the rule's width. Spaces are
+taken between all edges of the layer, notches included, and a space counts when
+the part of one edge that lies on a wide line runs more than the rule's run
+beside the other edge. In tests/test_rules.py two wide Metal1 lines 0.215 um
+apart are caught this way. The kit's own deck takes M1.e as a separation between
+the layer and its wide part, where each wide edge is shielded by the same edge of
+the layer. Run by its run_drc.py (table metal1, flat mode) on a GDS holding such
+a pair of 0.31 um lines and a 0.31 um line beside a 0.2 um one, both 0.215 um
+apart over 1.01 um, it reported only the second pair.
+
+The planted faults rdiv_dummy and ring_segment of the sign-off configuration
+apply a patch from tests/faults/ to a copy of the project, and `make checks` must
+then print "dummy missing" or "ring open".
+
