@@ -195,6 +195,17 @@ def test_command(built, tmp_path, sg13g2, capsys):
     out = capsys.readouterr().out.splitlines()
     assert out[0].startswith("fail rdiv: dummy missing") and out[-1] == "checks: 1 of 2 layouts clean"
 
+    shapes = tmp_path / "wide.gds"
+    layout = sg13g2.layout()
+    cell = layout.create_cell("wide")
+    for box in (db.Box(0, 0, 2000, 400), db.Box(0, 610, 2000, 810), db.Box(0, -390, 2000, -190)):
+        cell.shapes(layout.layer(*sg13g2.layer("Metal1.drawing"))).insert(box)
+    layout.write(str(shapes))
+    assert main([str(shapes)]) == 1
+    out = capsys.readouterr().out.splitlines()
+    assert [line.split(" at ")[0] for line in out[:2]] == ["fail wide: M1.e", "fail wide: M1.e"]
+    assert out[2] == "worst wide: M1.e 0.190 um"
+
     assert main([str(tmp_path / "none.gds")]) == 1
     assert capsys.readouterr().out.startswith("error ")
     assert main([]) == 2

@@ -345,7 +345,7 @@ def centroid_problems(gds: Path, kit: Kit | None = None) -> list[str]:
 
 def main(argv: list[str] | None = None) -> int:
     """python -m lumploadreg.checks GDS ... prints every own-rule violation and structural fault."""
-    from .rules import spacing_problems, tie_problems
+    from .rules import spacing_problems, tie_problems, worst
     from .structure import structure_faults
 
     argv = sys.argv[1:] if argv is None else argv
@@ -356,13 +356,17 @@ def main(argv: list[str] | None = None) -> int:
     failed = 0
     for gds in argv:
         try:
-            found = [*tie_problems(Path(gds), kit), *spacing_problems(Path(gds), kit), *structure_faults(Path(gds), kit)]
+            violations = [*tie_problems(Path(gds), kit), *spacing_problems(Path(gds), kit)]
+            found = [*violations, *structure_faults(Path(gds), kit)]
         except CheckError as error:
             print(f"error {error}")
             failed += 1
             continue
         for problem in found:
             print(f"fail {problem}")
+        if violations:
+            print(f"worst {Path(gds).stem}: " + ", ".join(f"{rule} {violation.measured / 1000:.3f} um"
+                                                        for rule, violation in sorted(worst(violations).items())))
         if found:
             failed += 1
         else:
