@@ -8,7 +8,6 @@ import math
 import klayout.db as db
 import pytest
 
-from lumploadreg.checks import CheckError
 from lumploadreg.rules import SPACINGS, Violation, spacing_problems, tie_problems, worst
 from lumploadreg.tech import KitError
 
@@ -240,23 +239,3 @@ def test_spaces_in_both_orders(tmp_path, sg13g2, flip):
     found = spacing_problems(layout_file(sg13g2, tmp_path, shapes), sg13g2)
     assert sorted(problem.measured for problem in found) == [190, 210]
     assert worst(found)["M1.e"].measured == 190
-
-
-# ------------------------------------------------------------------------------
-# Unreadable input
-# ------------------------------------------------------------------------------
-
-@pytest.mark.parametrize("check", [tie_problems, spacing_problems])
-def test_missing_garbled_and_empty_gds(tmp_path, sg13g2, check):
-    with pytest.raises(CheckError, match="no such GDS file"):
-        check(tmp_path / "none.gds", sg13g2)
-    garbled = tmp_path / "garbled.gds"
-    garbled.write_bytes(b"not a GDS stream\n" * 8)
-    with pytest.raises(CheckError, match="unreadable GDS"):
-        check(garbled, sg13g2)
-    empty = tmp_path / "empty.gds"
-    layout = sg13g2.layout()
-    layout.create_cell("empty")
-    layout.write(str(empty))
-    with pytest.raises(CheckError, match="is empty"):
-        check(empty, sg13g2)

@@ -8,6 +8,7 @@ import pytest
 from lumploadreg.cells import mirror_fold, rdiv, ring_n, ring_p
 from lumploadreg.checks import CheckError, main
 from lumploadreg.plan import Plan, write_gds
+from lumploadreg.rules import spacing_problems, tie_problems
 from lumploadreg.structure import dummy_faults, ring_faults, structure_faults
 
 
@@ -167,8 +168,9 @@ def test_two_arrays_side_by_side(tmp_path, sg13g2, faulty):
 # ------------------------------------------------------------------------------
 # Unreadable input and the command
 # ------------------------------------------------------------------------------
+# bad inputs, for every own layout check
 
-@pytest.mark.parametrize("check", [ring_faults, dummy_faults, structure_faults])
+@pytest.mark.parametrize("check", [tie_problems, spacing_problems, ring_faults, dummy_faults, structure_faults])
 def test_missing_garbled_and_empty_gds(tmp_path, sg13g2, check):
     with pytest.raises(CheckError, match="no such GDS file"):
         check(tmp_path / "none.gds", sg13g2)
