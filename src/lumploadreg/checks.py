@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .netlist import walk
-from .tech import DEVICES, RESISTORS, Kit, kit as default_kit
+from .tech import CAPACITORS, DEVICES, RESISTORS, Kit, kit as default_kit
 
 
 class CheckError(RuntimeError):
@@ -292,6 +292,53 @@ def resistor_chains(gds: Path, kit: Kit | None = None) -> dict[str, Chain]:
     if not chains:
         raise CheckError(f"{gds}: every unit in {top.name} is tied off, no chain joins two labelled nets")
     return chains
+
+
+# ------------------------------------------------------------------------------
+# MIM plates
+# ------------------------------------------------------------------------------
+
+def mim_problems(gds: Path, top_net: str, bottom_net: str, units: int, kit: Kit | None = None) -> list[str]:
+    """Problems of a MIM array cell, one line each; an empty list is a sound array.
+
+    A sound array holds units cmim devices, their top plates one TopMetal1
+    piece with the single label top_net, their bottom plates one Metal5
+    piece with the single label bottom_net, and no TopVia1 between them.
+    """
+    kit = kit or default_kit()
+    kit.library()
+    layout, top = read_top(gds)
+    basics = {basic: model for model, basic in CAPACITORS.items()}
+    placed = list(_placed(layout, top, gds, basics, ("w", "l")))
+    if not placed:
+        raise CheckError(f"{gds}: no cmim unit in {top.name}")
+    problems = []
+    if len(placed) != units:
+        problems.append(f"{top.name}: {len(placed)} cmim units, expected {units}")
+
+    bodies = _region(layout, top, kit.layer("MIM.drawing"))
+    for layer, net in (("TopMetal1", top_net), ("Metal5", bottom_net)):
+        pieces = list(_region(layout, top, kit.layer(f"{layer}.drawing")).each())
+        labels = []
+        index = layout.find_layer(*kit.layer(f"{layer}.text"))
+        for shape in (top.shapes(index).each() if index is not None else []):
+            if shape.is_text():
+                labels.append((shape.text_string, [k for k, piece in enumerate(pieces) if piece.inside(shape.text_pos)]))
+        if len(pieces) != 1:
+            problems.append(f"{top.name}: the {layer} plates are {len(pieces)} pieces, not one")
+            continue
+        if [text for text, found in labels if found] != [net] or len(labels) != 1:
+            problems.append(f"{top.name}: the {layer} piece carries the labels {[text for text, _ in labels]}, "
+                            f"expected exactly {net}")
+        apart = bodies.not_interacting(db.Region(pieces[0]))
+        if not apart.is_empty():
+            problems.append(f"{top.name}: {apart.count()} MIM bodies are off the {layer} piece")
+
+    # TopVia1 is the only cut from Metal5 up to TopMetal1
+    cuts = _region(layout, top, kit.layer("TopVia1.drawing"))
+    if not cuts.is_empty():
+        problems.append(f"{top.name}: {cuts.count()} TopVia1 cuts join {top_net} to {bottom_net}")
+    return problems
 
 
 # ------------------------------------------------------------------------------

@@ -8,7 +8,7 @@ from collections.abc import Callable, Hashable, Sequence
 from dataclasses import dataclass
 from pathlib import Path
 
-from .tech import RESISTORS, Kit, KitError, kit as default_kit
+from .tech import CAPACITORS, RESISTORS, Kit, KitError, kit as default_kit
 
 MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 
@@ -258,6 +258,73 @@ def divider_problems(text: str, top: str, tap: str, bottom: str, expected: float
         return [f"{source or 'netlist'}: {top}-{tap} over {tap}-{bottom} is {ratio:.6f}, "
                 f"expected {expected:.6f} within {RATIO_TOLERANCE:g} of it"]
     return []
+
+
+# ------------------------------------------------------------------------------
+# MIM capacitors
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Capacitor:
+    """One cap_cmim instance, top plate first, sizes in um."""
+
+    where: str
+    instance: str
+    model: str
+    plates: tuple[str, str]
+    width: float
+    length: float
+
+
+def capacitor_units(text: str, source: str = "") -> list[Capacitor]:
+    """Every cap_cmim instance of a netlist, with its top and bottom plate."""
+    found = []
+    for number, line in statements(text, source):
+        if line[0] not in "Xx":
+            continue
+        where = _where(source, number)
+        names = PARAMETER.sub(" ", line).split()
+        if len(names) < 2 or names[-1].lower() not in CAPACITORS:
+            continue
+        instance, nodes, model = names[0], names[1:-1], names[-1].lower()
+        if len(nodes) != 2:
+            raise NetlistError(f"{where}: {instance} {model} has {len(nodes)} nodes, expected the top and bottom plate")
+        parameters = {key.lower(): value for key, value in PARAMETER.findall(line)}
+        sizes = {}
+        for key in ("w", "l"):
+            try:
+                sizes[key] = spice_number(parameters[key]) * 1e6
+            except KeyError:
+                raise NetlistError(f"{where}: {instance} has no {key}= parameter") from None
+            except ValueError as error:
+                raise NetlistError(f"{where}: {instance} {key}: {error}") from None
+            if not sizes[key] > 0:
+                raise NetlistError(f"{where}: {instance} {key}={parameters[key]} is not a positive length")
+        extra = sorted(set(parameters) - {"w", "l"})
+        if extra:
+            raise NetlistError(f"{where}: {instance} sets {', '.join(extra)}, only w and l are read")
+        found.append(Capacitor(where, instance, model, (nodes[0], nodes[1]), sizes["w"], sizes["l"]))
+    return found
+
+
+def capacitance(text: str, top: str, bottom: str, kit: Kit | None = None, source: str = "") -> float:
+    """Nominal capacitance in farad of the units with their top plate on top and bottom plate on bottom.
+
+    A unit between the two nets with its plates the other way round is refused,
+    because lvs reads the first node as the top plate.
+    """
+    kit = kit or default_kit()
+    label = source or "netlist"
+    total, found = 0.0, 0
+    for unit in capacitor_units(text, source):
+        if unit.plates == (bottom, top):
+            raise NetlistError(f"{unit.where}: {unit.instance} has its top plate on {bottom}, not on {top}")
+        if unit.plates == (top, bottom):
+            total += kit.capacitance(unit.model, unit.width, unit.length)
+            found += 1
+    if not found:
+        raise NetlistError(f"{label}: no cap_cmim unit from {top} to {bottom}")
+    return total
 
 
 # ------------------------------------------------------------------------------

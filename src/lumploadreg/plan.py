@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .tech import RESISTORS, Kit
+from .tech import CAPACITORS, RESISTORS, Kit
 
 # LEF metal names by drawing layer
 LEF_LAYERS = {
@@ -37,6 +37,8 @@ class Device:
     def extent(self, kit: Kit) -> db.Box:
         if self.model in RESISTORS:
             return kit.resistor_outline(self.model, self.width, self.length).extent.transformed(self.at)
+        if self.model in CAPACITORS:
+            return kit.capacitor_outline(self.model, self.width, self.length).extent.transformed(self.at)
         return kit.outline(self.model, self.width, self.length).extent.transformed(self.at)
 
 
@@ -125,6 +127,8 @@ def _draw(plan: Plan, kit: Kit, layout: db.Layout, top: bool) -> db.Cell:
     for device in plan.devices:
         if device.model in RESISTORS:
             pcell = kit.resistor_cell(layout, device.model, device.width, device.length)
+        elif device.model in CAPACITORS:
+            pcell = kit.capacitor_cell(layout, device.model, device.width, device.length)
         else:
             pcell = kit.device_cell(layout, device.model, device.width, device.length)
         cell.insert(db.CellInstArray(pcell.cell_index(), device.at))

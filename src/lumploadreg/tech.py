@@ -23,6 +23,9 @@ DEVICES = {
 RESISTORS = {
     "rppd": "rppd",
 }
+CAPACITORS = {
+    "cap_cmim": "cmim",
+}
 
 # a PCell length parameter, such as 0.45u, or 1m for a millimetre
 MICRONS = re.compile(r"([0-9]+(?:\.[0-9]*)?)(u|m)")
@@ -56,6 +59,24 @@ class DeviceOutline:
     gate: db.Box
     oxide: db.Box
     implant: db.Box | None
+    extent: db.Box
+
+
+@dataclass(frozen=True)
+class CapacitorRange:
+    """Capacitance of one unit that the kit documents for a capacitor model, in farad."""
+
+    minimum: float
+    maximum: float
+
+
+@dataclass(frozen=True)
+class CapacitorOutline:
+    """Drawn extent of one MIM capacitor unit, in nm from its origin."""
+
+    body: db.Box
+    bottom: db.Box
+    top: db.Box
     extent: db.Box
 
 
@@ -124,12 +145,17 @@ class Kit:
 
     def device_range(self, model: str) -> DeviceRange:
         """Documented finger width and length range of a device model, in um."""
-        cells = DEVICES | RESISTORS
+        cells = DEVICES | RESISTORS | CAPACITORS
         if model not in cells:
             raise KitError(f"kit {self.name!r} has no device model {model!r}")
+
+        # a MIM unit has one side range for both its width and its length
+        bounds = {"minW": "minW", "maxW": "maxW", "minL": "minL", "maxL": "maxL"}
+        if model in CAPACITORS:
+            bounds = {"minW": "minLW", "maxW": "maxLW", "minL": "minLW", "maxL": "maxLW"}
         values = {}
-        for bound in ("minW", "maxW", "minL", "maxL"):
-            key = f"{cells[model]}_{bound}"
+        for bound, suffix in bounds.items():
+            key = f"{cells[model]}_{suffix}"
             if key not in self.rules:
                 raise KitError(f"kit {self.name!r} has no rule {key!r}")
             text = str(self.rules[key]).strip()
@@ -141,6 +167,18 @@ class Kit:
             raise KitError(f"kit {self.name!r}: {cells[model]} range {values} has a minimum over its maximum")
         return DeviceRange(values["minW"], values["maxW"], values["minL"], values["maxL"])
 
+    def number(self, key: str, least: str = "positive") -> float:
+        """A plain number of the technology file in SI units, such as '260.0', '40p' or '0.006u'."""
+        if key not in self.rules:
+            raise KitError(f"kit {self.name!r} has no rule {key!r}")
+        text = str(self.rules[key]).strip()
+        match = NUMBER.fullmatch(text)
+        value = float(match.group(1)) * SCALE_SI[match.group(2)] if match else math.nan
+        if not math.isfinite(value) or not (value > 0 if least == "positive" else value >= 0):
+            raise KitError(f"kit {self.name!r}: rule {key} = {text!r} is not a {least} number "
+                           f"such as '260.0' or '0.006u'")
+        return value
+
     def resistance(self, model: str, width_um: float, length_um: float) -> float:
         """Nominal resistance of one straight unit in ohm, by the formula of the kit's PCell.
 
@@ -150,21 +188,37 @@ class Kit:
         if model not in RESISTORS:
             raise KitError(f"kit {self.name!r} has no resistor model {model!r}")
         cell = RESISTORS[model]
-        keys = {"rspec": (f"{cell}G2_rspec", "positive"), "rzspec": (f"{cell}_rzspec", "non-negative"),
-                "lwd": (f"{cell}G2_lwd", "non-negative")}
-        values = {}
-        for name, (key, least) in keys.items():
-            if key not in self.rules:
-                raise KitError(f"kit {self.name!r} has no rule {key!r}")
-            text = str(self.rules[key]).strip()
-            match = NUMBER.fullmatch(text)
-            value = float(match.group(1)) * SCALE_SI[match.group(2)] if match else math.nan
-            if not math.isfinite(value) or not (value > 0 if least == "positive" else value >= 0):
-                raise KitError(f"kit {self.name!r}: rule {key} = {text!r} is not a {least} number "
-                               f"such as '260.0' or '0.006u'")
-            values[name] = value
-        values["lwd"] *= 1e6
-        return values["rspec"] * length_um / (width_um + values["lwd"]) + 2 * values["rzspec"] * 1e6 / width_um
+        rspec = self.number(f"{cell}G2_rspec")
+        rzspec = self.number(f"{cell}_rzspec", "non-negative")
+        lwd = self.number(f"{cell}G2_lwd", "non-negative") * 1e6
+        return rspec * length_um / (width_um + lwd) + 2 * rzspec * 1e6 / width_um
+
+    def capacitance(self, model: str, width_um: float, length_um: float) -> float:
+        """Nominal capacitance of one MIM unit in farad, by the formula of the kit's PCell.
+
+        C = (l + lwd)(w + lwd) caspec + 2 (l + lwd + w + lwd) cpspec. The
+        PCell scales caspec by 1e-12 and cpspec by 1e-6, which gives F/um^2
+        and F/um, and reads lwd in metres.
+        """
+        if model not in CAPACITORS:
+            raise KitError(f"kit {self.name!r} has no capacitor model {model!r}")
+        cell = CAPACITORS[model]
+        caspec = self.number(f"{cell}_caspec") * 1e-12
+        cpspec = self.number(f"{cell}_cpspec", "non-negative") * 1e-6
+        lwd = self.number(f"{cell}_lwd", "non-negative") * 1e6
+        length, width = length_um + lwd, width_um + lwd
+        return length * width * caspec + 2 * (length + width) * cpspec
+
+    def capacitance_range(self, model: str) -> CapacitorRange:
+        """Documented capacitance of one unit of a capacitor model, in farad."""
+        if model not in CAPACITORS:
+            raise KitError(f"kit {self.name!r} has no capacitor model {model!r}")
+        cell = CAPACITORS[model]
+        low, high = self.number(f"{cell}_minC"), self.number(f"{cell}_maxC")
+        if low > high:
+            raise KitError(f"kit {self.name!r}: {cell} capacitance range {low:g} to {high:g} F has a minimum "
+                           f"over its maximum")
+        return CapacitorRange(low, high)
 
     # --------------------------------------------------------------------------
     # PCells
@@ -218,6 +272,16 @@ class Kit:
         """Body and the Metal1 heads, lower first, of one drawn resistor unit."""
         return _resistor_outline(self, model, width, length)
 
+    def capacitor_cell(self, layout: db.Layout, model: str, width: str, length: str) -> db.Cell:
+        """A MIM capacitor PCell variant in the given layout, the guard parameter left at its default."""
+        if model not in CAPACITORS:
+            raise KitError(f"kit {self.name!r} has no capacitor model {model!r}")
+        return self._pcell(layout, CAPACITORS[model], {"w": width, "l": length})
+
+    def capacitor_outline(self, model: str, width: str, length: str) -> CapacitorOutline:
+        """MIM body, Metal5 bottom plate and TopMetal1 top plate of one drawn unit."""
+        return _capacitor_outline(self, model, width, length)
+
 
 @cache
 def _outline(kit: Kit, model: str, width: str, length: str) -> DeviceOutline:
@@ -251,6 +315,21 @@ def _resistor_outline(kit: Kit, model: str, width: str, length: str) -> Resistor
     if len(heads) != 2 or body.count() != 1:
         raise KitError(f"kit {kit.name!r}: {RESISTORS[model]} w={width} l={length} has an unexpected drawing")
     return ResistorOutline(body.bbox(), (heads[0], heads[1]), cell.bbox())
+
+
+@cache
+def _capacitor_outline(kit: Kit, model: str, width: str, length: str) -> CapacitorOutline:
+    layout = kit.layout()
+    cell = kit.capacitor_cell(layout, model, width, length)
+
+    def region(name):
+        index = layout.find_layer(*kit.layer(name))
+        return db.Region(cell.begin_shapes_rec(index)).merged() if index is not None else db.Region()
+
+    body, bottom, top = region("MIM.drawing"), region("Metal5.drawing"), region("TopMetal1.drawing")
+    if body.count() != 1 or bottom.count() != 1 or top.count() != 1:
+        raise KitError(f"kit {kit.name!r}: {CAPACITORS[model]} w={width} l={length} has an unexpected drawing")
+    return CapacitorOutline(body.bbox(), bottom.bbox(), top.bbox(), cell.bbox())
 
 
 def _read_layers(path: Path) -> dict[str, tuple[int, int]]:
