@@ -4,6 +4,7 @@
 
 from dataclasses import replace
 
+from .primitives.mim import MimArray
 from .primitives.mirror import Branch, HvMirror
 from .primitives.pair import DiffPair, Half
 from .primitives.resistor import Resistor, ResistorArray
@@ -65,6 +66,40 @@ def rbias() -> ResistorArray:
     return replace(rdiv(), name="rbias", resistors=(Resistor("RB", 10, "NRB", "VSS"),), ring="")
 
 
+def ccomp() -> MimArray:
+    """Cc of 2 x 2 units of 18.2 um, 2.00 pF, top plate on node A, bottom plate on SENSE.
+
+    The bottom plate carries the larger parasitic to the substrate, so it
+    goes on SENSE, which is VOUT on 50 pF, and not on the folding node A.
+    """
+    return MimArray(
+        name="ccomp",
+        unit_width="18.2 um",
+        unit_length="18.2 um",
+        columns=2,
+        rows=2,
+        top="A",
+        bottom="SENSE",
+    )
+
+
+def cbyp() -> MimArray:
+    """Cb of 1 x 2 units of 9.935 um, top plate on node B, bottom plate on VIN.
+
+    9.935 um is the largest square unit on the grid that keeps the pair at or
+    under 0.3 pF, at 299.89 fF. One more grid step takes it over.
+    """
+    return MimArray(
+        name="cbyp",
+        unit_width="9.935 um",
+        unit_length="9.935 um",
+        columns=1,
+        rows=2,
+        top="B",
+        bottom="VIN",
+    )
+
+
 def ring_n() -> GuardRing:
     return mirror_top().guard()
 
@@ -79,8 +114,9 @@ def ring_p() -> GuardRing:
 # Not part of wlreg.  They take the generators to the kit's smallest
 # devices, to a 1:3 ratio, to three branches, to an nmos diode, to a lone
 # diode unit, to channels longer than one device may be, to a pair of eight
-# units and to a string of three resistors, so that sign-off sees every
-# arrangement the regulator may ask for.
+# units, to a string of three resistors and to the smallest and a
+# rectangular MIM unit, so that sign-off sees every arrangement the
+# regulator may ask for.
 
 def mirror_min_n() -> HvMirror:
     return replace(mirror_fold(), name="mirror_min_n", unit_width="0.3 um", unit_length="0.45 um",
@@ -146,6 +182,17 @@ def rarray_three() -> ResistorArray:
                               Resistor("RC", 6, "M2", "VSS")), ring="")
 
 
+def mim_min() -> MimArray:
+    """The kit's 1.14 um MIM side, one side 1.15 um to reach the 1.3 um^2 of MIM.f."""
+    return replace(ccomp(), name="mim_min", unit_width="1.14 um", unit_length="1.15 um", columns=2, rows=1,
+                   top="T", bottom="M")
+
+
+def mim_grid() -> MimArray:
+    return replace(ccomp(), name="mim_grid", unit_width="5 um", unit_length="8 um", columns=3, rows=2,
+                   top="T", bottom="M")
+
+
 CELLS = {
     "mirror_top": mirror_top,
     "mirror_fold": mirror_fold,
@@ -154,6 +201,8 @@ CELLS = {
     "pair_in": pair_in,
     "rdiv": rdiv,
     "rbias": rbias,
+    "ccomp": ccomp,
+    "cbyp": cbyp,
 }
 
 SIZES = {
@@ -169,4 +218,6 @@ SIZES = {
     "pair_eight": pair_eight,
     "rarray_min": rarray_min,
     "rarray_three": rarray_three,
+    "mim_min": mim_min,
+    "mim_grid": mim_grid,
 }

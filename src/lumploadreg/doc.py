@@ -7,6 +7,8 @@ from pathlib import Path
 from typing import Any, Callable
 
 from .cells import CELLS, SIZES
+from .primitives.mim import MODEL as MIM_MODEL
+from .primitives.mim import MimArray
 from .primitives.mirror import DUMMY, HvMirror
 from .primitives.pair import MODEL as PAIR_MODEL
 from .primitives.pair import DiffPair
@@ -95,8 +97,15 @@ def resistor_row(name: str, array: ResistorArray) -> list[Any]:
             f"{2 * array.dummies}, {array.dummies} at each end, both heads on {RESISTOR_RAIL}"]
 
 
+def mim_row(name: str, array: MimArray) -> list[Any]:
+    unit = array.unit_capacitance()
+    return [name, device_size(MIM_MODEL, array), f"{array.columns} x {array.rows}", f"{unit * 1e15:.2f}",
+            f"{array.units * unit * 1e15:.2f}", array.top, array.bottom]
+
+
 def ring_row(name: str, ring: GuardRing, cells: dict[str, Any]) -> list[Any]:
-    owners = [other for other, cell in cells.items() if not isinstance(cell, GuardRing) and cell.ring == name]
+    owners = [other for other, cell in cells.items()
+              if not isinstance(cell, GuardRing) and getattr(cell, "ring", "") == name]
     return [name, ring.tap, ring.net, f"{microns(ring.width)} x {microns(ring.height)}",
             microns(ring.ring_width), ", ".join(owners)]
 
@@ -161,8 +170,23 @@ def document() -> str:
             lines += ["The generator's corner sizes, which are not part of wlreg, are listed below.", ""]
             lines += table(DEVICE_HEADER, DEVICE_WIDTHS, corners)
 
+    # MIM arrays have no centroid or dummies
+    mim_header = ["Cell", "Unit device", "Columns x rows", "C per unit (fF)", "Total C (fF)",
+                  "Top plate (TopMetal1)", "Bottom plate (Metal5)"]
+    mim_widths = [12, 22, 12, 12, 12, 14, 14]
+    lines += heading("4 MIM capacitor arrays", "=")
+    lines += ["A MIM array is a grid of equal cap_cmim units in parallel. The top plates are joined on "
+              "TopMetal1 row by row to a spine on the west, and the bottom plates on Metal5 column by column "
+              "to a spine on the south.", "",
+              "The wlreg arrays are listed below. The capacitance is the nominal value of the kit's PCell "
+              "formula, in which the area term uses the side plus the line width delta and the perimeter term "
+              "covers all four sides.", ""]
+    lines += table(mim_header, mim_widths, rows(MimArray, wlreg, mim_row))
+    lines += ["The generator's corner sizes, which are not part of wlreg, are listed below.", ""]
+    lines += table(mim_header, mim_widths, rows(MimArray, sizes, mim_row))
+
     # guard rings hold no device
-    lines += heading("4 Guard rings", "=")
+    lines += heading("5 Guard rings", "=")
     lines += ["A guard ring is a closed tap loop on Activ and Metal1 around the core of a cell, a ptap ring "
               "on VSS or an ntap ring on VIN.", "",
               "The wlreg rings are listed below. The pair and the resistor arrays draw rings of their own "

@@ -20,8 +20,10 @@ the specification is open and listed in signoff/pending, with its reason.
 | pair_in     | M1 (gate VREF, drain A) and M2 (gate FB, drain A2), sg13_hv_pmos 4 x 4/10 um each, ABBA over BAAB, own n-well at TAIL | drc, lvs, lef, pex, rebuilt |
 | rdiv        | R1 of 13 and R2 of 12 rppd units (0.5/19.2 um, 10.006 kOhm each by the PCell formula, doc/primitives.rst) from VOUT through FB to VSS, in a ptap ring | drc, lvs, lef, pex, rebuilt |
 | rbias       | RB of 10 rppd units of the same size from NRB to VSS, in a ptap ring | drc, lvs, lef, pex, rebuilt |
+| ccomp       | Cc of 2 x 2 cap_cmim units of 18.2 x 18.2 um (500.32 fF each, 2.0013 pF in total by the PCell formula), top plate A, bottom plate SENSE | drc, lvs, lef, pex, rebuilt |
+| cbyp        | Cb of 1 x 2 cap_cmim units of 9.935 x 9.935 um (149.95 fF each, 299.89 fF in total), top plate B, bottom plate VIN | drc, lvs, lef, pex, rebuilt |
 
-Twelve more cells are not part of wlreg. They take the generators to the
+Fourteen more cells are not part of wlreg. They take the generators to the
 corners of what the regulator may ask for, and pass through the same sign-off
 checks as the wlreg cells. They are listed in the table below.
 
@@ -39,6 +41,8 @@ checks as the wlreg cells. They are listed in the table below.
 | pair_eight     | a pair of eight 2/1 um units each, two dummies at each end of both rows |
 | rarray_min     | two resistors of two rppd units at the kit's smallest unit, 0.5/0.5 um |
 | rarray_three   | a string of three resistors of 1, 4 and 6 units, the lone unit in the middle |
+| mim_min        | two cap_cmim units of 1.14 x 1.15 um side by side, the kit's smallest side |
+| mim_grid       | 3 x 2 rectangular cap_cmim units of 5 x 8 um |
 
 The 1:3 mirror of mirror_ratio3 has two branches with an odd number of units, and
 one row cannot give both the same centroid. Its offset is measured from the GDS by
@@ -55,6 +59,17 @@ of tests/test_divider.py, res_typ, 27 C) each rppd unit simulates at 9.89 kOhm,
 1.2 % under the 10.006 kOhm that `Kit.resistance` gives by the kit's PCell formula,
 because the model adds its own line width delta on top of the subcircuit's. The
 ratio is not affected.
+
+The bottom plate (Metal5) of a MIM unit carries the larger parasitic to the
+substrate. In ccomp it is therefore placed on SENSE, which is VOUT on 50 pF, and
+the top plate on the folding node A. In cbyp the bottom plate is on VIN, which is an
+AC ground. Cc must lie between 2 and 3 pF and Cb must not exceed 0.3 pF, the bound
+that the no-load recovery sets. cbyp uses the largest square unit on the 5 nm grid
+that meets this bound, so a unit one grid step larger fails it. The totals are
+computed from the committed netlists by `lumploadreg.netlist.capacitance`. In
+test_ccomp_and_cbyp_in_ngspice of tests/test_mim.py (cap_typ, 27 C, 1 MHz), ccomp
+simulates at 1.9991 pF and cbyp at 0.2993 pF, 0.11 % and 0.20 % under the PCell
+formula, because the model leaves out the 0.01 um line width delta.
 
 The lvs check of signoff refuses a cell whose schematic holds no device, which a
 guard ring is. Both ring cells therefore stay open in signoff/pending. The closed
@@ -92,7 +107,7 @@ them can be installed by pip.
 |------------|---------|
 | make       | every step |
 | python3.11 | the generator and the unit tests, in .venv |
-| ngspice    | mirror simulations in the unit tests, sign-off |
+| ngspice    | mirror, divider and MIM simulations in the unit tests, sign-off |
 | klayout    | sign-off DRC |
 | magic      | sign-off extraction |
 | netgen     | sign-off LVS |
@@ -128,7 +143,11 @@ finger width of 0.3 to 10 um and a length of 0.45 um (nmos) or 0.4 um (pmos) to
 10 um. The range is read from the kit's PCell technology file (the keys
 nmosHV_minW to pmosHV_maxL), and a size outside it is refused with a FieldError
 that names the field, the value and the range. A longer channel is drawn as a stack
-of devices in series (the series field of HvMirror), each inside the range.
+of devices in series (the series field of HvMirror), each inside the range. A
+cap_cmim unit must have sides of 1.14 um to 1 mm (cmim_minLW and cmim_maxLW), a
+capacitance inside cmim_minC to cmim_maxC and an area inside the Mim_f and Mim_g
+rules. A 1.14 um square has 1.2996 um^2, under the 1.3 um^2 of Mim_f, and the
+deck reports it as MIM.f, so mim_min has units of 1.14 x 1.15 um.
 `python -m lumploadreg.netlist views/*.spice` scans every committed view for an hv
 device outside the range, and the unit tests run it. One object writes a SPICE subcircuit, a GDS cell and a LEF
 macro. The GDS is drawn with klayout.db and the kit's SG13_dev PCells, loaded in
@@ -137,7 +156,8 @@ not used, because the kit's device PCells are KLayout PCells and only klayout.db
 can draw them in process.
 
 The primitives and their fields are given in the table below. doc/primitives.rst
-holds the unit device, arrangement, centroids and dummies of every cell. It is
+holds the unit device, arrangement, centroids and dummies of every cell, and the
+unit and total capacitance of every MIM array. It is
 written by `python -m lumploadreg.doc` during `make build`, committed, and declared
 as a rebuilt view, so sign-off fails when it is stale.
 
@@ -147,6 +167,7 @@ as a rebuilt view, so sign-off fails when it is stale.
 | DiffPair      | unit size, units (a multiple of 4), first and second half, source, dummies | ABBA over BAAB in two rows, own n-well at the source |
 | ResistorArray | rppd unit size, resistors (name, units, start and end net), dummies | one row, resistors interleaved about the middle, each unit straight with the PCell's own l |
 | GuardRing     | tap, inner size, ring width, net | closed ptap ring on VSS or ntap ring on VIN or a named well net |
+| MimArray      | cap_cmim unit size, columns, rows, top and bottom net | grid of equal units in parallel, TopMetal1 straps along the rows to a west spine, Metal5 straps along the columns to a south spine |
 
 | Package  | Use |
 |----------|-----|
