@@ -118,6 +118,14 @@ def test_limits_pass():
         replace(ccomp(), unit_width="72.95 um", unit_length="73 um")
 
 
+def test_largest_area(kit_copy):
+    # Under the kit's own 8 pF no unit reaches the 5625 um^2 of MIM.g, so the bound is lifted here.
+    other = kit_copy({"cmim_maxC": "20p"})
+    assert replace(ccomp(), unit_width="75 um", unit_length="75 um", kit=other).units == 4
+    with pytest.raises(FieldError, match=r"75 x 75.005 um has 5625.3750 um\^2, outside the kit's MIM area"):
+        replace(ccomp(), unit_width="75 um", unit_length="75.005 um", kit=other)
+
+
 def test_cmim_range_from_the_kit(sg13g2):
     span = sg13g2.device_range("cap_cmim")
     assert (span.min_width, span.max_width, span.min_length, span.max_length) == (1.14, 1000, 1.14, 1000)
@@ -236,6 +244,14 @@ def test_unit_capacitance_by_hand(sg13g2):
     # a perimeter term of one pair of sides or a lost line width delta is caught
     assert abs(CCOMP_UNIT_FF - (18.21 ** 2 * 1.5 + 2 * 18.21 * 0.04)) > 1
     assert abs(CCOMP_UNIT_FF - (18.2 ** 2 * 1.5 + 4 * 18.2 * 0.04)) > 0.5
+
+
+def test_document_rows():
+    text = (ROOT / "doc" / "primitives.rst").read_text()
+    for name, unit, total in (("ccomp", "500.32", "2001.28"), ("cbyp", "149.95", "299.89")):
+        row = text.split(f"   * - {name}\n", 1)[1].split("\n\n")[0].split("   * - ")[0]
+        assert f"     - {unit}\n" in row and f"     - {total}\n" in row, row
+    assert f"{4 * CCOMP_UNIT_FF:.2f}" == "2001.28" and f"{2 * CBYP_UNIT_FF:.2f}" == "299.89"
 
 
 def test_ccomp_total(sg13g2):

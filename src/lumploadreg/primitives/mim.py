@@ -56,7 +56,7 @@ class MimArray:
         for field in ("top", "bottom"):
             net = getattr(self, field)
             if not isinstance(net, str) or not NET.match(net):
-                raise FieldError(owner, field, f"{getattr(self, field)!r} is not a plain net name")
+                raise FieldError(owner, field, f"{net!r} is not a plain net name")
         if self.top == self.bottom:
             raise FieldError(owner, "bottom", f"both plates are on {self.top}")
 
