@@ -28,12 +28,12 @@ CC_MIN, CC_MAX = 2e-12, 3e-12
 CB_MAX = 0.3e-12
 
 # units in fF by hand: (side + 0.01)^2 x 1.5 fF/um^2 + 4 (side + 0.01) x 0.04 fF/um
-CCOMP_UNIT_FF = 18.21 ** 2 * 1.5 + 4 * 18.21 * 0.04
+CCOMP_UNIT_FF = 20.01 ** 2 * 1.5 + 4 * 20.01 * 0.04
 CBYP_UNIT_FF = 9.945 ** 2 * 1.5 + 4 * 9.945 * 0.04
 GRID_UNIT_FF = 5.01 * 8.01 * 1.5 + 2 * (5.01 + 8.01) * 0.04
 
 # the model leaves out the line width delta, so the same units without it
-CCOMP_MODEL_FF = 18.2 ** 2 * 1.5 + 4 * 18.2 * 0.04
+CCOMP_MODEL_FF = 20 ** 2 * 1.5 + 4 * 20 * 0.04
 CBYP_MODEL_FF = 9.935 ** 2 * 1.5 + 4 * 9.935 * 0.04
 
 DECK = """ccomp and cbyp at 1 MHz
@@ -163,8 +163,8 @@ def test_specific_capacitance_of_zero(kit_copy):
 
 def test_capacitance_follows_the_kit(kit_copy):
     other = kit_copy({"cmim_caspec": "3m"})
-    area = 18.21 ** 2 * 1.5e-15
-    assert other.capacitance("cap_cmim", 18.2, 18.2) == pytest.approx(CCOMP_UNIT_FF * 1e-15 + area, rel=1e-9)
+    area = 20.01 ** 2 * 1.5e-15
+    assert other.capacitance("cap_cmim", 20, 20) == pytest.approx(CCOMP_UNIT_FF * 1e-15 + area, rel=1e-9)
 
 
 def test_unknown_capacitor_model(sg13g2):
@@ -179,7 +179,7 @@ def test_unknown_capacitor_model(sg13g2):
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("maker, ports, count, size", [
-    (ccomp, ("A", "SENSE"), 4, ("18.2u", "18.2u")),
+    (ccomp, ("A", "SENSE"), 4, ("20u", "20u")),
     (cbyp, ("B", "VIN"), 2, ("9.935u", "9.935u")),
     (mim_min, ("T", "M"), 2, ("1.14u", "1.15u")),
     (mim_grid, ("T", "M"), 6, ("5u", "8u")),
@@ -203,7 +203,7 @@ def test_netlist(maker, ports, count, size):
 def test_capacitor_units_read_back():
     found = capacitor_units(committed("ccomp"))
     assert len(found) == 4
-    assert all(unit.plates == ("A", "SENSE") and (unit.width, unit.length) == pytest.approx((18.2, 18.2))
+    assert all(unit.plates == ("A", "SENSE") and (unit.width, unit.length) == pytest.approx((20, 20))
                for unit in found)
 
 
@@ -235,23 +235,23 @@ def test_missing_net(sg13g2):
 # ------------------------------------------------------------------------------
 
 def test_unit_capacitance_by_hand(sg13g2):
-    assert CCOMP_UNIT_FF == pytest.approx(500.32, abs=0.01)
-    assert sg13g2.capacitance("cap_cmim", 18.2, 18.2) * 1e15 == pytest.approx(CCOMP_UNIT_FF, abs=1e-6)
+    assert CCOMP_UNIT_FF == pytest.approx(603.80, abs=0.01)
+    assert sg13g2.capacitance("cap_cmim", 20, 20) * 1e15 == pytest.approx(CCOMP_UNIT_FF, abs=1e-6)
     assert sg13g2.capacitance("cap_cmim", 9.935, 9.935) * 1e15 == pytest.approx(CBYP_UNIT_FF, abs=1e-6)
     assert sg13g2.capacitance("cap_cmim", 5, 8) * 1e15 == pytest.approx(GRID_UNIT_FF, abs=1e-6)
     assert sg13g2.capacitance("cap_cmim", 8, 5) == sg13g2.capacitance("cap_cmim", 5, 8)
 
     # a perimeter term of one pair of sides or a lost line width delta is caught
-    assert abs(CCOMP_UNIT_FF - (18.21 ** 2 * 1.5 + 2 * 18.21 * 0.04)) > 1
-    assert abs(CCOMP_UNIT_FF - (18.2 ** 2 * 1.5 + 4 * 18.2 * 0.04)) > 0.5
+    assert abs(CCOMP_UNIT_FF - (20.01 ** 2 * 1.5 + 2 * 20.01 * 0.04)) > 1
+    assert abs(CCOMP_UNIT_FF - (20 ** 2 * 1.5 + 4 * 20 * 0.04)) > 0.5
 
 
 def test_document_rows():
     text = (ROOT / "doc" / "primitives.rst").read_text()
-    for name, unit, total in (("ccomp", "500.32", "2001.28"), ("cbyp", "149.95", "299.89")):
+    for name, unit, total in (("ccomp", "603.80", "2415.21"), ("cbyp", "149.95", "299.89")):
         row = text.split(f"   * - {name}\n", 1)[1].split("\n\n")[0].split("   * - ")[0]
         assert f"     - {unit}\n" in row and f"     - {total}\n" in row, row
-    assert f"{4 * CCOMP_UNIT_FF:.2f}" == "2001.28" and f"{2 * CBYP_UNIT_FF:.2f}" == "299.89"
+    assert f"{4 * CCOMP_UNIT_FF:.2f}" == "2415.21" and f"{2 * CBYP_UNIT_FF:.2f}" == "299.89"
 
 
 def test_ccomp_total(sg13g2):
@@ -268,16 +268,23 @@ def test_cbyp_total(sg13g2):
     assert cbyp().capacitance() == pytest.approx(total, rel=1e-12)
 
 
+def test_ccomp_at_the_cap_corners():
+    total = ccomp().capacitance()
+    assert CC_MIN <= 0.9 * total and 1.1 * total <= CC_MAX
+
+
 @pytest.mark.parametrize("change", [{"rows": 3}, {"columns": 3}, {"rows": 1},
-                                    {"unit_width": "18.19 um", "unit_length": "18.19 um"}])
+                                    {"unit_width": "18.19 um", "unit_length": "18.19 um"},
+                                    {"unit_width": "22.3 um", "unit_length": "22.3 um"}])
 def test_ccomp_just_outside(change):
     total = replace(ccomp(), **change).capacitance()
     assert not CC_MIN <= total <= CC_MAX
 
 
-def test_ccomp_unit_a_step_smaller_passes():
-    # 2.0013 pF leaves one grid step on both sides of the unit above the lower bound
-    assert CC_MIN <= replace(ccomp(), unit_width="18.195 um", unit_length="18.195 um").capacitance() <= CC_MAX
+@pytest.mark.parametrize("side", ["18.195 um", "22.295 um"])
+def test_ccomp_bounds_a_step_inside(side):
+    # the smallest and largest square units whose four make 2 to 3 pF
+    assert CC_MIN <= replace(ccomp(), unit_width=side, unit_length=side).capacitance() <= CC_MAX
 
 
 @pytest.mark.parametrize("change", [{"rows": 3}, {"columns": 2}, {"unit_width": "9.94 um"},
@@ -317,7 +324,7 @@ def test_ccomp_and_cbyp_in_ngspice(tmp_path, sg13g2):
     # The model has no line width delta, so it gives the area and perimeter of the drawn side.
     assert simulated["ccomp"] == pytest.approx(4 * CCOMP_MODEL_FF * 1e-15, rel=1e-4)
     assert simulated["cbyp"] == pytest.approx(2 * CBYP_MODEL_FF * 1e-15, rel=1e-4)
-    assert CC_MIN * 0.99 <= simulated["ccomp"] <= CC_MAX and simulated["cbyp"] <= CB_MAX
+    assert CC_MIN <= simulated["ccomp"] <= CC_MAX and simulated["cbyp"] <= CB_MAX
 
 
 # ------------------------------------------------------------------------------

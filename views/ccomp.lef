@@ -7,14 +7,14 @@ MACRO ccomp
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN ccomp 0 0 ;
-  SIZE 44.800 BY 44.800 ;
+  SIZE 48.400 BY 48.400 ;
   SYMMETRY X Y ;
   PIN A
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
         LAYER TopMetal1 ;
-          RECT 0.000 13.700 2.000 15.700 ;
+          RECT 0.000 14.600 2.000 16.600 ;
     END
   END A
   PIN SENSE
@@ -22,14 +22,14 @@ MACRO ccomp
     USE SIGNAL ;
     PORT
         LAYER Metal5 ;
-          RECT 13.700 0.000 15.700 2.000 ;
+          RECT 14.600 0.000 16.600 2.000 ;
     END
   END SENSE
   OBS
         LAYER Metal5 ;
-          RECT 2.000 2.000 44.800 44.800 ;
+          RECT 2.000 2.000 48.400 48.400 ;
         LAYER TopMetal1 ;
-          RECT 2.000 2.000 44.800 44.800 ;
+          RECT 2.000 2.000 48.400 48.400 ;
   END
 END ccomp
 

@@ -67,15 +67,16 @@ def rbias() -> ResistorArray:
 
 
 def ccomp() -> MimArray:
-    """Cc of 2 x 2 units of 18.2 um, 2.00 pF, top plate on node A, bottom plate on SENSE.
+    """Cc of 2 x 2 units of 20 um, 2.42 pF, top plate on node A, bottom plate on SENSE.
 
-    The bottom plate carries the larger parasitic to the substrate, so it
-    goes on SENSE, which is VOUT on 50 pF, and not on the folding node A.
+    2.42 pF keeps Cc inside 2 to 3 pF at the cap corners (0.9 and 1.1 of
+    typical). The bottom plate carries the larger parasitic to the substrate,
+    so it goes on SENSE, which is VOUT on 50 pF, and not on the folding node A.
     """
     return MimArray(
         name="ccomp",
-        unit_width="18.2 um",
-        unit_length="18.2 um",
+        unit_width="20 um",
+        unit_length="20 um",
         columns=2,
         rows=2,
         top="A",

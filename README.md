@@ -20,7 +20,7 @@ the specification is open and listed in signoff/pending, with its reason.
 | pair_in     | M1 (gate VREF, drain A) and M2 (gate FB, drain A2), sg13_hv_pmos 4 x 4/10 um each, ABBA over BAAB, own n-well at TAIL | drc, lvs, lef, pex, rebuilt |
 | rdiv        | R1 of 13 and R2 of 12 rppd units (0.5/19.2 um, 10.006 kOhm each by the PCell formula, doc/primitives.rst) from VOUT through FB to VSS, in a ptap ring | drc, lvs, lef, pex, rebuilt |
 | rbias       | RB of 10 rppd units of the same size from NRB to VSS, in a ptap ring | drc, lvs, lef, pex, rebuilt |
-| ccomp       | Cc of 2 x 2 cap_cmim units of 18.2 x 18.2 um (500.32 fF each, 2.0013 pF in total by the PCell formula), top plate A, bottom plate SENSE | drc, lvs, lef, pex, rebuilt |
+| ccomp       | Cc of 2 x 2 cap_cmim units of 20 x 20 um (603.80 fF each, 2.4152 pF in total by the PCell formula), top plate A, bottom plate SENSE | drc, lvs, lef, pex, rebuilt |
 | cbyp        | Cb of 1 x 2 cap_cmim units of 9.935 x 9.935 um (149.95 fF each, 299.89 fF in total), top plate B, bottom plate VIN | drc, lvs, lef, pex, rebuilt |
 
 Fourteen more cells are not part of wlreg. They take the generators to the
@@ -64,11 +64,12 @@ The bottom plate (Metal5) of a MIM unit carries the larger parasitic to the
 substrate. In ccomp it is therefore placed on SENSE, which is VOUT on 50 pF, and
 the top plate on the folding node A. In cbyp the bottom plate is on VIN, which is an
 AC ground. Cc must lie between 2 and 3 pF and Cb must not exceed 0.3 pF, the bound
-that the no-load recovery sets. cbyp uses the largest square unit on the 5 nm grid
+that the no-load recovery sets. ccomp is sized so that Cc stays inside its range
+at the cap corners, which scale the MIM capacitance by 0.9 and 1.1. cbyp uses the largest square unit on the 5 nm grid
 that meets this bound, so a unit one grid step larger fails it. The totals are
 computed from the committed netlists by `lumploadreg.netlist.capacitance`. In
 test_ccomp_and_cbyp_in_ngspice of tests/test_mim.py (cap_typ, 27 C, 1 MHz), ccomp
-simulates at 1.9991 pF and cbyp at 0.2993 pF, 0.11 % and 0.20 % under the PCell
+simulates at 2.4128 pF and cbyp at 0.2993 pF, 0.10 % and 0.20 % under the PCell
 formula, because the model leaves out the 0.01 um line width delta.
 
 The lvs check of signoff refuses a cell whose schematic holds no device, which a
