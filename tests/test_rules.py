@@ -124,6 +124,15 @@ def test_tie_distance_by_hand_on_the_diagonal(tmp_path, sg13g2):
     assert problems[0].at == (16000, 16000)
 
 
+def test_farthest_point_between_two_ties(tmp_path, sg13g2):
+    """A 40 um N+ strip between ties 42 um apart: its middle lies 21 um from both, its corners 1 um."""
+    path = layout_file(sg13g2, tmp_path, tie(0, 0) + tie(43000, 0) + [("Activ.drawing", db.Box(2000, 0, 42000, 1000))])
+    problems = tie_problems(path, sg13g2)
+    assert len(problems) == 1
+    assert problems[0].measured == pytest.approx(21000, abs=50)
+    assert problems[0].at[0] == pytest.approx(22000, abs=50)
+
+
 def test_nearer_tie_counts(tmp_path, sg13g2):
     """A second tie beside the far N+ clears it, whichever side it is drawn on."""
     for second in (tie(40000, 0), tie(-40000, 0)):

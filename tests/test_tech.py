@@ -2,9 +2,16 @@
 # test_tech.py   Kit layers, rules and PCells
 # ==============================================================================
 
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
 from lumploadreg.tech import Kit, KitError, kit
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def test_layers_from_the_kit(sg13g2):
@@ -118,3 +125,26 @@ def test_resistance_entry_missing_or_garbled(kit_copy, key, value, message):
 def test_unknown_resistor_model(sg13g2):
     with pytest.raises(KitError, match="no resistor model 'nokit_rppd'"):
         sg13g2.resistance("nokit_rppd", 0.5, 19.2)
+
+
+# ------------------------------------------------------------------------------
+# PCell library load
+# ------------------------------------------------------------------------------
+
+LOAD = """
+import sys
+sys.path.insert(0, {source!r})
+from lumploadreg.tech import kit
+kit().library()
+print("loaded")
+"""
+
+
+def test_library_loads_beside_a_taken_temporary_name(tmp_path):
+    """A folder in the way of the kit's fixed temporary module name, as another load would leave it."""
+    (tmp_path / "via_stack_code_pre.py").mkdir()
+    environment = dict(os.environ, TMPDIR=str(tmp_path))
+    done = subprocess.run([sys.executable, "-c", LOAD.format(source=str(ROOT / "src"))], env=environment,
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0 and done.stdout.split()[-1] == "loaded", done.stdout + done.stderr
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["via_stack_code_pre.py"]

@@ -16,6 +16,9 @@ from .tech import Kit, kit as default_kit
 # is under 0.1 nm
 CIRCLE_POINTS = 1024
 
+# steps across each far N+ part at which its distance is sampled
+SAMPLES = 40
+
 
 @dataclass(frozen=True)
 class Violation:
@@ -111,13 +114,26 @@ def tie_problems(gds: Path, kit: Kit | None = None) -> list[Violation]:
     polygons = list(ties.each())
     problems = []
     for piece in (nplus - reach.merged()).each():
-        corners = [point for point in piece.each_point_hull()]
-        distances = [distance_to(point, polygons) for point in corners]
-        far = max(range(len(corners)), key=lambda k: distances[k])
-        problems.append(Violation(top.name, "LU.b", (corners[far].x, corners[far].y), distances[far], limit,
+        distance, point = farthest(piece, polygons)
+        problems.append(Violation(top.name, "LU.b", (point.x, point.y), distance, limit,
                                   "N+ area {value} from the nearest substrate tie"))
     return problems
 
+
+def farthest(piece: db.Polygon, polygons: list[db.Polygon]) -> tuple[float, db.Point]:
+    """The largest distance from the polygons over the corners of a piece and a grid across it.
+
+    Between two ties the farthest point can lie inside the piece, and the
+    grid finds it to within one step, a fortieth of the piece's longer side.
+    """
+    box = piece.bbox()
+    step = max(1, max(box.width(), box.height()) // SAMPLES)
+    points = list(piece.each_point_hull())
+    points += [point for i in range(box.width() // step + 1) for j in range(box.height() // step + 1)
+               if piece.inside(point := db.Point(box.left + i * step, box.bottom + j * step))]
+    distances = [distance_to(point, polygons) for point in points]
+    k = max(range(len(points)), key=lambda k: distances[k])
+    return distances[k], points[k]
 
 
 # ------------------------------------------------------------------------------

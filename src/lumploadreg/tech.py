@@ -7,6 +7,7 @@ import math
 import os
 import re
 import sys
+import tempfile
 from dataclasses import dataclass
 from functools import cache
 from pathlib import Path
@@ -231,10 +232,19 @@ class Kit:
                 path = str(self.klayout / folder)
                 if path not in sys.path:
                     sys.path.append(path)
+
+            # The library writes its preprocessed modules under fixed names in
+            # the temporary folder and deletes them after loading, so processes
+            # that load it at the same time race.  Each load gets its own folder.
+            saved = tempfile.tempdir
             try:
-                import sg13g2_pycell_lib  # noqa: F401
+                with tempfile.TemporaryDirectory(prefix="lumploadreg-pcells-") as folder:
+                    tempfile.tempdir = folder
+                    import sg13g2_pycell_lib  # noqa: F401
             except Exception as error:
                 raise KitError(f"kit {self.name!r}: PCell library does not load ({error})") from None
+            finally:
+                tempfile.tempdir = saved
             self._library = db.Library.library_by_name("SG13_dev")
             if self._library is None:
                 raise KitError(f"kit {self.name!r}: library SG13_dev is not registered")

@@ -196,9 +196,10 @@ in the table below.
 | Rings | Every tap bent into a ring is one closed loop in Activ and Metal1, and every nmos channel and rppd body lies inside a closed ptap ring and every pmos channel inside a closed ntap ring |
 | Dummies | Both end units of every rppd row are dummies, with their two heads on one net |
 
-The tie distance is exact. The ties are grown by a 1024-sided polygon of 20 um
-radius, whose chord error is under 0.1 nm, and every N+ part left outside is
-reported with the distance of its farthest corner. A wide line is the part of a
+The tie distance is decided to within 1 nm. The ties are grown by a 1024-sided
+polygon of 20 um radius, whose corners lie on the 1 nm database grid, and every
+N+ part left outside is reported with its largest distance, taken over its corners
+and a grid of 40 steps across it. A wide line is the part of a
 layer that survives shrinking and growing by half the rule's width. Spaces are
 taken between all edges of the layer, notches included, and a space counts when
 the part of one edge that lies on a wide line runs more than the rule's run
