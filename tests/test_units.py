@@ -2,9 +2,14 @@
 # test_units.py   Field checks of quantities
 # ==============================================================================
 
+from dataclasses import replace
+
 import pytest
 
-from lumploadreg.units import FieldError, Quantity, count, length, spice_length
+from lumploadreg.cells import ccomp, mirror_fold, pair_in, rdiv, ring_n
+from lumploadreg.primitives.pair import Half
+from lumploadreg.primitives.resistor import Resistor
+from lumploadreg.units import FieldError, Quantity, count, length, plain, spice_length
 
 
 def test_length_accepts_text_and_quantity():
@@ -66,3 +71,22 @@ def test_spice_length():
     assert spice_length(Quantity("5 um")) == "5u"
     assert spice_length(Quantity("450 nm")) == "0.45u"
     assert spice_length(Quantity("20 um")) == "20u"
+
+
+def test_plain_name():
+    assert plain("VOUT") and plain("R1_n3")
+    for value in (None, 3, "1VOUT", "V OUT", "", ["VOUT"]):
+        assert not plain(value)
+
+
+@pytest.mark.parametrize("maker, change, field", [
+    (mirror_fold, {"gate": None}, "gate"),
+    (pair_in, {"source": None}, "source"),
+    (pair_in, {"first": Half("M1", None, "VREF")}, "first"),
+    (rdiv, {"resistors": (Resistor("R1", 13, None, "FB"), Resistor("R2", 12, "FB", "VSS"))}, "resistors"),
+    (ring_n, {"net": None}, "net"),
+    (ccomp, {"top": None}, "top"),
+])
+def test_none_is_no_net(maker, change, field):
+    with pytest.raises(FieldError, match=rf"\.{field}: "):
+        replace(maker(), **change)

@@ -14,6 +14,11 @@ Quantity = ureg.Quantity
 NET = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 
 
+def plain(value: Any) -> bool:
+    """A string that is a plain SPICE net or instance name; None or a number never is."""
+    return isinstance(value, str) and NET.match(value) is not None
+
+
 class FieldError(ValueError):
     """A field of a primitive holds a value it must not."""
 

@@ -9,7 +9,7 @@ import klayout.db as db
 
 from ..plan import Device, Pin, Plan, snap
 from ..tech import Kit
-from ..units import NET, FieldError, count, spice_length
+from ..units import FieldError, count, plain, spice_length
 from .fields import unit_size
 
 MODEL = "cap_cmim"
@@ -48,14 +48,14 @@ class MimArray:
 
     def __post_init__(self):
         owner = f"MimArray {self.name}"
-        if not isinstance(self.name, str) or not NET.match(self.name):
+        if not plain(self.name):
             raise FieldError(owner, "name", f"{self.name!r} is not a plain cell name")
         unit_size(self, owner, MODEL)
         count(owner, "columns", self.columns)
         count(owner, "rows", self.rows)
         for field in ("top", "bottom"):
             net = getattr(self, field)
-            if not isinstance(net, str) or not NET.match(net):
+            if not plain(net):
                 raise FieldError(owner, field, f"{net!r} is not a plain net name")
         if self.top == self.bottom:
             raise FieldError(owner, "bottom", f"both plates are on {self.top}")

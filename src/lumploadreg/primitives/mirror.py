@@ -9,7 +9,7 @@ import klayout.db as db
 
 from ..plan import Device, Pin, Plan, snap
 from ..tech import DEVICES, Kit
-from ..units import NET, FieldError, count, spice_length, to_dbu
+from ..units import FieldError, count, plain, spice_length, to_dbu
 from .draw import (CLEARANCE, GATE_PAD, ROW_GAP, TRACK, TRACK_SPACE, TRACK_TOP, drop, gate_contact, square,
                    tie_gate, via_pad)
 from .fields import unit_size
@@ -65,13 +65,13 @@ class HvMirror:
             if not isinstance(branch, Branch):
                 raise FieldError(owner, "branches", f"{branch!r} is not a Branch")
             count(owner, f"branches[{branch.name}].units", branch.units)
-            if not NET.match(str(branch.name)) or branch.name in names or branch.name == DUMMY:
+            if not plain(branch.name) or branch.name in names or branch.name == DUMMY:
                 raise FieldError(owner, "branches", f"branch name {branch.name!r} is not a new plain name")
             names.add(branch.name)
-            if not NET.match(str(branch.drain)) or branch.drain in (self.rail, self.gate):
+            if not plain(branch.drain) or branch.drain in (self.rail, self.gate):
                 if not (branch.drain == self.gate and branch.name == self.diode):
                     raise FieldError(owner, "branches", f"drain {branch.drain!r} of {branch.name} is not a free net")
-        if not NET.match(str(self.gate)) or self.gate == self.rail:
+        if not plain(self.gate) or self.gate == self.rail:
             raise FieldError(owner, "gate", f"{self.gate!r} is not a plain net name other than {self.rail}")
         if self.diode is not None:
             diode = [b for b in self.branches if b.name == self.diode]

@@ -9,7 +9,7 @@ import klayout.db as db
 
 from ..plan import Device, Pin, Plan, snap
 from ..tech import Kit
-from ..units import NET, FieldError, count, spice_length, to_dbu
+from ..units import FieldError, count, plain, spice_length, to_dbu
 from .draw import (GATE_PAD, ROW_GAP, TRACK, TRACK_SPACE, TRACK_TOP, drop, enclose, gate_contact, square, tie_gate,
                    track, via_pad)
 from .fields import unit_size
@@ -61,9 +61,9 @@ class DiffPair:
             if not isinstance(half, Half):
                 raise FieldError(owner, field, f"{half!r} is not a Half")
             for value in (half.name, half.drain, half.gate):
-                if not NET.match(str(value)) or value == DUMMY:
+                if not plain(value) or value == DUMMY:
                     raise FieldError(owner, field, f"{value!r} is not a plain name")
-        if not NET.match(str(self.source)):
+        if not plain(self.source):
             raise FieldError(owner, "source", f"{self.source!r} is not a plain net name")
         nets = [("first", self.first.drain), ("second", self.second.drain), ("first", self.first.gate),
                 ("second", self.second.gate), ("source", self.source)]

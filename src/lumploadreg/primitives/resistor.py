@@ -10,7 +10,7 @@ import klayout.db as db
 
 from ..plan import Device, Pin, Plan, snap
 from ..tech import Kit
-from ..units import NET, FieldError, count, spice_length
+from ..units import FieldError, count, plain, spice_length
 from .draw import ROW_GAP, TRACK, TRACK_SPACE, TRACK_TOP, drop, enclose, square, track, via_pad
 from .fields import unit_size
 from .mirror import DUMMY, interleave
@@ -65,12 +65,12 @@ class ResistorArray:
         for resistor in self.resistors:
             if not isinstance(resistor, Resistor):
                 raise FieldError(owner, "resistors", f"{resistor!r} is not a Resistor")
-            if not NET.match(str(resistor.name)) or resistor.name in names or resistor.name == DUMMY:
+            if not plain(resistor.name) or resistor.name in names or resistor.name == DUMMY:
                 raise FieldError(owner, "resistors", f"resistor name {resistor.name!r} is not a new plain name")
             names.add(resistor.name)
             count(owner, f"resistors[{resistor.name}].units", resistor.units)
             for net in (resistor.start, resistor.end):
-                if not NET.match(str(net)):
+                if not plain(net):
                     raise FieldError(owner, "resistors", f"net {net!r} of {resistor.name} is not a plain name")
             if resistor.start == resistor.end:
                 raise FieldError(owner, "resistors", f"{resistor.name} starts and ends on {resistor.start}")

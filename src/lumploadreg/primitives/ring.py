@@ -9,7 +9,7 @@ import klayout.db as db
 
 from ..plan import Pin, Plan, contact_row
 from ..tech import Kit
-from ..units import NET, FieldError, length, to_dbu
+from ..units import FieldError, length, plain, to_dbu
 
 TAPS = {"ptap": "VSS", "ntap": "VIN"}
 
@@ -38,11 +38,11 @@ class GuardRing:
             object.__setattr__(self, "kit", default_kit())
         if self.tap not in TAPS:
             raise FieldError(owner, "tap", f"{self.tap!r} is neither 'ptap' nor 'ntap'")
-        if not self.net:
+        if self.net == "":
             object.__setattr__(self, "net", TAPS[self.tap])
         if self.tap == "ptap" and self.net != TAPS["ptap"]:
             raise FieldError(owner, "net", f"a ptap ring ties the substrate, which is {TAPS['ptap']}, not {self.net!r}")
-        if not NET.match(str(self.net)):
+        if not plain(self.net):
             raise FieldError(owner, "net", f"{self.net!r} is not a plain net name")
         grid = self.kit.grid_nm
         tap_minimum = self.kit.rule("Cnt_a") + 2 * self.kit.rule("Cnt_c")
