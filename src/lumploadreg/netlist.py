@@ -168,19 +168,18 @@ class Unit:
     length: float
 
 
-def resistor_units(text: str, source: str = "") -> list[Unit]:
-    """Every rppd instance of a netlist, with both ends and the substrate node."""
-    found = []
+def _sized(text: str, source: str, models: dict, nodes: int, expected: str):
+    """Every subcircuit instance of one of the models, with its nodes, parameters and w and l in um."""
     for number, line in statements(text, source):
         if line[0] not in "Xx":
             continue
         where = _where(source, number)
         names = PARAMETER.sub(" ", line).split()
-        if len(names) < 2 or names[-1].lower() not in RESISTORS:
+        if len(names) < 2 or names[-1].lower() not in models:
             continue
-        instance, nodes, model = names[0], names[1:-1], names[-1].lower()
-        if len(nodes) != 3:
-            raise NetlistError(f"{where}: {instance} {model} has {len(nodes)} nodes, expected two ends and the substrate")
+        instance, found, model = names[0], names[1:-1], names[-1].lower()
+        if len(found) != nodes:
+            raise NetlistError(f"{where}: {instance} {model} has {len(found)} nodes, expected {expected}")
         parameters = {key.lower(): value for key, value in PARAMETER.findall(line)}
         sizes = {}
         for key in ("w", "l"):
@@ -192,6 +191,14 @@ def resistor_units(text: str, source: str = "") -> list[Unit]:
                 raise NetlistError(f"{where}: {instance} {key}: {error}") from None
             if not sizes[key] > 0:
                 raise NetlistError(f"{where}: {instance} {key}={parameters[key]} is not a positive length")
+        yield where, instance, model, found, parameters, sizes
+
+
+def resistor_units(text: str, source: str = "") -> list[Unit]:
+    """Every rppd instance of a netlist, with both ends and the substrate node."""
+    found = []
+    for where, instance, model, nodes, parameters, sizes in _sized(text, source, RESISTORS, 3,
+                                                                   "two ends and the substrate"):
         if parameters.get("b", "0") not in ("0", "0.0"):
             raise NetlistError(f"{where}: {instance} has b={parameters['b']}, only straight units are read")
         found.append(Unit(where, instance, model, (nodes[0], nodes[1]), nodes[2], sizes["w"], sizes["l"]))
@@ -279,27 +286,8 @@ class Capacitor:
 def capacitor_units(text: str, source: str = "") -> list[Capacitor]:
     """Every cap_cmim instance of a netlist, with its top and bottom plate."""
     found = []
-    for number, line in statements(text, source):
-        if line[0] not in "Xx":
-            continue
-        where = _where(source, number)
-        names = PARAMETER.sub(" ", line).split()
-        if len(names) < 2 or names[-1].lower() not in CAPACITORS:
-            continue
-        instance, nodes, model = names[0], names[1:-1], names[-1].lower()
-        if len(nodes) != 2:
-            raise NetlistError(f"{where}: {instance} {model} has {len(nodes)} nodes, expected the top and bottom plate")
-        parameters = {key.lower(): value for key, value in PARAMETER.findall(line)}
-        sizes = {}
-        for key in ("w", "l"):
-            try:
-                sizes[key] = spice_number(parameters[key]) * 1e6
-            except KeyError:
-                raise NetlistError(f"{where}: {instance} has no {key}= parameter") from None
-            except ValueError as error:
-                raise NetlistError(f"{where}: {instance} {key}: {error}") from None
-            if not sizes[key] > 0:
-                raise NetlistError(f"{where}: {instance} {key}={parameters[key]} is not a positive length")
+    for where, instance, model, nodes, parameters, sizes in _sized(text, source, CAPACITORS, 2,
+                                                                   "the top and bottom plate"):
         extra = sorted(set(parameters) - {"w", "l"})
         if extra:
             raise NetlistError(f"{where}: {instance} sets {', '.join(extra)}, only w and l are read")

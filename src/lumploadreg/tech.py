@@ -293,15 +293,21 @@ class Kit:
         return _capacitor_outline(self, model, width, length)
 
 
+def _drawn(kit: Kit, layout: db.Layout, cell: db.Cell):
+    """Merged shapes of a named layer in a PCell variant, empty where the layer is not drawn."""
+
+    def region(name: str) -> db.Region:
+        index = layout.find_layer(*kit.layer(name))
+        return db.Region(cell.begin_shapes_rec(index)).merged() if index is not None else db.Region()
+
+    return region
+
+
 @cache
 def _outline(kit: Kit, model: str, width: str, length: str) -> DeviceOutline:
     layout = kit.layout()
     cell = kit.device_cell(layout, model, width, length)
-
-    def region(name):
-        index = layout.find_layer(*kit.layer(name))
-        return db.Region(cell.begin_shapes_rec(index)).merged() if index is not None else db.Region()
-
+    region = _drawn(kit, layout, cell)
     active = region("Activ.drawing")
     strips = sorted((box for box in region("Metal1.drawing").each()), key=lambda p: p.bbox().left)
     gate = region("GatPoly.drawing")
@@ -331,11 +337,7 @@ def _resistor_outline(kit: Kit, model: str, width: str, length: str) -> Resistor
 def _capacitor_outline(kit: Kit, model: str, width: str, length: str) -> CapacitorOutline:
     layout = kit.layout()
     cell = kit.capacitor_cell(layout, model, width, length)
-
-    def region(name):
-        index = layout.find_layer(*kit.layer(name))
-        return db.Region(cell.begin_shapes_rec(index)).merged() if index is not None else db.Region()
-
+    region = _drawn(kit, layout, cell)
     body, bottom, top = region("MIM.drawing"), region("Metal5.drawing"), region("TopMetal1.drawing")
     if body.count() != 1 or bottom.count() != 1 or top.count() != 1:
         raise KitError(f"kit {kit.name!r}: {CAPACITORS[model]} w={width} l={length} has an unexpected drawing")
