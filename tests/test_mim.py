@@ -337,7 +337,7 @@ def test_built_plates(built, sg13g2, maker):
     gds = built / "gds" / f"{array.name}.gds"
     assert mim_problems(gds, array.top, array.bottom, array.units, sg13g2) == []
 
-    # by hand: one piece on each plate layer, one label each, no TopVia1
+    # read again straight from the GDS: one piece on each plate layer, one label each, no TopVia1
     layout = db.Layout()
     layout.read(str(gds))
     top = layout.top_cells()[0]

@@ -165,6 +165,15 @@ def test_two_arrays_side_by_side(tmp_path, sg13g2, faulty):
     assert (faults[0].at[0] > width) == (faulty == 1)
 
 
+def test_turned_unit_is_refused(tmp_path, sg13g2):
+    plan = rdiv().plan()
+    device = plan.devices[5]
+    extent = device.extent(sg13g2)
+    device.at = db.Trans(db.Trans.R180, db.Vector(extent.right, extent.top) + device.at.disp - extent.p1)
+    with pytest.raises(CheckError, match="rppd at .* is rotated, mirrored or scaled, not one upright device"):
+        dummy_faults(write(plan, sg13g2, tmp_path), sg13g2)
+
+
 # ------------------------------------------------------------------------------
 # Unreadable input and the command
 # ------------------------------------------------------------------------------

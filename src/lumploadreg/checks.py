@@ -160,19 +160,29 @@ def _read_nets(gds: Path, kit: Kit) -> tuple[db.Layout, db.Cell, Nets]:
     return layout, top, Nets(layout, top, kit)
 
 
-def _placed(layout: db.Layout, top: db.Cell, gds: Path, basics: dict[str, str], keys: tuple[str, ...]):
-    """Upright single PCell instances in the top cell whose basic name is in basics."""
-    for instance in top.each_inst():
-        cell = layout.cell(instance.cell_index)
-        if cell.basic_name() not in basics:
-            continue
-        where = f"{gds}: {cell.basic_name()} at {instance.trans.disp}"
-        parameters = cell.pcell_parameters_by_name() if cell.is_pcell_variant() else {}
-        if not all(key in parameters for key in keys):
-            raise CheckError(f"{where} is not a kit PCell with {', '.join(keys)} ({parameters or 'no parameters'})")
-        if instance.is_complex() or instance.trans.rot != 0 or instance.is_regular_array():
-            raise CheckError(f"{where} is rotated, mirrored, scaled or arrayed, not one upright device")
-        yield basics[cell.basic_name()], parameters, instance.trans, where
+def placed(layout: db.Layout, top: db.Cell, gds: Path, basics: dict[str, str], keys: tuple[str, ...],
+            below: bool = False):
+    """Upright kit PCell instances whose basic name is in basics, placed in the top cell or at any depth.
+
+    Each member of an instance array comes on its own, with its place in the
+    top cell.
+    """
+    walk = top.begin_instances_rec()
+    if not below:
+        walk.max_depth = 0
+    while not walk.at_end():
+        cell = walk.inst_cell()
+        if cell.basic_name() in basics:
+            trans = walk.trans() * walk.inst_trans()
+            where = f"{gds}: {cell.basic_name()} at {trans.disp}"
+            parameters = cell.pcell_parameters_by_name() if cell.is_pcell_variant() else {}
+            if not all(key in parameters for key in keys):
+                raise CheckError(f"{where} is not a kit PCell with {', '.join(keys)} "
+                                 f"({parameters or 'no parameters'})")
+            if trans.is_mirror() or trans.angle != 0 or trans.is_mag():
+                raise CheckError(f"{where} is rotated, mirrored or scaled, not one upright device")
+            yield basics[cell.basic_name()], parameters, trans, where
+        walk.next()
 
 
 # ------------------------------------------------------------------------------
@@ -193,7 +203,7 @@ def branch_centroids(gds: Path, kit: Kit | None = None) -> dict[str, tuple[float
 
     # devices with their gate centre and the nets of both strips
     devices = []
-    for model, parameters, trans, where in _placed(layout, top, gds, models, ("w", "l", "ng")):
+    for model, parameters, trans, where in placed(layout, top, gds, models, ("w", "l", "ng")):
         if str(parameters["ng"]) != "1":
             raise CheckError(f"{where} is not a single-finger kit PCell (ng={parameters['ng']})")
         outline = kit.outline(model, str(parameters["w"]), str(parameters["l"]))
@@ -252,6 +262,21 @@ class Chain:
     centroid: tuple[float, float]
 
 
+def straight_units(layout: db.Layout, top: db.Cell, nets: Nets, kit: Kit, gds: Path,
+                   below: bool = False) -> list[tuple[db.Box, tuple, str]]:
+    """Body box and the nets of both heads of every straight rppd unit, in the top cell or at any depth."""
+    found = []
+    for model, parameters, trans, where in placed(layout, top, gds, dict(RESISTORS), ("w", "l", "b"), below):
+        if str(parameters["b"]) != "0":
+            raise CheckError(f"{where} is bent (b={parameters['b']}), not a straight unit")
+        outline = kit.resistor_outline(model, str(parameters["w"]), str(parameters["l"]))
+        ends = tuple(nets.net(head.transformed(trans).center()) for head in outline.heads)
+        if None in ends:
+            raise CheckError(f"{where}: a head lies on no Metal1")
+        found.append((outline.body.transformed(trans), ends, where))
+    return found
+
+
 def resistor_chains(gds: Path, kit: Kit | None = None) -> dict[str, Chain]:
     """Every chain of resistor units between labelled nets, named START-END in label order.
 
@@ -262,16 +287,7 @@ def resistor_chains(gds: Path, kit: Kit | None = None) -> dict[str, Chain]:
     layout, top, nets = _read_nets(gds, kit)
 
     # units with their body centre and the nets of both heads
-    units = []
-    for model, parameters, trans, where in _placed(layout, top, gds, dict(RESISTORS), ("w", "l", "b")):
-        if str(parameters["b"]) != "0":
-            raise CheckError(f"{where} is bent (b={parameters['b']}), not a straight unit")
-        outline = kit.resistor_outline(model, str(parameters["w"]), str(parameters["l"]))
-        ends = [nets.net(head.transformed(trans).center()) for head in outline.heads]
-        if None in ends:
-            raise CheckError(f"{where}: a head lies on no Metal1")
-        body = outline.body.transformed(trans)
-        units.append(((body.left + body.right) / 2, (body.bottom + body.top) / 2, ends, where))
+    units = [(*centre(body), list(ends), where) for body, ends, where in straight_units(layout, top, nets, kit, gds)]
     if not units:
         raise CheckError(f"{gds}: no rppd unit in {top.name}")
 
@@ -328,12 +344,12 @@ def mim_problems(gds: Path, top_net: str, bottom_net: str, units: int, kit: Kit 
     kit.library()
     layout, top = read_top(gds)
     basics = {basic: model for model, basic in CAPACITORS.items()}
-    placed = list(_placed(layout, top, gds, basics, ("w", "l")))
-    if not placed:
+    found = list(placed(layout, top, gds, basics, ("w", "l")))
+    if not found:
         raise CheckError(f"{gds}: no cmim unit in {top.name}")
     problems = []
-    if len(placed) != units:
-        problems.append(f"{top.name}: {len(placed)} cmim units, expected {units}")
+    if len(found) != units:
+        problems.append(f"{top.name}: {len(found)} cmim units, expected {units}")
 
     bodies = _region(layout, top, kit.layer("MIM.drawing"))
     for layer, net in (("TopMetal1", top_net), ("Metal5", bottom_net)):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .checks import CheckError, Nets, centre, layer, read_drawn
+from .checks import Nets, centre, layer, read_drawn, straight_units
 from .tech import RESISTORS, Kit, kit as default_kit
 
 # A gap between two units of one row wider than this many times the row's
@@ -115,31 +115,11 @@ def ring_faults(gds: Path, kit: Kit | None = None) -> list[Fault]:
 # Resistor rows
 # ------------------------------------------------------------------------------
 
-def resistor_units(layout: db.Layout, top: db.Cell, kit: Kit, gds: Path) -> list[tuple[db.Box, tuple]]:
-    """Body box and the nets of both heads of every straight rppd unit, at any depth."""
+def resistor_units(layout: db.Layout, top: db.Cell, kit: Kit, gds: Path) -> list[tuple[db.Box, tuple, tuple]]:
+    """Body box, the nets of both heads and their labels of every straight rppd unit, at any depth."""
     nets = Nets(layout, top, kit)
-    found = []
-    walk = top.begin_instances_rec()
-    while not walk.at_end():
-        cell = walk.inst_cell()
-        if cell.basic_name() in RESISTORS.values():
-            trans = walk.trans() * walk.inst_trans()
-            where = f"{gds}: {cell.basic_name()} at {trans.disp}"
-            parameters = cell.pcell_parameters_by_name() if cell.is_pcell_variant() else {}
-            if not all(key in parameters for key in ("w", "l", "b")):
-                raise CheckError(f"{where} is not a kit PCell with w, l and b")
-            if str(parameters["b"]) != "0" or trans.is_mirror() or trans.angle % 180 != 0 or trans.is_mag():
-                raise CheckError(f"{where} is bent, turned, mirrored or scaled, not one upright straight unit")
-            model = next(model for model, basic in RESISTORS.items() if basic == cell.basic_name())
-            outline = kit.resistor_outline(model, str(parameters["w"]), str(parameters["l"]))
-            heads = [head.transformed(trans) for head in outline.heads]
-            ends = tuple(nets.net(head.center()) for head in heads)
-            if None in ends:
-                raise CheckError(f"{where}: a head lies on no Metal1")
-            labels = tuple("/".join(sorted(nets.names(end))) or "an unlabelled net" for end in ends)
-            found.append((outline.body.transformed(trans), ends, labels))
-        walk.next()
-    return found
+    return [(body, ends, tuple("/".join(sorted(nets.names(end))) or "an unlabelled net" for end in ends))
+            for body, ends, _ in straight_units(layout, top, nets, kit, gds, below=True)]
 
 
 def rows(units: list) -> list[list]:

@@ -148,8 +148,8 @@ that names the field, the value and the range. A longer channel is drawn as a st
 of devices in series (the series field of HvMirror), each inside the range. A
 cap_cmim unit must have sides of 1.14 um to 1 mm (cmim_minLW and cmim_maxLW), a
 capacitance inside cmim_minC to cmim_maxC and an area inside the Mim_f and Mim_g
-rules. A 1.14 um square has 1.2996 um^2, under the 1.3 um^2 of Mim_f, and the
-deck reports it as MIM.f, so mim_min has units of 1.14 x 1.15 um.
+rules. A 1.14 um square has 1.2996 um^2, under the 1.3 um^2 of Mim_f, so mim_min
+has units of 1.14 x 1.15 um.
 `python -m lumploadreg.netlist views/*.spice` scans every committed view for an hv
 device outside the range, and the unit tests run it. One object writes a SPICE subcircuit, a GDS cell and a LEF
 macro. The GDS is drawn with klayout.db and the kit's SG13_dev PCells, loaded in
