@@ -31,17 +31,18 @@ $(VENV)/installed: pyproject.toml
 # Views
 # ------------------------------------------------------------------------------
 
-# generated views and primitive tables, build/ only
+# generated views, primitive tables and the sizing, build/ only
 build: layouts
 	$(PYTHON) -m lumploadreg.doc build/doc/primitives.rst
+	$(PYTHON) -m lumploadreg.sizing build/doc/sizing.rst
 
 layouts: $(VENV)/installed
 	$(PYTHON) -m lumploadreg --gds build/gds --views build/views
 
-# committed SPICE and LEF views and doc/primitives.rst
+# committed SPICE and LEF views, doc/primitives.rst and doc/sizing.rst
 views: build
 	cp build/views/*.spice build/views/*.lef views/
-	cp build/doc/primitives.rst doc/primitives.rst
+	cp build/doc/primitives.rst build/doc/sizing.rst doc/
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

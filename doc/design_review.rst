@@ -16,8 +16,24 @@ one large-signal step model, and no circuit simulation. An independent three-nod
 phase margin of 9 to 41 deg for the first plan and 58 to 79 deg with the fix of DR1. The second
 review read the plan only, and nothing was simulated for it.
 
-Only build step 1 of the wlreg architecture (Section 8) exists, the generator package with its
-units, kit layers and the primitives HvMirror and GuardRing, so every test below is still to come.
+Build steps 1 to 3 of the wlreg architecture (Section 8) are built and pass the sign-off cell
+checks. They give the primitives HvMirror, DiffPair, ResistorArray, GuardRing and MimArray, the
+cells mirror_top, mirror_fold, ring_n, ring_p, pair_in, rdiv, rbias, ccomp, cbyp and the corner
+cells, and the own layout checks (LU.b, wide-metal spacing, closed rings and the end dummies of
+resistor rows) with the planted faults rdiv_dummy and ring_segment.
+
+Part 1 of build step 4 is being added now. The sizing package src/lumploadreg/sizing/ takes its
+device figures from ngspice operating points of the kit's models at every locked corner and
+writes doc/sizing.rst (``python -m lumploadreg.sizing``). The tests tests/test_sizing_loop.py,
+tests/test_sizing_bias.py and tests/test_sizing.py cover it. By this model MP carries 1.32 to
+2.53 mA at 300 mV over the five locked corners (check dropout_current, worst at
+ss_hot_lowvin). Every figure of the sizing model is a prediction, not a measurement of the
+block.
+
+Not built yet are part 2 of build step 4 (the large-signal recovery model, the PSRR and offset
+predictions and the sized core in ngspice), the remaining cells (step 5 part 1), the regulator
+netlist with its benches, Monte Carlo and netlist faults (step 5 part 2), wlreg_probe and the
+layout (step 6), and doc/ci_budget.rst. No bench of the regulator exists yet.
 
 2 First Review
 ==============
@@ -37,27 +53,39 @@ The findings of the first review are listed in the table below, each with its bu
      - Fast-path loop underdamped, phase margin about 9 deg at tt, CL 20 pF, 1 mA
      - Serious
      - Cb sets CB near 1 pF, adaptive bias, sizing on the return ratio at SENSE
-     - Not built yet: build step 4, three-node model, and step 5, loop bench, phase_margin row
+     - The three-node model is built (step 4 part 1), and tests/test_sizing_loop.py compares it
+       with an ngspice AC run of the same network. By the model the margin at 1 mA and 20 pF is
+       45.3 deg at tt and 43.4 deg at sf_hot_highvin, a predicted miss that the sized core is
+       to check with a Tian probe. Cb is 0.30 pF (FS1). Not built yet: the sized core (step 4
+       part 2), the loop bench and the phase_margin row (step 5 part 2).
    * - DR2
      - Overshoot of 60 to 97 mV, recovery 240 to 360 ns at tt, no load, CL 50 pF
      - Serious
      - Cc/CB of 2 to 3, M9 and M13 at 15 uA, adaptive bias, an output sink as reserve
-     - Not built yet: build step 4, large-signal step model, and step 5, wlstep, recovery row
+     - Not built yet: the large-signal recovery model (build step 4 part 2), wlstep and the
+       recovery row (step 5 part 2).
    * - DR3
      - Node B does not follow VIN, PSRR -31 dB against -35 dB at ff_cold_highvin
      - Serious
      - Cb of 0.5 pF from node B to VIN, estimate -42 to -47 dB
-     - Not built yet: build step 5, psrr bench at ff_cold_highvin
+     - Cb is 0.30 pF (FS1), and doc/sizing.rst gives the capacitance at node B by part. Not
+       built yet: the PSRR prediction (build step 4 part 2) and the psrr bench at
+       ff_cold_highvin (step 5 part 2).
    * - DR4
      - Hand loop check compares a different loop and fails a correct design at tt, CL 50 pF
      - Serious
      - Hand P2, beta gm1/(2 pi Cc) and three-node PM against ugf_mhz, fzero_mhz and pm_deg
-     - Not built yet: build step 4, hand figures in the sizing code, and step 5, loop bench
+     - The hand figures are built (step 4 part 1): eqs. (3) to (6) and (9) of the reference,
+       tested in tests/test_sizing.py, and the three-node margin and crossover, all with gm
+       from ngspice operating points. Not built yet: their comparison with the loop bench
+       (build step 5 part 2).
    * - DR5
      - m13_quarter may pass, because in weak inversion the M13 surge does not depend on width
      - Serious
      - Recovery predicted at W and W/4 first, a faulted design that passes is listed as a miss
-     - Not built yet: build step 4, sizing model at W and W/4, and step 5, m13_quarter fault
+     - The loop part is built: by the three-node model M13 at W/4 brings the margin at 1 mA
+       and 20 pF to 30 to 39 deg (NR7). Not built yet: recovery at W and W/4 in the
+       large-signal model (build step 4 part 2) and the m13_quarter fault (step 5 part 2).
    * - DR6
      - SENSE left open at chip level drives VOUT to VIN (3.6 V at ff_cold_highvin)
      - Serious
@@ -67,17 +95,21 @@ The findings of the first review are listed in the table below, each with its bu
      - CI takes 82 to 117 minutes against 60 on a 2-core machine
      - Serious
      - Core-minute budget with a 45 minute target, short bench forms, one row per fault
-     - Not built yet: build step 5, CI time measured and written in doc/ci_budget.rst
+     - Not built yet: build step 5 part 2, CI time measured and written in doc/ci_budget.rst
    * - DR8
      - t_recover has no answer when VOUT does not settle, so the run is voided
      - Moderate
      - t_recover_ns always printed, the 500 ns window length when VOUT has not settled
-     - Not built yet: build step 5, wlstep with a case that does not settle
+     - Not built yet: build step 5 part 2, wlstep with a case that does not settle
    * - DR9
      - Quiescent current near 55 to 60 uA at sf_hot_highvin with rppd at bcs
      - Moderate
      - Every branch in the sizing code, a 1:3 top mirror and a smaller divider as levers
-     - Not built yet: build step 4, every branch, step 5, iq row, step 7, hot crossings
+     - Every branch is in the sizing code (step 4 part 1) under the check iq, bound 60 uA, and
+       the model gives 36.0 to 46.4 uA over the five locked corners, worst at sf_hot_highvin.
+       tests/test_sizing_bias.py compares the branches with an ngspice operating point of the
+       sized bias network at tt. Not built yet: the iq row (build step 5 part 2) and the hot
+       crossings (step 7).
 
 3 Second Review
 ===============
@@ -108,3 +140,174 @@ case enters sign-off as a row of its own, as given in the table below.
        corner). wlstep runs at both loads, prints the worse t_recover_ns, and prints the
        window length when VOUT is not steady before the select edge or at the window end.
      - Not built yet, open in signoff/pending as wlreg:spec:recovery_load, built at step 5
+
+4 Feasibility at Transistor Level
+=================================
+
+Simulation of a feasibility netlist of the core with the kit's models found the six cases FS1 to
+FS6 of the wlreg design review (Section 4), and the table below lists them with the fixes that
+the wlreg architecture (Section 3.6) carries.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - FS1
+     - Cb of 1 pF at tt, no load, CL 50 pF: VOUT needs 102 ns to return within 25 mV, one pole
+       of time constant CL CB / (gmp Cc)
+     - Serious
+     - Cb of 0.3 pF or less, with the margin at 1 mA held by the adaptive bias instead of by CB
+     - Cb is 0.30 pF, and doc/sizing.rst gives the capacitance at node B by part. Not built
+       yet: the large-signal recovery model (build step 4 part 2) and the recovery row at no
+       load in wlstep (step 5 part 2).
+   * - FS2
+     - Replica MPR wired straight into the sink reference: an operating point with VOUT at VIN,
+       node B at 0.2 V and the sinks and cascodes in triode
+     - Serious
+     - A limited replica current, and a VIN ramp shown to reach the regulating state at every
+       corner
+     - MPR (2.5/0.45 um) feeds the sink reference through 8 rppd units of about 79 kOhm, which
+       limit its current, and doc/sizing.rst gives every branch with the replica fully on. Not
+       built yet: the startup and dc benches from a VIN ramp and the startup_settled row (build
+       step 5 part 2).
+   * - FS3
+     - tt, 1 mA: VOUT at 2.75 V with the sinks scaled and 2.60 V with the tail scaled too, as
+       node B tracks the MP gate voltage while node C stays one M10 gate voltage under VIN
+     - Serious
+     - A cascoded top mirror (2.5005 V at no load and 2.4959 V at 1 mA on the feasibility core)
+     - doc/sizing.rst gives the node voltages at no load and 1 mA at every corner. Not built
+       yet: the offset prediction and the sized core in ngspice (build step 4 part 2) and the
+       vout row at 1 mA (step 5 part 2).
+   * - FS4
+     - tt, 1 mA, cascode 20 um wide with its gates 0.95 V under VIN: it cannot carry the scaled
+       current, node C drops to 0.17 V and VOUT rises to VIN
+     - Serious
+     - A cascode 60 um wide with its gates 1.1 V under VIN, sized for the largest scaled current
+     - The Vcp diode MC2 (4/2 um) is fed by one sink unit (MFP), so the cascode gate bias
+       follows the load current. The check saturation covers every device at no load, 1 mA
+       and the surge state, and by the model its thinnest margin is M9 at no load, about 24 mV
+       at ss_hot_lowvin. Not built yet: the vout row at 1 mA and startup at every corner (build
+       step 5 part 2).
+   * - FS5
+     - Vcn of M13 and M14 from a 1 uA diode stack alone follows node A through the M13 gate
+       capacitance: no-load recovery 62 ns at ss_hot_lowvin, PSRR -30 dB at ff_cold_highvin
+     - Serious
+     - A capacitor from Vcn to VSS, where 1 pF gave 21 to 40 ns and -41 to -46 dB on the
+       feasibility core
+     - Cvcn is 1 pF, and the check vcn_coupling bounds the share of a step that reaches Vcn
+       through M13 at 0.25. Not built yet: the large-signal recovery model and the PSRR
+       prediction (build step 4 part 2) and the recovery and psrr rows at every corner (step 5
+       part 2).
+   * - FS6
+     - Transistor-biased core, tt, 1 mA, 40 mismatch samples: 96 mV at 3 sigma about a mean of
+       2.522 V, with one sample at 2.579 V
+     - Serious
+     - A wider input pair (16/10, then 32/5 after the corner runs of NR6), with a longer sink
+       channel of units in series as the remaining lever
+     - The input pair is 32/5 um. Not built yet: the offset prediction (build step 4 part 2)
+       and Monte Carlo with the vout_mismatch row at 1 mA (step 5 part 2).
+
+5 Review of the Netlist Step
+============================
+
+A reading of the work items of build step 5 against the plan, the sizing and the sign-off
+configuration, together with runs of the feasibility core at every locked corner, found the
+nine cases NR1 to NR9 of the wlreg design review (Section 5), and the table below lists them
+with the fixes that the wlreg architecture (Sections 3.6, 6.2, 6.4 and 8) carries.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - NR1
+     - A netlist fault patches the dataclass while the benches read the committed views, so
+       r_unit_to_r1 leaves VOUT at 2.500 V and reads as a miss
+     - Serious
+     - build = "make views" in every netlist fault entry, and a test that the rebuilt faulted
+       view differs from the clean one before any miss is listed
+     - Not built yet: the netlist faults m13_quarter, m13_quarter_pm, cc_to_b, r_unit_to_r1
+       and dead_bias and the test of their rebuilt views (build step 5 part 2).
+   * - NR2
+     - A plain operating point lands in the latched state of FS2: a dc mismatch sample at
+       sf_hot_highvin and 1 mA reads about 3.6 V, and wlstep passes in that state
+     - Serious
+     - dc read at the end of a VIN ramp with node B printed, loop, psrr and wlstep started from
+       a nodeset of the regulating state and failing when VOUT is outside 2.425 to 2.575 V,
+       startup at both loads
+     - doc/sizing.rst gives the node voltages of the regulating state at no load and 1 mA. Not
+       built yet: the dc, loop, psrr, wlstep and startup benches (build step 5 part 2).
+   * - NR3
+     - The device probes of iq are gone in the extracted netlist, which voids iq at every
+       corner, and at 1 mA and 20 pF the phase crosses -135 deg once, so the loop zero cannot
+       be measured and phase_margin is voided there
+     - Serious
+     - iq prints only iq_ua, with the branch currents from a schematic-only run in a test, and
+       the zero is measured at no load only
+     - tests/test_sizing_bias.py compares the predicted current of every branch with one
+       ngspice operating point of the sized bias network at tt. Not built yet: the iq and loop
+       benches and the schematic-only run of the regulator (build step 5 part 2).
+   * - NR4
+     - One work item holding six or more new cells through every cell check, the netlist, two
+       benches, 400 mismatch runs, a fault and a five-corner comparison
+     - Serious
+     - The new cells with the generalised device row, and the netlist, as two items, with the
+       later items waiting on the netlist
+     - Build step 5 is split into part 1 (the remaining cells) and part 2 (the netlist, benches
+       and faults). Not built yet: both parts.
+   * - NR5
+     - 85 bench runs, four netlist faults with rebuilds and 29 cells come to 110 to 130
+       core-minutes, 55 to 65 minutes on 2 cores against the 45 minute target
+     - Serious
+     - recovery_load at 1 mA only, the budget table of the wlreg architecture (Section 7)
+       corrected, real figures measured at the netlist step
+     - Not built yet: doc/ci_budget.rst with the CI time measured on the regulator benches
+       (build step 5 part 2).
+   * - NR6
+     - Five corners with an rppd divider and resistor mismatch, 16/10 pair: 68 mV at 3 sigma at
+       fs_cold_lowvin and 1 mA (down to 2.4305 V), and an ideal 1 mA sink during the VIN ramp
+       stops 9 of 200 runs
+     - Serious
+     - A 32/5 pair with Cc of 2.4 pF (26 to 34 mV at 1 mA), current loads applied once VIN has
+       settled, or 2.5 kOhm where a load must be present during the ramp
+     - The input pair is 32/5 um and Cc 2.41 pF. Not built yet: the offset prediction (build
+       step 4 part 2), Monte Carlo with vout_mismatch at every corner and dc at 1 mA from a
+       ramp (step 5 part 2).
+   * - NR7
+     - M13 swept from 80 to 2.5 um: the recovery moves too little for m13_quarter to fail it,
+       while at a quarter width the margin at 1 mA and 20 pF drops to 45 to 57 deg
+     - Serious
+     - A second entry m13_quarter_pm on spec:phase_margin beside m13_quarter on spec:recovery,
+       which stays a listed miss with its figure
+     - By the three-node model M13 at W/4 brings the margin at 1 mA and 20 pF to 30 to 39 deg,
+       so m13_quarter_pm is expected to be caught. Not built yet: the recovery prediction at W
+       and W/4 (build step 4 part 2) and both fault entries (step 5 part 2).
+   * - NR8
+     - 100 fF of wiring at node B: no-load recovery at ss_hot_lowvin from 32 to 43 ns and a
+       margin of 56 deg at no load and 80 pF, while the same at nodes A, C or FB moves no
+       figure by more than 2 ns or 2 deg
+     - Serious
+     - The recovery bound taken on the total at node B, node B drawn short, and cbyp trimmed
+       after extraction to keep the sized total
+     - doc/sizing.rst gives the capacitance at node B by part, with Cb at 0.30 pF, and the cell
+       cbyp exists. Not built yet: the layout of wlreg, its extraction and the extracted wlstep
+       at ss_hot_lowvin (build step 6).
+   * - NR9
+     - ff_cold_highvin, VIN held, no stimulus: ringing at 7 MHz with 1.7 mV on VOUT, 14 mV on
+       node B and 536 mV on node X, which a weak pull-down MS3 (4/4) leaves at 0.38 V
+     - Serious
+     - MS3 at 16/4, and dc prints vout_pp_mv over its last 2 us, held at 0.5 mV or less by an
+       own row quiet at every corner and both loads
+     - MS3 is 16/4 um, and the pull-up MS1 takes its gate from Vcn, so it is off once Vcn has
+       risen. The checks startup_x (node X at most 0.1 V) and startup_leak (MS2 current at
+       most 0.01 of the bias current) apply at every corner. Not built yet: dc with vout_pp_mv
+       and the row quiet (build step 5 part 2).

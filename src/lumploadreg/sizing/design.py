@@ -1,0 +1,198 @@
+# ==============================================================================
+# design.py   Sized devices and passives of wlreg
+# ==============================================================================
+
+from dataclasses import dataclass, field, replace
+from typing import Any
+
+from ..tech import DEVICES, Kit
+from ..units import FieldError, count, length, plain, quantity
+
+
+@dataclass(frozen=True)
+class Sized:
+    """One hv device of the block: total width, length, fingers and its four nets."""
+
+    name: str
+    model: str
+    width: Any
+    length: Any
+    fingers: int
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    role: str
+    kit: Kit | None = None
+
+    def __post_init__(self):
+        from ..tech import kit as default_kit
+
+        owner = f"Sized {self.name}"
+        if not plain(self.name):
+            raise FieldError(owner, "name", f"{self.name!r} is not a plain instance name")
+        if self.model not in DEVICES:
+            raise FieldError(owner, "model", f"{self.model!r} is not one of {', '.join(DEVICES)}")
+        for net in ("drain", "gate", "source", "bulk"):
+            if not plain(getattr(self, net)):
+                raise FieldError(owner, net, f"{getattr(self, net)!r} is not a plain net name")
+        if self.kit is None:
+            object.__setattr__(self, "kit", default_kit())
+        count(owner, "fingers", self.fingers)
+
+        # the kit's range holds for one finger; w is the total of all fingers
+        grid, span = self.kit.grid_nm, self.kit.device_range(self.model)
+        total = quantity(owner, "width", self.width, "[length]")
+        finger = length(owner, "width", total / self.fingers, grid, span.min_width, span.max_width)
+        object.__setattr__(self, "width", finger * self.fingers)
+        object.__setattr__(self, "length", length(owner, "length", self.length, grid, span.min_length,
+                                                  span.max_length))
+
+    @property
+    def width_um(self) -> float:
+        return float(self.width.to("um").magnitude)
+
+    @property
+    def length_um(self) -> float:
+        return float(self.length.to("um").magnitude)
+
+    @property
+    def aspect(self) -> float:
+        return self.width_um / self.length_um
+
+    @property
+    def channel(self) -> str:
+        return "n" if self.model == "sg13_hv_nmos" else "p"
+
+    def spice(self, prefix: str = "X") -> str:
+        return (f"{prefix}{self.name} {self.drain} {self.gate} {self.source} {self.bulk} {self.model} "
+                f"w={self.width_um:g}u l={self.length_um:g}u ng={self.fingers}")
+
+
+@dataclass(frozen=True)
+class Design:
+    """Every sized device, resistor string and capacitor of wlreg, with the targets they are sized for."""
+
+    devices: tuple[Sized, ...]
+    divider_units: tuple[int, int]
+    bias_units: int
+    replica_units: int
+    cvcn: Any
+    vref: Any = "1.2 V"
+    vout: Any = "2.5 V"
+    divider_current: Any = "10 uA"
+    loads: tuple[str, ...] = ("0", "1m")
+    cloads: tuple[str, ...] = ("20p", "50p", "80p")
+    word_line: Any = "2 pF"
+    cload: Any = "50 pF"
+    names: dict = field(default_factory=dict, compare=False, repr=False)
+
+    def __post_init__(self):
+        owner = "Design"
+        names = {}
+        for device in self.devices:
+            if device.name in names:
+                raise FieldError(owner, "devices", f"{device.name} is named twice")
+            names[device.name] = device
+        object.__setattr__(self, "names", names)
+        if len(self.divider_units) != 2:
+            raise FieldError(owner, "divider_units", f"needs (R1, R2), got {self.divider_units!r}")
+        for index, units in enumerate(self.divider_units):
+            count(owner, "divider_units", units)
+        count(owner, "bias_units", self.bias_units)
+        count(owner, "replica_units", self.replica_units)
+        for name, dimension in (("cvcn", "[capacitance]"), ("vref", "[electric_potential]"),
+                                ("vout", "[electric_potential]"), ("divider_current", "[current]"),
+                                ("word_line", "[capacitance]"), ("cload", "[capacitance]")):
+            value = quantity(owner, name, getattr(self, name), dimension)
+            if not value.magnitude > 0:
+                raise FieldError(owner, name, f"{value} is not positive")
+            object.__setattr__(self, name, value)
+        missing = [name for name in REQUIRED if name not in names]
+        if missing:
+            raise FieldError(owner, "devices", f"has no {', '.join(missing)}")
+
+    def __getitem__(self, name: str) -> Sized:
+        if name not in self.names:
+            raise KeyError(f"wlreg has no device {name}")
+        return self.names[name]
+
+    def with_device(self, name: str, **changes) -> "Design":
+        """The same design with one device changed, such as M13 at a quarter of its width."""
+        return replace(self, devices=tuple(replace(d, **changes) if d.name == name else d for d in self.devices))
+
+    @property
+    def beta(self) -> float:
+        upper, lower = self.divider_units
+        return lower / (upper + lower)
+
+
+# every device that the operating point and the loop read by name
+REQUIRED = ("MP", "MPR", "M1", "M2", "M5", "M5D", "M11", "M12", "MBN", "MT", "MFP", "M13", "M14",
+            "M9", "M9C", "M10", "M10C", "MC1", "MC1B", "MC2", "MB1", "MB2", "MB3", "MB4", "MFN", "MFC",
+            "MS1", "MS2", "MS3")
+
+
+def wlreg() -> Design:
+    """The sized wlreg.
+
+    The core follows the transistor-biased feasibility core of the wlreg
+    architecture.  The sink unit of 2.5/10 um is shared by the sinks (four
+    units each), the sink reference MBN, the tail feed MT and the Vcp feed
+    MFP, so every adaptive current is a whole number of one unit.  The
+    start-up pull-up MS1 takes its gate from Vcn, which is at VSS until the
+    bias runs, so it is off once Vcn has risen and its standing current
+    stays under 1 uA at the fast cold corner.
+    """
+    p, n = "sg13_hv_pmos", "sg13_hv_nmos"
+    devices = (
+        # pass device and load replica
+        Sized("MP", p, "80 um", "0.45 um", 16, "VOUT", "B", "VIN", "VIN", "pass device"),
+        Sized("MPR", p, "2.5 um", "0.45 um", 1, "RR", "B", "VIN", "VIN", "load replica, 1/32 of MP"),
+
+        # input pair in its own well, tail and tail reference
+        Sized("M1", p, "32 um", "5 um", 8, "A", "VREF", "TAIL", "TAIL", "input, gate VREF"),
+        Sized("M2", p, "32 um", "5 um", 8, "A2", "FB", "TAIL", "TAIL", "input, gate FB"),
+        Sized("M5", p, "8 um", "1 um", 2, "TAIL", "VBP", "VIN", "VIN", "tail source, two units"),
+        Sized("M5D", p, "4 um", "1 um", 1, "VBP", "VBP", "VIN", "VIN", "tail reference, one unit"),
+
+        # folding sinks and the devices that share their unit
+        Sized("M11", n, "10 um", "10 um", 4, "A", "VBN", "VSS", "VSS", "folding sink, four units"),
+        Sized("M12", n, "10 um", "10 um", 4, "A2", "VBN", "VSS", "VSS", "folding sink, four units"),
+        Sized("MBN", n, "2.5 um", "10 um", 1, "VBN", "VBN", "VSS", "VSS", "sink reference, one unit"),
+        Sized("MT", n, "2.5 um", "10 um", 1, "VBP", "VBN", "VSS", "VSS", "tail feed, one sink unit"),
+        Sized("MFP", n, "2.5 um", "10 um", 1, "VCP", "VBN", "VSS", "VSS", "Vcp feed, one sink unit"),
+
+        # common gate and the cascoded top mirror
+        Sized("M13", n, "80 um", "0.5 um", 16, "B", "VCN", "A", "VSS", "common gate, node A to node B"),
+        Sized("M14", n, "80 um", "0.5 um", 16, "C", "VCN", "A2", "VSS", "common gate, node A2 to node C"),
+        Sized("M9", p, "60 um", "2 um", 12, "D9", "C", "VIN", "VIN", "top mirror output"),
+        Sized("M9C", p, "60 um", "1 um", 12, "B", "VCP", "D9", "VIN", "cascode of M9"),
+        Sized("M10", p, "60 um", "2 um", 12, "D10", "C", "VIN", "VIN", "top mirror input"),
+        Sized("M10C", p, "60 um", "1 um", 12, "C", "VCP", "D10", "VIN", "cascode of M10, diode at node C"),
+
+        # cascode gate biases
+        Sized("MC1", n, "1 um", "4 um", 1, "VCN", "VCN", "NC1", "VSS", "Vcn stack, upper diode"),
+        Sized("MC1B", n, "1 um", "4 um", 1, "NC1", "NC1", "VSS", "VSS", "Vcn stack, lower diode"),
+        Sized("MC2", p, "4 um", "2 um", 1, "VCP", "VCP", "VIN", "VIN", "Vcp diode, fed by one sink unit"),
+
+        # beta multiplier, K = 4, and its outputs
+        Sized("MB1", n, "2 um", "4 um", 1, "NBN", "NBN", "VSS", "VSS", "beta multiplier, unit"),
+        Sized("MB2", n, "8 um", "4 um", 4, "NBP", "NBN", "NRB", "VSS", "beta multiplier, four units over RB"),
+        Sized("MB3", p, "2 um", "4 um", 1, "NBP", "NBP", "VIN", "VIN", "beta multiplier, pmos diode"),
+        Sized("MB4", p, "2 um", "4 um", 1, "NBN", "NBP", "VIN", "VIN", "beta multiplier, pmos output"),
+        Sized("MFN", p, "4 um", "4 um", 2, "VBN", "NBP", "VIN", "VIN", "sink reference feed, two units"),
+        Sized("MFC", p, "2 um", "4 um", 1, "VCN", "NBP", "VIN", "VIN", "Vcn stack feed, one unit"),
+
+        # start-up
+        Sized("MS1", p, "0.3 um", "10 um", 1, "X", "VCN", "VIN", "VIN", "start-up pull-up, off once Vcn rises"),
+        Sized("MS2", n, "1 um", "1 um", 1, "NBP", "X", "VSS", "VSS", "start-up injector"),
+        Sized("MS3", n, "16 um", "4 um", 4, "X", "NBN", "VSS", "VSS", "pull-down of node X"),
+    )
+    return Design(devices=devices, divider_units=(13, 12), bias_units=10, replica_units=8, cvcn="1 pF")
+
+
+def quarter_m13(design: Design) -> Design:
+    """M13 at a quarter of its width, the m13_quarter fault."""
+    m13 = design["M13"]
+    return design.with_device("M13", width=m13.width / 4, fingers=max(1, m13.fingers // 4))

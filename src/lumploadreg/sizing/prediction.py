@@ -1,0 +1,252 @@
+# ==============================================================================
+# prediction.py   Predicted figures of the sized wlreg at every locked corner
+# ==============================================================================
+
+import math
+import os
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from .design import Design, quarter_m13, wlreg
+from .figures import Point, deck, read
+from .loop import Margin, Network, margin, network, node_b, node_c_pole
+from .operating import Operating, Passives, passives, solve, surge
+from .reference import drop
+from .spice import LIMITS, Corner, SpiceError, corners, run
+
+# Devices left out of the saturation check: MP may reach triode at the lowest
+# VIN under load, the limited replica works in triode by design, and the
+# start-up pull-down holds node X in triode.
+TRIODE = ("MP", "MPR", "MS3")
+
+# own bounds of the sizing
+SATURATION_MARGIN = 0.0
+STARTUP_X = 0.1
+STARTUP_LEAK = 0.01
+VCN_COUPLING = 0.25
+
+# the dropout row's point: VOUT 25 mV under 2.5 V, VIN 300 mV above it
+DROPOUT_VOUT = 2.475
+DROPOUT_VOLTS = 0.3
+
+
+class PredictionError(ValueError):
+    """A specification row that the sizing needs is missing or unreadable."""
+
+
+@dataclass(frozen=True)
+class Check:
+    """One bound of the sizing at one place, such as iq at a corner."""
+
+    name: str
+    value: float
+    limit: float
+    sense: str
+    where: str
+    unit: str
+
+    def __post_init__(self):
+        if self.sense not in ("max", "min"):
+            raise PredictionError(f"check {self.name}: sense {self.sense!r} is neither max nor min")
+        for name in ("value", "limit"):
+            number = getattr(self, name)
+            if isinstance(number, bool) or not isinstance(number, (int, float)) or not math.isfinite(number):
+                raise PredictionError(f"check {self.name} at {self.where}: {name} {number!r} is not a number")
+
+    @property
+    def passed(self) -> bool:
+        return self.value <= self.limit if self.sense == "max" else self.value >= self.limit
+
+
+def worst(checks: list[Check]) -> Check:
+    """The check nearest to failing, or furthest past its limit, of one kind."""
+    if not checks:
+        raise PredictionError("no check to pick the worst of")
+    senses = {check.sense for check in checks}
+    if len(senses) != 1:
+        raise PredictionError(f"checks {checks[0].name} mix {' and '.join(sorted(senses))} bounds")
+    if senses == {"max"}:
+        return max(checks, key=lambda check: check.value - check.limit)
+    return min(checks, key=lambda check: check.value - check.limit)
+
+
+def limit(name: str, bound: str, path: Path = LIMITS) -> float:
+    """A bound of one row of the locked specification, such as iq max."""
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise PredictionError(f"{path}: the specification cannot be read ({error})") from None
+    rows = [row for row in table.get("spec", []) if row.get("name") == name]
+    if len(rows) != 1:
+        raise PredictionError(f"{path}: {len(rows)} rows named {name}, expected one")
+    value = rows[0].get(bound)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise PredictionError(f"{path}: row {name} has no numeric {bound}")
+    return float(value)
+
+
+# ------------------------------------------------------------------------------
+# Figures of one corner
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Loop:
+    """The loop at one load, one load capacitance and one M13 width."""
+
+    variant: str
+    load: float
+    cload: float
+    network: Network
+    margin: Margin
+    closed: Margin
+    node_c: float
+
+
+@dataclass(frozen=True)
+class CornerPrediction:
+    """Every predicted figure of one locked corner."""
+
+    corner: Corner
+    passives: Passives
+    states: dict[str, Operating]
+    quarter: dict[str, Operating]
+    loops: tuple[Loop, ...]
+    dropout_current: float
+
+    @property
+    def idle(self) -> Operating:
+        return self.states["0 mA"]
+
+    def iq(self) -> dict[str, float]:
+        """Every VIN branch at no load, in ampere."""
+        c = self.idle.currents
+        return {
+            "Beta multiplier, MB3 and MB4": c["MB3"] + c["MB4"],
+            "Start-up pull-up MS1": c["MS1"],
+            "Vcn stack through MFC": c["MFC"],
+            "Sink reference feed MFN": c["MFN"],
+            "Load replica MPR": c["MPR"],
+            "Tail reference M5D through MT": c["M5D"],
+            "Vcp stack MC2 through MFP": c["MC2"],
+            "Sinks M11 and M12 (tail, M9 and M10 inside)": c["M11"] + c["M12"],
+            "Divider through MP": c["MP"],
+        }
+
+    def node_b(self, state: str = "0 mA") -> dict[str, float]:
+        return node_b(self.states[state])
+
+    def coupling(self) -> float:
+        """Share of a step at node A that reaches Vcn through the gate of M13."""
+        m13, m14 = self.idle["M13"], self.idle["M14"]
+        coupled = m13.cgs + m13.cgsol
+        return coupled / (coupled + self.passives.cvcn + m14.gate + self.idle["MC1"].gate)
+
+
+def _loops(design: Design, states: dict[str, Operating], variant: str, cloads: list[float]) -> list[Loop]:
+    loops = []
+    for state in ("0 mA", "1 mA"):
+        op = states[state]
+        for cload in cloads:
+            net = network(design, op, cload)
+            loops.append(Loop(variant, op.load, cload, net, margin(net), margin(net, closed=True),
+                              node_c_pole(op)))
+    return loops
+
+
+def dropout_current(design: Design, corner: Corner, floor: float) -> float:
+    """MP's current at 300 mV across it with its gate at node B's floor, VOUT 25 mV low."""
+    mp = design["MP"]
+    vin = DROPOUT_VOUT + DROPOUT_VOLTS
+    point = Point("mp", mp, floor, DROPOUT_VOUT, vin, vin)
+    values = run(deck(f"wlreg sizing {corner.name} dropout", corner, point.lines(), point.lets(), point.names()),
+                 point.names())
+    return read(point, values).current
+
+
+# ------------------------------------------------------------------------------
+# Every corner
+# ------------------------------------------------------------------------------
+
+def _loads(design: Design) -> list[float]:
+    from ..netlist import spice_number
+
+    return [spice_number(load) for load in design.loads]
+
+
+def predict(design: Design | None = None, locked: tuple[Corner, ...] | None = None,
+            workers: int | None = None) -> "Prediction":
+    """Operating points, loops and budgets of the design at every locked corner, M13 at W and W/4."""
+    from ..netlist import spice_number
+
+    design = design or wlreg()
+    locked = locked or corners()
+    quarter = quarter_m13(design)
+    loads = _loads(design)
+    if len(loads) != 2 or loads[0] != 0:
+        raise PredictionError(f"the loads {design.loads} are not no load and one loaded state")
+    cloads = [spice_number(value) for value in design.cloads]
+    workers = workers or os.cpu_count() or 1
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        passive = dict(zip(locked, pool.map(lambda c: passives(design, c), locked)))
+        jobs = [(variant, c, load) for c in locked for variant in (design, quarter) for load in loads]
+        solved = list(pool.map(lambda job: solve(job[0], job[1], job[2], passive[job[1]]), jobs))
+        states = {(id(variant), c, load): op for (variant, c, load), op in zip(jobs, solved)}
+        loaded = [states[(id(design), c, loads[1])] for c in locked]
+        surges = list(pool.map(lambda op: surge(design, op.corner, op), loaded))
+        currents = list(pool.map(lambda op: dropout_current(design, op.corner, op.nodes["A"]), loaded))
+
+    results = []
+    for c, rise, dropout in zip(locked, surges, currents):
+        own = {op.state: op for (key, corner, _), op in states.items() if key == id(design) and corner == c}
+        own["surge"] = rise
+        fault = {op.state: op for (key, corner, _), op in states.items() if key == id(quarter) and corner == c}
+        loops = tuple(_loops(design, own, "W", cloads) + _loops(quarter, fault, "W/4", cloads))
+        results.append(CornerPrediction(c, passive[c], own, fault, loops, dropout))
+    return Prediction(design, tuple(results))
+
+
+@dataclass(frozen=True)
+class Prediction:
+    """The sized design and its figures at every locked corner."""
+
+    design: Design
+    corners: tuple[CornerPrediction, ...]
+
+    def checks(self, path: Path = LIMITS) -> list[Check]:
+        """Every bound the sizing is held to, at every corner and state."""
+        iq_max = limit("iq", "max", path) * 1e-6
+        pm_min = limit("phase_margin", "min", path)
+        dropout_max = limit("dropout", "max", path) * 1e-3
+        found = []
+        for c in self.corners:
+            name = c.corner.name
+            found.append(Check("iq", sum(c.iq().values()) * 1e6, iq_max * 1e6, "max", name, "uA"))
+            for loop in c.loops:
+                if loop.variant == "W":
+                    where = f"{name}, {loop.load * 1e3:g} mA, {loop.cload * 1e12:g} pF"
+                    found.append(Check("phase_margin", loop.margin.phase_margin, pm_min, "min", where, "deg"))
+
+            # the dropout row holds when MP carries the load at 300 mV
+            if DROPOUT_VOLTS > dropout_max + 1e-12:
+                raise PredictionError(f"the dropout point {DROPOUT_VOLTS} V lies past the row's {dropout_max} V")
+            need = max(_loads(self.design)) + c.idle.currents["MP"]
+            found.append(Check("dropout_current", c.dropout_current * 1e3, need * 1e3, "min", name, "mA"))
+
+            for state, op in c.states.items():
+                for device, figures in op.devices.items():
+                    if device not in TRIODE:
+                        found.append(Check("saturation", figures.margin, SATURATION_MARGIN, "min",
+                                           f"{name}, {state}, {device}", "V"))
+            found.append(Check("startup_x", c.idle.startup_x, STARTUP_X, "max", name, "V"))
+            found.append(Check("startup_leak", c.idle.startup_leak / c.idle.currents["MB1"], STARTUP_LEAK,
+                               "max", name, ""))
+            found.append(Check("vcn_coupling", c.coupling(), VCN_COUPLING, "max", name, ""))
+        return found
+
+    def eq1(self) -> float:
+        """The word-line drop of eq. (1) at the sized load, exact form, in volt."""
+        d = self.design
+        return drop(d.word_line.to("F").magnitude, d.cload.to("F").magnitude, d.vout.to("V").magnitude)

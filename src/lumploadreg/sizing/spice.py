@@ -1,0 +1,153 @@
+# ==============================================================================
+# spice.py   Locked corners and ngspice runs of the sizing
+# ==============================================================================
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[3]
+LIMITS = ROOT / "signoff" / "wlreg.limits.toml"
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("typ", "bcs", "wcs")
+
+# a printed figure, such as 'f_m13_gm = 1.234e-05'
+PRINTED = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$", re.M)
+
+# An ngspice run that has not ended by then is taken as hung and fails the sizing.
+HUNG_SECONDS = 300
+
+
+class SpiceError(RuntimeError):
+    """A corner that cannot be read, or an ngspice run that failed or printed too little."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    """One locked corner: process, supply VIN, temperature and passive corners."""
+
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+
+    def __post_init__(self):
+        if self.process not in PROCESSES:
+            raise SpiceError(f"corner {self.name}: process {self.process!r} is not one of {', '.join(PROCESSES)}")
+        for name in ("res", "cap"):
+            if getattr(self, name) not in PASSIVES:
+                raise SpiceError(f"corner {self.name}: {name} {getattr(self, name)!r} is not one of "
+                                 f"{', '.join(PASSIVES)}")
+        for name in ("vdd", "temp"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise SpiceError(f"corner {self.name}: {name} {value!r} is not a number")
+        if not 0 < self.vdd <= 3.6:
+            raise SpiceError(f"corner {self.name}: vdd {self.vdd} V is outside the hv devices' 0 to 3.6 V")
+
+    def header(self) -> str:
+        """Model sections and temperature of this corner."""
+        return (f".lib cornerMOShv.lib mos_{self.process}\n"
+                f".lib cornerRES.lib res_{self.res}\n"
+                f".lib cornerCAP.lib cap_{self.cap}\n"
+                f".temp {self.temp:g}\n")
+
+
+def corners(path: Path = LIMITS) -> tuple[Corner, ...]:
+    """The corners of the locked specification, in its order."""
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SpiceError(f"{path}: the corners cannot be read ({error})") from None
+    found = table.get("corner")
+    if not isinstance(found, list) or not found:
+        raise SpiceError(f"{path}: no [[corner]] is given")
+    result = []
+    for entry in found:
+        try:
+            result.append(Corner(entry["name"], entry["process"], entry["vdd"], entry["temp"],
+                                 entry.get("res", "typ"), entry.get("cap", "typ")))
+        except (KeyError, TypeError) as error:
+            raise SpiceError(f"{path}: a corner lacks {error}") from None
+    names = [corner.name for corner in result]
+    if len(set(names)) != len(names):
+        raise SpiceError(f"{path}: a corner name is given twice")
+    return tuple(result)
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def run(deck: str, names: list[str], folder: Path | None = None) -> dict[str, float]:
+    """Run one deck in a folder of its own and return the figures it prints.
+
+    The deck prints each figure as 'name = value'.  Every name asked for must
+    be printed once as a finite number, or the run fails.
+    """
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    spiceinit = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.is_file():
+        raise SpiceError(f"{spiceinit} is missing")
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
+
+    own = folder is None
+    folder = Path(tempfile.mkdtemp(prefix="lumploadreg-sizing-")) if own else folder
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        shutil.copy(spiceinit, folder / ".spiceinit")
+        (folder / "deck.sp").write_text(deck)
+        environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+        try:
+            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                                  capture_output=True, text=True, timeout=HUNG_SECONDS)
+        except subprocess.TimeoutExpired:
+            raise SpiceError(f"ngspice did not end within {HUNG_SECONDS} s in {folder}") from None
+        return parse(done.stdout + done.stderr, names, done.returncode, deck.splitlines()[0])
+    finally:
+        if own:
+            shutil.rmtree(folder, ignore_errors=True)
+
+
+def parse(text: str, names: list[str], returncode: int = 0, title: str = "deck") -> dict[str, float]:
+    """The figures of one ngspice log, each printed exactly once and finite."""
+    problems = [line for line in text.splitlines()
+                if re.match(r"\s*(Error|error:|.*simulation\(s\) aborted|.*Timestep too small)", line)]
+    if returncode != 0 or problems:
+        detail = "; ".join(problems[:3]) or f"exit code {returncode}"
+        raise SpiceError(f"{title}: ngspice failed ({detail})")
+    printed: dict[str, list[str]] = {}
+    for name, value in PRINTED.findall(text):
+        printed.setdefault(name, []).append(value)
+    figures = {}
+    for name in names:
+        values = printed.get(name, [])
+        if len(values) != 1:
+            raise SpiceError(f"{title}: {name} printed {len(values)} times, expected once")
+        try:
+            figures[name] = float(values[0])
+        except ValueError:
+            raise SpiceError(f"{title}: {name} = {values[0]!r} is not a number") from None
+        if not math.isfinite(figures[name]):
+            raise SpiceError(f"{title}: {name} = {values[0]} is not finite")
+    return figures
+
+
+def run_all(jobs: list[tuple[str, list[str]]], workers: int | None = None) -> list[dict[str, float]]:
+    """Several decks side by side, one thread of ngspice each, results in the order given."""
+    workers = workers or min(len(jobs), os.cpu_count() or 1) or 1
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(lambda job: run(*job), jobs))

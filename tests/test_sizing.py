@@ -1,0 +1,213 @@
+# ==============================================================================
+# test_sizing.py   Reference equations, sizing inputs and sizing checks
+# ==============================================================================
+
+import math
+from pathlib import Path
+
+import pytest
+
+from lumploadreg.sizing.design import Sized, quarter_m13, wlreg
+from lumploadreg.sizing.prediction import Check, PredictionError, limit, worst
+from lumploadreg.sizing.reference import drop, drop_approximate, output
+from lumploadreg.sizing.spice import Corner, SpiceError, corners, parse
+from lumploadreg.units import FieldError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+# ------------------------------------------------------------------------------
+# Reference equations
+# ------------------------------------------------------------------------------
+
+def test_eq2_reference():
+    assert output(1.233, 159e3, 41e3) == pytest.approx(6.015, abs=5e-4)
+
+
+def test_eq1_reference_exact_and_approximate():
+    assert drop(6.5e-12, 230e-12, 6.0) == pytest.approx(0.165, abs=5e-4)
+    assert drop(6.5e-12, 230e-12, 6.0) == pytest.approx(6.5 / 236.5 * 6, rel=1e-12)
+
+    # the reference states about 170 mV, its approximate form
+    assert drop_approximate(6.5e-12, 230e-12, 6.0) == pytest.approx(0.1696, abs=1e-4)
+    assert round(drop_approximate(6.5e-12, 230e-12, 6.0), 2) == 0.17
+
+
+def test_eq1_and_eq2_wlreg():
+    design = wlreg()
+    assert drop(2e-12, 50e-12, 2.5) == pytest.approx(0.0962, abs=1e-4)
+    assert output(1.2, *design.divider_units) == pytest.approx(2.5, rel=1e-12)
+
+    # one divider unit moved from R2 to R1
+    assert output(1.2, 14, 11) == pytest.approx(1.2 * 25 / 11, rel=1e-12)
+
+
+@pytest.mark.parametrize("values", [(0, 1, 1), (1, -1, 1), (1, 1, math.nan), (True, 1, 1), ("2p", 1, 1)])
+def test_equations_refuse_bad_values(values):
+    for equation in (drop, drop_approximate, output):
+        with pytest.raises(ValueError):
+            equation(*values)
+
+
+# ------------------------------------------------------------------------------
+# Design
+# ------------------------------------------------------------------------------
+
+def test_every_device_inside_the_kit_range(sg13g2):
+    for device in wlreg().devices:
+        span = sg13g2.device_range(device.model)
+        assert span.min_width - 1e-9 <= device.width_um / device.fingers <= span.max_width + 1e-9
+        assert span.min_length - 1e-9 <= device.length_um <= span.max_length + 1e-9
+
+
+@pytest.mark.parametrize("model, width, length, fingers", [
+    ("sg13_hv_nmos", "0.295 um", "1 um", 1),
+    ("sg13_hv_nmos", "1 um", "0.445 um", 1),
+    ("sg13_hv_pmos", "1 um", "0.395 um", 1),
+    ("sg13_hv_pmos", "1 um", "10.005 um", 1),
+    ("sg13_hv_pmos", "20.01 um", "1 um", 2),
+])
+def test_size_just_outside_the_range_is_refused(model, width, length, fingers):
+    with pytest.raises(FieldError):
+        Sized("MX", model, width, length, fingers, "D", "G", "S", "B", "test")
+
+
+@pytest.mark.parametrize("model, width, length, fingers", [
+    ("sg13_hv_nmos", "0.3 um", "0.45 um", 1),
+    ("sg13_hv_pmos", "0.3 um", "0.4 um", 1),
+    ("sg13_hv_pmos", "20 um", "10 um", 2),
+])
+def test_size_at_the_range_edge_is_taken(model, width, length, fingers):
+    assert Sized("MX", model, width, length, fingers, "D", "G", "S", "B", "test").fingers == fingers
+
+
+@pytest.mark.parametrize("changes", [{"model": "nokit_nmos"}, {"name": "M 1"}, {"drain": None},
+                                     {"fingers": 0}, {"width": "1 V"}, {"width": "garbled"}])
+def test_bad_device_fields_are_refused(changes):
+    fields = dict(name="MX", model="sg13_hv_nmos", width="1 um", length="1 um", fingers=1, drain="D", gate="G",
+                  source="S", bulk="B", role="test")
+    fields.update(changes)
+    with pytest.raises(FieldError):
+        Sized(**fields)
+
+
+def test_design_refuses_a_missing_or_repeated_device():
+    design = wlreg()
+    with pytest.raises(FieldError, match="has no M13"):
+        type(design)(tuple(d for d in design.devices if d.name != "M13"), (13, 12), 10, 8, "1 pF")
+    with pytest.raises(FieldError, match="named twice"):
+        type(design)(design.devices + (design["MP"],), (13, 12), 10, 8, "1 pF")
+    with pytest.raises(FieldError):
+        type(design)(design.devices, (13, 12), 10, 8, "1 um")
+
+
+def test_quarter_m13_changes_m13_only():
+    design, quarter = wlreg(), quarter_m13(wlreg())
+    assert quarter["M13"].width_um == pytest.approx(design["M13"].width_um / 4)
+    assert quarter["M13"].width_um / quarter["M13"].fingers == pytest.approx(5)
+    assert quarter["M14"] == design["M14"]
+    assert [d.name for d in quarter.devices if d != design[d.name]] == ["M13"]
+
+
+# ------------------------------------------------------------------------------
+# Corners and ngspice output
+# ------------------------------------------------------------------------------
+
+def test_locked_corners_are_read():
+    found = {c.name: c for c in corners()}
+    assert set(found) == {"tt", "ss_hot_lowvin", "ff_cold_highvin", "fs_cold_lowvin", "sf_hot_highvin"}
+    assert found["ss_hot_lowvin"].header().splitlines() == [
+        ".lib cornerMOShv.lib mos_ss", ".lib cornerRES.lib res_wcs", ".lib cornerCAP.lib cap_wcs", ".temp 125"]
+
+
+@pytest.mark.parametrize("text", ["", "[[corner]]\nname='tt'\nprocess='tt'\nvdd=3.3\n",
+                                  "[[corner]]\nname='tt'\nprocess='nokit'\nvdd=3.3\ntemp=27\n",
+                                  "[[corner]]\nname='tt'\nprocess='tt'\nvdd=3.61\ntemp=27\n",
+                                  "[[corner]]\nname='tt'\nprocess='tt'\nvdd='3.3'\ntemp=27\n",
+                                  "[[corner]]\nname='tt'\nprocess='tt'\nvdd=3.3\ntemp=27\nres='high'\n",
+                                  "[[corner]\nname='tt'"])
+def test_bad_corners_fail(tmp_path, text):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(SpiceError):
+        corners(path)
+
+
+def test_missing_limits_file_fails(tmp_path):
+    with pytest.raises(SpiceError):
+        corners(tmp_path / "none.toml")
+
+
+def test_corner_at_the_supply_edge_is_taken():
+    assert Corner("edge", "ff", 3.6, -40).vdd == 3.6
+
+
+def test_parse_reads_each_figure_once():
+    assert parse("a_1 = 1.5e-06\nb = -2\n", ["a_1", "b"]) == {"a_1": 1.5e-6, "b": -2.0}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("a = 1\n", "printed 0 times"),
+    ("a = 1\na = 2\nb = 1\n", "printed 2 times"),
+    ("a = x\nb = 1\n", "not a number"),
+    ("a = nan\nb = 1\n", "not finite"),
+    ("Error: no such vector\na = 1\nb = 1\n", "ngspice failed"),
+    ("doAnalyses: TRAN:  Timestep too small\na = 1\nb = 1\n", "ngspice failed"),
+])
+def test_parse_refuses_garbled_output(text, message):
+    with pytest.raises(SpiceError, match=message):
+        parse(text, ["a", "b"])
+
+
+def test_parse_refuses_a_failed_exit():
+    with pytest.raises(SpiceError, match="exit code 1"):
+        parse("a = 1\nb = 1\n", ["a", "b"], returncode=1)
+
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("value, passed", [(59.99, True), (60.0, True), (60.01, False)])
+def test_max_check_just_past_its_limit(value, passed):
+    assert Check("iq", value, 60.0, "max", "tt", "uA").passed is passed
+
+
+@pytest.mark.parametrize("value, passed", [(50.01, True), (50.0, True), (49.99, False)])
+def test_min_check_just_past_its_limit(value, passed):
+    assert Check("phase_margin", value, 50.0, "min", "tt", "deg").passed is passed
+
+
+def test_worst_in_both_orders():
+    low, high = (Check("iq", 41.0, 60.0, "max", "tt", "uA"), Check("iq", 46.0, 60.0, "max", "sf", "uA"))
+    assert worst([low, high]) is high and worst([high, low]) is high
+    low, high = (Check("pm", 43.0, 50.0, "min", "sf", "deg"), Check("pm", 61.0, 50.0, "min", "tt", "deg"))
+    assert worst([low, high]) is low and worst([high, low]) is low
+
+
+def test_worst_refuses_nothing_or_mixed_bounds():
+    with pytest.raises(PredictionError):
+        worst([])
+    with pytest.raises(PredictionError):
+        worst([Check("a", 1.0, 2.0, "max", "tt", ""), Check("a", 1.0, 2.0, "min", "tt", "")])
+
+
+@pytest.mark.parametrize("value, sense", [(math.nan, "max"), (1.0, "above")])
+def test_garbled_check_fails(value, sense):
+    with pytest.raises(PredictionError):
+        Check("iq", value, 60.0, sense, "tt", "uA")
+
+
+def test_limits_come_from_the_locked_rows():
+    assert limit("iq", "max") == 60
+    assert limit("phase_margin", "min") == 50
+    assert limit("dropout", "max") == 300
+
+
+@pytest.mark.parametrize("text", ["", "[[spec]]\nname='iq'\n", "[[spec]]\nname='iq'\nmax='60'\n",
+                                  "[[spec]]\nname='iq'\nmax=60\n[[spec]]\nname='iq'\nmax=60\n", "[[spec"])
+def test_bad_limit_rows_fail(tmp_path, text):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(PredictionError):
+        limit("iq", "max", path)

@@ -1,0 +1,175 @@
+# ==============================================================================
+# test_sizing_bias.py   Sized bias operating point against the predicted budget
+# ==============================================================================
+
+from dataclasses import replace
+
+import pytest
+
+from lumploadreg.cells import rbias, rdiv
+from lumploadreg.sizing.design import wlreg
+from lumploadreg.sizing.figures import deck
+from lumploadreg.sizing.prediction import DROPOUT_VOLTS, DROPOUT_VOUT, predict
+from lumploadreg.sizing.spice import SpiceError, corners, run
+
+# The bias network as sized; MP, M5 and the amplifier core are stood in for
+# by held nodes: the divider by a VOUT source, the amplifier by sources on
+# the sink drains A and A2, node B by a source on MPR's gate.
+BIAS = ("MB1", "MB2", "MB3", "MB4", "MS1", "MS2", "MS3", "MFN", "MBN", "MFC", "MC1", "MC1B",
+        "MFP", "MC2", "MT", "M5D", "MPR", "M11", "M12")
+
+# every device on VIN, each behind its own 0 V ammeter, source and bulk both
+FEEDS = ("MB3", "MB4", "MS1", "MFC", "MFN", "MPR", "M5D", "MC2")
+
+# free nets of the deck, started at the predicted no-load voltages so that
+# the op leaves the beta multiplier's zero-current state aside
+NODESET = ("NBN", "NBP", "NRB", "VBN", "VBP", "VCN", "NC1", "VCP", "RR", "X")
+
+# each budget row of CornerPrediction.iq() and the op currents it sums
+ROWS = {
+    "Beta multiplier, MB3 and MB4": ("i_mb3", "i_mb4"),
+    "Start-up pull-up MS1": ("i_ms1",),
+    "Vcn stack through MFC": ("i_mfc",),
+    "Sink reference feed MFN": ("i_mfn",),
+    "Load replica MPR": ("i_mpr",),
+    "Tail reference M5D through MT": ("i_m5d",),
+    "Vcp stack MC2 through MFP": ("i_mc2",),
+    "Sinks M11 and M12 (tail, M9 and M10 inside)": ("i_a", "i_a2"),
+    "Divider through MP": ("i_vout",),
+}
+
+# The prediction solves the beta multiplier with every device at its own
+# drain voltage and takes every other mirror ratio as exact.  A mirror output
+# whose drain sits at another voltage than its diode moves by channel-length
+# modulation: M5D and MC2 copy MBN from drains near VIN and carry about 0.9 %
+# more, the sinks 0.3 %, MFN 0.3 % (measured at tt, op over prediction).  The
+# beta multiplier and the divider hold no such mirror and agree to 1e-5, the
+# fine bias grid's interpolation.  Rows within 2 % and the total within 1 %
+# leave about one point for drift; a factor of 2 in any row breaks its bound.
+BRANCH_TOLERANCE = 0.02
+TOTAL_TOLERANCE = 0.01
+BIAS_TOLERANCE = 1e-3
+
+# the sweep's current at 2.775 V is the same model at the same point
+DROPOUT_TOLERANCE = 0.005
+
+
+@pytest.fixture(scope="module")
+def tt():
+    return next(corner for corner in corners() if corner.name == "tt")
+
+
+@pytest.fixture(scope="module")
+def predicted(tt):
+    """The tt prediction; its idle state is solve(wlreg(), tt, 0.0)."""
+    return predict(locked=(tt,)).corners[0]
+
+
+def units(prefix, start, end, count, array):
+    width, length = array.unit_width.to("um").magnitude, array.unit_length.to("um").magnitude
+    nets = [start] + [f"{prefix}_{k}" for k in range(1, count)] + [end]
+    return [f"X{prefix}{k} {nets[k]} {nets[k + 1]} 0 rppd w={width:g}u l={length:g}u b=0" for k in range(count)]
+
+
+def bias_deck(design, corner, nodes):
+    """The op deck of the bias network and the names it prints."""
+    lines = [f"VVIN VIN 0 {corner.vdd:g}", "VGND VSS 0 0", f"VDA A 0 {nodes['A']:.9g}",
+             f"VDA2 A2 0 {nodes['A2']:.9g}", f"VDB B 0 {nodes['B']:.9g}",
+             f"VVOUT VOUT 0 {design.vout.to('V').magnitude:g}"]
+    for name in BIAS:
+        device = design[name]
+        if name in FEEDS:
+            feed = f"VIN_{name}"
+            lines += [f"VAM_{name} VIN {feed} 0", replace(device, source=feed, bulk=feed).spice()]
+        else:
+            lines.append(device.spice())
+    lines += units("RB", "NRB", "VSS", design.bias_units, rbias())
+    lines += units("RREP", "RR", "VBN", design.replica_units, rbias())
+    lines += units("RDIV", "VOUT", "VSS", sum(design.divider_units), rdiv())
+    lines.append(".nodeset " + " ".join(f"v({net})={nodes[net]:.6g}" for net in NODESET))
+    lets = [f"let i_{name.lower()} = i(vam_{name.lower()})" for name in FEEDS]
+    lets += ["let i_a = -i(vda)", "let i_a2 = -i(vda2)", "let i_vout = -i(vvout)", "let i_vin = -i(vvin)",
+             "let v_x = v(x)", "let v_nbn = v(nbn)"]
+    names = [line.split()[1] for line in lets]
+    return deck("wlreg bias at tt", corner, lines, lets, names), names
+
+
+@pytest.fixture(scope="module")
+def bias_op(tt, predicted):
+    text, names = bias_deck(wlreg(), tt, predicted.idle.nodes)
+    return run(text, names)
+
+
+def test_every_vin_device_is_behind_an_ammeter():
+    design = wlreg()
+    on_vin = {name for name in BIAS
+              if "VIN" in (design[name].drain, design[name].gate, design[name].source, design[name].bulk)}
+    assert on_vin == set(FEEDS)
+
+
+def test_op_is_the_running_state(bias_op, predicted):
+    assert bias_op["i_mb3"] == pytest.approx(predicted.passives.bias_current, rel=0.2)
+    assert bias_op["v_x"] < 0.1
+    assert bias_op["v_nbn"] == pytest.approx(predicted.idle.nodes["NBN"], abs=0.1)
+
+
+def test_vin_current_is_the_sum_of_its_ammeters(bias_op):
+    feeds = sum(bias_op[f"i_{name.lower()}"] for name in FEEDS)
+    assert bias_op["i_vin"] == pytest.approx(feeds, rel=1e-6)
+
+
+def test_every_branch_of_the_budget_matches_the_op(bias_op, predicted):
+    budget = predicted.iq()
+    assert set(budget) == set(ROWS)
+    found = {row: sum(bias_op[name] for name in names) for row, names in ROWS.items()}
+    off = {row: found[row] / budget[row] - 1 for row in ROWS}
+    assert all(abs(value) < BRANCH_TOLERANCE for value in off.values()), off
+    assert sum(found.values()) == pytest.approx(sum(budget.values()), rel=TOTAL_TOLERANCE)
+
+
+def test_bias_currents_match_mb3_and_mb4(bias_op, predicted):
+    assert bias_op["i_mb3"] == pytest.approx(predicted.passives.return_current, rel=BIAS_TOLERANCE)
+    assert bias_op["i_mb4"] == pytest.approx(predicted.passives.bias_current, rel=BIAS_TOLERANCE)
+
+
+def test_a_factor_of_two_in_any_branch_is_caught(bias_op, predicted):
+    budget = predicted.iq()
+    for row, names in ROWS.items():
+        found = sum(bias_op[name] for name in names)
+        for wrong in (2 * budget[row], budget[row] / 2):
+            assert abs(found / wrong - 1) > BRANCH_TOLERANCE, row
+
+
+@pytest.mark.parametrize("garble", [lambda line: line.replace(" VSS sg13_hv_nmos", " sg13_hv_nmos"),
+                                    lambda line: line.replace("sg13_hv_nmos", "sg13_hv_nmoz")],
+                         ids=["net_missing", "model_misspelt"])
+def test_a_garbled_device_line_fails(tt, predicted, garble):
+    text, names = bias_deck(wlreg(), tt, predicted.idle.nodes)
+    line = wlreg()["MB1"].spice()
+    assert line in text
+    with pytest.raises(SpiceError):
+        run(text.replace(line, garble(line)), names)
+
+
+def test_a_missing_branch_name_fails(tt, predicted):
+    text, names = bias_deck(wlreg(), tt, predicted.idle.nodes)
+    with pytest.raises(SpiceError, match="i_nothing"):
+        run(text, names + ["i_nothing"])
+
+
+def test_dropout_agrees_with_a_vin_sweep(tt, predicted):
+    """MP alone, gate at the 1 mA state's node A, drain at 2.475 V, VIN swept."""
+    mp = wlreg()["MP"]
+    assert (mp.source, mp.bulk, mp.drain, mp.gate) == ("VIN", "VIN", "VOUT", "B")
+    need = predicted.states["1 mA"].load + predicted.idle.currents["MP"]
+    point = DROPOUT_VOUT + DROPOUT_VOLTS
+    text = "\n".join([
+        "wlreg dropout sweep at tt", tt.header().rstrip("\n"),
+        f"VVIN VIN 0 {point:g}", f"VB B 0 {predicted.states['1 mA'].nodes['A']:.9g}",
+        f"VVOUT VOUT 0 {DROPOUT_VOUT:g}", mp.spice(),
+        ".control", "set num_threads=1", f"dc VVIN {DROPOUT_VOUT:g} {tt.vdd:g} 1m", "let imp = -i(vvin)",
+        f"meas dc d_vin when imp={need:.9g}", f"meas dc d_current find imp at={point:g}",
+        "print d_vin d_current", ".endc", ".end", ""])
+    found = run(text, ["d_vin", "d_current"])
+    assert (found["d_vin"] - DROPOUT_VOUT < DROPOUT_VOLTS) == (predicted.dropout_current > need)
+    assert found["d_current"] == pytest.approx(predicted.dropout_current, rel=DROPOUT_TOLERANCE)
