@@ -25,8 +25,8 @@ resistor rows) with the planted faults rdiv_dummy and ring_segment.
 Part 1 of build step 4 is being added now. The sizing package src/lumploadreg/sizing/ takes its
 device figures from ngspice operating points of the kit's models at every locked corner and
 writes doc/sizing.rst (``python -m lumploadreg.sizing``). The tests tests/test_sizing_loop.py,
-tests/test_sizing_bias.py and tests/test_sizing.py cover it. By this model MP carries 1.32 to
-2.53 mA at 300 mV over the five locked corners (check dropout_current, worst at
+tests/test_sizing_bias.py and tests/test_sizing.py cover it. By this model MP carries 1.31 to
+2.49 mA at 300 mV over the five locked corners (check dropout_current, worst at
 ss_hot_lowvin). Every figure of the sizing model is a prediction, not a measurement of the
 block.
 
@@ -54,10 +54,13 @@ The findings of the first review are listed in the table below, each with its bu
      - Serious
      - Cb sets CB near 1 pF, adaptive bias, sizing on the return ratio at SENSE
      - The three-node model is built (step 4 part 1), and tests/test_sizing_loop.py compares it
-       with an ngspice AC run of the same network. By the model the margin at 1 mA and 20 pF is
-       45.3 deg at tt and 43.4 deg at sf_hot_highvin, a predicted miss that the sized core is
-       to check with a Tian probe. Cb is 0.30 pF (FS1). Not built yet: the sized core (step 4
-       part 2), the loop bench and the phase_margin row (step 5 part 2).
+       with an ngspice AC run of the same network. The first device table (sinks of four units,
+       M13 of 80 um, the replica through eight resistor units; doc/sizing.rst at commit 53b47ac)
+       gave 45.4 deg at tt and 43.5 deg at sf_hot_highvin at 1 mA and 20 pF. Sinks of five units,
+       M13 and M14 of 120 um and six replica units raise the worst to 52.1 deg
+       (sf_hot_highvin) and cost 7.6 uA of quiescent current there. Cb is 0.30 pF (FS1). Not
+       built yet: the sized core (step 4 part 2), the loop bench and the phase_margin row (step
+       5 part 2).
    * - DR2
      - Overshoot of 60 to 97 mV, recovery 240 to 360 ns at tt, no load, CL 50 pF
      - Serious
@@ -84,7 +87,7 @@ The findings of the first review are listed in the table below, each with its bu
      - Serious
      - Recovery predicted at W and W/4 first, a faulted design that passes is listed as a miss
      - The loop part is built: by the three-node model M13 at W/4 brings the margin at 1 mA
-       and 20 pF to 30 to 39 deg (NR7). Not built yet: recovery at W and W/4 in the
+       and 20 pF to 41.9 to 49.2 deg (NR7). Not built yet: recovery at W and W/4 in the
        large-signal model (build step 4 part 2) and the m13_quarter fault (step 5 part 2).
    * - DR6
      - SENSE left open at chip level drives VOUT to VIN (3.6 V at ff_cold_highvin)
@@ -106,7 +109,7 @@ The findings of the first review are listed in the table below, each with its bu
      - Moderate
      - Every branch in the sizing code, a 1:3 top mirror and a smaller divider as levers
      - Every branch is in the sizing code (step 4 part 1) under the check iq, bound 60 uA, and
-       the model gives 36.0 to 46.4 uA over the five locked corners, worst at sf_hot_highvin.
+       the model gives 41.3 to 54.0 uA over the five locked corners, worst at sf_hot_highvin.
        tests/test_sizing_bias.py compares the branches with an ngspice operating point of the
        sized bias network at tt. Not built yet: the iq row (build step 5 part 2) and the hot
        crossings (step 7).
@@ -171,7 +174,7 @@ the wlreg architecture (Section 3.6) carries.
      - Serious
      - A limited replica current, and a VIN ramp shown to reach the regulating state at every
        corner
-     - MPR (2.5/0.45 um) feeds the sink reference through 8 rppd units of about 79 kOhm, which
+     - MPR (2.5/0.45 um) feeds the sink reference through 6 rppd units of about 59 kOhm, which
        limit its current, and doc/sizing.rst gives every branch with the replica fully on. Not
        built yet: the startup and dc benches from a VIN ramp and the startup_settled row (build
        step 5 part 2).
@@ -188,9 +191,9 @@ the wlreg architecture (Section 3.6) carries.
        current, node C drops to 0.17 V and VOUT rises to VIN
      - Serious
      - A cascode 60 um wide with its gates 1.1 V under VIN, sized for the largest scaled current
-     - The Vcp diode MC2 (4/2 um) is fed by one sink unit (MFP), so the cascode gate bias
+     - The Vcp diode MC2 (3.2/2 um) is fed by one sink unit (MFP), so the cascode gate bias
        follows the load current. The check saturation covers every device at no load, 1 mA
-       and the surge state, and by the model its thinnest margin is M9 at no load, about 24 mV
+       and the surge state, and by the model its thinnest margin is M9 at no load, about 28 mV
        at ss_hot_lowvin. Not built yet: the vout row at 1 mA and startup at every corner (build
        step 5 part 2).
    * - FS5
@@ -209,8 +212,10 @@ the wlreg architecture (Section 3.6) carries.
      - Serious
      - A wider input pair (16/10, then 32/5 after the corner runs of NR6), with a longer sink
        channel of units in series as the remaining lever
-     - The input pair is 32/5 um. Not built yet: the offset prediction (build step 4 part 2)
-       and Monte Carlo with the vout_mismatch row at 1 mA (step 5 part 2).
+     - The input pair is 32/5 um. The sinks carry five units for the phase margin of DR1, so
+       their current, and with it their share of the offset, is a quarter larger than with
+       four. Not built yet: the offset prediction (build step 4 part 2) and Monte Carlo with
+       the vout_mismatch row at 1 mA (step 5 part 2).
 
 5 Review of the Netlist Step
 ============================
@@ -288,7 +293,7 @@ with the fixes that the wlreg architecture (Sections 3.6, 6.2, 6.4 and 8) carrie
      - Serious
      - A second entry m13_quarter_pm on spec:phase_margin beside m13_quarter on spec:recovery,
        which stays a listed miss with its figure
-     - By the three-node model M13 at W/4 brings the margin at 1 mA and 20 pF to 30 to 39 deg,
+     - By the three-node model M13 at W/4 brings the margin at 1 mA and 20 pF to 41.9 to 49.2 deg,
        so m13_quarter_pm is expected to be caught. Not built yet: the recovery prediction at W
        and W/4 (build step 4 part 2) and both fault entries (step 5 part 2).
    * - NR8

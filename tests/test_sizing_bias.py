@@ -88,8 +88,8 @@ def bias_deck(design, corner, nodes):
     lines += units("RDIV", "VOUT", "VSS", sum(design.divider_units), rdiv())
     lines.append(".nodeset " + " ".join(f"v({net})={nodes[net]:.6g}" for net in NODESET))
     lets = [f"let i_{name.lower()} = i(vam_{name.lower()})" for name in FEEDS]
-    lets += ["let i_a = -i(vda)", "let i_a2 = -i(vda2)", "let i_vout = -i(vvout)", "let i_vin = -i(vvin)",
-             "let v_x = v(x)", "let v_nbn = v(nbn)"]
+    lets += ["let i_a = -i(vda)", "let i_a2 = -i(vda2)", "let i_vout = -i(vvout)", "let i_vin = -i(vvin)"]
+    lets += [f"let v_{net.lower()} = v({net.lower()})" for net in NODESET]
     names = [line.split()[1] for line in lets]
     return deck("wlreg bias at tt", corner, lines, lets, names), names
 
@@ -97,6 +97,12 @@ def bias_deck(design, corner, nodes):
 @pytest.fixture(scope="module")
 def bias_op(tt, predicted):
     text, names = bias_deck(wlreg(), tt, predicted.idle.nodes)
+    return run(text, names)
+
+
+@pytest.fixture(scope="module")
+def loaded_op(tt, predicted):
+    text, names = bias_deck(wlreg(), tt, predicted.states["1 mA"].nodes)
     return run(text, names)
 
 
@@ -173,3 +179,50 @@ def test_dropout_agrees_with_a_vin_sweep(tt, predicted):
     found = run(text, ["d_vin", "d_current"])
     assert (found["d_vin"] - DROPOUT_VOUT < DROPOUT_VOLTS) == (predicted.dropout_current > need)
     assert found["d_current"] == pytest.approx(predicted.dropout_current, rel=DROPOUT_TOLERANCE)
+
+
+# The node voltages follow from the same devices at currents within 1 % of the
+# op's, so a diode moves by under n UT ln(1.01), about 0.5 mV in weak
+# inversion and less above it; 5 mV leaves room and still catches a wrong
+# node, which is off by a gate voltage.
+VOLTAGE_TOLERANCE = 5e-3
+
+
+@pytest.mark.parametrize("net", [net for net in NODESET if net not in ("X", "RR")])
+def test_node_voltages_match_the_op(bias_op, predicted, net):
+    assert bias_op[f"v_{net.lower()}"] == pytest.approx(predicted.idle.nodes[net], abs=VOLTAGE_TOLERANCE)
+
+
+def test_node_x_matches_the_op(bias_op, predicted):
+    assert bias_op["v_x"] == pytest.approx(predicted.idle.startup_x, rel=0.05)
+
+
+# At 1 mA the replica is limited by RREP and feeds most of the sink
+# reference, and the same tolerances hold.
+def test_loaded_replica_and_sinks_match_the_op(loaded_op, predicted):
+    state = predicted.states["1 mA"]
+    assert loaded_op["i_mpr"] == pytest.approx(state.replica, rel=BRANCH_TOLERANCE)
+    assert loaded_op["i_a"] + loaded_op["i_a2"] == pytest.approx(state.currents["M11"] + state.currents["M12"],
+                                                                 rel=BRANCH_TOLERANCE)
+    assert loaded_op["v_vbn"] == pytest.approx(state.nodes["VBN"], abs=VOLTAGE_TOLERANCE)
+    assert state.currents["MBN"] > 4 * predicted.idle.currents["MBN"]
+
+
+def test_vcn_share_by_hand(predicted):
+    m13, m14, mc1 = (predicted.idle[name] for name in ("M13", "M14", "MC1"))
+    coupled = m13.cgs + m13.cgsol + m13.cgdol + max(m13.cgd, 0.0)
+    total = predicted.passives.cvcn + (m13.cgg + m13.cgsol + m13.cgdol) + (m14.cgg + m14.cgsol + m14.cgdol) \
+        + (mc1.cgg + mc1.cgsol + mc1.cgdol)
+    assert predicted.coupling() == pytest.approx(coupled / total, rel=1e-12)
+    assert 0.01 < predicted.coupling() < 0.25
+
+
+def test_node_b_capacitance_by_hand(predicted):
+    op = predicted.idle
+    parts = predicted.node_b()
+    mp, mpr, m9c, m13 = (op[name] for name in ("MP", "MPR", "M9C", "M13"))
+    by_hand = (predicted.passives.cb + mp.cgg + mp.cgsol + mp.cgdol + mpr.cgg + mpr.cgsol + mpr.cgdol
+               + m9c.cjd + m9c.cgdol + max(m9c.cgd, 0.0) + m13.cjd + m13.cgdol + max(m13.cgd, 0.0))
+    assert sum(parts.values()) == pytest.approx(by_hand, rel=1e-12)
+    assert [loop.network.cb for loop in predicted.loops if loop.variant == "W" and loop.load == 0][0] == \
+        pytest.approx(by_hand, rel=1e-12)

@@ -137,9 +137,12 @@ def wlreg() -> Design:
     """The sized wlreg.
 
     The core follows the transistor-biased feasibility core of the wlreg
-    architecture.  The sink unit of 2.5/10 um is shared by the sinks (four
+    architecture.  The sink unit of 2.5/10 um is shared by the sinks (five
     units each), the sink reference MBN, the tail feed MT and the Vcp feed
-    MFP, so every adaptive current is a whole number of one unit.  The
+    MFP, so every adaptive current is a whole number of one unit.  Five sink
+    units against a tail of two, with M13 at 120 um and the replica limited
+    by six resistor units, keep the node A pole clear of the crossover at
+    1 mA and 20 pF.  The
     start-up pull-up MS1 takes its gate from Vcn, which is at VSS until the
     bias runs, so it is off once Vcn has risen and its standing current
     stays under 1 uA at the fast cold corner.
@@ -157,15 +160,15 @@ def wlreg() -> Design:
         Sized("M5D", p, "4 um", "1 um", 1, "VBP", "VBP", "VIN", "VIN", "tail reference, one unit"),
 
         # folding sinks and the devices that share their unit
-        Sized("M11", n, "10 um", "10 um", 4, "A", "VBN", "VSS", "VSS", "folding sink, four units"),
-        Sized("M12", n, "10 um", "10 um", 4, "A2", "VBN", "VSS", "VSS", "folding sink, four units"),
+        Sized("M11", n, "12.5 um", "10 um", 5, "A", "VBN", "VSS", "VSS", "folding sink, five units"),
+        Sized("M12", n, "12.5 um", "10 um", 5, "A2", "VBN", "VSS", "VSS", "folding sink, five units"),
         Sized("MBN", n, "2.5 um", "10 um", 1, "VBN", "VBN", "VSS", "VSS", "sink reference, one unit"),
         Sized("MT", n, "2.5 um", "10 um", 1, "VBP", "VBN", "VSS", "VSS", "tail feed, one sink unit"),
         Sized("MFP", n, "2.5 um", "10 um", 1, "VCP", "VBN", "VSS", "VSS", "Vcp feed, one sink unit"),
 
         # common gate and the cascoded top mirror
-        Sized("M13", n, "80 um", "0.5 um", 16, "B", "VCN", "A", "VSS", "common gate, node A to node B"),
-        Sized("M14", n, "80 um", "0.5 um", 16, "C", "VCN", "A2", "VSS", "common gate, node A2 to node C"),
+        Sized("M13", n, "120 um", "0.5 um", 24, "B", "VCN", "A", "VSS", "common gate, node A to node B"),
+        Sized("M14", n, "120 um", "0.5 um", 24, "C", "VCN", "A2", "VSS", "common gate, node A2 to node C"),
         Sized("M9", p, "60 um", "2 um", 12, "D9", "C", "VIN", "VIN", "top mirror output"),
         Sized("M9C", p, "60 um", "1 um", 12, "B", "VCP", "D9", "VIN", "cascode of M9"),
         Sized("M10", p, "60 um", "2 um", 12, "D10", "C", "VIN", "VIN", "top mirror input"),
@@ -174,7 +177,7 @@ def wlreg() -> Design:
         # cascode gate biases
         Sized("MC1", n, "1 um", "4 um", 1, "VCN", "VCN", "NC1", "VSS", "Vcn stack, upper diode"),
         Sized("MC1B", n, "1 um", "4 um", 1, "NC1", "NC1", "VSS", "VSS", "Vcn stack, lower diode"),
-        Sized("MC2", p, "4 um", "2 um", 1, "VCP", "VCP", "VIN", "VIN", "Vcp diode, fed by one sink unit"),
+        Sized("MC2", p, "3.2 um", "2 um", 1, "VCP", "VCP", "VIN", "VIN", "Vcp diode, fed by one sink unit"),
 
         # beta multiplier, K = 4, and its outputs
         Sized("MB1", n, "2 um", "4 um", 1, "NBN", "NBN", "VSS", "VSS", "beta multiplier, unit"),
@@ -189,7 +192,7 @@ def wlreg() -> Design:
         Sized("MS2", n, "1 um", "1 um", 1, "NBP", "X", "VSS", "VSS", "start-up injector"),
         Sized("MS3", n, "16 um", "4 um", 4, "X", "NBN", "VSS", "VSS", "pull-down of node X"),
     )
-    return Design(devices=devices, divider_units=(13, 12), bias_units=10, replica_units=8, cvcn="1 pF")
+    return Design(devices=devices, divider_units=(13, 12), bias_units=10, replica_units=6, cvcn="1 pF")
 
 
 def quarter_m13(design: Design) -> Design:

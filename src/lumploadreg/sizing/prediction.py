@@ -138,10 +138,17 @@ class CornerPrediction:
         return node_b(self.states[state])
 
     def coupling(self) -> float:
-        """Share of a step at node A that reaches Vcn through the gate of M13."""
-        m13, m14 = self.idle["M13"], self.idle["M14"]
-        coupled = m13.cgs + m13.cgsol
-        return coupled / (coupled + self.passives.cvcn + m14.gate + self.idle["MC1"].gate)
+        """Share of an equal step at nodes A and B that reaches Vcn through M13.
+
+        Node B swings further than node A in the fast path's passband, so an
+        equal step on both understates the gate-drain share, and the recovery
+        model of the next sizing step judges it in the time domain.
+        """
+        op = self.idle
+        m13 = op["M13"]
+        coupled = m13.cgs + m13.cgsol + m13.cgdol + max(m13.cgd, 0.0)
+        gates = m13.gate + op["M14"].gate + op["MC1"].gate
+        return coupled / (self.passives.cvcn + gates)
 
 
 def _loops(design: Design, states: dict[str, Operating], variant: str, cloads: list[float]) -> list[Loop]:

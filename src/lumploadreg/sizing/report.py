@@ -111,7 +111,7 @@ def _bias(prediction: Prediction) -> list[str]:
 
     lines += ["The start-up branch must be fully off in operation, and Vcn must hold still when node A and "
               "node B step. Node X, the current that MS2 injects as a share of the bias current, the standing "
-              "current of MS1 and the share of a step that reaches Vcn through the capacitances of M13 are "
+              "current of MS1 and the share of an equal step at nodes A and B that reaches Vcn through M13 are "
               "given below.", ""]
     rows = [[c.corner.name, f"{c.idle.startup_x * 1e3:.2f}", f"{c.idle.startup_leak / c.idle.currents['MB1']:.1e}",
              f"{c.idle.currents['MS1'] * 1e9:.1f}", f"{c.passives.cvcn * 1e12:.3f}", f"{c.coupling():.3f}"]
@@ -178,7 +178,10 @@ def _budgets(prediction: Prediction) -> list[str]:
     parts = list(prediction.corners[0].node_b())
     lines += ["The capacitance at node B, which bounds the recovery from above and the phase margin at 1 mA and "
               "20 pF from below, is given below in fF at no load. Wiring that the layout adds at node B is "
-              "taken from cbyp, so that the total stays at this sized value.", ""]
+              "taken from cbyp, so that the total stays at this sized value. How much wiring the recovery "
+              "bound allows without that trim is left to the large-signal recovery model of the next sizing "
+              "step, because the small-signal time constant CL CB / (gmp Cc) leaves out MP's rise out of weak "
+              "inversion during the step.", ""]
     rows = [[name] + [f"{c.node_b()[name] * 1e15:.1f}" for c in prediction.corners] for name in parts]
     rows.append(["Total"] + [f"{sum(c.node_b().values()) * 1e15:.1f}" for c in prediction.corners])
     lines += table(["Part"] + _corners(prediction), [20] + [13] * len(prediction.corners), rows)

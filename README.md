@@ -8,7 +8,8 @@ of 1.2 V, and holds VOUT at 2.5 V on 50 pF while a 2 pF word line is selected.
 
 ## 1 Status
 
-The generator and the first primitives exist. Every other row, cell and fault of
+The generator, the first primitives and the sizing of the block (Section 6) exist.
+Every other row, cell and fault of
 the specification is open and listed in signoff/pending, with its reason.
 
 | Cell        | Content                                        | Sign-off |
@@ -109,7 +110,7 @@ them can be installed by pip.
 |------------|---------|
 | make       | every step |
 | python3.11 | the generator and the unit tests, in .venv |
-| ngspice    | mirror, divider and MIM simulations in the unit tests, sign-off |
+| ngspice    | the sizing, mirror, divider and MIM simulations in the unit tests, sign-off |
 | klayout    | sign-off DRC |
 | magic      | sign-off extraction |
 | netgen     | sign-off LVS |
@@ -214,3 +215,47 @@ The planted faults rdiv_dummy and ring_segment of the sign-off configuration
 apply a patch from tests/faults/ to a copy of the project, and `make checks` must
 then print "dummy missing" or "ring open".
 
+## 6 Sizing
+
+The package `lumploadreg.sizing` sizes wlreg from the specification. Its device
+table (`lumploadreg.sizing.design.wlreg()`) gives every device of the block with
+its total width, length, fingers and four nets, and the resistor units and
+capacitors. The later cells and the regulator netlist are to be generated from
+it, so no size is typed twice. mirror_top, mirror_fold and pair_in above still hold
+their first sizes and take the sized devices in the next build step.
+
+Every device figure comes from the kit's models at the device's own operating
+point, at each locked corner read from signoff/wlreg.limits.toml. The branch
+currents follow from the beta multiplier current through the mirror ratios, and
+each node voltage is set by the device that forces it. The node voltages are found
+by bounded Newton steps over ngspice runs in which every terminal of every device
+is driven, so no run can fail to converge. The beta multiplier is solved on a grid
+of forced currents with every device at its own drain voltage. Each ngspice run
+has its own folder and one thread, and the runs of the corners go side by side.
+
+`python -m lumploadreg.sizing OUTPUT.rst` writes doc/sizing.rst, which `make
+build` makes and sign-off compares as a rebuilt view. It gives the reproduction
+of eqs. (1) and (2) of the reference, the device table, the operating point at no
+load, 1 mA and with the replica fully on, the adaptive scaling, the cascode and
+start-up margins, the reference's eqs. (3) to (6) and (9), the phase margin and
+crossover of the three-node return ratio at SENSE for CL 20, 50 and 80 pF with M13
+at W and W/4, the quiescent current of every branch, the current that MP carries
+at 300 mV, the capacitance at node B, and every check of the sizing with its worst
+place. The checks and their bounds are given in the table below. The iq, phase
+margin and dropout bounds are read from the locked specification.
+
+| Check | Bound |
+|-------|-------|
+| iq | quiescent current of every branch at no load, at most the iq row |
+| phase_margin | return ratio at SENSE, M13 at W, at least the phase_margin row |
+| dropout_current | MP at 300 mV with its gate at node A's 1 mA level carries the 1 mA load and the divider |
+| saturation | drain-source voltage above saturation at least 0 V, every device but MP, MPR and MS3, at no load, 1 mA and with the replica fully on |
+| startup_x | node X of the start-up branch at most 0.1 V |
+| startup_leak | MS2 current at most 0.01 of the bias current |
+| vcn_coupling | share of a step at nodes A and B that reaches Vcn through M13 at most 0.25 |
+
+The three-node network leaves out the node C pole of the top mirror (given beside
+it), the coupling of node B to Vcn through M13 and the small-signal path of the
+replica. The model is compared with an ngspice AC run of the same network in
+tests/test_sizing_loop.py, and the predicted quiescent current with one ngspice
+operating point of the sized bias network at tt in tests/test_sizing_bias.py.
