@@ -17,9 +17,9 @@ from .reference import drop
 from .spice import LIMITS, Corner, SpiceError, corners, run
 
 # Devices left out of the saturation check: MP may reach triode at the lowest
-# VIN under load, the limited replica works in triode by design, and the
-# start-up pull-down holds node X in triode.
-TRIODE = ("MP", "MPR", "MS3")
+# VIN under load, and the limited replica works in triode by design.  The
+# start-up branch is solved apart and held by its own checks.
+TRIODE = ("MP", "MPR")
 
 # own bounds of the sizing
 SATURATION_MARGIN = 0.0

@@ -194,7 +194,8 @@ def _checks(prediction: Prediction) -> list[str]:
     for check in checks:
         kinds.setdefault(check.name, []).append(check)
     lines = ["Every bound of the sizing is listed below with its worst place and the number of places that miss "
-             f"it. The saturation bound covers every device but {', '.join(TRIODE)}.", ""]
+             f"it. The saturation bound covers every device but {' and '.join(TRIODE)} and the start-up branch, "
+             "which has bounds of its own.", ""]
     rows = []
     for name, found in kinds.items():
         w = worst(found)

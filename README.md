@@ -249,7 +249,7 @@ margin and dropout bounds are read from the locked specification.
 | iq | quiescent current of every branch at no load, at most the iq row |
 | phase_margin | return ratio at SENSE, M13 at W, at least the phase_margin row |
 | dropout_current | MP at 300 mV with its gate at node A's 1 mA level carries the 1 mA load and the divider |
-| saturation | drain-source voltage above saturation at least 0 V, every device but MP, MPR and MS3, at no load, 1 mA and with the replica fully on |
+| saturation | drain-source voltage above saturation at least 0 V, every device but MP, MPR and the start-up branch, at no load, 1 mA and with the replica fully on |
 | startup_x | node X of the start-up branch at most 0.1 V |
 | startup_leak | MS2 current at most 0.01 of the bias current |
 | vcn_coupling | share of a step at nodes A and B that reaches Vcn through M13 at most 0.25 |
