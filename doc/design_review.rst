@@ -58,7 +58,8 @@ The findings of the first review are listed in the table below, each with its bu
        M13 of 80 um, the replica through eight resistor units; doc/sizing.rst at commit 53b47ac)
        gave 45.4 deg at tt and 43.5 deg at sf_hot_highvin at 1 mA and 20 pF. Sinks of five units,
        M13 and M14 of 120 um and six replica units raise the worst to 52.1 deg
-       (sf_hot_highvin) and cost 7.6 uA of quiescent current there. Cb is 0.30 pF (FS1). Not
+       (sf_hot_highvin) and cost 6.1 uA of quiescent current there (47.8 against 54.0 uA,
+       doc/sizing.rst at 53b47ac and at this commit). Cb is 0.30 pF (FS1). Not
        built yet: the sized core (step 4 part 2), the loop bench and the phase_margin row (step
        5 part 2).
    * - DR2

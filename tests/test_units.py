@@ -2,6 +2,7 @@
 # test_units.py   Field checks of quantities
 # ==============================================================================
 
+import math
 from dataclasses import replace
 
 import pytest
@@ -9,7 +10,7 @@ import pytest
 from lumploadreg.cells import ccomp, mirror_fold, pair_in, rdiv, ring_n
 from lumploadreg.primitives.pair import Half
 from lumploadreg.primitives.resistor import Resistor
-from lumploadreg.units import FieldError, Quantity, count, length, plain, spice_length
+from lumploadreg.units import FieldError, Quantity, count, finite, length, plain, spice_length
 
 
 def test_length_accepts_text_and_quantity():
@@ -90,3 +91,9 @@ def test_plain_name():
 def test_none_is_no_net(maker, change, field):
     with pytest.raises(FieldError, match=rf"\.{field}: "):
         replace(maker(), **change)
+
+
+@pytest.mark.parametrize("value, expected", [(1, True), (-2.5, True), (0.0, True), (True, False), ("1", False),
+                                             (math.nan, False), (math.inf, False), (None, False)])
+def test_finite_takes_real_numbers_only(value, expected):
+    assert finite(value) is expected

@@ -2,6 +2,7 @@
 # units.py   Quantities with units and their field checks
 # ==============================================================================
 
+import math
 import re
 from typing import Any
 
@@ -12,6 +13,11 @@ Quantity = ureg.Quantity
 
 # a plain SPICE net or instance name
 NET = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
+
+
+def finite(value: Any) -> bool:
+    """A real int or float that is neither infinite nor NaN; a bool or a string never is."""
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
 
 
 def plain(value: Any) -> bool:

@@ -2,10 +2,10 @@
 # figures.py   Device figures at forced currents from ngspice
 # ==============================================================================
 
-import math
 from dataclasses import dataclass
 
 from .design import Sized
+from ..units import finite
 from .spice import Corner, SpiceError
 
 # operating-point figures of the kit's PSP model that the sizing reads
@@ -31,7 +31,7 @@ class Point:
     def __post_init__(self):
         for name in ("gate", "drain", "source", "bulk"):
             value = getattr(self, name)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            if not finite(value):
                 raise SpiceError(f"point {self.key}: {name} {value!r} V is not a number")
 
     def lines(self) -> list[str]:

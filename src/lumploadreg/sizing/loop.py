@@ -6,6 +6,7 @@ import cmath
 import math
 from dataclasses import dataclass
 
+from ..units import finite
 from .design import Design
 from .operating import Operating
 
@@ -45,7 +46,7 @@ class Network:
 
     def __post_init__(self):
         for name, value in vars(self).items():
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            if not finite(value):
                 raise LoopError(f"{name} = {value!r} is not a number")
             if value <= 0:
                 raise LoopError(f"{name} = {value!r} is not positive")

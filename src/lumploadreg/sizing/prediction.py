@@ -2,19 +2,20 @@
 # prediction.py   Predicted figures of the sized wlreg at every locked corner
 # ==============================================================================
 
-import math
 import os
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..netlist import spice_number
+from ..units import finite
 from .design import Design, quarter_m13, wlreg
 from .figures import Point, deck, read
 from .loop import Margin, Network, margin, network, node_b, node_c_pole
 from .operating import Operating, Passives, passives, solve, surge
 from .reference import drop
-from .spice import LIMITS, Corner, SpiceError, corners, run
+from .spice import LIMITS, Corner, corners, run
 
 # Devices left out of the saturation check: MP may reach triode at the lowest
 # VIN under load, and the limited replica works in triode by design.  The
@@ -52,7 +53,7 @@ class Check:
             raise PredictionError(f"check {self.name}: sense {self.sense!r} is neither max nor min")
         for name in ("value", "limit"):
             number = getattr(self, name)
-            if isinstance(number, bool) or not isinstance(number, (int, float)) or not math.isfinite(number):
+            if not finite(number):
                 raise PredictionError(f"check {self.name} at {self.where}: {name} {number!r} is not a number")
 
     @property
@@ -82,7 +83,7 @@ def limit(name: str, bound: str, path: Path = LIMITS) -> float:
     if len(rows) != 1:
         raise PredictionError(f"{path}: {len(rows)} rows named {name}, expected one")
     value = rows[0].get(bound)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+    if not finite(value):
         raise PredictionError(f"{path}: row {name} has no numeric {bound}")
     return float(value)
 
@@ -177,16 +178,12 @@ def dropout_current(design: Design, corner: Corner, floor: float) -> float:
 # ------------------------------------------------------------------------------
 
 def _loads(design: Design) -> list[float]:
-    from ..netlist import spice_number
-
     return [spice_number(load) for load in design.loads]
 
 
 def predict(design: Design | None = None, locked: tuple[Corner, ...] | None = None,
             workers: int | None = None) -> "Prediction":
     """Operating points, loops and budgets of the design at every locked corner, M13 at W and W/4."""
-    from ..netlist import spice_number
-
     design = design or wlreg()
     locked = locked or corners()
     quarter = quarter_m13(design)
@@ -227,6 +224,8 @@ class Prediction:
         iq_max = limit("iq", "max", path) * 1e-6
         pm_min = limit("phase_margin", "min", path)
         dropout_max = limit("dropout", "max", path) * 1e-3
+        if DROPOUT_VOLTS > dropout_max + 1e-12:
+            raise PredictionError(f"the dropout point {DROPOUT_VOLTS} V lies past the row's {dropout_max} V")
         found = []
         for c in self.corners:
             name = c.corner.name
@@ -237,8 +236,6 @@ class Prediction:
                     found.append(Check("phase_margin", loop.margin.phase_margin, pm_min, "min", where, "deg"))
 
             # the dropout row holds when MP carries the load at 300 mV
-            if DROPOUT_VOLTS > dropout_max + 1e-12:
-                raise PredictionError(f"the dropout point {DROPOUT_VOLTS} V lies past the row's {dropout_max} V")
             need = max(_loads(self.design)) + c.idle.currents["MP"]
             found.append(Check("dropout_current", c.dropout_current * 1e3, need * 1e3, "min", name, "mA"))
 

@@ -2,12 +2,12 @@
 # reference.py   Eqs. (1) and (2) of the reference regulator
 # ==============================================================================
 
-import math
+from ..units import finite
 
 
 def _positive(**values: float) -> None:
     for name, value in values.items():
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        if not finite(value) or value <= 0:
             raise ValueError(f"{name} = {value!r} is not a positive number")
 
 

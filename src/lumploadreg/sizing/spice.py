@@ -13,6 +13,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..units import finite
+
 ROOT = Path(__file__).resolve().parents[3]
 LIMITS = ROOT / "signoff" / "wlreg.limits.toml"
 
@@ -50,7 +52,7 @@ class Corner:
                                  f"{', '.join(PASSIVES)}")
         for name in ("vdd", "temp"):
             value = getattr(self, name)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            if not finite(value):
                 raise SpiceError(f"corner {self.name}: {name} {value!r} is not a number")
         if not 0 < self.vdd <= 3.6:
             raise SpiceError(f"corner {self.name}: vdd {self.vdd} V is outside the hv devices' 0 to 3.6 V")
