@@ -17,7 +17,7 @@ phase margin of 9 to 41 deg for the first plan and 58 to 79 deg with the fix of 
 review read the plan only, and nothing was simulated for it.
 
 Build steps 1 to 3 of the wlreg architecture (Section 8) are built and pass the sign-off cell
-checks. They give the primitives HvMirror, DiffPair, ResistorArray, GuardRing and MimArray, the
+checks. They give the primitives HvMirror (now the mirror case of DeviceRow), DiffPair, ResistorArray, GuardRing and MimArray, the
 cells mirror_top, mirror_fold, ring_n, ring_p, pair_in, rdiv, rbias, ccomp, cbyp and the corner
 cells, and the own layout checks (LU.b, wide-metal spacing, closed rings and the end dummies of
 resistor rows) with the planted faults rdiv_dummy and ring_segment.
@@ -26,13 +26,20 @@ Build step 4 is built. The sizing package src/lumploadreg/sizing/ takes its devi
 ngspice operating points of the kit's models at every locked corner, steps a large-signal model
 of the word-line step, solves the rejection of VIN and the offset, runs the sized core in ngspice
 with ideal bias currents, and writes doc/sizing.rst (``python -m lumploadreg.sizing``). The tests
-tests/test_sizing*.py cover it. By this model MP carries 1.31 to 2.49 mA at 300 mV over the
+tests/test_sizing*.py cover it. By this model MP carries 1.35 to 2.61 mA at 300 mV over the
 five locked corners (check dropout_current, worst at ss_hot_lowvin). Every figure of the sizing
 is a prediction from models and a core with ideal bias, not a measurement of the block.
 
-Not built yet are the remaining cells (step 5 part 1), the regulator netlist with its benches,
-Monte Carlo and netlist faults (step 5 part 2), wlreg_probe and the layout (step 6), and
-doc/ci_budget.rst. No bench of the regulator exists yet.
+Build step 5 part 1 is built. The mirror became the special case of the device row DeviceRow,
+whose branches name their own drain, gate and source, and every device of wlreg is drawn in a
+cell of its own row that passes drc, lvs, lef and pex: pass_mp, mirror_tail, pair_cg,
+cascode_top, bias_n, bias_p, startup_n, startup_p, stack_vcn and stack_vcp, with mirror_top,
+mirror_fold and pair_in at their sized devices, RREP beside RB in rbias and Cvcn in the MIM
+array cvcn. The cells take their devices from the sizing result, one unit for each finger.
+
+Not built yet are the regulator netlist with its benches, Monte Carlo and netlist faults (step 5
+part 2), wlreg_probe and the layout (step 6), and doc/ci_budget.rst. No bench of the regulator
+exists yet.
 
 2 First Review
 ==============
@@ -58,26 +65,28 @@ The findings of the first review are listed in the table below, each with its bu
        gave 45.4 deg at tt and 43.5 deg at sf_hot_highvin at 1 mA and 20 pF. Sinks of five units,
        M13 and M14 of 120 um and six replica units raise the worst to 52.1 deg
        (sf_hot_highvin) and cost 6.1 uA of quiescent current there (47.8 against 54.0 uA,
-       doc/sizing.rst at 53b47ac and at 42e4595). Cb is 0.30 pF (FS1). A Tian probe of the
-       sized core at tt gave 62.4 to 79.6 deg, 1 to 9 deg above the model (doc/sizing.rst,
-       Section 10). Not built yet: the loop bench and the phase_margin row (step 5 part 2).
+       doc/sizing.rst at 53b47ac and at 42e4595). With the fingers of the drawn cells (MP in 32
+       fingers of MPR's 2.5 um, M13, M14 and the top mirror in 10 um fingers, MS2 at 4/4 um) the
+       worst is 51.5 deg and the quiescent current there 53.6 uA (doc/sizing.rst, Sections 6 and
+       9). Cb is 0.30 pF (FS1). A Tian probe of the sized core at tt gave 61.5 to 79.0 deg, 2 to
+       9 deg above the model (doc/sizing.rst, Section 10). Not built yet: the loop bench and the phase_margin row (step 5 part 2).
    * - DR2
      - Overshoot of 60 to 97 mV, recovery 240 to 360 ns at tt, no load, CL 50 pF
      - Serious
      - Cc/CB of 2 to 3, M9 and M13 at 15 uA, adaptive bias, an output sink as reserve
      - The step model (doc/sizing.rst, Sections 7 and 10) gives an overshoot of 6 to 8 mV and a
-       recovery of 16.6 to 32.8 ns at no load and CL 50 pF over the five corners, worst at
-       ss_hot_lowvin. On the sized core at tt the step recovered in 25.5 ns with 7.2 mV of
-       overshoot, against 21.9 ns and 6.3 mV by the model. At CL 20 pF the overshoot of 61 to
-       115 mV remains and the recovery takes 108 to 500 ns, a stretch case (Section 3.6 of the
+       recovery of 16.4 to 32.6 ns at no load and CL 50 pF over the five corners, worst at
+       ss_hot_lowvin. On the sized core at tt the step recovered in 25.3 ns with 7.1 mV of
+       overshoot, against 21.8 ns and 6.1 mV by the model. At CL 20 pF the overshoot of 63 to
+       117 mV remains and the recovery takes 111 to 500 ns, a stretch case (Section 3.6 of the
        wlreg architecture). Not built yet: wlstep and the recovery row (step 5 part 2).
    * - DR3
      - Node B does not follow VIN, PSRR -31 dB against -35 dB at ff_cold_highvin
      - Serious
      - Cb of 0.5 pF from node B to VIN, estimate -42 to -47 dB
      - Cb is 0.30 pF (FS1), and about 87 % of node B's capacitance leads to VIN. The supply
-       model gives -41.6 to -47.7 dB at no load over the five corners, worst at
-       ff_cold_highvin, and the sized core at tt -41.3 dB against -44.4 dB by the model
+       model gives -41.5 to -47.7 dB at no load over the five corners, worst at
+       ff_cold_highvin, and the sized core at tt -41.3 dB against -44.3 dB by the model
        (doc/sizing.rst, Sections 8 and 10). Not built yet: the psrr bench at ff_cold_highvin
        (step 5 part 2).
    * - DR4
@@ -92,11 +101,11 @@ The findings of the first review are listed in the table below, each with its bu
      - m13_quarter may pass, because in weak inversion the M13 surge does not depend on width
      - Serious
      - Recovery predicted at W and W/4 first, a faulted design that passes is listed as a miss
-     - By the three-node model M13 at W/4 brings the margin at 1 mA and 20 pF to 41.9 to 49.2
-       deg (NR7), and by the step model its recovery at no load and CL 50 pF stays at 14.8 to
-       29.0 ns, so m13_quarter is predicted to pass the recovery row. The sized core gives 49.4
-       to 57.6 deg at W/4 there, 7.4 to 8.4 deg over the model, so m13_quarter_pm is predicted
-       to be caught at sf_hot_highvin alone, by 0.6 deg (doc/sizing.rst, Sections 10 and 11).
+     - By the three-node model M13 at W/4 brings the margin at 1 mA and 20 pF to 41.4 to 48.3
+       deg (NR7), and by the step model its recovery at no load and CL 50 pF stays at 14.9 to
+       29.0 ns, so m13_quarter is predicted to pass the recovery row. The sized core gives 49.1
+       to 56.5 deg at W/4 there, 7.6 to 8.4 deg over the model, so m13_quarter_pm is predicted
+       to be caught at sf_hot_highvin alone, by 0.9 deg (doc/sizing.rst, Sections 10 and 11).
        Not built yet: both fault entries (step 5 part 2).
    * - DR6
      - SENSE left open at chip level drives VOUT to VIN (3.6 V at ff_cold_highvin)
@@ -118,7 +127,7 @@ The findings of the first review are listed in the table below, each with its bu
      - Moderate
      - Every branch in the sizing code, a 1:3 top mirror and a smaller divider as levers
      - Every branch is in the sizing code (step 4 part 1) under the check iq, bound 60 uA, and
-       the model gives 41.3 to 54.0 uA over the five locked corners, worst at sf_hot_highvin.
+       the model gives 41.2 to 53.6 uA over the five locked corners, worst at sf_hot_highvin.
        tests/test_sizing_bias.py compares the branches with an ngspice operating point of the
        sized bias network at tt. Not built yet: the iq row (build step 5 part 2) and the hot
        crossings (step 7).
@@ -175,10 +184,10 @@ the wlreg architecture (Section 3.6) carries.
      - Serious
      - Cb of 0.3 pF or less, with the margin at 1 mA held by the adaptive bias instead of by CB
      - Cb is 0.30 pF, and doc/sizing.rst gives the capacitance at node B by part. The
-       small-signal time constant (CL + CWL) CB / (gmp Cc) is 42.5 to 71.2 ns at no load. The
-       word-line step is large signal, because MP leaves weak inversion, and recovers in 16.6 to
-       32.8 ns by the step model. On the sized core at tt with Cb of 1 pF and a 0.1 pF word line
-       the time constant was 106.2 ns against 126.8 ns by hand (doc/sizing.rst, Sections 7 and
+       small-signal time constant (CL + CWL) CB / (gmp Cc) is 42.1 to 71.1 ns at no load. The
+       word-line step is large signal, because MP leaves weak inversion, and recovers in 16.4 to
+       32.6 ns by the step model. On the sized core at tt with Cb of 1 pF and a 0.1 pF word line
+       the time constant was 105.8 ns against 126.0 ns by hand (doc/sizing.rst, Sections 7 and
        10). Not built yet: the recovery row at no load in wlstep (step 5 part 2).
    * - FS2
      - Replica MPR wired straight into the sink reference: an operating point with VOUT at VIN,
@@ -226,9 +235,9 @@ the wlreg architecture (Section 3.6) carries.
        channel of units in series as the remaining lever
      - The input pair is 32/5 um. The sinks carry five units for the phase margin of DR1, so
        their current, and with it their share of the offset, is a quarter larger than with
-       four. The offset model gives 26.0 to 28.3 mV at 1 mA and 22.6 to 23.5 mV at no load over
+       four. The offset model gives 25.9 to 28.2 mV at 1 mA and 22.5 to 23.4 mV at no load over
        the five corners at three sigma, the top mirror the largest part. 40 seeds of the sized
-       core at tt gave 30.3 and 25.1 mV (doc/sizing.rst, Sections 8 and 10). Not built yet:
+       core at tt gave 30.2 and 25.0 mV (doc/sizing.rst, Sections 8 and 10). Not built yet:
        Monte Carlo with the vout_mismatch row at 1 mA (step 5 part 2).
 
 5 Review of the Netlist Step
@@ -282,7 +291,7 @@ with the fixes that the wlreg architecture (Sections 3.6, 6.2, 6.4 and 8) carrie
      - The new cells with the generalised device row, and the netlist, as two items, with the
        later items waiting on the netlist
      - Build step 5 is split into part 1 (the remaining cells) and part 2 (the netlist, benches
-       and faults). Not built yet: both parts.
+       and faults). Part 1 is built. Not built yet: part 2.
    * - NR5
      - 85 bench runs, four netlist faults with rebuilds and 29 cells come to 110 to 130
        core-minutes, 55 to 65 minutes on 2 cores against the 45 minute target
@@ -298,7 +307,7 @@ with the fixes that the wlreg architecture (Sections 3.6, 6.2, 6.4 and 8) carrie
      - Serious
      - A 32/5 pair with Cc of 2.4 pF (26 to 34 mV at 1 mA), current loads applied once VIN has
        settled, or 2.5 kOhm where a load must be present during the ramp
-     - The input pair is 32/5 um and Cc 2.41 pF. The offset model gives at most 28.3 mV at
+     - The input pair is 32/5 um and Cc 2.41 pF. The offset model gives at most 28.2 mV at
        three sigma (sf_hot_highvin, 1 mA), and the sized core reached the regulating state from
        a VIN ramp at every corner at both loads with the load applied after VIN settled
        (doc/sizing.rst, Sections 8 and 10). Not
@@ -310,10 +319,10 @@ with the fixes that the wlreg architecture (Sections 3.6, 6.2, 6.4 and 8) carrie
      - Serious
      - A second entry m13_quarter_pm on spec:phase_margin beside m13_quarter on spec:recovery,
        which stays a listed miss with its figure
-     - M13 at W/4 brings the margin at 1 mA and 20 pF to 41.9 to 49.2 deg by the three-node
-       model, but 49.4 to 57.6 deg on the sized core, so m13_quarter_pm is expected to
-       be caught at sf_hot_highvin alone, 0.6 deg under the row. The step model gives 14.8 to
-       29.0 ns at W/4 against 16.6 to 32.8 ns at W at no load, so m13_quarter is expected to
+     - M13 at W/4 brings the margin at 1 mA and 20 pF to 41.4 to 48.3 deg by the three-node
+       model, but 49.1 to 56.5 deg on the sized core, so m13_quarter_pm is expected to
+       be caught at sf_hot_highvin alone, 0.9 deg under the row. The step model gives 14.9 to
+       29.0 ns at W/4 against 16.4 to 32.6 ns at W at no load, so m13_quarter is expected to
        stay a listed miss. Not built yet: both fault entries (step 5 part 2).
    * - NR8
      - 100 fF of wiring at node B: no-load recovery at ss_hot_lowvin from 32 to 43 ns and a
@@ -323,7 +332,7 @@ with the fixes that the wlreg architecture (Sections 3.6, 6.2, 6.4 and 8) carrie
      - The recovery bound taken on the total at node B, node B drawn short, and cbyp trimmed
        after extraction to keep the sized total
      - doc/sizing.rst gives the capacitance at node B by part, with Cb at 0.30 pF, and the cell
-       cbyp exists. By the step model node B may gain 193 fF at ss_hot_lowvin (240 to 652 fF at
+       cbyp exists. By the step model node B may gain 196 fF at ss_hot_lowvin (243 to 661 fF at
        the other corners) before the recovery at no load reaches 50 ns (doc/sizing.rst,
        Section 7). Not built yet: the
        layout of wlreg, its extraction and the extracted wlstep at ss_hot_lowvin (build step 6).
@@ -333,8 +342,8 @@ with the fixes that the wlreg architecture (Sections 3.6, 6.2, 6.4 and 8) carrie
      - Serious
      - MS3 at 16/4, and dc prints vout_pp_mv over its last 2 us, held at 0.5 mV or less by an
        own row quiet at every corner and both loads
-     - MS3 is 16/4 um, and the pull-up MS1 takes its gate from Vcn, so it is off once Vcn has
-       risen. The checks startup_x (node X at most 0.1 V) and startup_leak (MS2 current at
+     - MS3 is 16/4 um in four units of the startup_n cell, and the pull-up MS1 takes its gate
+       from Vcn, so it is off once Vcn has risen. The checks startup_x (node X at most 0.1 V) and startup_leak (MS2 current at
        most 0.01 of the bias current) apply at every corner. Not built yet: dc with vout_pp_mv
        and the row quiet (build step 5 part 2).
 
@@ -356,15 +365,15 @@ doc/sizing.rst, unless a cell says otherwise.
      - Fix
      - Test or run
    * - SZ1
-     - Power-up with VIN ramped to the corner's supply in 10 us: VOUT peaks at 2.645 to 2.664 V
-       at no load and 2.577 to 2.604 V with 2.5 kOhm, against the 2.575 V of startup_peak. Under
+     - Power-up with VIN ramped to the corner's supply in 10 us: VOUT peaks at 2.644 to 2.664 V
+       at no load and 2.578 to 2.604 V with 2.5 kOhm, against the 2.575 V of startup_peak. Under
        its target VOUT drags node A down with node B, and once VOUT passes 2.5 V node A and Cc
        must be charged back before M13 saturates, so node B rises too late and VOUT follows VIN.
      - Serious
      - Proposed, not taken into the sized design: Cff of 12 cmim units of the ccomp unit in
-       series with 26 rppd units from SENSE to FB, which brings the worst peak to 2.508 V. It
+       series with 26 rppd units from SENSE to FB, which brings the worst peak to 2.509 V. It
        leaves VOUT settling by 1.8 to 2.0 mV over the last 2 us of the ramp at tt, against the
-       0.5 mV of the own row quiet, and lowers the loop's phase margin at tt by up to 6.2 deg.
+       0.5 mV of the own row quiet, and lowers the loop's phase margin at tt by up to 6.0 deg.
      - Three attempts were run. Cff with Rff as above (doc/sizing.rst, Section 10). A soft start
        of VREF through 58 rppd units and 8 cmim units to M1's gate brought the peak to 2.499 V
        at every corner, but made slower ramps worse (2.598 V for a 40 us ramp) and the line step

@@ -2,15 +2,18 @@
 # test_centroid.py   Common centroid of mirror branches from GDS
 # ==============================================================================
 
+import re
 from dataclasses import replace
+from itertools import combinations
 
 import klayout.db as db
 import pytest
 
 from lumploadreg.cells import mirror_diode_n, mirror_fold, mirror_ratio3, mirror_series
-from lumploadreg.checks import CheckError, branch_centroids, centroid_problems
+from lumploadreg.checks import branch_centroids, centroid_problems
+from lumploadreg.gdsread import CheckError
 from lumploadreg.plan import snap, write_gds
-from lumploadreg.primitives.mirror import DUMMY, ROW_GAP
+from lumploadreg.primitives.row import DUMMY, ROW_GAP
 from lumploadreg.units import spice_length
 
 
@@ -23,11 +26,28 @@ def pitch(mirror, kit):
 # Built cells
 # ------------------------------------------------------------------------------
 
+# MT and MFP of one unit each stand two pitches either side of MBN at the
+# centre of mirror_fold, so every pair that holds their drains must miss.
+APART = {"mirror_fold": ("VBP", "VCP")}
+
+
 @pytest.mark.parametrize("name", ["mirror_top", "mirror_fold", "mirror_min_n", "mirror_min_p", "mirror_three",
                                   "mirror_series", "mirror_stack3", "mirror_diode_n"])
 def test_branches_share_a_centroid(built, sg13g2, name):
-    assert len(branch_centroids(built / "gds" / f"{name}.gds", sg13g2)) >= 2
-    assert centroid_problems(built / "gds" / f"{name}.gds", sg13g2) == []
+    gds = built / "gds" / f"{name}.gds"
+    found = branch_centroids(gds, sg13g2)
+    assert len(found) >= 2
+    apart = set(APART.get(name, ()))
+    assert apart <= set(found)
+
+    # every pair reported once, and only the pairs of a branch set apart
+    problems = centroid_problems(gds, sg13g2)
+    pairs = [re.fullmatch(rf"{name}: (\w+) centroid at \(\S+, \S+\) um, (\w+) at \(\S+, \S+\) um, offset .*",
+                          problem) for problem in problems]
+    assert all(pairs), problems
+    missed = {frozenset(pair.groups()) for pair in pairs}
+    assert len(missed) == len(problems)
+    assert missed == {frozenset(pair) for pair in combinations(found, 2) if apart & set(pair)}
 
 
 def test_ratio3_offset_by_hand(built, sg13g2):
@@ -53,7 +73,8 @@ def test_ratio3_shares_a_centroid(built, sg13g2):
 def test_moved_diode_device(tmp_path, sg13g2, steps):
     mirror = mirror_diode_n()
     plan = mirror.plan()
-    index = [unit for unit, _, _ in mirror.slots()].index(mirror.diode)
+    (diode,) = [branch.name for branch in mirror.branches if branch.gate == branch.drain]
+    index = [unit for unit, _, _ in mirror.slots()].index(diode)
     device = plan.devices[index]
     plan.devices[index] = replace(device, at=db.Trans(steps * sg13g2.grid_nm, 0) * device.at)
     gds = tmp_path / "moved.gds"

@@ -15,6 +15,7 @@ from lumploadreg.cells import rbias, rdiv
 from lumploadreg.netlist import (NetlistError, chain_resistance, divider_problems, divider_ratio,
                                  resistor_units)
 from lumploadreg.primitives.resistor import Resistor
+from lumploadreg.sizing.design import wlreg
 from lumploadreg.tech import KitError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -79,10 +80,14 @@ def test_ratio_sense(sg13g2):
     assert ratio * inverse == pytest.approx(1, rel=1e-12)
 
 
-def test_rbias_is_ten_units(sg13g2):
+def test_rbias_chains_hold_the_sized_units(sg13g2):
+    design = wlreg()
+    unit = sg13g2.resistance("rppd", 0.5, 19.2)
     assert chain_resistance(committed("rbias"), "NRB", "VSS", sg13g2) == pytest.approx(
-        10 * sg13g2.resistance("rppd", 0.5, 19.2), rel=1e-12)
-    assert len(resistor_units(rbias().spice())) == 12
+        design.bias_units * unit, rel=1e-12)
+    assert chain_resistance(committed("rbias"), "RR", "VBN", sg13g2) == pytest.approx(
+        design.replica_units * unit, rel=1e-12)
+    assert len(resistor_units(rbias().spice())) == design.bias_units + design.replica_units + 2
 
 
 def test_unit_resistance_by_hand(sg13g2):

@@ -11,11 +11,12 @@ from pathlib import Path
 
 import pytest
 
-from lumploadreg.cells import CELLS, SIZES, mirror_fold, pair_in, rdiv
+from lumploadreg.cells import CELLS, SIZES, rdiv
 from lumploadreg.checks import centroids
 from lumploadreg.doc import main, resistor_row
-from lumploadreg.primitives.mirror import HvMirror
+from lumploadreg.primitives.row import DeviceRow
 from lumploadreg.primitives.pair import DiffPair
+from lumploadreg.primitives.resistor import ResistorArray
 from lumploadreg.tech import KitError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -37,12 +38,26 @@ def table_rows(text: str) -> dict[str, str]:
 
 def measured_name(primitive, name: str) -> str:
     """The name under which checks.centroids finds a device: its drain net, or its chain's two nets."""
-    if isinstance(primitive, HvMirror):
+    if isinstance(primitive, DeviceRow):
         return next(branch.drain for branch in primitive.branches if branch.name == name)
     if isinstance(primitive, DiffPair):
         return next(half.drain for half in primitive.halves if half.name == name)
     resistor = next(resistor for resistor in primitive.resistors if resistor.name == name)
     return "-".join(sorted((resistor.start, resistor.end)))
+
+
+# every cell whose table row prints centroids
+MEASURED = [name for name, maker in {**CELLS, **SIZES}.items()
+            if isinstance(maker(), (DeviceRow, DiffPair, ResistorArray))]
+
+
+# The rows and centroids are read from a document written from the cells now,
+# and test_committed_document_is_current holds the committed one to it.
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    output = tmp_path_factory.mktemp("doc") / "primitives.rst"
+    assert main([str(output)]) == 0
+    return output.read_text()
 
 
 # ------------------------------------------------------------------------------
@@ -56,8 +71,8 @@ def test_committed_document_is_current(tmp_path):
     assert output.read_text() == COMMITTED.read_text()
 
 
-def test_every_cell_has_a_row():
-    rows = table_rows(COMMITTED.read_text())
+def test_every_cell_has_a_row(written):
+    rows = table_rows(written)
     assert set(CELLS) | set(SIZES) <= set(rows)
 
 
@@ -65,11 +80,11 @@ def test_every_cell_has_a_row():
 # Centroids against the built GDS
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("maker", [pair_in, rdiv, mirror_fold], ids=lambda maker: maker.__name__)
-def test_printed_centroids_match_gds(built, sg13g2, maker):
-    primitive = maker()
-    printed = CENTROID.findall(table_rows(COMMITTED.read_text())[primitive.name])
-    if isinstance(primitive, HvMirror):
+@pytest.mark.parametrize("name", MEASURED)
+def test_printed_centroids_match_gds(built, sg13g2, written, name):
+    primitive = {**CELLS, **SIZES}[name]()
+    printed = CENTROID.findall(table_rows(written)[primitive.name])
+    if isinstance(primitive, DeviceRow):
         names = [branch.name for branch in primitive.branches]
     elif isinstance(primitive, DiffPair):
         names = [half.name for half in primitive.halves]

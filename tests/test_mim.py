@@ -13,7 +13,8 @@ import klayout.db as db
 import pytest
 
 from lumploadreg.cells import cbyp, ccomp, mim_grid, mim_min
-from lumploadreg.checks import CheckError, mim_problems
+from lumploadreg.checks import mim_problems
+from lumploadreg.gdsread import CheckError
 from lumploadreg.netlist import NetlistError, capacitance, capacitor_units
 from lumploadreg.plan import write_gds
 from lumploadreg.primitives.mim import MimArray

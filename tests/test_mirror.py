@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_mirror.py   HvMirror netlist, pattern, layout and field checks
+# test_mirror.py   Mirror rows: netlist, pattern, layout and field checks
 # ==============================================================================
 
 import re
@@ -9,7 +9,7 @@ import klayout.db as db
 import pytest
 
 from lumploadreg.cells import mirror_fold, mirror_series, mirror_stack3, mirror_top
-from lumploadreg.primitives.mirror import DUMMY, Branch, interleave
+from lumploadreg.primitives.row import DUMMY, DeviceRow, interleave, mirrored
 from lumploadreg.units import FieldError
 
 DEVICE = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) (sg13_hv_[np]mos) w=(\S+) l=(\S+) ng=1$")
@@ -26,23 +26,25 @@ def devices(text):
 def test_mirror_top_netlist():
     mirror = mirror_top()
     text = mirror.spice()
-    assert ".subckt mirror_top C B VIN" in text
+    assert "sg13_hv_pmos mirror," in text
+    assert ".subckt mirror_top D10 D9 C VIN" in text
     found = devices(text)
-    assert len(found) == 6
-    assert all(d[5] == "sg13_hv_pmos" and d[6] == "5u" and d[7] == "4u" for d in found)
+    assert len(found) == 14
+    assert all(d[5] == "sg13_hv_pmos" and d[6] == "10u" and d[7] == "2u" for d in found)
     m10 = [d for d in found if d[0].startswith("M10_")]
     m9 = [d for d in found if d[0].startswith("M9_")]
-    assert len(m10) == 2 and all(d[1:5] == ("C", "C", "VIN", "VIN") for d in m10)
-    assert len(m9) == 2 and all(d[1:5] == ("B", "C", "VIN", "VIN") for d in m9)
+    assert len(m10) == 6 and all(d[1:5] == ("D10", "C", "VIN", "VIN") for d in m10)
+    assert len(m9) == 6 and all(d[1:5] == ("D9", "C", "VIN", "VIN") for d in m9)
 
 
 def test_mirror_fold_netlist():
     text = mirror_fold().spice()
-    assert ".subckt mirror_fold A A2 VBN VSS" in text
+    assert ".subckt mirror_fold A A2 VBN VBP VCP VSS" in text
     found = devices(text)
-    assert len(found) == 6
-    assert all(d[5] == "sg13_hv_nmos" and d[6] == "5u" and d[7] == "10u" for d in found)
-    assert sorted(d[1] for d in found if not d[0].startswith(DUMMY)) == ["A", "A", "A2", "A2"]
+    assert len(found) == 15
+    assert all(d[5] == "sg13_hv_nmos" and d[6] == "2.5u" and d[7] == "10u" for d in found)
+    assert sorted(d[1] for d in found if not d[0].startswith(DUMMY)) == ["A"] * 5 + ["A2"] * 5 + ["VBN", "VBP", "VCP"]
+    assert [d[1:5] for d in found if d[0].startswith("MBN_")] == [("VBN", "VBN", "VSS", "VSS")]
 
 
 def test_series_stacks_chain_from_the_rail():
@@ -66,7 +68,9 @@ def test_series_diode_stack_of_three():
 
 
 def test_series_one_keeps_single_devices():
-    assert replace(mirror_series(), series=1).spice().replace("mirror_series", "mirror_fold") == mirror_fold().spice()
+    single = DeviceRow(name="mirror_series", model="sg13_hv_nmos", unit_width="5 um", unit_length="10 um",
+                       branches=mirrored("VBN", "VSS", ("M11", 2, "A"), ("M12", 2, "A2")))
+    assert replace(mirror_series(), series=1).spice() == single.spice()
 
 
 @pytest.mark.parametrize("make", [mirror_top, mirror_fold, mirror_series, mirror_stack3])
@@ -80,7 +84,7 @@ def test_dummies_tied_off_at_both_ends(make):
 
 
 def test_ratio_and_more_dummies():
-    mirror = replace(mirror_top(), branches=(Branch("M10", 1, "C"), Branch("M9", 3, "B")), dummies=2)
+    mirror = replace(mirror_top(), branches=mirrored("C", "VIN", ("M10", 1, "C"), ("M9", 3, "B")), dummies=2)
     found = devices(mirror.spice())
     assert len(found) == 8
     assert [d[0].split("_")[0] for d in found].count("M9") == 3
@@ -124,7 +128,7 @@ def test_spread_not_clustered():
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("make, kind, number", [
-    (mirror_top, "pmosHV", 6), (mirror_fold, "nmosHV", 6), (mirror_series, "nmosHV", 10), (mirror_stack3, "pmosHV", 14),
+    (mirror_top, "pmosHV", 14), (mirror_fold, "nmosHV", 15), (mirror_series, "nmosHV", 10), (mirror_stack3, "pmosHV", 14),
 ])
 def test_gds_devices_and_labels(built, sg13g2, make, kind, number):
     mirror = make()
@@ -193,7 +197,7 @@ LIMITS = [
 @pytest.mark.parametrize("make, field, inside, past, span", LIMITS)
 def test_kit_range_just_inside_and_past(make, field, inside, past, span):
     assert replace(make(), **{field: inside})
-    with pytest.raises(FieldError, match=rf"HvMirror {make.__name__}\.{field}: {past.split()[0]} micrometer "
+    with pytest.raises(FieldError, match=rf"DeviceRow {make.__name__}\.{field}: {past.split()[0]} micrometer "
                                          rf"is outside the kit's range of {span}"):
         replace(make(), **{field: past})
 
@@ -220,18 +224,16 @@ def test_off_grid():
     ({"unit_width": "five microns"}, "unit_width"),
     ({"model": "nokit_nmos"}, "model"),
     ({"branches": ()}, "branches"),
-    ({"branches": [Branch("M11", 2, "A")]}, "branches"),
-    ({"branches": (Branch("M11", 0, "A"),)}, r"branches\[M11\]\.units"),
-    ({"branches": (Branch("M11", 2, "A"), Branch("M11", 2, "A2"))}, "branches"),
-    ({"branches": (Branch("M11", 2, "VSS"),)}, "branches"),
-    ({"branches": (Branch("M 11", 2, "A"),)}, "branches"),
-    ({"gate": "VSS"}, "gate"),
-    ({"diode": "M99"}, "diode"),
-    ({"diode": "M11"}, "diode"),
+    ({"branches": list(mirrored("VBN", "VSS", ("M11", 2, "A")))}, "branches"),
+    ({"branches": mirrored("VBN", "VSS", ("M11", 0, "A"))}, r"branches\[M11\]\.units"),
+    ({"branches": mirrored("VBN", "VSS", ("M11", 2, "A"), ("M11", 2, "A2"))}, "branches"),
+    ({"branches": mirrored("VBN", "VSS", ("M11", 2, "VSS"))}, "branches"),
+    ({"branches": mirrored("VBN", "VSS", ("M 11", 2, "A"))}, "branches"),
+    ({"branches": mirrored("VSS", "VSS", ("M11", 2, "A"))}, "branches"),
     ({"dummies": 0}, "dummies"),
     ({"series": 0}, "series"),
     ({"series": 2.0}, "series"),
 ])
 def test_garbled_fields(change, field):
-    with pytest.raises(FieldError, match=rf"HvMirror mirror_fold\.{field}"):
+    with pytest.raises(FieldError, match=rf"DeviceRow mirror_fold\.{field}"):
         replace(mirror_fold(), **change)

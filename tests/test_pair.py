@@ -8,12 +8,13 @@ from dataclasses import replace
 import klayout.db as db
 import pytest
 
-from lumploadreg.cells import pair_in
+from lumploadreg.cells import _pair, pair_in
 from lumploadreg.checks import centroid_problems, centroids
 from lumploadreg.plan import write_gds
-from lumploadreg.primitives.mirror import DUMMY
+from lumploadreg.primitives.row import DUMMY
 from lumploadreg.primitives.pair import Half
-from lumploadreg.units import FieldError
+from lumploadreg.sizing.design import wlreg
+from lumploadreg.units import FieldError, spice_length
 
 DEVICE = re.compile(r"X(\S+) (\S+) (\S+) (\S+) (\S+) (\S+) w=(\S+) l=(\S+) ng=(\S+)")
 
@@ -39,20 +40,24 @@ def names_both(line):
 # ------------------------------------------------------------------------------
 
 def test_pair_in_netlist():
+    design = wlreg()
+    first, second = design["M1"], design["M2"]
     text = pair_in().spice()
     assert ".subckt pair_in A A2 VREF FB TAIL\n" in text
     assert text.rstrip().endswith(".ends pair_in")
     found = devices(text)
-    assert len(found) == 12
-    assert all(d[5:] == ("sg13_hv_pmos", "4u", "10u", "1") for d in found)
+    assert len(found) == first.fingers + second.fingers + 4
+    unit = (first.model, spice_length(first.width / first.fingers), spice_length(first.length), "1")
+    assert all(d[5:] == unit for d in found)
 
     # drain gate source body of each unit
     terminals = {}
     for d in found:
         terminals.setdefault(d[0].rsplit("_", 1)[0], []).append(d[1:5])
     assert sorted(terminals) == sorted(["M1", "M2", DUMMY])
-    assert terminals["M1"] == [("A", "VREF", "TAIL", "TAIL")] * 4
-    assert terminals["M2"] == [("A2", "FB", "TAIL", "TAIL")] * 4
+    for device in (first, second):
+        nets = (device.drain, device.gate, device.source, device.bulk)
+        assert terminals[device.name] == [nets] * device.fingers
     assert terminals[DUMMY] == [("TAIL",) * 4] * 4
 
 
@@ -65,12 +70,12 @@ def test_no_multiplier_on_devices():
 # ------------------------------------------------------------------------------
 
 def test_abba_over_baab():
-    assert pair_in().rows() == [[DUMMY, "M1", "M2", "M2", "M1", DUMMY],
+    assert _pair().rows() == [[DUMMY, "M1", "M2", "M2", "M1", DUMMY],
                                 [DUMMY, "M2", "M1", "M1", "M2", DUMMY]]
 
 
 def test_eight_units_second_row_swapped():
-    pair = replace(pair_in(), units=8)
+    pair = replace(_pair(), units=8)
     first, second = pair.rows()
     for row in (first, second):
         assert row[0] == row[-1] == DUMMY
@@ -112,13 +117,18 @@ def test_centroid_by_hand(built, sg13g2):
     pitch = plan.devices[1].at.disp.x - plan.devices[0].at.disp.x
     assert pitch > 0
 
-    # six slots a row, real units in slots 1 to 4 of both rows
+    # A row holds half the units of each device between one dummy at each
+    # end, so its real units fill slots 1 to units and centre on slot
+    # (units + 1) / 2, and the top row starts at device units + 2.  Eight
+    # units a device give ten slots a row, centred on slot 4.5.
+    units = wlreg()["M1"].fingers
     gates = [gate_centre(sg13g2, device) for device in plan.devices]
     real = [gates[k] for k, unit in enumerate(pair.slots()) if unit != DUMMY]
+    assert len(real) == 2 * units
     x = sum(point[0] for point in real) / len(real)
     y = sum(point[1] for point in real) / len(real)
-    assert x == gates[0][0] + 2.5 * pitch
-    assert y == (gates[0][1] + gates[6][1]) / 2
+    assert x == gates[0][0] + (units + 1) / 2 * pitch
+    assert y == (gates[0][1] + gates[units + 2][1]) / 2
 
     found = centroids(built / "gds" / "pair_in.gds", sg13g2)
     for net in ("A", "A2"):
@@ -130,13 +140,16 @@ def test_centroid_by_hand(built, sg13g2):
 # Planted faults
 # ------------------------------------------------------------------------------
 
-# One M1 unit of four moved by n grid steps takes the A centroid n / 4 steps
-# along. The check allows one grid step, so moves of up to four steps pass and
-# five or more must be reported.
-@pytest.mark.parametrize("steps", [1, -1, 2, 4, -4, 5, -5, 8])
-def test_moved_m1_device(tmp_path, sg13g2, steps):
-    pair = pair_in()
+# One M1 unit of n moved by k grid steps takes the A centroid k / n steps
+# along. The check allows one grid step, so moves of up to n steps pass and
+# n + 1 or more must be reported, four in the pair of four units a device and
+# eight in pair_in of eight.
+@pytest.mark.parametrize("maker, steps", [(_pair, steps) for steps in (1, -1, 2, 4, -4, 5, -5, 8)]
+                         + [(pair_in, steps) for steps in (1, -1, 8, -8, 9, -9, 16)])
+def test_moved_m1_device(tmp_path, sg13g2, maker, steps):
+    pair = maker()
     plan = pair.plan()
+    assert pair.slots().count("M1") == pair.units
     index = pair.slots().index("M1")
     device = plan.devices[index]
     plan.devices[index] = replace(device, at=db.Trans(steps * sg13g2.grid_nm, 0) * device.at)
@@ -144,19 +157,20 @@ def test_moved_m1_device(tmp_path, sg13g2, steps):
     write_gds(plan, sg13g2, gds)
 
     found = centroids(gds, sg13g2)
-    assert found["A"][0] - found["A2"][0] == pytest.approx(steps * sg13g2.grid_nm / 4)
+    assert found["A"][0] - found["A2"][0] == pytest.approx(steps * sg13g2.grid_nm / pair.units)
     assert found["A"][1] == found["A2"][1]
     problems = centroid_problems(gds, sg13g2)
-    if abs(steps) <= 4:
+    if abs(steps) <= pair.units:
         assert problems == []
     else:
         assert len(problems) == 1 and names_both(problems[0])
 
 
-# Without the first M2 unit (row 0, slot 2) the A2 units sit in slots 3, 1 and
-# 4, so A2 moves a sixth of a pitch east and a sixth of the row spacing north.
+# In the pair of four units a device, without the first M2 unit (row 0, slot
+# 2) the A2 units sit in slots 3, 1 and 4, so A2 moves a sixth of a pitch east
+# and a sixth of the row spacing north.
 def test_missing_m2_device(tmp_path, sg13g2):
-    pair = pair_in()
+    pair = _pair()
     plan = pair.plan()
     index = pair.slots().index("M2")
     gates = [gate_centre(sg13g2, device) for device in plan.devices]
@@ -198,6 +212,6 @@ def test_field_errors(change, message):
         replace(pair_in(), **change)
 
 
-@pytest.mark.parametrize("change", [{"unit_length": "10 um"}, {"unit_width": "0.3 um"}, {"units": 8}])
+@pytest.mark.parametrize("change", [{"unit_length": "10 um"}, {"unit_width": "0.3 um"}, {"units": 4}, {"units": 12}])
 def test_just_inside(change):
     assert replace(pair_in(), **change)

@@ -9,10 +9,12 @@ import klayout.db as db
 import pytest
 
 from lumploadreg.cells import rbias, rdiv
-from lumploadreg.checks import CheckError, centroid_problems, resistor_chains
+from lumploadreg.checks import centroid_problems, resistor_chains
+from lumploadreg.gdsread import CheckError
 from lumploadreg.plan import Device, Pin, Plan, write_gds
-from lumploadreg.primitives.mirror import DUMMY
+from lumploadreg.primitives.row import DUMMY
 from lumploadreg.primitives.resistor import Resistor
+from lumploadreg.sizing.design import wlreg
 from lumploadreg.units import FieldError
 
 UNIT = re.compile(r"X(\S+) (\S+) (\S+) (\S+) (\S+) w=(\S+) l=(\S+) b=(\S+)")
@@ -73,14 +75,20 @@ def test_rdiv_netlist():
 
 
 def test_rbias_netlist():
+    design = wlreg()
     text = rbias().spice()
-    assert ".subckt rbias NRB VSS\n" in text
+    assert ".subckt rbias NRB RR VBN VSS\n" in text
+    assert text.rstrip().endswith(".ends rbias")
     found = units(text)
-    assert len(found) == 12
+    assert len(found) == design.bias_units + design.replica_units + 2
     assert all(u[3:] == ("VSS", "rppd", "0.5u", "19.2u", "0") for u in found)
-    path = walk(found, "RB", "NRB")
-    assert len(path) == 11 and path[-1] == "VSS"
-    assert len(set(path)) == 11
+
+    # RB from NRB to VSS and RREP from RR to VBN, no node shared
+    bias = walk(found, "RB", "NRB")
+    replica = walk(found, "RREP", "RR")
+    assert len(bias) == design.bias_units + 1 and bias[-1] == "VSS"
+    assert len(replica) == design.replica_units + 1 and replica[-1] == "VBN"
+    assert len(set(bias + replica)) == len(bias) + len(replica)
     dummies = [u for u in found if u[0].startswith(f"{DUMMY}_")]
     assert len(dummies) == 2 and all(u[1:3] == ("VSS", "VSS") for u in dummies)
 
@@ -140,7 +148,8 @@ def test_built_rdiv_chains(built, sg13g2):
 
 def test_built_rbias_chain(built, sg13g2):
     gds = built / "gds" / "rbias.gds"
-    assert chain_units(gds, sg13g2) == {"NRB-VSS": 10}
+    design = wlreg()
+    assert chain_units(gds, sg13g2) == {"NRB-VSS": design.bias_units, "RR-VBN": design.replica_units}
     assert centroid_problems(gds, sg13g2) == []
 
 

@@ -8,7 +8,8 @@ import klayout.db as db
 import pytest
 
 from lumploadreg.cells import mirror_fold, mirror_top, ring_n, ring_p
-from lumploadreg.checks import CheckError, ring_problems
+from lumploadreg.checks import ring_problems
+from lumploadreg.gdsread import CheckError
 from lumploadreg.plan import Pin, write_gds
 from lumploadreg.primitives.ring import GuardRing
 from lumploadreg.units import FieldError

@@ -116,7 +116,9 @@ def test_design_takes_no_feedforward_or_both_parts():
 def test_quarter_m13_changes_m13_only():
     design, quarter = wlreg(), quarter_m13(wlreg())
     assert quarter["M13"].width_um == pytest.approx(design["M13"].width_um / 4)
-    assert quarter["M13"].width_um / quarter["M13"].fingers == pytest.approx(5)
+    # a quarter of the fingers, each of the same 10 um unit
+    assert quarter["M13"].fingers == design["M13"].fingers // 4 == 3
+    assert quarter["M13"].width_um / quarter["M13"].fingers == pytest.approx(10)
     assert quarter["M14"] == design["M14"]
     assert [d.name for d in quarter.devices if d != design[d.name]] == ["M13"]
 

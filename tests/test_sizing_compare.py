@@ -12,7 +12,7 @@ from lumploadreg.sizing.core import LineStep, Ramp, Startup, mismatch, psrr
 from lumploadreg.sizing.supply import supply
 
 # The closed loop of three nodes leaves out node C, Vcn and the replica's
-# path; at no load it gave -44.4 dB at tt against -41.3 dB on the core.
+# path; at no load it gave -44.3 dB at tt against -41.3 dB on the core.
 # Within 4 dB a factor of 2 (6 dB) either way fails.
 PSRR_TOLERANCE_DB = 4.0
 
@@ -42,7 +42,7 @@ def test_supply_rejection_matches_the_core_at_no_load(typical):
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: at 1 mA the loop gain at 20 MHz is above one and the "
-                                       "three-node model is 5.2 dB more optimistic than the core")
+                                       "three-node model is 5.3 dB more optimistic than the core")
 def test_supply_rejection_matches_the_core_at_one_milliampere(typical):
     model, core = _psrr(typical, "1 mA")
     assert abs(model - core) < PSRR_TOLERANCE_DB

@@ -5,8 +5,9 @@
 import klayout.db as db
 import pytest
 
-from lumploadreg.cells import mirror_fold, rdiv, ring_n, ring_p
-from lumploadreg.checks import CheckError, main
+from lumploadreg.cells import CELLS, SIZES, mirror_fold, rdiv, ring_n, ring_p
+from lumploadreg.checks import main
+from lumploadreg.gdsread import CheckError
 from lumploadreg.plan import Plan, write_gds
 from lumploadreg.rules import spacing_problems, tie_problems
 from lumploadreg.structure import dummy_faults, ring_faults, structure_faults
@@ -36,7 +37,7 @@ def ring_child(plan: Plan) -> Plan:
 def test_every_built_cell_is_sound(built, sg13g2):
     found = {gds.stem: [str(fault) for fault in structure_faults(gds, sg13g2)]
              for gds in sorted((built / "gds").glob("*.gds"))}
-    assert len(found) >= 19
+    assert set(CELLS) | set(SIZES) <= set(found)
     assert {name: faults for name, faults in found.items() if faults} == {}
 
 
@@ -57,10 +58,15 @@ def test_open_ring_leaves_its_devices_outside(tmp_path, sg13g2):
     plan = mirror_fold().plan()
     child = ring_child(plan)
     without_side(child, child_sides(child)[3])
-    faults = [str(fault) for fault in ring_faults(write(plan, sg13g2, tmp_path), sg13g2)]
-    assert "ring open: ptap Activ is bent but encloses nothing" in faults[0]
-    channels = [fault for fault in faults if "nmos channel lies in no closed ptap ring" in fault]
-    assert len(channels) == 6
+    faults = ring_faults(write(plan, sg13g2, tmp_path), sg13g2)
+    assert "ring open: ptap Activ is bent but encloses nothing" in str(faults[0])
+
+    # every unit and dummy of the row, each at its own gate
+    channels = [fault for fault in faults if "nmos channel lies in no closed ptap ring" in fault.what]
+    gates = [sg13g2.outline(device.model, device.width, device.length).gate.transformed(device.at).center().x
+             for device in plan.devices]
+    assert len(gates) == len(mirror_fold().slots()) > 0
+    assert sorted(fault.at[0] for fault in channels) == sorted(gates)
 
 
 def child_sides(child: Plan) -> list[db.Box]:

@@ -80,8 +80,14 @@ def test_plain_name():
         assert not plain(value)
 
 
+def without_gate(row):
+    """The branches of a device row, the last one with None for its gate net."""
+    *others, last = row.branches
+    return (*others, replace(last, gate=None))
+
+
 @pytest.mark.parametrize("maker, change, field", [
-    (mirror_fold, {"gate": None}, "gate"),
+    (mirror_fold, {"branches": without_gate(mirror_fold())}, "branches"),
     (pair_in, {"source": None}, "source"),
     (pair_in, {"first": Half("M1", None, "VREF")}, "first"),
     (rdiv, {"resistors": (Resistor("R1", 13, None, "FB"), Resistor("R2", 12, "FB", "VSS"))}, "resistors"),

@@ -7,7 +7,7 @@ MACRO pair_in
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN pair_in 0 0 ;
-  SIZE 75.335 BY 22.060 ;
+  SIZE 70.455 BY 22.060 ;
   SYMMETRY X Y ;
   PIN A
     DIRECTION INOUT ;
@@ -48,11 +48,11 @@ MACRO pair_in
         LAYER Metal1 ;
           RECT 0.620 0.620 1.620 21.440 ;
         LAYER Metal1 ;
-          RECT 73.715 0.620 74.715 21.440 ;
+          RECT 68.835 0.620 69.835 21.440 ;
         LAYER Metal1 ;
-          RECT 1.620 0.620 73.715 1.620 ;
+          RECT 1.620 0.620 68.835 1.620 ;
         LAYER Metal1 ;
-          RECT 1.620 20.440 73.715 21.440 ;
+          RECT 1.620 20.440 68.835 21.440 ;
         LAYER Metal2 ;
           RECT 0.000 3.820 1.620 4.120 ;
         LAYER Metal2 ;
@@ -61,11 +61,11 @@ MACRO pair_in
   END TAIL
   OBS
         LAYER Metal1 ;
-          RECT 1.620 1.620 73.715 20.440 ;
+          RECT 1.620 1.620 68.835 20.440 ;
         LAYER Metal2 ;
-          RECT 1.620 1.620 73.715 20.440 ;
+          RECT 1.620 1.620 68.835 20.440 ;
         LAYER Metal3 ;
-          RECT 1.620 1.620 73.715 20.440 ;
+          RECT 1.620 1.620 68.835 20.440 ;
   END
 END pair_in
 

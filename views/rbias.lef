@@ -7,39 +7,55 @@ MACRO rbias
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN rbias 0 0 ;
-  SIZE 21.760 BY 28.020 ;
+  SIZE 30.760 BY 30.420 ;
   SYMMETRY X Y ;
   PIN NRB
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
         LAYER Metal2 ;
-          RECT 0.000 2.780 1.180 3.080 ;
+          RECT 0.000 3.980 1.180 4.280 ;
     END
   END NRB
+  PIN RR
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+        LAYER Metal2 ;
+          RECT 0.000 3.380 1.180 3.680 ;
+    END
+  END RR
+  PIN VBN
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+        LAYER Metal2 ;
+          RECT 0.000 2.780 1.180 3.080 ;
+    END
+  END VBN
   PIN VSS
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
         LAYER Metal1 ;
-          RECT 0.180 0.180 1.180 27.840 ;
+          RECT 0.180 0.180 1.180 30.240 ;
         LAYER Metal1 ;
-          RECT 20.580 0.180 21.580 27.840 ;
+          RECT 29.580 0.180 30.580 30.240 ;
         LAYER Metal1 ;
-          RECT 1.180 0.180 20.580 1.180 ;
+          RECT 1.180 0.180 29.580 1.180 ;
         LAYER Metal1 ;
-          RECT 1.180 26.840 20.580 27.840 ;
+          RECT 1.180 29.240 29.580 30.240 ;
         LAYER Metal2 ;
           RECT 0.000 2.180 1.180 2.480 ;
         LAYER Metal2 ;
-          RECT 0.000 25.540 1.180 25.840 ;
+          RECT 0.000 27.940 1.180 28.240 ;
     END
   END VSS
   OBS
         LAYER Metal1 ;
-          RECT 1.180 1.180 20.580 26.840 ;
+          RECT 1.180 1.180 29.580 29.240 ;
         LAYER Metal2 ;
-          RECT 1.180 1.180 20.580 26.840 ;
+          RECT 1.180 1.180 29.580 29.240 ;
   END
 END rbias
 

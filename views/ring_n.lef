@@ -7,20 +7,20 @@ MACRO ring_n
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN ring_n 0 0 ;
-  SIZE 37.560 BY 13.090 ;
+  SIZE 51.800 BY 18.090 ;
   SYMMETRY X Y ;
   PIN VIN
     DIRECTION INOUT ;
     USE POWER ;
     PORT
         LAYER Metal1 ;
-          RECT 0.620 0.620 1.620 12.470 ;
+          RECT 0.620 0.620 1.620 17.470 ;
         LAYER Metal1 ;
-          RECT 35.940 0.620 36.940 12.470 ;
+          RECT 50.180 0.620 51.180 17.470 ;
         LAYER Metal1 ;
-          RECT 1.620 0.620 35.940 1.620 ;
+          RECT 1.620 0.620 50.180 1.620 ;
         LAYER Metal1 ;
-          RECT 1.620 11.470 35.940 12.470 ;
+          RECT 1.620 16.470 50.180 17.470 ;
     END
   END VIN
   OBS

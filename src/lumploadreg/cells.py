@@ -1,54 +1,134 @@
 # ==============================================================================
-# cells.py   The wlreg primitive cells with their initial sizes
+# cells.py   The wlreg cells from the sized devices
 # ==============================================================================
 
 from dataclasses import replace
 
 from .primitives.mim import MimArray
-from .primitives.mirror import Branch, HvMirror
 from .primitives.pair import DiffPair, Half
 from .primitives.resistor import Resistor, ResistorArray
 from .primitives.ring import GuardRing
+from .primitives.row import Branch, DeviceRow, mirrored
+from .sizing.design import Design, Sized, wlreg
+from .units import FieldError
 
 
-def mirror_top() -> HvMirror:
-    """M10 diode at node C and M9 driving node B, 10/4 um each."""
-    return HvMirror(
-        name="mirror_top",
-        model="sg13_hv_pmos",
-        unit_width="5 um",
-        unit_length="4 um",
-        branches=(Branch("M10", 2, "C"), Branch("M9", 2, "B")),
-        gate="C",
-        diode="M10",
-        ring="ring_n",
-    )
+# ------------------------------------------------------------------------------
+# Rows of sized devices
+# ------------------------------------------------------------------------------
+
+def sized_row(name: str, names: tuple[str, ...], ring: str = "", design: Design | None = None,
+              track_width: str = "0.3 um") -> DeviceRow:
+    """The named devices of the sized wlreg in one row, each finger one unit of the row.
+
+    Every device must share the row's model, finger width and length, and
+    hold its body on the row's rail, because the row draws one unit device
+    inside one guard ring.
+    """
+    design = design or wlreg()
+    devices = [design[device] for device in names]
+    first = devices[0]
+    unit = first.width / first.fingers
+    for device in devices:
+        size = (device.model, device.width / device.fingers, device.length)
+        if size != (first.model, unit, first.length):
+            raise FieldError(f"cell {name}", "devices", f"{device.name} is {_size(device)}, not a finger of "
+                                                        f"{_size(first)}")
+    row = DeviceRow(name=name, model=first.model, unit_width=unit, unit_length=first.length,
+                    branches=tuple(Branch(d.name, d.fingers, d.drain, d.gate, d.source) for d in devices),
+                    ring=ring or f"ring_{name}", track_width=track_width, kit=first.kit)
+    for device in devices:
+        if device.bulk != row.rail:
+            raise FieldError(f"cell {name}", "devices", f"{device.name} has its body on {device.bulk}, the row "
+                                                        f"on {row.rail}")
+    return row
 
 
-def mirror_fold() -> HvMirror:
-    """Folding sinks M11 at node A and M12 at node A2, 10/10 um each, gate VBN."""
-    return HvMirror(
-        name="mirror_fold",
-        model="sg13_hv_nmos",
-        unit_width="5 um",
-        unit_length="10 um",
-        branches=(Branch("M11", 2, "A"), Branch("M12", 2, "A2")),
-        gate="VBN",
-        ring="ring_p",
-    )
+def _size(device: Sized) -> str:
+    return (f"{device.model} of {device.fingers} x {device.width_um / device.fingers:g}/{device.length_um:g} um")
+
+
+def pass_mp() -> DeviceRow:
+    """Pass device MP and its load replica MPR, gate node B, source VIN.
+
+    The tracks are 2 um wide, because VIN and VOUT carry the 1 mA load and
+    the divider current along the whole row of 35 devices.
+    """
+    return sized_row("pass_mp", ("MP", "MPR"), track_width="2 um")
 
 
 def pair_in() -> DiffPair:
-    """Input pair M1 (gate VREF, drain A) and M2 (gate FB, drain A2), 16/10 um each, four units of 4/10."""
+    """Input pair M1 (gate VREF, drain A) and M2 (gate FB, drain A2) in their own well on TAIL."""
+    design = wlreg()
+    first, second = design["M1"], design["M2"]
+    for device in (first, second):
+        if (device.width, device.length, device.fingers, device.source, device.bulk) != \
+                (first.width, first.length, first.fingers, "TAIL", "TAIL"):
+            raise FieldError("cell pair_in", "devices", f"{device.name} does not match M1 in its well on TAIL")
     return DiffPair(
         name="pair_in",
-        unit_width="4 um",
-        unit_length="10 um",
-        units=4,
-        first=Half("M1", "A", "VREF"),
-        second=Half("M2", "A2", "FB"),
+        unit_width=first.width / first.fingers,
+        unit_length=first.length,
+        units=first.fingers,
+        first=Half(first.name, first.drain, first.gate),
+        second=Half(second.name, second.drain, second.gate),
         source="TAIL",
     )
+
+
+def mirror_tail() -> DeviceRow:
+    """Tail source M5 and its reference diode M5D on VBP."""
+    return sized_row("mirror_tail", ("M5D", "M5"))
+
+
+def mirror_fold() -> DeviceRow:
+    """Folding sinks M11 and M12 beside the sink reference MBN, the tail feed MT and the Vcp feed MFP, gate VBN."""
+    return sized_row("mirror_fold", ("M11", "M12", "MBN", "MT", "MFP"), ring="ring_p")
+
+
+def pair_cg() -> DeviceRow:
+    """Common-gate pair M13 (node A to node B) and M14 (node A2 to node C), gate Vcn."""
+    return sized_row("pair_cg", ("M13", "M14"))
+
+
+def mirror_top() -> DeviceRow:
+    """Top mirror M10 and M9, gate node C, drains to their cascodes."""
+    return sized_row("mirror_top", ("M10", "M9"), ring="ring_n")
+
+
+def cascode_top() -> DeviceRow:
+    """Cascodes M10C (diode at node C) and M9C (node B) of the top mirror, gate Vcp."""
+    return sized_row("cascode_top", ("M10C", "M9C"))
+
+
+def bias_n() -> DeviceRow:
+    """Beta multiplier diode MB1 and MB2 of four units over RB at NRB."""
+    return sized_row("bias_n", ("MB1", "MB2"))
+
+
+def bias_p() -> DeviceRow:
+    """Beta multiplier diode MB3 and output MB4, and the feeds MFN of VBN and MFC of Vcn."""
+    return sized_row("bias_p", ("MB3", "MB4", "MFN", "MFC"))
+
+
+def startup_n() -> DeviceRow:
+    """Pull-down MS3 of node X from the bias, and the injector MS2 from node X into NBP."""
+    return sized_row("startup_n", ("MS3", "MS2"))
+
+
+def startup_p() -> DeviceRow:
+    """Pull-up MS1 of node X, gate Vcn."""
+    return sized_row("startup_p", ("MS1",))
+
+
+def stack_vcn() -> DeviceRow:
+    """Diode stack MC1 over MC1B that sets Vcn."""
+    return sized_row("stack_vcn", ("MC1", "MC1B"))
+
+
+def stack_vcp() -> DeviceRow:
+    """Diode MC2 that sets Vcp under VIN."""
+    return sized_row("stack_vcp", ("MC2",))
 
 
 def rdiv() -> ResistorArray:
@@ -62,8 +142,10 @@ def rdiv() -> ResistorArray:
 
 
 def rbias() -> ResistorArray:
-    """RB of the beta multiplier, 10 units of rdiv's size from NRB to VSS."""
-    return replace(rdiv(), name="rbias", resistors=(Resistor("RB", 10, "NRB", "VSS"),), ring="")
+    """RB of the beta multiplier from NRB to VSS and the replica limit RREP from RR to VBN, in units of rdiv."""
+    design = wlreg()
+    return replace(rdiv(), name="rbias", resistors=(Resistor("RB", design.bias_units, "NRB", "VSS"),
+                                                    Resistor("RREP", design.replica_units, "RR", "VBN")), ring="")
 
 
 def ccomp() -> MimArray:
@@ -101,6 +183,16 @@ def cbyp() -> MimArray:
     )
 
 
+def cvcn() -> MimArray:
+    """Cvcn of 1 x 2 units of 18.195 um, 1.0001 pF, top plate on Vcn, bottom plate on VSS.
+
+    18.195 um is the smallest square unit on the grid that takes the pair to
+    the 1 pF that Vcn is sized for.  One grid step less falls under it.
+    """
+    return replace(ccomp(), name="cvcn", unit_width="18.195 um", unit_length="18.195 um", columns=1, rows=2,
+                   top="VCN", bottom="VSS")
+
+
 def ring_n() -> GuardRing:
     return mirror_top().guard()
 
@@ -115,59 +207,97 @@ def ring_p() -> GuardRing:
 # Not part of wlreg.  They take the generators to the kit's smallest
 # devices, to a 1:3 ratio, to three branches, to an nmos diode, to a lone
 # diode unit, to channels longer than one device may be, to a pair of eight
-# units, to a string of three resistors and to the smallest and a
-# rectangular MIM unit, so that sign-off sees every arrangement the
-# regulator may ask for.
+# units, to a string of three resistors, to the smallest and a
+# rectangular MIM unit, to a chain of branches on three gates, to a lone
+# device off the rail and to stacks on their own sources, so that sign-off
+# sees every arrangement the regulator may ask for.  The mirrors start from
+# the first sizes of the top mirror and the folding sinks, the pairs from
+# the first input pair.
 
-def mirror_min_n() -> HvMirror:
-    return replace(mirror_fold(), name="mirror_min_n", unit_width="0.3 um", unit_length="0.45 um",
+def _top_p() -> DeviceRow:
+    return DeviceRow(name="top_p", model="sg13_hv_pmos", unit_width="5 um", unit_length="4 um",
+                     branches=mirrored("C", "VIN", ("M10", 2, "C"), ("M9", 2, "B")), ring="ring_top_p")
+
+
+def _fold_n() -> DeviceRow:
+    return DeviceRow(name="fold_n", model="sg13_hv_nmos", unit_width="5 um", unit_length="10 um",
+                     branches=mirrored("VBN", "VSS", ("M11", 2, "A"), ("M12", 2, "A2")), ring="ring_fold_n")
+
+
+def _pair() -> DiffPair:
+    return DiffPair(name="pair", unit_width="4 um", unit_length="10 um", units=4, first=Half("M1", "A", "VREF"),
+                    second=Half("M2", "A2", "FB"), source="TAIL")
+
+
+def mirror_min_n() -> DeviceRow:
+    return replace(_fold_n(), name="mirror_min_n", unit_width="0.3 um", unit_length="0.45 um",
                    ring="ring_min_n")
 
 
-def mirror_min_p() -> HvMirror:
-    return replace(mirror_top(), name="mirror_min_p", unit_width="0.3 um", unit_length="0.4 um",
+def mirror_min_p() -> DeviceRow:
+    return replace(_top_p(), name="mirror_min_p", unit_width="0.3 um", unit_length="0.4 um",
                    ring="ring_min_p")
 
 
-def mirror_ratio3() -> HvMirror:
-    return replace(mirror_top(), name="mirror_ratio3", unit_width="2.5 um", unit_length="1 um",
-                   branches=(Branch("M10", 1, "C"), Branch("M9", 3, "B")), dummies=2, ring="ring_ratio3")
+def mirror_ratio3() -> DeviceRow:
+    return replace(_top_p(), name="mirror_ratio3", unit_width="2.5 um", unit_length="1 um",
+                   branches=mirrored("C", "VIN", ("M10", 1, "C"), ("M9", 3, "B")), dummies=2, ring="ring_ratio3")
 
 
-def mirror_three() -> HvMirror:
-    return replace(mirror_fold(), name="mirror_three", unit_width="1.23 um", unit_length="0.93 um",
-                   branches=(Branch("MA", 2, "A"), Branch("MB", 4, "B"), Branch("MC", 2, "C")),
+def mirror_three() -> DeviceRow:
+    return replace(_fold_n(), name="mirror_three", unit_width="1.23 um", unit_length="0.93 um",
+                   branches=mirrored("VBN", "VSS", ("MA", 2, "A"), ("MB", 4, "B"), ("MC", 2, "C")),
                    ring="ring_three")
 
 
-def mirror_diode_n() -> HvMirror:
-    return replace(mirror_fold(), name="mirror_diode_n", unit_width="3 um", unit_length="2 um",
-                   branches=(Branch("MA", 1, "G"), Branch("MB", 2, "B")), gate="G", diode="MA",
+def mirror_diode_n() -> DeviceRow:
+    return replace(_fold_n(), name="mirror_diode_n", unit_width="3 um", unit_length="2 um",
+                   branches=mirrored("G", "VSS", ("MA", 1, "G"), ("MB", 2, "B")),
                    ring="ring_diode_n")
 
 
-def mirror_single() -> HvMirror:
-    return replace(mirror_top(), name="mirror_single", unit_width="0.3 um", unit_length="0.4 um",
-                   branches=(Branch("MD", 1, "C"),), diode="MD", ring="ring_single")
+def mirror_single() -> DeviceRow:
+    return replace(_top_p(), name="mirror_single", unit_width="0.3 um", unit_length="0.4 um",
+                   branches=mirrored("C", "VIN", ("MD", 1, "C")), ring="ring_single")
 
 
-def mirror_series() -> HvMirror:
+def mirror_series() -> DeviceRow:
     """Sinks of 10/20 um each, every 20 um channel two 5/10 um devices in series."""
-    return replace(mirror_fold(), name="mirror_series", series=2, ring="ring_series")
+    return replace(_fold_n(), name="mirror_series", series=2, ring="ring_series")
 
 
-def mirror_stack3() -> HvMirror:
-    return replace(mirror_top(), name="mirror_stack3", unit_width="1 um", unit_length="0.4 um",
-                   branches=(Branch("MD", 2, "C"), Branch("MO", 2, "B")), diode="MD", series=3,
+def mirror_stack3() -> DeviceRow:
+    return replace(_top_p(), name="mirror_stack3", unit_width="1 um", unit_length="0.4 um",
+                   branches=mirrored("C", "VIN", ("MD", 2, "C"), ("MO", 2, "B")), series=3,
                    ring="ring_stack3")
 
 
+def row_chain_n() -> DeviceRow:
+    """Smallest nmos units in a chain: MA's source is MB's drain, and MC's gate is MB's drain as well."""
+    return DeviceRow(name="row_chain_n", model="sg13_hv_nmos", unit_width="0.3 um", unit_length="0.45 um",
+                     branches=(Branch("MA", 1, "T", "T", "M"), Branch("MB", 2, "M", "G", "VSS"),
+                               Branch("MC", 1, "D", "M", "VSS")), ring="ring_chain_n")
+
+
+def row_single_p() -> DeviceRow:
+    """One pmos device of the largest unit with its source off the rail."""
+    return DeviceRow(name="row_single_p", model="sg13_hv_pmos", unit_width="10 um", unit_length="10 um",
+                     branches=(Branch("MA", 1, "D", "G", "S"),), ring="ring_single_p")
+
+
+def row_stack_n() -> DeviceRow:
+    """Stacks of two on two gates, one stack on its own source and one on the rail, two dummies at each end."""
+    return DeviceRow(name="row_stack_n", model="sg13_hv_nmos", unit_width="1 um", unit_length="1 um",
+                     branches=(Branch("MA", 2, "A", "GA", "S"), Branch("MB", 2, "B", "GB", "VSS")),
+                     dummies=2, series=2, ring="ring_stack_n")
+
+
 def pair_min() -> DiffPair:
-    return replace(pair_in(), name="pair_min", unit_width="0.3 um", unit_length="0.4 um", ring="")
+    return replace(_pair(), name="pair_min", unit_width="0.3 um", unit_length="0.4 um", ring="")
 
 
 def pair_eight() -> DiffPair:
-    return replace(pair_in(), name="pair_eight", unit_width="2 um", unit_length="1 um", units=8, dummies=2,
+    return replace(_pair(), name="pair_eight", unit_width="2 um", unit_length="1 um", units=8, dummies=2,
                    ring="")
 
 
@@ -195,15 +325,26 @@ def mim_grid() -> MimArray:
 
 
 CELLS = {
-    "mirror_top": mirror_top,
+    "pass_mp": pass_mp,
+    "pair_in": pair_in,
+    "mirror_tail": mirror_tail,
     "mirror_fold": mirror_fold,
+    "pair_cg": pair_cg,
+    "mirror_top": mirror_top,
+    "cascode_top": cascode_top,
+    "bias_n": bias_n,
+    "bias_p": bias_p,
+    "startup_n": startup_n,
+    "startup_p": startup_p,
+    "stack_vcn": stack_vcn,
+    "stack_vcp": stack_vcp,
     "ring_n": ring_n,
     "ring_p": ring_p,
-    "pair_in": pair_in,
     "rdiv": rdiv,
     "rbias": rbias,
     "ccomp": ccomp,
     "cbyp": cbyp,
+    "cvcn": cvcn,
 }
 
 SIZES = {
@@ -221,4 +362,7 @@ SIZES = {
     "rarray_three": rarray_three,
     "mim_min": mim_min,
     "mim_grid": mim_grid,
+    "row_chain_n": row_chain_n,
+    "row_single_p": row_single_p,
+    "row_stack_n": row_stack_n,
 }

@@ -2,6 +2,7 @@
 # checks.py   Own layout checks on built GDS
 # ==============================================================================
 
+import argparse
 import sys
 from dataclasses import dataclass
 from itertools import combinations
@@ -9,52 +10,11 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .gdsread import CheckError, Nets, centre, layer, placed, read_top, straight_units
 from .netlist import walk
-from .tech import CAPACITORS, DEVICES, RESISTORS, Kit, kit as default_kit
-
-
-class CheckError(RuntimeError):
-    """A check that cannot run: the file is missing, unreadable or empty."""
-
-
-def read_top(gds: Path) -> tuple[db.Layout, db.Cell]:
-    if not Path(gds).is_file():
-        raise CheckError(f"{gds}: no such GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except Exception as error:
-        raise CheckError(f"{gds}: unreadable GDS ({error})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise CheckError(f"{gds}: {len(tops)} top cells, expected one")
-    return layout, tops[0]
-
-
-def _region(layout: db.Layout, cell: db.Cell, layer: tuple[int, int]) -> db.Region:
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
-
-
-def read_drawn(gds: Path) -> tuple[db.Layout, db.Cell]:
-    """The top cell of a GDS in 1 nm units, which must hold shapes."""
-    layout, top = read_top(gds)
-    if abs(layout.dbu - 0.001) > 1e-9:
-        raise CheckError(f"{gds}: database unit {layout.dbu} um, expected 0.001")
-    if top.bbox().empty():
-        raise CheckError(f"{gds}: top cell {top.name} is empty")
-    return layout, top
-
-
-def centre(box: db.Box) -> tuple[float, float]:
-    return (box.left + box.right) / 2, (box.bottom + box.top) / 2
-
-
-def layer(layout: db.Layout, cell: db.Cell, kit: Kit, name: str) -> db.Region:
-    """Merged shapes of a named kit layer in a cell and every cell below it."""
-    return _region(layout, cell, kit.layer(name))
+from .rules import spacing_problems, tie_problems, worst
+from .structure import structure_faults
+from .tech import CAPACITORS, DEVICES, RESISTORS, Kit, KitError, kit as default_kit
 
 
 # ------------------------------------------------------------------------------
@@ -71,7 +31,7 @@ def ring_problems(gds: Path, net: str, kit: Kit | None = None) -> list[str]:
     problems = []
     metal = None
     for name in ("Activ.drawing", "Metal1.drawing"):
-        region = _region(layout, top, kit.layer(name))
+        region = layer(layout, top, kit, name)
         if region.is_empty():
             raise CheckError(f"{gds}: no {name} shapes in {top.name}")
         polygons = list(region.each())
@@ -101,54 +61,6 @@ def ring_problems(gds: Path, net: str, kit: Kit | None = None) -> list[str]:
 # Nets
 # ------------------------------------------------------------------------------
 
-# routing layers and the vias between them
-METALS = ("Metal1", "Metal2", "Metal3")
-VIAS = (("Via1", "Metal1", "Metal2"), ("Via2", "Metal2", "Metal3"))
-
-
-class Nets:
-    """Metal pieces of a top cell joined through vias, with the labels of each net."""
-
-    def __init__(self, layout: db.Layout, top: db.Cell, kit: Kit):
-        self.pieces = {metal: list(_region(layout, top, kit.layer(f"{metal}.drawing")).each()) for metal in METALS}
-        self.parent = {(metal, k): (metal, k) for metal in METALS for k in range(len(self.pieces[metal]))}
-        for via, lower, upper in VIAS:
-            for cut in _region(layout, top, kit.layer(f"{via}.drawing")).each():
-                below, above = self.piece(lower, cut.bbox().center()), self.piece(upper, cut.bbox().center())
-                if below is not None and above is not None:
-                    self.parent[self.root(below)] = self.root(above)
-        self.labels: dict[tuple[str, int], set[str]] = {}
-        for metal in METALS:
-            index = layout.find_layer(*kit.layer(f"{metal}.text"))
-            for shape in (top.shapes(index).each() if index is not None else []):
-                piece = self.piece(metal, shape.text_pos) if shape.is_text() else None
-                if piece is not None:
-                    self.labels.setdefault(self.root(piece), set()).add(shape.text_string)
-
-    def piece(self, metal: str, point: db.Point) -> tuple[str, int] | None:
-        found = [k for k, polygon in enumerate(self.pieces[metal]) if polygon.inside(point)]
-        return (metal, found[0]) if found else None
-
-    def root(self, piece: tuple[str, int]) -> tuple[str, int]:
-        while self.parent[piece] != piece:
-            self.parent[piece] = self.parent[self.parent[piece]]
-            piece = self.parent[piece]
-        return piece
-
-    def net(self, point: db.Point) -> tuple[str, int] | None:
-        """The net of the Metal1 piece under a point."""
-        piece = self.piece("Metal1", point)
-        return None if piece is None else self.root(piece)
-
-    def names(self, net: tuple[str, int]) -> set[str]:
-        return self.labels.get(net, set())
-
-    def alone(self, net: tuple[str, int]) -> bool:
-        """A lone unlabelled Metal1 piece, such as the bridge inside a series stack."""
-        members = sum(1 for piece in self.parent if self.root(piece) == net)
-        return members == 1 and not self.names(net)
-
-
 def _read_nets(gds: Path, kit: Kit) -> tuple[db.Layout, db.Cell, Nets]:
 
     # The PCell library must be registered before reading, so that device
@@ -158,31 +70,6 @@ def _read_nets(gds: Path, kit: Kit) -> tuple[db.Layout, db.Cell, Nets]:
     if abs(layout.dbu - 0.001) > 1e-9:
         raise CheckError(f"{gds}: database unit {layout.dbu} um, expected 0.001")
     return layout, top, Nets(layout, top, kit)
-
-
-def placed(layout: db.Layout, top: db.Cell, gds: Path, basics: dict[str, str], keys: tuple[str, ...],
-            below: bool = False):
-    """Upright kit PCell instances whose basic name is in basics, placed in the top cell or at any depth.
-
-    Each member of an instance array comes on its own, with its place in the
-    top cell.
-    """
-    walk = top.begin_instances_rec()
-    if not below:
-        walk.max_depth = 0
-    while not walk.at_end():
-        cell = walk.inst_cell()
-        if cell.basic_name() in basics:
-            trans = walk.trans() * walk.inst_trans()
-            where = f"{gds}: {cell.basic_name()} at {trans.disp}"
-            parameters = cell.pcell_parameters_by_name() if cell.is_pcell_variant() else {}
-            if not all(key in parameters for key in keys):
-                raise CheckError(f"{where} is not a kit PCell with {', '.join(keys)} "
-                                 f"({parameters or 'no parameters'})")
-            if trans.is_mirror() or trans.angle != 0 or trans.is_mag():
-                raise CheckError(f"{where} is rotated, mirrored or scaled, not one upright device")
-            yield basics[cell.basic_name()], parameters, trans, where
-        walk.next()
 
 
 # ------------------------------------------------------------------------------
@@ -262,21 +149,6 @@ class Chain:
     centroid: tuple[float, float]
 
 
-def straight_units(layout: db.Layout, top: db.Cell, nets: Nets, kit: Kit, gds: Path,
-                   below: bool = False) -> list[tuple[db.Box, tuple, str]]:
-    """Body box and the nets of both heads of every straight rppd unit, in the top cell or at any depth."""
-    found = []
-    for model, parameters, trans, where in placed(layout, top, gds, dict(RESISTORS), ("w", "l", "b"), below):
-        if str(parameters["b"]) != "0":
-            raise CheckError(f"{where} is bent (b={parameters['b']}), not a straight unit")
-        outline = kit.resistor_outline(model, str(parameters["w"]), str(parameters["l"]))
-        ends = tuple(nets.net(head.transformed(trans).center()) for head in outline.heads)
-        if None in ends:
-            raise CheckError(f"{where}: a head lies on no Metal1")
-        found.append((outline.body.transformed(trans), ends, where))
-    return found
-
-
 def resistor_chains(gds: Path, kit: Kit | None = None) -> dict[str, Chain]:
     """Every chain of resistor units between labelled nets, named START-END in label order.
 
@@ -351,26 +223,26 @@ def mim_problems(gds: Path, top_net: str, bottom_net: str, units: int, kit: Kit 
     if len(found) != units:
         problems.append(f"{top.name}: {len(found)} cmim units, expected {units}")
 
-    bodies = _region(layout, top, kit.layer("MIM.drawing"))
-    for layer, net in (("TopMetal1", top_net), ("Metal5", bottom_net)):
-        pieces = list(_region(layout, top, kit.layer(f"{layer}.drawing")).each())
+    bodies = layer(layout, top, kit, "MIM.drawing")
+    for plate, net in (("TopMetal1", top_net), ("Metal5", bottom_net)):
+        pieces = list(layer(layout, top, kit, f"{plate}.drawing").each())
         labels = []
-        index = layout.find_layer(*kit.layer(f"{layer}.text"))
+        index = layout.find_layer(*kit.layer(f"{plate}.text"))
         for shape in (top.shapes(index).each() if index is not None else []):
             if shape.is_text():
                 labels.append((shape.text_string, [k for k, piece in enumerate(pieces) if piece.inside(shape.text_pos)]))
         if len(pieces) != 1:
-            problems.append(f"{top.name}: the {layer} plates are {len(pieces)} pieces, not one")
+            problems.append(f"{top.name}: the {plate} plates are {len(pieces)} pieces, not one")
             continue
         if [text for text, found in labels if found] != [net] or len(labels) != 1:
-            problems.append(f"{top.name}: the {layer} piece carries the labels {[text for text, _ in labels]}, "
+            problems.append(f"{top.name}: the {plate} piece carries the labels {[text for text, _ in labels]}, "
                             f"expected exactly {net}")
         apart = bodies.not_interacting(db.Region(pieces[0]))
         if not apart.is_empty():
-            problems.append(f"{top.name}: {apart.count()} MIM bodies are off the {layer} piece")
+            problems.append(f"{top.name}: {apart.count()} MIM bodies are off the {plate} piece")
 
     # TopVia1 is the only cut from Metal5 up to TopMetal1
-    cuts = _region(layout, top, kit.layer("TopVia1.drawing"))
+    cuts = layer(layout, top, kit, "TopVia1.drawing")
     if not cuts.is_empty():
         problems.append(f"{top.name}: {cuts.count()} TopVia1 cuts join {top_net} to {bottom_net}")
     return problems
@@ -408,33 +280,44 @@ def centroid_problems(gds: Path, kit: Kit | None = None) -> list[str]:
 
 def main(argv: list[str] | None = None) -> int:
     """python -m lumploadreg.checks GDS ... prints every own-rule violation and structural fault."""
-    from .rules import spacing_problems, tie_problems, worst
-    from .structure import structure_faults
+    parser = argparse.ArgumentParser(prog="lumploadreg.checks", description="run the own layout checks on built GDS")
+    parser.add_argument("gds", nargs="+", type=Path, metavar="GDS")
 
-    argv = sys.argv[1:] if argv is None else argv
-    if not argv:
-        print("usage: python -m lumploadreg.checks GDS ...", file=sys.stderr)
-        return 2
-    kit = default_kit()
+    # The exit of argparse on -h or a usage error is caught and its status
+    # returned, so that main returns a status when called from Python too.
+    try:
+        args = parser.parse_args(argv)
+    except SystemExit as stop:
+        return int(stop.code or 0)
+
+    try:
+        kit = default_kit()
+    except KitError as error:
+        print(f"error {error}")
+        return 1
     failed = 0
-    for gds in argv:
+    for gds in args.gds:
         try:
-            violations = [*tie_problems(Path(gds), kit), *spacing_problems(Path(gds), kit)]
-            found = [*violations, *structure_faults(Path(gds), kit)]
+            violations = [*tie_problems(gds, kit), *spacing_problems(gds, kit)]
+            found = [*violations, *structure_faults(gds, kit)]
         except CheckError as error:
             print(f"error {error}")
+            failed += 1
+            continue
+        except KitError as error:
+            print(f"error {gds}: {error}")
             failed += 1
             continue
         for problem in found:
             print(f"fail {problem}")
         if violations:
-            print(f"worst {Path(gds).stem}: " + ", ".join(f"{rule} {violation.measured / 1000:.3f} um"
-                                                        for rule, violation in sorted(worst(violations).items())))
+            print(f"worst {gds.stem}: " + ", ".join(f"{rule} {violation.measured / 1000:.3f} um"
+                                                   for rule, violation in sorted(worst(violations).items())))
         if found:
             failed += 1
         else:
-            print(f"pass {Path(gds).stem}: LU.b, wide-line spacing, rings closed, resistor rows end in dummies")
-    print(f"checks: {len(argv) - failed} of {len(argv)} layouts clean")
+            print(f"pass {gds.stem}: LU.b, wide-line spacing, rings closed, resistor rows end in dummies")
+    print(f"checks: {len(args.gds) - failed} of {len(args.gds)} layouts clean")
     return 1 if failed else 0
 
 

@@ -153,6 +153,8 @@ def write_gds(plan: Plan, kit: Kit, path: Path) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()
     options.format = "GDS2"
+    # no time stamps, so that the same plan always writes the same bytes
+    options.gds2_write_timestamps = False
     options.select_cell(cell.cell_index())
     layout.write(str(path), options)
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .checks import CheckError, centre, layer, read_drawn
+from .gdsread import CheckError, centre, layer, read_drawn
 from .tech import Kit, kit as default_kit
 
 # corners of the polygon that stands in for the circle of the tie distance;

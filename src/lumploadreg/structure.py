@@ -7,8 +7,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .checks import Nets, centre, layer, read_drawn, straight_units
-from .tech import RESISTORS, Kit, kit as default_kit
+from .gdsread import Nets, centre, layer, read_drawn, straight_units
+from .tech import Kit, kit as default_kit
 
 # A gap between two units of one row wider than this many times the row's
 # smallest gap starts a new row, so arrays placed side by side stay apart.

@@ -13,7 +13,7 @@ from ..units import FieldError, count, plain, spice_length, to_dbu
 from .draw import (GATE_PAD, ROW_GAP, TRACK, TRACK_SPACE, TRACK_TOP, drop, enclose, gate_contact, square, tie_gate,
                    track, via_pad)
 from .fields import unit_size
-from .mirror import DUMMY
+from .row import DUMMY
 
 MODEL = "sg13_hv_pmos"
 

@@ -13,7 +13,7 @@ from ..tech import Kit
 from ..units import FieldError, count, plain, spice_length
 from .draw import ROW_GAP, TRACK, TRACK_SPACE, TRACK_TOP, drop, enclose, square, track, via_pad
 from .fields import unit_size
-from .mirror import DUMMY, interleave
+from .row import DUMMY, interleave
 
 MODEL = "rppd"
 RAIL = "VSS"

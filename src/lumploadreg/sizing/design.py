@@ -73,7 +73,8 @@ class Sized:
 class Design:
     """Every sized device, resistor string and capacitor of wlreg, with the targets they are sized for.
 
-    feedforward gives a Cff of cmim units of the ccomp unit in series with
+    cvcn is the least capacitance that the cvcn cell must give at the
+    typical corner; the sizing reads the cell's own value.  feedforward gives a Cff of cmim units of the ccomp unit in series with
     rppd units from SENSE to FB, across R1; (0, 0) leaves it out.
     """
 
@@ -153,15 +154,17 @@ def wlreg() -> Design:
     MFP, so every adaptive current is a whole number of one unit.  Five sink
     units against a tail of two, with M13 at 120 um and the replica limited
     by six resistor units, keep the node A pole clear of the crossover at
-    1 mA and 20 pF.  The
-    start-up pull-up MS1 takes its gate from Vcn, which is at VSS until the
+    1 mA and 20 pF.  Each finger is drawn as one unit device, and devices
+    that share a cell share one unit, so MP takes 32 fingers of MPR's
+    2.5 um and MS2 is one unit of MS3's 4/4 um, at the aspect of 1/1 um
+    that the start-up needs.  The start-up pull-up MS1 takes its gate from Vcn, which is at VSS until the
     bias runs, so it is off once Vcn has risen and its standing current
     stays under 1 uA at the fast cold corner.
     """
     p, n = "sg13_hv_pmos", "sg13_hv_nmos"
     devices = (
         # pass device and load replica
-        Sized("MP", p, "80 um", "0.45 um", 16, "VOUT", "B", "VIN", "VIN", "pass device"),
+        Sized("MP", p, "80 um", "0.45 um", 32, "VOUT", "B", "VIN", "VIN", "pass device"),
         Sized("MPR", p, "2.5 um", "0.45 um", 1, "RR", "B", "VIN", "VIN", "load replica, 1/32 of MP"),
 
         # input pair in its own well, tail and tail reference
@@ -178,12 +181,12 @@ def wlreg() -> Design:
         Sized("MFP", n, "2.5 um", "10 um", 1, "VCP", "VBN", "VSS", "VSS", "Vcp feed, one sink unit"),
 
         # common gate and the cascoded top mirror
-        Sized("M13", n, "120 um", "0.5 um", 24, "B", "VCN", "A", "VSS", "common gate, node A to node B"),
-        Sized("M14", n, "120 um", "0.5 um", 24, "C", "VCN", "A2", "VSS", "common gate, node A2 to node C"),
-        Sized("M9", p, "60 um", "2 um", 12, "D9", "C", "VIN", "VIN", "top mirror output"),
-        Sized("M9C", p, "60 um", "1 um", 12, "B", "VCP", "D9", "VIN", "cascode of M9"),
-        Sized("M10", p, "60 um", "2 um", 12, "D10", "C", "VIN", "VIN", "top mirror input"),
-        Sized("M10C", p, "60 um", "1 um", 12, "C", "VCP", "D10", "VIN", "cascode of M10, diode at node C"),
+        Sized("M13", n, "120 um", "0.5 um", 12, "B", "VCN", "A", "VSS", "common gate, node A to node B"),
+        Sized("M14", n, "120 um", "0.5 um", 12, "C", "VCN", "A2", "VSS", "common gate, node A2 to node C"),
+        Sized("M9", p, "60 um", "2 um", 6, "D9", "C", "VIN", "VIN", "top mirror output"),
+        Sized("M9C", p, "60 um", "1 um", 6, "B", "VCP", "D9", "VIN", "cascode of M9"),
+        Sized("M10", p, "60 um", "2 um", 6, "D10", "C", "VIN", "VIN", "top mirror input"),
+        Sized("M10C", p, "60 um", "1 um", 6, "C", "VCP", "D10", "VIN", "cascode of M10, diode at node C"),
 
         # cascode gate biases
         Sized("MC1", n, "1 um", "4 um", 1, "VCN", "VCN", "NC1", "VSS", "Vcn stack, upper diode"),
@@ -200,7 +203,7 @@ def wlreg() -> Design:
 
         # start-up
         Sized("MS1", p, "0.3 um", "10 um", 1, "X", "VCN", "VIN", "VIN", "start-up pull-up, off once Vcn rises"),
-        Sized("MS2", n, "1 um", "1 um", 1, "NBP", "X", "VSS", "VSS", "start-up injector"),
+        Sized("MS2", n, "4 um", "4 um", 1, "NBP", "X", "VSS", "VSS", "start-up injector"),
         Sized("MS3", n, "16 um", "4 um", 4, "X", "NBN", "VSS", "VSS", "pull-down of node X"),
     )
     return Design(devices=devices, divider_units=(13, 12), bias_units=10, replica_units=6, cvcn="1 pF")

@@ -5,7 +5,7 @@
 import math
 from dataclasses import dataclass, field
 
-from ..cells import cbyp, ccomp, rbias
+from ..cells import cbyp, ccomp, cvcn, rbias
 from .design import Design, Sized
 from .figures import Figures, Point, deck, read
 from .spice import Corner, SpiceError, run
@@ -126,15 +126,16 @@ def passives(design: Design, corner: Corner) -> Passives:
     """
     coarse = [BIAS_LOW * (BIAS_HIGH / BIAS_LOW) ** (k / (BIAS_POINTS - 1)) for k in range(BIAS_POINTS)]
     lines = ["VRU ru 0 {:g}".format(UNIT_VOLTS)] + _resistor("RU", "ru", "0", 1)
-    cc, cb = ccomp(), cbyp()
-    lines += [cc.spice(), cb.spice(), "VCC cca 0 dc 0 ac 1", "XCC cca 0 ccomp", "VCB cba 0 dc 0 ac 1",
-              "XCB cba 0 cbyp"]
+    cc, cb, cv = ccomp(), cbyp(), cvcn()
+    lines += [cc.spice(), cb.spice(), cv.spice(), "VCC cca 0 dc 0 ac 1", "XCC cca 0 ccomp", "VCB cba 0 dc 0 ac 1",
+              "XCB cba 0 cbyp", "VCV cva 0 dc 0 ac 1", "XCV cva 0 cvcn"]
     grid, lets, names = _multiplier(design, coarse, corner.vdd)
     text = deck("wlreg sizing passives", corner, lines + grid, ["let p_unit = abs(v(ru) / i(vru))"] + lets,
                 ["p_unit"] + names)
     text = text.replace(".endc", "ac lin 1 1meg 1meg\nlet p_cc = mag(i(vcc)) / (2 * pi * 1e6)\n"
-                                 "let p_cb = mag(i(vcb)) / (2 * pi * 1e6)\nprint p_cc p_cb\n.endc")
-    values = run(text, ["p_unit", "p_cc", "p_cb"] + names)
+                                 "let p_cb = mag(i(vcb)) / (2 * pi * 1e6)\nlet p_cv = mag(i(vcv)) / (2 * pi * 1e6)\n"
+                                 "print p_cc p_cb p_cv\n.endc")
+    values = run(text, ["p_unit", "p_cc", "p_cb", "p_cv"] + names)
     k, _ = _crossing(coarse, values)
 
     # the fine grid spans the coarse step, ends included
@@ -146,9 +147,7 @@ def passives(design: Design, corner: Corner) -> Passives:
     back = math.exp(math.log(fine[j]) + share * (math.log(fine[j + 1]) - math.log(fine[j])))
     bias = found[f"p_one{j}"] + share * (found[f"p_one{j + 1}"] - found[f"p_one{j}"])
 
-    scale = values["p_cc"] / (cc.units * cc.unit_capacitance())
-    return Passives(values["p_unit"], values["p_cc"], values["p_cb"], design.cvcn.to("F").magnitude * scale,
-                    abs(bias), back)
+    return Passives(values["p_unit"], values["p_cc"], values["p_cb"], values["p_cv"], abs(bias), back)
 
 
 # ------------------------------------------------------------------------------

@@ -8,23 +8,39 @@ of 1.2 V, and holds VOUT at 2.5 V on 50 pF while a 2 pF word line is selected.
 
 ## 1 Status
 
-The generator, the first primitives and the sizing of the block (Section 6) exist.
-Every other row, cell and fault of
-the specification is open and listed in signoff/pending, with its reason.
+The generator, the sizing of the block (Section 6) and every cell of its devices
+exist. The regulator netlist, the benches, the layout of the whole block and every
+other row, cell and fault of the specification are open and listed in
+signoff/pending, with their reasons.
+
+The cells of wlreg are given in the table below. Each transistor cell is one row of
+a unit device of the sizing, one unit for each finger, with a dummy at each end and
+its own guard ring, and every branch names its drain, gate and source (Section 4).
 
 | Cell        | Content                                        | Sign-off |
 |-------------|------------------------------------------------|----------|
-| mirror_top  | M10 diode and M9, sg13_hv_pmos 2 x 5/4 um each, in ring_n | drc, lvs, lef, pex, rebuilt |
-| mirror_fold | M11 and M12, sg13_hv_nmos 2 x 5/10 um each, gate VBN, in ring_p | drc, lvs, lef, pex, rebuilt |
+| pass_mp     | MP of 32 units and its replica MPR of one, sg13_hv_pmos 2.5/0.45 um, gate B, source VIN, drains VOUT and RR, on 2 um tracks | drc, lvs, lef, pex, rebuilt |
+| pair_in     | M1 (gate VREF, drain A) and M2 (gate FB, drain A2), sg13_hv_pmos 8 x 4/5 um each, ABBA over BAAB, own n-well at TAIL | drc, lvs, lef, pex, rebuilt |
+| mirror_tail | tail M5 of 2 units (drain TAIL) and its reference diode M5D of one on VBP, sg13_hv_pmos 4/1 um | drc, lvs, lef, pex, rebuilt |
+| mirror_fold | sinks M11 (drain A) and M12 (drain A2) of 5 units each, the sink reference diode MBN on VBN, the tail feed MT (drain VBP) and the Vcp feed MFP (drain VCP) of one unit each, sg13_hv_nmos 2.5/10 um, gate VBN, in ring_p | drc, lvs, lef, pex, rebuilt |
+| pair_cg     | M13 (node A to node B) and M14 (node A2 to node C), sg13_hv_nmos 12 x 10/0.5 um each, gate VCN | drc, lvs, lef, pex, rebuilt |
+| mirror_top  | M10 (drain D10) and M9 (drain D9), sg13_hv_pmos 6 x 10/2 um each, gate C, in ring_n | drc, lvs, lef, pex, rebuilt |
+| cascode_top | M10C (D10 to node C) and M9C (D9 to node B), sg13_hv_pmos 6 x 10/1 um each, gate VCP | drc, lvs, lef, pex, rebuilt |
+| bias_n      | beta multiplier diode MB1 on NBN and MB2 of 4 units from NBP to NRB, sg13_hv_nmos 2/4 um | drc, lvs, lef, pex, rebuilt |
+| bias_p      | beta multiplier diode MB3 on NBP, MB4 (drain NBN), MFN of 2 units (drain VBN) and MFC (drain VCN), sg13_hv_pmos 2/4 um, gate NBP | drc, lvs, lef, pex, rebuilt |
+| startup_n   | pull-down MS3 of node X, 4 units on gate NBN, and the injector MS2 from NBP, one unit on gate X, sg13_hv_nmos 4/4 um | drc, lvs, lef, pex, rebuilt |
+| startup_p   | pull-up MS1 of node X, sg13_hv_pmos 0.3/10 um, gate VCN | drc, lvs, lef, pex, rebuilt |
+| stack_vcn   | diode MC1 on VCN over diode MC1B on NC1, sg13_hv_nmos 1/4 um | drc, lvs, lef, pex, rebuilt |
+| stack_vcp   | diode MC2 on VCP, sg13_hv_pmos 3.2/2 um | drc, lvs, lef, pex, rebuilt |
 | ring_n      | ntap ring to VIN of mirror_top, n-well inside | drc, lef, pex, rebuilt; lvs open |
 | ring_p      | ptap ring to VSS of mirror_fold               | drc, lef, pex, rebuilt; lvs open |
-| pair_in     | M1 (gate VREF, drain A) and M2 (gate FB, drain A2), sg13_hv_pmos 4 x 4/10 um each, ABBA over BAAB, own n-well at TAIL | drc, lvs, lef, pex, rebuilt |
 | rdiv        | R1 of 13 and R2 of 12 rppd units (0.5/19.2 um, 10.006 kOhm each by the PCell formula, doc/primitives.rst) from VOUT through FB to VSS, in a ptap ring | drc, lvs, lef, pex, rebuilt |
-| rbias       | RB of 10 rppd units of the same size from NRB to VSS, in a ptap ring | drc, lvs, lef, pex, rebuilt |
+| rbias       | RB of 10 rppd units of the same size from NRB to VSS and the replica limit RREP of 6 units from RR to VBN, in a ptap ring | drc, lvs, lef, pex, rebuilt |
 | ccomp       | Cc of 2 x 2 cap_cmim units of 20 x 20 um (603.80 fF each, 2.4152 pF in total by the PCell formula), top plate A, bottom plate SENSE | drc, lvs, lef, pex, rebuilt |
 | cbyp        | Cb of 1 x 2 cap_cmim units of 9.935 x 9.935 um (149.95 fF each, 299.89 fF in total), top plate B, bottom plate VIN | drc, lvs, lef, pex, rebuilt |
+| cvcn        | Cvcn of 1 x 2 cap_cmim units of 18.195 x 18.195 um (500.05 fF each, 1.0001 pF in total), top plate VCN, bottom plate VSS | drc, lvs, lef, pex, rebuilt |
 
-Fourteen more cells are not part of wlreg. They take the generators to the
+Seventeen more cells are not part of wlreg. They take the generators to the
 corners of what the regulator may ask for, and pass through the same sign-off
 checks as the wlreg cells. They are listed in the table below.
 
@@ -36,8 +52,11 @@ checks as the wlreg cells. They are listed in the table below.
 | mirror_three   | three nmos branches of 2, 4 and 2 units |
 | mirror_diode_n | nmos diode of one unit beside two |
 | mirror_single  | one pmos diode unit alone |
-| mirror_series  | the sinks of mirror_fold with a 20 um channel, each two 5/10 um devices in series |
+| mirror_series  | two nmos sinks of 2 x 5/20 um, each 20 um channel two 5/10 um devices in series |
 | mirror_stack3  | pmos diode mirror whose units are stacks of three devices |
+| row_chain_n    | three branches on three gates at the kit's smallest nmos, one branch's source on another's drain and a gate on a drain |
+| row_single_p   | one pmos device of the kit's largest unit, 10/10 um, with its source off the rail |
+| row_stack_n    | two nmos stacks of two devices on two gates, one on its own source, two dummies at each end |
 | pair_min       | the input pair at the kit's smallest pmos, 0.3/0.4 um |
 | pair_eight     | a pair of eight 2/1 um units each, two dummies at each end of both rows |
 | rarray_min     | two resistors of two rppd units at the kit's smallest unit, 0.5/0.5 um |
@@ -49,6 +68,15 @@ The 1:3 mirror of mirror_ratio3 has two branches with an odd number of units, an
 one row cannot give both the same centroid. Its offset is measured from the GDS by
 tests/test_centroid.py and stays a listed miss in that file until the generator can
 draw two rows.
+
+In mirror_fold the sinks M11 and M12 hold five units each and the three one-unit
+devices sit in the middle. M11 and M12 take the places either side of MBN there,
+and one pair of their units in the first half of the row is swapped, so M11, M12
+and MBN share the centroid of the row. MT and MFP stand two pitches either side of
+it, a ratio error of the tail and Vcp feeds that no offset depends on.
+tests/test_cells.py measures both from the GDS, and the centroids of pair_cg,
+mirror_top, cascode_top, pass_mp, mirror_tail, bias_n and startup_n agree within
+the grid step.
 
 The pair and the resistor arrays are common centroid by construction. Their
 centroids are measured from the GDS by `lumploadreg.checks.centroids`, which traces
@@ -146,7 +174,7 @@ finger width of 0.3 to 10 um and a length of 0.45 um (nmos) or 0.4 um (pmos) to
 10 um. The range is read from the kit's PCell technology file (the keys
 nmosHV_minW to pmosHV_maxL), and a size outside it is refused with a FieldError
 that names the field, the value and the range. A longer channel is drawn as a stack
-of devices in series (the series field of HvMirror), each inside the range. A
+of devices in series (the series field of DeviceRow), each inside the range. A
 cap_cmim unit must have sides of 1.14 um to 1 mm (cmim_minLW and cmim_maxLW), a
 capacitance inside cmim_minC to cmim_maxC and an area inside the Mim_f and Mim_g
 rules. A 1.14 um square has 1.2996 um^2, under the 1.3 um^2 of Mim_f, so mim_min
@@ -166,11 +194,17 @@ as a rebuilt view, so sign-off fails when it is stale.
 
 | Primitive     | Fields | Arrangement |
 |---------------|--------|-------------|
-| HvMirror      | model, unit size, branches, gate, diode, dummies, series | one row, branches interleaved about the middle |
+| DeviceRow     | model, unit size, branches (name, units, drain, gate and source net), dummies, series, track width | one row, branches interleaved about the middle, one gate bus or a gate track above the row for each gate net, a gate net that is also a drain or source strapped to it in Metal3 |
 | DiffPair      | unit size, units (a multiple of 4), first and second half, source, dummies | ABBA over BAAB in two rows, own n-well at the source |
 | ResistorArray | rppd unit size, resistors (name, units, start and end net), dummies | one row, resistors interleaved about the middle, each unit straight with the PCell's own l |
 | GuardRing     | tap, inner size, ring width, net | closed ptap ring on VSS or ntap ring on VIN or a named well net |
 | MimArray      | cap_cmim unit size, columns, rows, top and bottom net | grid of equal units in parallel, TopMetal1 straps along the rows to a west spine, Metal5 straps along the columns to a south spine |
+
+A mirror is the DeviceRow whose branches share one gate and hold their sources on
+the rail, and `mirrored()` gives its branches. A branch whose source is the other
+device type's rail, whose name repeats, whose drain, gate or source is missing,
+whose gate is on its own rail, or whose drain is the rail or its own source, is
+refused with a FieldError.
 
 The packages that the generator imports are given in the table below.
 
@@ -185,7 +219,10 @@ The packages that the generator imports are given in the table below.
 `make checks` runs `python -m lumploadreg.checks` on every GDS in build/gds, and
 `make test` runs it between the unit tests and sign-off. It prints one line for
 every violation, with its place and measured value, and fails on a missing, empty
-or unreadable GDS. The limits are read from the kit's DRC rule table and are given
+or unreadable GDS with one line `error FILE: reason`. An unknown option ends with
+the usage line and status 2, and no case ends in a Python traceback. The GDS reading
+that the checks share is in `lumploadreg.gdsread`, beneath checks, rules and
+structure. The limits are read from the kit's DRC rule table and are given
 in the table below.
 
 | Check | Rule |
@@ -221,8 +258,12 @@ The package `lumploadreg.sizing` sizes wlreg from the specification. Its device
 table (`lumploadreg.sizing.design.wlreg()`) gives every device of the block with
 its total width, length, fingers and four nets, and the resistor units and
 capacitors. The later cells and the regulator netlist are to be generated from
-it, so no size is typed twice. mirror_top, mirror_fold and pair_in above still hold
-their first sizes and take the sized devices in the next build step.
+it, so no size is typed twice. The cells of Section 1 take their devices from it
+through `lumploadreg.cells.sized_row`, which refuses devices of another unit, type
+or body net, and tests/test_cells.py reads the sizes and nets back from the
+committed views. The MIM arrays are the other way round: ccomp, cbyp and cvcn are
+drawn in lumploadreg.cells, and the sizing reads their capacitance at each corner
+from an ngspice run of the cell.
 
 Every device figure comes from the kit's models at the device's own operating
 point, at each locked corner read from signoff/wlreg.limits.toml. The branch
@@ -286,6 +327,6 @@ tests/test_sizing_recovery.py compares the step model's recovery with the core's
 word-line step at tt, and the hand time constant with the core at Cb of 1 pF.
 tests/test_sizing_compare.py compares the rejection of VIN at no load and the offset
 with the core at tt, the offset against 40 mismatch seeds. At 1 mA the supply model
-gives -25.4 dB at 20 MHz against -20.2 dB on the core (doc/sizing.rst), more than
+gives -25.4 dB at 20 MHz against -20.1 dB on the core (doc/sizing.rst), more than
 the 4 dB that the test allows, because it leaves out node C and the replica's path.
 That case stays in the test as a listed miss.
