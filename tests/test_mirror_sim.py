@@ -9,7 +9,7 @@ import subprocess
 
 import pytest
 
-from lumploadreg.cells import _fold_n, mirror_fold, mirror_ratio3, mirror_series, mirror_top
+from lumploadreg.cells import first_fold, mirror_fold, mirror_ratio3, mirror_series, mirror_top
 
 # Drains are held at the diode voltage by a controlled source, so the mirror
 # has no systematic error and the current ratio is the unit ratio alone.  A
@@ -112,7 +112,7 @@ VA3 A3 0 1.5
 VA5 A5 0 1.5
 VA4 A4 0 1.5
 VA6 A6 0 1.5"""
-    netlist = mirror_series().spice() + _fold_n().spice()
+    netlist = mirror_series().spice() + first_fold().spice()
     values = run(tmp_path, netlist, bench, "v(vbn) i(ea) i(ea2) i(va3) i(va5)")
     assert 0.5 < values["v(vbn)"] < 2.5
     assert values["i(ea)"] == pytest.approx(-10.5e-6, rel=1e-3)

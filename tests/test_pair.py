@@ -8,7 +8,7 @@ from dataclasses import replace
 import klayout.db as db
 import pytest
 
-from lumploadreg.cells import _pair, pair_in
+from lumploadreg.cells import first_pair, pair_in
 from lumploadreg.checks import centroid_problems, centroids
 from lumploadreg.plan import write_gds
 from lumploadreg.primitives.row import DUMMY
@@ -70,12 +70,12 @@ def test_no_multiplier_on_devices():
 # ------------------------------------------------------------------------------
 
 def test_abba_over_baab():
-    assert _pair().rows() == [[DUMMY, "M1", "M2", "M2", "M1", DUMMY],
+    assert first_pair().rows() == [[DUMMY, "M1", "M2", "M2", "M1", DUMMY],
                                 [DUMMY, "M2", "M1", "M1", "M2", DUMMY]]
 
 
 def test_eight_units_second_row_swapped():
-    pair = replace(_pair(), units=8)
+    pair = replace(first_pair(), units=8)
     first, second = pair.rows()
     for row in (first, second):
         assert row[0] == row[-1] == DUMMY
@@ -144,7 +144,7 @@ def test_centroid_by_hand(built, sg13g2):
 # along. The check allows one grid step, so moves of up to n steps pass and
 # n + 1 or more must be reported, four in the pair of four units a device and
 # eight in pair_in of eight.
-@pytest.mark.parametrize("maker, steps", [(_pair, steps) for steps in (1, -1, 2, 4, -4, 5, -5, 8)]
+@pytest.mark.parametrize("maker, steps", [(first_pair, steps) for steps in (1, -1, 2, 4, -4, 5, -5, 8)]
                          + [(pair_in, steps) for steps in (1, -1, 8, -8, 9, -9, 16)])
 def test_moved_m1_device(tmp_path, sg13g2, maker, steps):
     pair = maker()
@@ -170,7 +170,7 @@ def test_moved_m1_device(tmp_path, sg13g2, maker, steps):
 # 2) the A2 units sit in slots 3, 1 and 4, so A2 moves a sixth of a pitch east
 # and a sixth of the row spacing north.
 def test_missing_m2_device(tmp_path, sg13g2):
-    pair = _pair()
+    pair = first_pair()
     plan = pair.plan()
     index = pair.slots().index("M2")
     gates = [gate_centre(sg13g2, device) for device in plan.devices]

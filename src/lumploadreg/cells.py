@@ -212,62 +212,62 @@ def ring_p() -> GuardRing:
 # device off the rail and to stacks on their own sources, so that sign-off
 # sees every arrangement the regulator may ask for.  The mirrors start from
 # the first sizes of the top mirror and the folding sinks, the pairs from
-# the first input pair.
+# the first input pair, which the unit tests also use as fixed sizes.
 
-def _top_p() -> DeviceRow:
+def first_top() -> DeviceRow:
     return DeviceRow(name="top_p", model="sg13_hv_pmos", unit_width="5 um", unit_length="4 um",
                      branches=mirrored("C", "VIN", ("M10", 2, "C"), ("M9", 2, "B")), ring="ring_top_p")
 
 
-def _fold_n() -> DeviceRow:
+def first_fold() -> DeviceRow:
     return DeviceRow(name="fold_n", model="sg13_hv_nmos", unit_width="5 um", unit_length="10 um",
                      branches=mirrored("VBN", "VSS", ("M11", 2, "A"), ("M12", 2, "A2")), ring="ring_fold_n")
 
 
-def _pair() -> DiffPair:
+def first_pair() -> DiffPair:
     return DiffPair(name="pair", unit_width="4 um", unit_length="10 um", units=4, first=Half("M1", "A", "VREF"),
                     second=Half("M2", "A2", "FB"), source="TAIL")
 
 
 def mirror_min_n() -> DeviceRow:
-    return replace(_fold_n(), name="mirror_min_n", unit_width="0.3 um", unit_length="0.45 um",
+    return replace(first_fold(), name="mirror_min_n", unit_width="0.3 um", unit_length="0.45 um",
                    ring="ring_min_n")
 
 
 def mirror_min_p() -> DeviceRow:
-    return replace(_top_p(), name="mirror_min_p", unit_width="0.3 um", unit_length="0.4 um",
+    return replace(first_top(), name="mirror_min_p", unit_width="0.3 um", unit_length="0.4 um",
                    ring="ring_min_p")
 
 
 def mirror_ratio3() -> DeviceRow:
-    return replace(_top_p(), name="mirror_ratio3", unit_width="2.5 um", unit_length="1 um",
+    return replace(first_top(), name="mirror_ratio3", unit_width="2.5 um", unit_length="1 um",
                    branches=mirrored("C", "VIN", ("M10", 1, "C"), ("M9", 3, "B")), dummies=2, ring="ring_ratio3")
 
 
 def mirror_three() -> DeviceRow:
-    return replace(_fold_n(), name="mirror_three", unit_width="1.23 um", unit_length="0.93 um",
+    return replace(first_fold(), name="mirror_three", unit_width="1.23 um", unit_length="0.93 um",
                    branches=mirrored("VBN", "VSS", ("MA", 2, "A"), ("MB", 4, "B"), ("MC", 2, "C")),
                    ring="ring_three")
 
 
 def mirror_diode_n() -> DeviceRow:
-    return replace(_fold_n(), name="mirror_diode_n", unit_width="3 um", unit_length="2 um",
+    return replace(first_fold(), name="mirror_diode_n", unit_width="3 um", unit_length="2 um",
                    branches=mirrored("G", "VSS", ("MA", 1, "G"), ("MB", 2, "B")),
                    ring="ring_diode_n")
 
 
 def mirror_single() -> DeviceRow:
-    return replace(_top_p(), name="mirror_single", unit_width="0.3 um", unit_length="0.4 um",
+    return replace(first_top(), name="mirror_single", unit_width="0.3 um", unit_length="0.4 um",
                    branches=mirrored("C", "VIN", ("MD", 1, "C")), ring="ring_single")
 
 
 def mirror_series() -> DeviceRow:
     """Sinks of 10/20 um each, every 20 um channel two 5/10 um devices in series."""
-    return replace(_fold_n(), name="mirror_series", series=2, ring="ring_series")
+    return replace(first_fold(), name="mirror_series", series=2, ring="ring_series")
 
 
 def mirror_stack3() -> DeviceRow:
-    return replace(_top_p(), name="mirror_stack3", unit_width="1 um", unit_length="0.4 um",
+    return replace(first_top(), name="mirror_stack3", unit_width="1 um", unit_length="0.4 um",
                    branches=mirrored("C", "VIN", ("MD", 2, "C"), ("MO", 2, "B")), series=3,
                    ring="ring_stack3")
 
@@ -293,11 +293,11 @@ def row_stack_n() -> DeviceRow:
 
 
 def pair_min() -> DiffPair:
-    return replace(_pair(), name="pair_min", unit_width="0.3 um", unit_length="0.4 um", ring="")
+    return replace(first_pair(), name="pair_min", unit_width="0.3 um", unit_length="0.4 um", ring="")
 
 
 def pair_eight() -> DiffPair:
-    return replace(_pair(), name="pair_eight", unit_width="2 um", unit_length="1 um", units=8, dummies=2,
+    return replace(first_pair(), name="pair_eight", unit_width="2 um", unit_length="1 um", units=8, dummies=2,
                    ring="")
 
 
