@@ -4,7 +4,7 @@
 
 from typing import Any
 
-from ..units import length
+from ..units import FieldError, count, length, plain
 
 
 def unit_size(primitive: Any, owner: str, model: str) -> None:
@@ -18,3 +18,17 @@ def unit_size(primitive: Any, owner: str, model: str) -> None:
         owner, "unit_width", primitive.unit_width, grid, span.min_width, span.max_width))
     object.__setattr__(primitive, "unit_length", length(
         owner, "unit_length", primitive.unit_length, grid, span.min_length, span.max_length))
+
+
+def named_units(owner: str, field: str, parts: Any, kind: type, reserved: str) -> None:
+    """Hold a tuple of parts of repeated units, each of kind, under a new plain name other than reserved."""
+    if not isinstance(parts, tuple) or not parts:
+        raise FieldError(owner, field, f"needs a tuple of at least one {kind.__name__}")
+    names = set()
+    for part in parts:
+        if not isinstance(part, kind):
+            raise FieldError(owner, field, f"{part!r} is not a {kind.__name__}")
+        if not plain(part.name) or part.name in names or part.name == reserved:
+            raise FieldError(owner, field, f"{kind.__name__.lower()} name {part.name!r} is not a new plain name")
+        names.add(part.name)
+        count(owner, f"{field}[{part.name}].units", part.units)

@@ -12,7 +12,7 @@ from ..plan import Device, Pin, Plan, snap
 from ..tech import Kit
 from ..units import FieldError, count, plain, spice_length
 from .draw import ROW_GAP, TRACK, TRACK_SPACE, TRACK_TOP, drop, enclose, square, track, via_pad
-from .fields import unit_size
+from .fields import named_units, unit_size
 from .row import DUMMY, interleave
 
 MODEL = "rppd"
@@ -59,16 +59,8 @@ class ResistorArray:
         owner = f"ResistorArray {self.name}"
         unit_size(self, owner, MODEL)
         count(owner, "dummies", self.dummies)
-        if not isinstance(self.resistors, tuple) or not self.resistors:
-            raise FieldError(owner, "resistors", "needs a tuple of at least one Resistor")
-        names = set()
+        named_units(owner, "resistors", self.resistors, Resistor, DUMMY)
         for resistor in self.resistors:
-            if not isinstance(resistor, Resistor):
-                raise FieldError(owner, "resistors", f"{resistor!r} is not a Resistor")
-            if not plain(resistor.name) or resistor.name in names or resistor.name == DUMMY:
-                raise FieldError(owner, "resistors", f"resistor name {resistor.name!r} is not a new plain name")
-            names.add(resistor.name)
-            count(owner, f"resistors[{resistor.name}].units", resistor.units)
             for net in (resistor.start, resistor.end):
                 if not plain(net):
                     raise FieldError(owner, "resistors", f"net {net!r} of {resistor.name} is not a plain name")

@@ -12,7 +12,7 @@ from ..tech import DEVICES, Kit
 from ..units import FieldError, count, length, plain, spice_length, to_dbu
 from .draw import (CLEARANCE, GATE_PAD, ROW_GAP, TRACK, TRACK_SPACE, TRACK_TOP, drop, gate_contact, square,
                    tie_gate, via_pad)
-from .fields import unit_size
+from .fields import named_units, unit_size
 from .ring import GuardRing
 
 DUMMY = "DUMMY"
@@ -70,17 +70,9 @@ class DeviceRow:
         object.__setattr__(self, "track_width", wide)
         count(owner, "dummies", self.dummies)
         count(owner, "series", self.series)
-        if not isinstance(self.branches, tuple) or not self.branches:
-            raise FieldError(owner, "branches", "needs a tuple of at least one Branch")
-        names = set()
+        named_units(owner, "branches", self.branches, Branch, DUMMY)
         other = "VIN" if self.rail == "VSS" else "VSS"
         for branch in self.branches:
-            if not isinstance(branch, Branch):
-                raise FieldError(owner, "branches", f"{branch!r} is not a Branch")
-            if not plain(branch.name) or branch.name in names or branch.name == DUMMY:
-                raise FieldError(owner, "branches", f"branch name {branch.name!r} is not a new plain name")
-            names.add(branch.name)
-            count(owner, f"branches[{branch.name}].units", branch.units)
             for terminal in ("drain", "gate", "source"):
                 net = getattr(branch, terminal)
                 if not net:
