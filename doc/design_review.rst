@@ -384,3 +384,58 @@ doc/sizing.rst, unless a cell says otherwise.
        a shorter pair alone and Cff without a resistor each left the peak over the row or broke
        another figure in the same study. Open: startup_peak stays in signoff/pending, and the
        change goes to the netlist step with the quiet row and the startup bench.
+
+7 Cells
+=======
+
+Drawing every device of the block in cells of one device row each (build step 5 part 1) found
+the cases below. The figures are taken from the committed views and the GDS of the cells, as
+built by ``make views``, unless a cell says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - CL1
+     - One row holds every unit of a cell, so mirror_fold, with 13 units of 2.5/10 um and two
+       dummies, is 173.5 um long and 11.5 um high, longer than the 150 um outline of the wlreg
+       architecture (Section 4). pair_in is 70.5 um and pass_mp 66.4 um long.
+     - Moderate
+     - A device row of two or more rows, as the pair already draws, before the floorplan.
+     - Open for build step 6. The LEF sizes are in views/*.lef.
+   * - CL2
+     - A branch of one unit cannot share the centroid of the row with another one-unit branch.
+       In mirror_fold the feeds MT and MFP stand 22.6 um either side of the centroid that M11,
+       M12 and MBN share, and in bias_p the diode MB3 stands 5.3 um from MB4, the 1:1 pmos pair
+       of the beta multiplier, so a gradient moves the tail and Vcp currents and the bias
+       current.
+     - Minor
+     - Two units a device where the ratio matters, or a second row, with the current budget
+       of the sizing checked again.
+     - tests/test_cells.py measures the mirror_fold offsets from the GDS. The bias_p offset was
+       read from the GDS by ``lumploadreg.checks.centroids`` and is not held by a test.
+   * - CL3
+     - MP and MPR share one row of 2.5/0.45 um units, so MP takes 32 fingers where the sizing
+       had 16, M13, M14 and the top mirror take 10 um fingers where it had 5 um, and MS2 is one
+       4/4 um unit of MS3's row where it was 1/1 um. The sizing was run again with these
+       fingers: the worst phase margin moved from 52.1 to 51.5 deg and the worst quiescent
+       current from 54.0 to 53.6 uA (doc/sizing.rst, Sections 6 and 9, against its state at
+       c0e843b).
+     - Minor
+     - None needed for the rows. The start-up with MS2 at 4/4 um is run first on the regulator
+       netlist, because the sized core has ideal bias currents.
+     - Open for build step 5 part 2: the startup bench with the beta multiplier and MS1 to MS3.
+   * - CL4
+     - The tracks of pass_mp are 2 um of Metal2 for the 1 mA load and the divider current along
+       66 um, but the current density limit of the kit's metals was not read here. The process
+       specification is a PDF, pdftotext is not installed, and a plain inflate of its streams
+       gave no text.
+     - Minor
+     - The limit taken from the kit's documents before the layout of the block, and the widths
+       of VIN and VOUT set from it.
+     - Open for build step 6.
