@@ -323,7 +323,7 @@ class DeviceRow:
         return tracks
 
     def guard(self) -> GuardRing:
-        """The guard ring that this mirror draws around itself."""
+        """The guard ring that this row draws around itself."""
         return self._draw()[1]
 
     def _ring(self, region: db.Box) -> GuardRing:
