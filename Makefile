@@ -11,7 +11,7 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all build layouts views test unit checks signoff clean
+.PHONY: all build layouts views sizing mc test unit checks signoff clean
 
 all: views signoff
 
@@ -39,10 +39,23 @@ build: layouts
 layouts: $(VENV)/installed
 	$(PYTHON) -m lumploadreg --gds build/gds --views build/views
 
-# committed SPICE and LEF views, doc/primitives.rst and doc/sizing.rst
-views: build
+# Committed SPICE and LEF views and doc/primitives.rst, from the device table
+# and the cells alone.  The sizing study is left out, so a planted fault that
+# moves the design off its rows still gets its netlists for the benches.
+views: layouts
+	$(PYTHON) -m lumploadreg.doc build/doc/primitives.rst
 	cp build/views/*.spice build/views/*.lef views/
-	cp build/doc/primitives.rst build/doc/sizing.rst doc/
+	cp build/doc/primitives.rst doc/
+
+# committed doc/sizing.rst, the sizing study of the device table
+sizing: $(VENV)/installed
+	$(PYTHON) -m lumploadreg.sizing build/doc/sizing.rst
+	cp build/doc/sizing.rst doc/
+
+# 300 mismatch samples of dc at every corner and load, outside CI, and their report
+mc: $(VENV)/installed
+	$(SIGNOFF) sim signoff/wlreg.toml dc --schematic --samples 300
+	$(PYTHON) -m lumploadreg.montecarlo build/signoff/wlreg.sim.dc/spec/values.csv doc/monte_carlo.rst
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -8,6 +8,7 @@ from pathlib import Path
 
 from .cells import CELLS, SIZES
 from .plan import lef_text, write_gds
+from .regulator import BLOCKS
 from .tech import KitError
 from .units import FieldError
 
@@ -18,10 +19,10 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="lumploadreg", description="write the views of the wlreg cells")
     parser.add_argument("--gds", type=Path, default=Path("build/gds"))
     parser.add_argument("--views", type=Path, default=Path("build/views"))
-    parser.add_argument("cells", nargs="*", default=list(CELLS) + list(SIZES))
+    parser.add_argument("cells", nargs="*", default=list(CELLS) + list(SIZES) + list(BLOCKS))
     args = parser.parse_args(argv)
 
-    makers = CELLS | SIZES
+    makers = CELLS | SIZES | BLOCKS
     unknown = [name for name in args.cells if name not in makers]
     if unknown:
         print(f"lumploadreg: no cell named {', '.join(unknown)}", file=sys.stderr)
@@ -30,6 +31,12 @@ def main(argv: list[str] | None = None) -> int:
     try:
         for name in args.cells:
             primitive = makers[name]()
+
+            # the block's layout comes with build step 6, its netlist now
+            if name in BLOCKS:
+                (args.views / f"{name}.spice").write_text(HEADER.format(name=name) + primitive.spice())
+                print(f"lumploadreg: wrote {name}")
+                continue
             plan = primitive.plan()
             write_gds(plan, primitive.kit, args.gds / f"{name}.gds")
             (args.views / f"{name}.spice").write_text(HEADER.format(name=name) + primitive.spice())

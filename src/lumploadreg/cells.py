@@ -48,18 +48,18 @@ def _size(device: Sized) -> str:
     return (f"{device.model} of {device.fingers} x {device.width_um / device.fingers:g}/{device.length_um:g} um")
 
 
-def pass_mp() -> DeviceRow:
+def pass_mp(design: Design | None = None) -> DeviceRow:
     """Pass device MP and its load replica MPR, gate node B, source VIN.
 
     The tracks are 2 um wide, because VIN and VOUT carry the 1 mA load and
     the divider current along the whole row of 35 devices.
     """
-    return sized_row("pass_mp", ("MP", "MPR"), track_width="2 um")
+    return sized_row("pass_mp", ("MP", "MPR"), track_width="2 um", design=design)
 
 
-def pair_in() -> DiffPair:
+def pair_in(design: Design | None = None) -> DiffPair:
     """Input pair M1 (gate VREF, drain A) and M2 (gate FB, drain A2) in their own well on TAIL."""
-    design = wlreg()
+    design = design or wlreg()
     first, second = design["M1"], design["M2"]
     for device in (first, second):
         if (device.width, device.length, device.fingers, device.source, device.bulk) != \
@@ -76,75 +76,76 @@ def pair_in() -> DiffPair:
     )
 
 
-def mirror_tail() -> DeviceRow:
+def mirror_tail(design: Design | None = None) -> DeviceRow:
     """Tail source M5 and its reference diode M5D on VBP."""
-    return sized_row("mirror_tail", ("M5D", "M5"))
+    return sized_row("mirror_tail", ("M5D", "M5"), design=design)
 
 
-def mirror_fold() -> DeviceRow:
+def mirror_fold(design: Design | None = None) -> DeviceRow:
     """Folding sinks M11 and M12 beside the sink reference MBN, the tail feed MT and the Vcp feed MFP, gate VBN."""
-    return sized_row("mirror_fold", ("M11", "M12", "MBN", "MT", "MFP"), ring="ring_p")
+    return sized_row("mirror_fold", ("M11", "M12", "MBN", "MT", "MFP"), ring="ring_p", design=design)
 
 
-def pair_cg() -> DeviceRow:
+def pair_cg(design: Design | None = None) -> DeviceRow:
     """Common-gate pair M13 (node A to node B) and M14 (node A2 to node C), gate Vcn."""
-    return sized_row("pair_cg", ("M13", "M14"))
+    return sized_row("pair_cg", ("M13", "M14"), design=design)
 
 
-def mirror_top() -> DeviceRow:
+def mirror_top(design: Design | None = None) -> DeviceRow:
     """Top mirror M10 and M9, gate node C, drains to their cascodes."""
-    return sized_row("mirror_top", ("M10", "M9"), ring="ring_n")
+    return sized_row("mirror_top", ("M10", "M9"), ring="ring_n", design=design)
 
 
-def cascode_top() -> DeviceRow:
+def cascode_top(design: Design | None = None) -> DeviceRow:
     """Cascodes M10C (diode at node C) and M9C (node B) of the top mirror, gate Vcp."""
-    return sized_row("cascode_top", ("M10C", "M9C"))
+    return sized_row("cascode_top", ("M10C", "M9C"), design=design)
 
 
-def bias_n() -> DeviceRow:
+def bias_n(design: Design | None = None) -> DeviceRow:
     """Beta multiplier diode MB1 and MB2 of four units over RB at NRB."""
-    return sized_row("bias_n", ("MB1", "MB2"))
+    return sized_row("bias_n", ("MB1", "MB2"), design=design)
 
 
-def bias_p() -> DeviceRow:
+def bias_p(design: Design | None = None) -> DeviceRow:
     """Beta multiplier diode MB3 and output MB4, and the feeds MFN of VBN and MFC of Vcn."""
-    return sized_row("bias_p", ("MB3", "MB4", "MFN", "MFC"))
+    return sized_row("bias_p", ("MB3", "MB4", "MFN", "MFC"), design=design)
 
 
-def startup_n() -> DeviceRow:
+def startup_n(design: Design | None = None) -> DeviceRow:
     """Pull-down MS3 of node X from the bias, and the injector MS2 from node X into NBP."""
-    return sized_row("startup_n", ("MS3", "MS2"))
+    return sized_row("startup_n", ("MS3", "MS2"), design=design)
 
 
-def startup_p() -> DeviceRow:
+def startup_p(design: Design | None = None) -> DeviceRow:
     """Pull-up MS1 of node X, gate Vcn."""
-    return sized_row("startup_p", ("MS1",))
+    return sized_row("startup_p", ("MS1",), design=design)
 
 
-def stack_vcn() -> DeviceRow:
+def stack_vcn(design: Design | None = None) -> DeviceRow:
     """Diode stack MC1 over MC1B that sets Vcn."""
-    return sized_row("stack_vcn", ("MC1", "MC1B"))
+    return sized_row("stack_vcn", ("MC1", "MC1B"), design=design)
 
 
-def stack_vcp() -> DeviceRow:
+def stack_vcp(design: Design | None = None) -> DeviceRow:
     """Diode MC2 that sets Vcp under VIN."""
-    return sized_row("stack_vcp", ("MC2",))
+    return sized_row("stack_vcp", ("MC2",), design=design)
 
 
-def rdiv() -> ResistorArray:
-    """Divider R1 of 13 units from VOUT to FB over R2 of 12 units to VSS, units of about 10 kOhm."""
+def rdiv(design: Design | None = None) -> ResistorArray:
+    """Divider R1 from VOUT to FB over R2 to VSS, 13 and 12 units of about 10 kOhm in the sized wlreg."""
+    upper, lower = (design or wlreg()).divider_units
     return ResistorArray(
         name="rdiv",
         unit_width="0.5 um",
         unit_length="19.2 um",
-        resistors=(Resistor("R1", 13, "VOUT", "FB"), Resistor("R2", 12, "FB", "VSS")),
+        resistors=(Resistor("R1", upper, "VOUT", "FB"), Resistor("R2", lower, "FB", "VSS")),
     )
 
 
-def rbias() -> ResistorArray:
+def rbias(design: Design | None = None) -> ResistorArray:
     """RB of the beta multiplier from NRB to VSS and the replica limit RREP from RR to VBN, in units of rdiv."""
-    design = wlreg()
-    return replace(rdiv(), name="rbias", resistors=(Resistor("RB", design.bias_units, "NRB", "VSS"),
+    design = design or wlreg()
+    return replace(rdiv(design), name="rbias", resistors=(Resistor("RB", design.bias_units, "NRB", "VSS"),
                                                     Resistor("RREP", design.replica_units, "RR", "VBN")), ring="")
 
 

@@ -1,0 +1,117 @@
+# ==============================================================================
+# measure.py   A bench's own measures run on a fixed waveform
+# ==============================================================================
+
+"""The measure lines of a bench deck, taken from the deck as it is, run in
+ngspice on a waveform read from a file in place of the block, so that what a
+bench prints can be checked on cases whose answer is known."""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from .sizing.spice import SpiceError, run
+
+# the transient statement of a control block: step, stop, start, largest step
+TRAN = re.compile(r"^\s*tran\s+(\S+)\s+(\S+)(?:\s+(\S+))?(?:\s+(\S+))?\s*$", re.I | re.M)
+
+# a control line that makes or prints a figure
+MAKERS = re.compile(r"^\s*(meas|let|print)\b", re.I)
+
+
+def control(deck: Path) -> list[str]:
+    """The lines of the deck's control block, in order."""
+    try:
+        text = Path(deck).read_text()
+    except OSError as error:
+        raise SpiceError(f"{deck}: the deck cannot be read ({error})") from None
+    inside, lines = False, []
+    for line in text.splitlines():
+        word = line.strip().lower()
+        if word == ".control":
+            inside = True
+        elif word == ".endc":
+            inside = False
+        elif inside and word and not word.startswith("*"):
+            lines.append(line.strip())
+    if not lines:
+        raise SpiceError(f"{deck}: no control block")
+    return lines
+
+
+def defined(line: str) -> str | None:
+    """The vector that a meas or let line makes."""
+    found = re.match(r"^\s*(?:meas\s+\w+|let)\s+([A-Za-z_]\w*)", line, re.I)
+    return found.group(1).lower() if found else None
+
+
+def lines_for(deck: Path, names: list[str]) -> tuple[str, list[str]]:
+    """The deck's transient statement and the lines that make and print names, with what they use.
+
+    A let line that reads another measure brings that measure's line along,
+    so the figures are made exactly as the deck makes them.
+    """
+    lines = control(deck)
+    trans = [line for line in lines if TRAN.match(line)]
+    if len(trans) != 1:
+        raise SpiceError(f"{deck}: {len(trans)} transient statements, expected one")
+    makers = {defined(line): line for line in lines if MAKERS.match(line) and defined(line)}
+    wanted, queue = set(), [name.lower() for name in names]
+    while queue:
+        name = queue.pop()
+        if name in wanted:
+            continue
+        if name not in makers:
+            raise SpiceError(f"{deck}: no measure or let line makes {name}")
+        wanted.add(name)
+        if makers[name].lower().startswith("let"):
+            used = re.findall(r"[A-Za-z_]\w*", makers[name].split("=", 1)[1])
+            queue += [word.lower() for word in used if word.lower() in makers]
+    printed = [line for line in lines if line.lower().startswith("print")
+               and set(line.lower().split()[1:]) & {name.lower() for name in names}]
+    for name in names:
+        if not any(name.lower() in line.lower().split()[1:] for line in printed):
+            raise SpiceError(f"{deck}: {name} is never printed")
+    picked = [line for line in lines if defined(line) in wanted or line in printed]
+    return trans[0], picked
+
+
+def waveform(path: Path) -> tuple[np.ndarray, np.ndarray]:
+    """Two columns, time in seconds and volts, rising in time, every value finite."""
+    try:
+        values = np.loadtxt(path, comments="#", ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SpiceError(f"{path}: the waveform cannot be read ({error})") from None
+    if values.shape[1] != 2 or len(values) < 2:
+        raise SpiceError(f"{path}: needs rows of time and volts, got {values.shape[1]} columns and {len(values)} rows")
+    times, volts = values[:, 0], values[:, 1]
+    if not (np.all(np.isfinite(values)) and np.all(np.diff(times) > 0)):
+        raise SpiceError(f"{path}: a value is not finite or the time does not rise")
+    return times, volts
+
+
+def on_waveform(deck: Path, node: str, names: list[str], path: Path) -> dict[str, float]:
+    """The figures names of deck, measured on node driven by the waveform of path.
+
+    The waveform must span the deck's transient run, because a source that
+    ends early would hold its last value and read as a steady line.
+    """
+    tran, picked = lines_for(deck, names)
+    stop = _seconds(TRAN.match(tran).group(2))
+    times, volts = waveform(path)
+    if times[0] > 0 or times[-1] < stop * (1 - 1e-9):
+        raise SpiceError(f"{path}: the waveform spans {times[0]:g} to {times[-1]:g} s, the run 0 to {stop:g} s")
+    points = " ".join(f"{t:.12g} {v:.12g}" for t, v in zip(times, volts))
+    text = "\n".join([f"measure of {Path(deck).name} on {Path(path).name}",
+                      f"VWAVE {node} 0 PWL({points})", f"RWAVE {node} 0 1meg",
+                      ".control", "set num_threads=1", tran, *picked, ".endc", ".end", ""])
+    return run(text, names)
+
+
+def _seconds(text: str) -> float:
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    found = re.fullmatch(r"([0-9.eE+-]+)([fpnum]?)s?", text)
+    if not found:
+        raise SpiceError(f"{text!r} is not a time")
+    return float(found.group(1)) * scale.get(found.group(2), 1.0)
