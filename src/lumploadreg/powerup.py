@@ -145,8 +145,8 @@ def result(corner: str, load: float, data: dict[str, np.ndarray], grouped: dict[
     """The end of the ramp from its table: the last row of each node and unit current."""
     if abs(data["time"][-1] - RAMP_END) > RAMP_END * 1e-9:
         raise SpiceError(f"power-up {corner}: the run stopped at {data['time'][-1]:g} s")
-    missing = [name for name in ["v(vout)", "i(vvin)"] + [n for names in grouped.values() for n in names]
-               if name not in data]
+    columns = ["v(vout)", "i(vvin)"] + [f"v(xdut.{node.lower()})" for node in NODES if node != "VOUT"]
+    missing = [name for name in columns + [n for names in grouped.values() for n in names] if name not in data]
     if missing:
         raise SpiceError(f"power-up {corner}: the table lacks {', '.join(missing[:3])}")
     nodes = {"VOUT": float(data["v(vout)"][-1])}

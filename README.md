@@ -8,10 +8,12 @@ of 1.2 V, and holds VOUT at 2.5 V on 50 pF while a 2 pF word line is selected.
 
 ## 1 Status
 
-The generator, the sizing of the block (Section 6) and every cell of its devices
-exist. The regulator netlist, the benches, the layout of the whole block and every
-other row, cell and fault of the specification are open and listed in
-signoff/pending, with their reasons.
+The generator, the sizing of the block (Section 6), every cell of its devices and
+the schematic netlist of the whole block (views/wlreg.spice, Section 7) exist. The
+dc and iq benches run on that netlist, and the rows vout, vout_mismatch, iq and
+quiet are met on the schematic at every locked corner. The other benches, the
+layout of the whole block and every other row, cell and fault of the specification
+are open and listed in signoff/pending, with their reasons.
 
 The cells of wlreg are given in the table below. Each transistor cell is one row of
 a unit device of the sizing, one unit for each finger, with a dummy at each end and
@@ -126,10 +128,17 @@ defaults to another kit. `make test` draws every cell once and runs the unit tes
 on those views before sign-off.
 
 `make views` writes the GDS of every cell into build/gds and the SPICE and LEF
-views into build/views, then copies the SPICE and LEF views into views/, where they
-are committed. The sign-off configuration declares them as rebuilt views, so sign-off
-fails when a committed view differs from the one just built. GDS files are never
-committed.
+views into build/views, then copies the SPICE and LEF views and doc/primitives.rst
+into views/ and doc/, where they are committed. It reads the device table and the
+cells alone and takes a few seconds. `make sizing` runs the sizing study
+(Section 6) and writes doc/sizing.rst, and `make build` does both into build/. The
+sign-off configuration declares the views and both documents as rebuilt, so
+sign-off fails when a committed one differs from the one just built. GDS files are
+never committed.
+
+`make mc` runs the dc bench with 300 mismatch samples at every locked corner and
+both loads through `signoff sim`, outside CI, and writes doc/monte_carlo.rst from
+the figures that signoff printed. On 6 cores it takes about half an hour.
 
 The machine tools that the project expects are given in the table below. None of
 them can be installed by pip.
@@ -211,6 +220,7 @@ The packages that the generator imports are given in the table below.
 | Package  | Use |
 |----------|-----|
 | klayout  | GDS drawing with the kit's PCells, own layout checks |
+| numpy    | tables and waveforms of the block's runs and their measures |
 | pint     | quantities with units in every primitive field |
 | pytest   | unit tests |
 
@@ -330,3 +340,60 @@ with the core at tt, the offset against 40 mismatch seeds. At 1 mA the supply mo
 gives -25.4 dB at 20 MHz against -20.1 dB on the core (doc/sizing.rst), more than
 the 4 dB that the test allows, because it leaves out node C and the replica's path.
 That case stays in the test as a listed miss.
+
+## 7 Block and Benches
+
+`lumploadreg.regulator` composes wlreg of its cells. A Regulator holds the sized
+design and the placed cells, each with its ports on the block nets of the same
+names (SENSE of ccomp on VOUT). It is refused with a FieldError when a device of
+the design is drawn by no cell or by two, when a cell draws it at another model,
+unit count, unit size or on other nets, when rdiv holds other units than the
+design's divider, and when a port or an inner net reaches fewer than two device
+terminals. Every cell takes its devices from the design, and rdiv its R1 and R2
+units from the design's divider field, so a change of the design reaches the
+schematic and the layout together. views/wlreg.spice holds every cell's
+subcircuit and the block of their instances, subcircuit wlreg with ports VIN VSS
+VREF VOUT. It contains kit devices only: the bias comes from the beta multiplier
+with RB in rbias, and Cc, Cb and Cvcn are the cap_cmim arrays ccomp, cbyp and
+cvcn. The ideal-bias core of the sizing stays a sizing check.
+
+The benches are plain ngspice decks under benches/, wired in signoff/wlreg.toml,
+and are given in the table below. The adaptive bias has a latched state that an
+operating point can find, so each deck ramps VIN from 0 V to the corner's supply in
+10 us and reads the block at the end of the run. The load of dc is applied from
+12 to 13 us, once VIN has settled, because a current sink on an unpowered output
+drives it below ground.
+
+| Bench | Prints | Rows |
+|-------|--------|------|
+| benches/dc.sp | vout and vb (node B) at 20 us, vout_pp_mv over 18 to 20 us with no stimulus | vout, vout_mismatch, quiet, at no load and 1 mA |
+| benches/iq.sp | iq_ua, the mean VIN current over 15 to 16 us, no external load | iq |
+
+The own row quiet holds vout_pp_mv at 0.5 mV or less at every corner and both
+loads, because a start-up branch that is not fully off can ring with the bias where
+no AC or step bench looks. Its microvolt values are printed in mV as they are, so
+the bench declares them as_printed. In dc the peak-to-peak is measured before the
+measure named vout, because ngspice then reads v(vout) as that measure and not as
+the node.
+
+`lumploadreg.measure` runs a bench's own measure lines, taken from its deck, on a
+waveform from a file, and tests/test_measure.py runs the quiet measure on the
+cases of tests/cases/dc (written by make_quiet.py): a ripple of 0.498 and 0.502 mV,
+a ripple only at the start of the window, a steady line, and a garbled, a short
+and a missing waveform, which fail.
+
+`lumploadreg.powerup` reads views/wlreg.spice at the end of the same ramp, every
+node and the current of every device summed over its units, and
+tests/test_regulator.py compares it with the sizing's operating point at every
+locked corner and both loads. VOUT must lie within 2 mV of 2.5 V, nodes A, B, C,
+Vcn and Vcp within 10 mV and every branch within 3 %, tolerances argued in the
+test. In the run of that test the largest differences were 0.62 mV of VOUT
+(ss_hot_lowvin, 1 mA), 6.6 mV at node C (sf_hot_highvin, 1 mA) and 2.3 % in M13 to
+M10C (sf_hot_highvin, 1 mA), and the currents of every branch whose source is VIN
+added up to the VIN current within 0.002 %.
+
+The planted fault r_unit_to_r1 moves one divider unit from R2 to R1 in the design
+(tests/faults/r_unit_to_r1.patch), rebuilt by `make views`. tests/test_fault_views.py
+applies it to a copy and shows that views/wlreg.spice changes in rdiv alone, with 14
+and 11 units. VOUT then rises to 1.2 V x 25/11 = 2.727 V, and sign-off must see the
+row vout fail.
