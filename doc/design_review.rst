@@ -237,8 +237,9 @@ the wlreg architecture (Section 3.6) carries.
        their current, and with it their share of the offset, is a quarter larger than with
        four. The offset model gives 25.9 to 28.2 mV at 1 mA and 22.5 to 23.4 mV at no load over
        the five corners at three sigma, the top mirror the largest part. 40 seeds of the sized
-       core at tt gave 30.2 and 25.0 mV (doc/sizing.rst, Sections 8 and 10). Not built yet:
-       Monte Carlo with the vout_mismatch row at 1 mA (step 5 part 2).
+       core at tt gave 30.2 and 25.0 mV (doc/sizing.rst, Sections 8 and 10). The block with the
+       beta multiplier gave 24.0 mV at tt and 1 mA over 40 samples (CI run at commit 6ca2816),
+       and doc/monte_carlo.rst gives 300 samples.
 
 5 Review of the Netlist Step
 ============================
@@ -263,8 +264,12 @@ with the fixes that the wlreg architecture (Sections 3.6, 6.2, 6.4 and 8) carrie
      - Serious
      - build = "make views" in every netlist fault entry, and a test that the rebuilt faulted
        view differs from the clean one before any miss is listed
-     - Not built yet: the netlist faults m13_quarter, m13_quarter_pm, cc_to_b, r_unit_to_r1
-       and dead_bias and the test of their rebuilt views (build step 5 part 2).
+     - r_unit_to_r1 moves one divider unit in the design, and ``make views`` now writes the
+       views from the device table and the cells without the sizing study, which refuses a
+       design off its rows. tests/test_fault_views.py shows that the rebuilt view changes in
+       rdiv alone, with 14 and 11 units, and sign-off caught the fault on spec:vout at 2.7275 V
+       (CI run at commit 6ca2816). Not built yet: the patches of m13_quarter, m13_quarter_pm,
+       cc_to_b and dead_bias, whose entries carry the same build line.
    * - NR2
      - A plain operating point lands in the latched state of FS2: a dc mismatch sample at
        sf_hot_highvin and 1 mA reads about 3.6 V, and wlstep passes in that state
@@ -272,8 +277,10 @@ with the fixes that the wlreg architecture (Sections 3.6, 6.2, 6.4 and 8) carrie
      - dc read at the end of a VIN ramp with node B printed, loop, psrr and wlstep started from
        a nodeset of the regulating state and failing when VOUT is outside 2.425 to 2.575 V,
        startup at both loads
-     - doc/sizing.rst gives the node voltages of the regulating state at no load and 1 mA. Not
-       built yet: the dc, loop, psrr, wlstep and startup benches (build step 5 part 2).
+     - doc/sizing.rst gives the node voltages of the regulating state at no load and 1 mA. dc
+       and iq read views/wlreg.spice at the end of a VIN ramp, and dc prints node B, which
+       agrees with the sizing within 0.3 mV at every corner and load (tests/test_regulator.py).
+       Not built yet: the loop, psrr, wlstep and startup benches.
    * - NR3
      - The device probes of iq are gone in the extracted netlist, which voids iq at every
        corner, and at 1 mA and 20 pF the phase crosses -135 deg once, so the loop zero cannot
@@ -282,8 +289,10 @@ with the fixes that the wlreg architecture (Sections 3.6, 6.2, 6.4 and 8) carrie
      - iq prints only iq_ua, with the branch currents from a schematic-only run in a test, and
        the zero is measured at no load only
      - tests/test_sizing_bias.py compares the predicted current of every branch with one
-       ngspice operating point of the sized bias network at tt. Not built yet: the iq and loop
-       benches and the schematic-only run of the regulator (build step 5 part 2).
+       ngspice operating point of the sized bias network at tt. iq prints iq_ua alone, 41.27 to
+       53.83 uA over the corners (CI run at commit 6ca2816), and tests/test_regulator.py
+       compares every branch of a schematic-only run of views/wlreg.spice with the sizing
+       within 3 % at every corner and load. Not built yet: the loop bench.
    * - NR4
      - One work item holding six or more new cells through every cell check, the netlist, two
        benches, 400 mismatch runs, a fault and a five-corner comparison
@@ -310,9 +319,10 @@ with the fixes that the wlreg architecture (Sections 3.6, 6.2, 6.4 and 8) carrie
      - The input pair is 32/5 um and Cc 2.41 pF. The offset model gives at most 28.2 mV at
        three sigma (sf_hot_highvin, 1 mA), and the sized core reached the regulating state from
        a VIN ramp at every corner at both loads with the load applied after VIN settled
-       (doc/sizing.rst, Sections 8 and 10). Not
-       built yet: Monte Carlo with vout_mismatch at every corner and dc at 1 mA from a ramp
-       (step 5 part 2).
+       (doc/sizing.rst, Sections 8 and 10). On views/wlreg.spice, with the load applied after
+       VIN settled, vout_mismatch gave 19.9 to 24.9 mV at three sigma over 40 samples at every
+       corner and both loads, the lowest reach 2.474 V at sf_hot_highvin and 1 mA (CI run at
+       commit 6ca2816), and doc/monte_carlo.rst gives the run of 300 samples.
    * - NR7
      - M13 swept from 80 to 2.5 um: the recovery moves too little for m13_quarter to fail it,
        while at a quarter width the margin at 1 mA and 20 pF drops to 45 to 57 deg
@@ -344,8 +354,9 @@ with the fixes that the wlreg architecture (Sections 3.6, 6.2, 6.4 and 8) carrie
        own row quiet at every corner and both loads
      - MS3 is 16/4 um in four units of the startup_n cell, and the pull-up MS1 takes its gate
        from Vcn, so it is off once Vcn has risen. The checks startup_x (node X at most 0.1 V) and startup_leak (MS2 current at
-       most 0.01 of the bias current) apply at every corner. Not built yet: dc with vout_pp_mv
-       and the row quiet (build step 5 part 2).
+       most 0.01 of the bias current) apply at every corner. dc prints vout_pp_mv, and the row
+       quiet is met at every corner and both loads, at most 0.0002 mV at ss_hot_lowvin and 1
+       mA and 0.000004 mV at ff_cold_highvin (CI run at commit 6ca2816).
 
 6 Sizing
 ========

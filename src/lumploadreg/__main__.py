@@ -32,7 +32,7 @@ def main(argv: list[str] | None = None) -> int:
         for name in args.cells:
             primitive = makers[name]()
 
-            # the block's layout comes with build step 6, its netlist now
+            # the block has a netlist and no layout yet
             if name in BLOCKS:
                 (args.views / f"{name}.spice").write_text(HEADER.format(name=name) + primitive.spice())
                 print(f"lumploadreg: wrote {name}")

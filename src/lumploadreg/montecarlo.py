@@ -116,9 +116,9 @@ def document(found: list[Spread], commit: str, day: str) -> str:
         lines += [f"   * - {s.corner}", f"     - {load_text(s.load)}", f"     - {s.samples}", f"     - {s.mean:.4f}",
                   f"     - {s.three_sigma * 1e3:.1f}", f"     - {s.low:.4f}", f"     - {s.high:.4f}"]
     held = low_bound <= lowest.low and highest.high <= high_bound
-    lines += ["", f"The lowest reach is {lowest.low:.4f} V at {lowest.corner} and {load_text(lowest.load)}, the highest "
-                  f"{highest.high:.4f} V at {highest.corner} and {load_text(highest.load)}, against the row's {low_bound:g} "
-                  f"to {high_bound:g} V, which the run {'meets' if held else 'misses'}.", ""]
+    lines += ["", f"The lowest reach is {lowest.low:.4f} V at {lowest.corner} and {load_text(lowest.load)}, "
+                  f"the highest {highest.high:.4f} V at {highest.corner} and {load_text(highest.load)}, against "
+                  f"the row's {low_bound:g} to {high_bound:g} V, which the run {'meets' if held else 'misses'}.", ""]
     return "\n".join(lines)
 
 

@@ -45,7 +45,7 @@ class Regulator:
     """A block of placed cells that holds every device of a sized design exactly once.
 
     The views are written from the cells alone, so a change of a cell's field
-    reaches the block's netlist and, from build step 6, its layout together.
+    reaches the block's netlist, and its layout once that is drawn, together.
     """
 
     name: str
@@ -87,7 +87,7 @@ class Regulator:
     # --------------------------------------------------------------------------
 
     def devices(self) -> dict[str, tuple]:
-        """Every transistor of the parts as (model, units, unit width, length, drain, gate, source, bulk) on block nets."""
+        """Every transistor of the parts on block nets: model, units, unit width, length and four nets."""
         found: dict[str, list[tuple]] = {}
         for part in self.parts:
             cell = part.cell

@@ -138,7 +138,7 @@ never committed.
 
 `make mc` runs the dc bench with 300 mismatch samples at every locked corner and
 both loads through `signoff sim`, outside CI, and writes doc/monte_carlo.rst from
-the figures that signoff printed. On 6 cores it takes about half an hour.
+the figures that signoff printed. On 6 cores it took 30 minutes.
 
 The machine tools that the project expects are given in the table below. None of
 them can be installed by pip.
@@ -368,6 +368,11 @@ drives it below ground.
 |-------|--------|------|
 | benches/dc.sp | vout and vb (node B) at 20 us, vout_pp_mv over 18 to 20 us with no stimulus | vout, vout_mismatch, quiet, at no load and 1 mA |
 | benches/iq.sp | iq_ua, the mean VIN current over 15 to 16 us, no external load | iq |
+
+In CI the row vout_mismatch runs 40 samples at every locked corner and both loads,
+each powering up from the ramp. doc/monte_carlo.rst gives the run of 300 samples,
+in which three sigma lies between 21 and 24 mV and the lowest reach is 2.4754 V
+(sf_hot_highvin, 1 mA).
 
 The own row quiet holds vout_pp_mv at 0.5 mV or less at every corner and both
 loads, because a start-up branch that is not fully off can ring with the bias where
