@@ -279,7 +279,9 @@ with the fixes that the wlreg architecture (Sections 3.6, 6.2, 6.4 and 8) carrie
        startup at both loads
      - doc/sizing.rst gives the node voltages of the regulating state at no load and 1 mA. dc
        and iq read views/wlreg.spice at the end of a VIN ramp, and dc prints node B, which
-       agrees with the sizing within 0.3 mV at every corner and load (tests/test_regulator.py).
+       agreed with the sizing within 0.3 mV at every corner and load in a run of
+       lumploadreg.powerup against the sizing's operating point on the view of commit d681479,
+       which tests/test_regulator.py holds within 10 mV.
        Not built yet: the loop, psrr, wlstep and startup benches.
    * - NR3
      - The device probes of iq are gone in the extracted netlist, which voids iq at every

@@ -11,7 +11,8 @@ from pathlib import Path
 import pytest
 
 from lumploadreg import cells
-from lumploadreg.powerup import powerup, read_table, result, units
+from lumploadreg.powerup import powerup, result, units
+from lumploadreg.sizing.core import table
 from lumploadreg.regulator import Part, Regulator, wlreg
 from lumploadreg.sizing.design import quarter_m13
 from lumploadreg.sizing.design import wlreg as sized
@@ -153,7 +154,7 @@ def test_a_table_is_read_to_its_last_row(tmp_path):
     path = _table(tmp_path, [f"time v(vout) i(vvin) i1 i2 {NODE_COLUMNS}",
                              "1.9e-05 2.4 -1e-3 -4e-4 -5e-4" + " 1.0" * 12,
                              "2e-05 2.5 -2e-3 -6e-4 -7e-4" + " 1.5" * 11 + " 0.002"])
-    found = result("tt", 0.0, read_table(path), grouped)
+    found = result("tt", 0.0, table(path), grouped)
     assert found.vout == 2.5 and found.vin_current == pytest.approx(2e-3)
     assert found.currents["MP"] == pytest.approx(1.3e-3)
     assert found.nodes["B"] == 1.5 and found.nodes["X"] == 0.002
@@ -162,13 +163,13 @@ def test_a_table_is_read_to_its_last_row(tmp_path):
 def test_a_table_without_a_node_is_refused(tmp_path):
     path = _table(tmp_path, ["time v(vout) i(vvin)", "1.9e-05 2.4 -1e-3", "2e-05 2.5 -2e-3"])
     with pytest.raises(SpiceError, match="lacks v\\(xdut.a\\)"):
-        result("tt", 0.0, read_table(path), {})
+        result("tt", 0.0, table(path), {})
 
 
 def test_a_run_that_stopped_early_is_refused(tmp_path):
     path = _table(tmp_path, ["time v(vout) i(vvin)", "1e-06 2.4 -1e-3", "2e-06 2.5 -2e-3"])
     with pytest.raises(SpiceError, match="stopped"):
-        result("tt", 0.0, read_table(path), {})
+        result("tt", 0.0, table(path), {})
 
 
 @pytest.mark.parametrize("rows", [
@@ -179,12 +180,12 @@ def test_a_run_that_stopped_early_is_refused(tmp_path):
 ])
 def test_a_garbled_table_is_refused(tmp_path, rows):
     with pytest.raises(SpiceError):
-        read_table(_table(tmp_path, rows))
+        table(_table(tmp_path, rows))
 
 
 def test_a_missing_table_is_refused(tmp_path):
     with pytest.raises(SpiceError, match="cannot be read"):
-        read_table(tmp_path / "none.txt")
+        table(tmp_path / "none.txt")
 
 
 def test_a_view_without_the_block_is_refused(tmp_path):

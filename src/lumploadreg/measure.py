@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .sizing.offset import NUMBER, SCALE
 from .sizing.spice import SpiceError, run
 
 # the transient statement of a control block: step, stop, start, largest step
@@ -110,8 +111,7 @@ def on_waveform(deck: Path, node: str, names: list[str], path: Path) -> dict[str
 
 
 def _seconds(text: str) -> float:
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    found = re.fullmatch(r"([0-9.eE+-]+)([fpnum]?)s?", text)
+    found = NUMBER.fullmatch(text)
     if not found:
         raise SpiceError(f"{text!r} is not a time")
-    return float(found.group(1)) * scale.get(found.group(2), 1.0)
+    return float(found.group(1)) * SCALE[found.group(2)]

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .sizing.core import LOAD_END, LOAD_START, RAMP_END, RAMP_RISE, RAMP_STEP, deck
+from .sizing.core import LOAD_END, LOAD_START, RAMP_END, RAMP_RISE, RAMP_STEP, Table, deck, table
 from .sizing.design import Design
 from .sizing.spice import ROOT, Corner, SpiceError, run
 from .tech import DEVICES
@@ -121,32 +121,13 @@ def powerup_deck(design: Design, corner: Corner, load: float, view: Path = VIEW)
     return deck(f"wlreg power-up {corner.name} {load * 1e3:g} mA", corner, body, control, gear=True)
 
 
-def read_table(path: Path) -> dict[str, np.ndarray]:
-    """A wrdata table with its name line, every value finite and the scale rising."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise SpiceError(f"{path}: the table cannot be read ({error})") from None
-    if len(lines) < 3:
-        raise SpiceError(f"{path}: a name line and at least two rows are needed")
-    names = [name.lower() for name in lines[0].split()]
-    try:
-        values = np.loadtxt(lines[1:], ndmin=2)
-    except ValueError as error:
-        raise SpiceError(f"{path}: the rows cannot be read ({error})") from None
-    if values.shape[1] != len(names) or len(set(names)) != len(names):
-        raise SpiceError(f"{path}: {values.shape[1]} columns for {len(names)} names, or a name twice")
-    if not np.all(np.isfinite(values)) or not np.all(np.diff(values[:, 0]) > 0):
-        raise SpiceError(f"{path}: a value is not finite or the scale does not rise")
-    return {name: values[:, k] for k, name in enumerate(names)}
-
-
-def result(corner: str, load: float, data: dict[str, np.ndarray], grouped: dict[str, list[str]]) -> PowerUp:
+def result(corner: str, load: float, data: Table, grouped: dict[str, list[str]]) -> PowerUp:
     """The end of the ramp from its table: the last row of each node and unit current."""
-    if abs(data["time"][-1] - RAMP_END) > RAMP_END * 1e-9:
-        raise SpiceError(f"power-up {corner}: the run stopped at {data['time'][-1]:g} s")
+    if abs(data.scale[-1] - RAMP_END) > RAMP_END * 1e-9:
+        raise SpiceError(f"power-up {corner}: the run stopped at {data.scale[-1]:g} s")
     columns = ["v(vout)", "i(vvin)"] + [f"v(xdut.{node.lower()})" for node in NODES if node != "VOUT"]
-    missing = [name for name in columns + [n for names in grouped.values() for n in names] if name not in data]
+    wanted = columns + [name for names in grouped.values() for name in names]
+    missing = [name for name in wanted if name not in data.columns]
     if missing:
         raise SpiceError(f"power-up {corner}: the table lacks {', '.join(missing[:3])}")
     nodes = {"VOUT": float(data["v(vout)"][-1])}
@@ -163,6 +144,6 @@ def powerup(design: Design, corner: Corner, load: float, view: Path = VIEW) -> P
         values = run(powerup_deck(design, corner, load, view), ["vin_end"], folder)
         if abs(values["vin_end"] - corner.vdd) > 1e-6:
             raise SpiceError(f"power-up {corner.name}: VIN ends at {values['vin_end']} V, not {corner.vdd} V")
-        return result(corner.name, load, read_table(folder / "powerup.txt"), units(view))
+        return result(corner.name, load, table(folder / "powerup.txt"), units(view))
     finally:
         shutil.rmtree(folder, ignore_errors=True)

@@ -11,7 +11,8 @@ of 1.2 V, and holds VOUT at 2.5 V on 50 pF while a 2 pF word line is selected.
 The generator, the sizing of the block (Section 6), every cell of its devices and
 the schematic netlist of the whole block (views/wlreg.spice, Section 7) exist. The
 dc and iq benches run on that netlist, and the rows vout, vout_mismatch, iq and
-quiet are met on the schematic at every locked corner. The other benches, the
+quiet are met on the schematic at every locked corner (sign-off in CI at commit
+dce3be2). The other benches, the
 layout of the whole block and every other row, cell and fault of the specification
 are open and listed in signoff/pending, with their reasons.
 
@@ -138,7 +139,7 @@ never committed.
 
 `make mc` runs the dc bench with 300 mismatch samples at every locked corner and
 both loads through `signoff sim`, outside CI, and writes doc/monte_carlo.rst from
-the figures that signoff printed. On 6 cores it took 30 minutes.
+the figures that signoff printed. Its run at d681479 took 30 minutes on 6 cores.
 
 The machine tools that the project expects are given in the table below. None of
 them can be installed by pip.
@@ -392,10 +393,12 @@ node and the current of every device summed over its units, and
 tests/test_regulator.py compares it with the sizing's operating point at every
 locked corner and both loads. VOUT must lie within 2 mV of 2.5 V, nodes A, B, C,
 Vcn and Vcp within 10 mV and every branch within 3 %, tolerances argued in the
-test. In the run of that test the largest differences were 0.62 mV of VOUT
-(ss_hot_lowvin, 1 mA), 6.6 mV at node C (sf_hot_highvin, 1 mA) and 2.3 % in M13 to
-M10C (sf_hot_highvin, 1 mA), and the currents of every branch whose source is VIN
-added up to the VIN current within 0.002 %.
+test. A run of the same comparison on views/wlreg.spice as committed at d681479
+(`powerup` against the sizing's `solve`, every corner and load, with the largest
+differences printed) gave 0.62 mV of VOUT (ss_hot_lowvin, 1 mA), 6.6 mV at node C
+(sf_hot_highvin, 1 mA) and 2.3 % in M13 to M10C (sf_hot_highvin, 1 mA), and the
+currents of every branch whose source is VIN added up to the VIN current within
+0.002 %.
 
 The planted fault r_unit_to_r1 moves one divider unit from R2 to R1 in the design
 (tests/faults/r_unit_to_r1.patch), rebuilt by `make views`. tests/test_fault_views.py
