@@ -77,8 +77,8 @@ The findings of the first review are listed in the table below, each with its bu
      - The step model (doc/sizing.rst, Sections 7 and 10) gives an overshoot of 6 to 8 mV and a
        recovery of 16.4 to 32.6 ns at no load and CL 50 pF over the five corners, worst at
        ss_hot_lowvin. On the sized core at tt the step recovered in 25.3 ns with 7.1 mV of
-       overshoot, against 21.8 ns and 6.1 mV by the model. At CL 20 pF the overshoot of 63 to
-       117 mV remains and the recovery takes 111 to 500 ns, a stretch case (Section 3.6 of the
+       overshoot, against 21.7 ns and 6.1 mV by the model. At CL 20 pF the overshoot of 63 to
+       118 mV remains and the recovery takes 111 to 500 ns, a stretch case (Section 3.6 of the
        wlreg architecture). Not built yet: wlstep and the recovery row (step 5 part 2).
    * - DR3
      - Node B does not follow VIN, PSRR -31 dB against -35 dB at ff_cold_highvin
@@ -344,7 +344,7 @@ with the fixes that the wlreg architecture (Sections 3.6, 6.2, 6.4 and 8) carrie
      - The recovery bound taken on the total at node B, node B drawn short, and cbyp trimmed
        after extraction to keep the sized total
      - doc/sizing.rst gives the capacitance at node B by part, with Cb at 0.30 pF, and the cell
-       cbyp exists. By the step model node B may gain 196 fF at ss_hot_lowvin (243 to 661 fF at
+       cbyp exists. By the step model node B may gain 196 fF at ss_hot_lowvin (243 to 660 fF at
        the other corners) before the recovery at no load reaches 50 ns (doc/sizing.rst,
        Section 7). Not built yet: the
        layout of wlreg, its extraction and the extracted wlstep at ss_hot_lowvin (build step 6).

@@ -11,7 +11,7 @@ import pytest
 from lumploadreg.cells import CELLS, cvcn, pair_cg, sized_row
 from lumploadreg.checks import centroid_problems, centroids
 from lumploadreg.netlist import spice_number
-from lumploadreg.sizing.design import wlreg
+from lumploadreg.design import wlreg
 from lumploadreg.units import FieldError
 
 VIEWS = Path(__file__).resolve().parents[1] / "views"

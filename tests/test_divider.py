@@ -15,7 +15,7 @@ from lumploadreg.cells import rbias, rdiv
 from lumploadreg.netlist import (NetlistError, chain_resistance, divider_problems, divider_ratio,
                                  resistor_units)
 from lumploadreg.primitives.resistor import Resistor
-from lumploadreg.sizing.design import wlreg
+from lumploadreg.design import wlreg
 from lumploadreg.tech import KitError
 
 ROOT = Path(__file__).resolve().parents[1]

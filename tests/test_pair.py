@@ -13,7 +13,7 @@ from lumploadreg.checks import centroid_problems, centroids
 from lumploadreg.plan import write_gds
 from lumploadreg.primitives.row import DUMMY
 from lumploadreg.primitives.pair import Half
-from lumploadreg.sizing.design import wlreg
+from lumploadreg.design import wlreg
 from lumploadreg.units import FieldError, spice_length
 
 DEVICE = re.compile(r"X(\S+) (\S+) (\S+) (\S+) (\S+) (\S+) w=(\S+) l=(\S+) ng=(\S+)")

@@ -14,8 +14,8 @@ from lumploadreg import cells
 from lumploadreg.powerup import powerup, result, units
 from lumploadreg.sizing.core import table
 from lumploadreg.regulator import Part, Regulator, wlreg
-from lumploadreg.sizing.design import quarter_m13
-from lumploadreg.sizing.design import wlreg as sized
+from lumploadreg.design import quarter_m13
+from lumploadreg.design import wlreg as sized
 from lumploadreg.sizing.operating import solve
 from lumploadreg.sizing.spice import SpiceError, corners
 from lumploadreg.units import FieldError

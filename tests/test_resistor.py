@@ -14,7 +14,7 @@ from lumploadreg.gdsread import CheckError
 from lumploadreg.plan import Device, Pin, Plan, write_gds
 from lumploadreg.primitives.row import DUMMY
 from lumploadreg.primitives.resistor import Resistor
-from lumploadreg.sizing.design import wlreg
+from lumploadreg.design import wlreg
 from lumploadreg.units import FieldError
 
 UNIT = re.compile(r"X(\S+) (\S+) (\S+) (\S+) (\S+) w=(\S+) l=(\S+) b=(\S+)")

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from lumploadreg.sizing.design import Sized, quarter_m13, wlreg
+from lumploadreg.design import Sized, quarter_m13, wlreg
 from lumploadreg.sizing.prediction import Check, PredictionError, nearest, worst
 from lumploadreg.sizing.reference import drop, drop_approximate, output
 from lumploadreg.sizing.spice import Corner, SpiceError, corners, limit, parse

@@ -7,7 +7,7 @@ from dataclasses import replace
 import pytest
 
 from lumploadreg.cells import rbias, rdiv
-from lumploadreg.sizing.design import wlreg
+from lumploadreg.design import wlreg
 from lumploadreg.sizing.figures import deck
 from lumploadreg.sizing.prediction import DROPOUT_VOLTS, DROPOUT_VOUT
 from lumploadreg.sizing.spice import SpiceError, corners, run

@@ -10,7 +10,7 @@ import pytest
 
 from lumploadreg.netlist import devices, range_problems
 from lumploadreg.sizing import core
-from lumploadreg.sizing.design import Design, wlreg
+from lumploadreg.design import Design, wlreg
 from lumploadreg.sizing.operating import Passives, passives, solve
 from lumploadreg.sizing.spice import Corner, SpiceError, corners, run
 from lumploadreg.units import FieldError

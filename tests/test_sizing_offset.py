@@ -7,7 +7,7 @@ from dataclasses import replace
 
 import pytest
 
-from lumploadreg.sizing.design import wlreg
+from lumploadreg.design import wlreg
 from lumploadreg.sizing.figures import Figures
 from lumploadreg.sizing.offset import (DIVIDER, MOS_FORMS, MOS_VALUES, RESISTORS, MismatchError, MosMismatch,
                                        Offset, Parameters, ResistorMismatch, kit_parameters, measured_unit,

@@ -9,7 +9,7 @@ import pytest
 
 from lumploadreg.sizing.comparison import SMALL_CB, SMALL_WORD_LINE, ComparisonError, decay
 from lumploadreg.sizing.core import EDGE, EDGE_RISE, driver, step, table
-from lumploadreg.sizing.ekv import Ekv, FitError, Sample, fit, linear, thermal
+from lumploadreg.sizing.ekv import Ekv, FitError, Sample, fit, thermal
 from lumploadreg.sizing.prediction import PredictionError, allowance
 from lumploadreg.sizing.recovery import (BAND, WINDOW, Drive, StepError, circuit, drive, figures, fitted,
                                          integrate, settle, time_constant)
@@ -87,9 +87,12 @@ def test_a_garbled_sample_fails(current):
         Sample(1.0, 1.0, 0.0, 0.0, current)
 
 
-def test_a_singular_system_fails():
-    with pytest.raises(FitError, match="singular"):
-        linear([[1.0, 2.0], [2.0, 4.0]], [1.0, 1.0])
+def test_a_fit_that_cannot_reach_its_bound_fails():
+    # currents that fall and rise again with the gate, which no EKV curve follows
+    points = [(0.4 + 0.04 * k, 2.0, 0.0, 0.0) for k in range(25)]
+    samples = [Sample(*point, 1e-6 * (1.0 + 50.0 * (k - 12) ** 2 / 144)) for k, point in enumerate(points)]
+    with pytest.raises(FitError, match="misses a sample by .* over 0.25"):
+        fit(samples, "n", UT, 0.5)
 
 
 # ------------------------------------------------------------------------------
@@ -161,8 +164,8 @@ def test_rest_state_is_still(typical, idle, models):
     net = circuit(typical.design, idle, *fits, table_, 50e-12, "tt")
     state = net.rest()
     assert state[2] == pytest.approx(typical.design.vref.to("V").magnitude / typical.design.beta)
-    times, states = integrate(net, 20e-9)
-    assert min(s[2] for s in states) < state[2] - 0.05
+    trace = integrate(net, 20e-9)
+    assert min(trace.states[:, 2]) < state[2] - 0.05
     assert net.slopes(state + [state[2]], False, net.reference(state[4]))[:5] == pytest.approx([0.0] * 5, abs=1.0)
 
 

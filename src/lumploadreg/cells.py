@@ -4,12 +4,12 @@
 
 from dataclasses import replace
 
+from .design import Design, Sized, wlreg
 from .primitives.mim import MimArray
 from .primitives.pair import DiffPair, Half
 from .primitives.resistor import Resistor, ResistorArray
 from .primitives.ring import GuardRing
 from .primitives.row import Branch, DeviceRow, mirrored
-from .sizing.design import Design, Sized, wlreg
 from .units import FieldError
 
 

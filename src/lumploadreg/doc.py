@@ -9,13 +9,13 @@ from typing import Any, Callable
 from .cells import CELLS, SIZES
 from .primitives.mim import MODEL as MIM_MODEL
 from .primitives.mim import MimArray
-from .primitives.row import DUMMY, DeviceRow
 from .primitives.pair import MODEL as PAIR_MODEL
 from .primitives.pair import DiffPair
 from .primitives.resistor import MODEL as RESISTOR_MODEL
 from .primitives.resistor import RAIL as RESISTOR_RAIL
 from .primitives.resistor import ResistorArray
 from .primitives.ring import GuardRing
+from .primitives.row import DUMMY, DeviceRow
 from .tech import RESISTORS, KitError
 from .units import FieldError, Quantity
 

@@ -14,8 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .design import Design
 from .sizing.core import LOAD_END, LOAD_START, RAMP_END, RAMP_RISE, RAMP_STEP, Table, deck, table
-from .sizing.design import Design
 from .sizing.spice import ROOT, Corner, SpiceError, run
 from .tech import DEVICES
 from .units import finite

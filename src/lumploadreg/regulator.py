@@ -7,11 +7,11 @@ from dataclasses import dataclass
 from typing import Any
 
 from . import cells
+from .design import Design, wlreg as sized
 from .primitives.mim import MimArray
 from .primitives.pair import DiffPair
 from .primitives.resistor import ResistorArray
 from .primitives.row import DeviceRow
-from .sizing.design import Design, wlreg as sized
 from .tech import CAPACITORS, DEVICES, RESISTORS
 from .units import FieldError, plain
 

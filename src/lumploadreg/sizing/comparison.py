@@ -5,16 +5,17 @@
 import math
 import os
 import shutil
-import statistics
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
+import numpy as np
+
+from ..design import quarter_m13
 from ..units import finite
 from .core import (EDGE, EDGE_RISE, LineStep, Probe, Ramp, Startup, Step, linestep, mismatch, psrr, ramp,
                    settle_band, startup, step, table, tian)
-from .design import quarter_m13
 from .prediction import Check, CornerPrediction, Prediction
 from .recovery import time_constant
 from .spice import LIMITS, limit
@@ -87,7 +88,7 @@ class Comparison:
     def spread(self, load: float) -> tuple[float, float]:
         """Mean and three sample standard deviations of VOUT over the seeds."""
         values = self.samples[load]
-        return statistics.mean(values), 3 * statistics.stdev(values)
+        return float(np.mean(values)), 3 * float(np.std(values, ddof=1))
 
 
 def _small(prediction: Prediction, typical: CornerPrediction, folder: Path) -> float:

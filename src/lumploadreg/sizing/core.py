@@ -14,8 +14,8 @@ from functools import lru_cache
 from pathlib import Path
 
 from ..cells import cbyp, ccomp, rdiv
+from ..design import REQUIRED, Design, Sized
 from ..units import finite
-from .design import REQUIRED, Design, Sized
 from .loop import Margin
 from .operating import Passives, _resistor, branch_currents
 from .recovery import BAND, WINDOW

@@ -5,15 +5,20 @@
 import math
 from dataclasses import dataclass
 
+import numpy as np
+from scipy.optimize import least_squares
+
+from ..design import Sized
 from ..units import finite
-from .design import Sized
 from .spice import Corner, SpiceError, run
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
 
-# Levenberg-Marquardt steps of the fit, and the damping it starts from
-FIT_STEPS = 200
-DAMPING = 1e-3
+# Residual evaluations of one start, and the relative change at which the
+# fit stops.  The slope factor n is held above 0.5.
+FIT_EVALUATIONS = 2000
+FIT_TOLERANCE = 1e-10
+LOWER = ([-np.inf, -np.inf, 0.5, -np.inf, -np.inf], np.inf)
 
 # A fit whose log current misses a sample by more than this is refused: the
 # step model would then integrate a current the kit's model does not give.
@@ -103,11 +108,12 @@ class Ekv:
 # Fit
 # ------------------------------------------------------------------------------
 
-def _model(figures: list[float], channel: str, ut: float) -> Ekv:
-    return Ekv(channel, math.exp(figures[0]), figures[1], figures[2], figures[3] ** 2, figures[4], ut)
+def _model(figures: np.ndarray, channel: str, ut: float) -> Ekv:
+    return Ekv(channel, math.exp(figures[0]), *(float(f) for f in (figures[1], figures[2], figures[3] ** 2,
+                                                                 figures[4])), ut)
 
 
-def _residuals(figures: list[float], channel: str, ut: float, samples: list[Sample]) -> list[float]:
+def _residuals(figures: np.ndarray, channel: str, ut: float, samples: list[Sample]) -> list[float]:
     model = _model(figures, channel, ut)
     found = []
     for s in samples:
@@ -116,69 +122,21 @@ def _residuals(figures: list[float], channel: str, ut: float, samples: list[Samp
     return found
 
 
-def linear(matrix: list[list[float]], vector: list[float]) -> list[float]:
-    """Gaussian elimination with partial pivoting on a small dense system."""
-    size = len(vector)
-    rows = [row[:] + [value] for row, value in zip(matrix, vector)]
-    for column in range(size):
-        pivot = max(range(column, size), key=lambda r: abs(rows[r][column]))
-        if abs(rows[pivot][column]) < 1e-300:
-            raise FitError("the fit's normal equations are singular")
-        rows[column], rows[pivot] = rows[pivot], rows[column]
-        for r in range(column + 1, size):
-            factor = rows[r][column] / rows[column][column]
-            for k in range(column, size + 1):
-                rows[r][k] -= factor * rows[column][k]
-    result = [0.0] * size
-    for r in reversed(range(size)):
-        result[r] = (rows[r][size] - sum(rows[r][k] * result[k] for k in range(r + 1, size))) / rows[r][r]
-    return result
-
-
-def _descend(figures: list[float], channel: str, ut: float, samples: list[Sample]) -> tuple[list[float], float]:
-    """Levenberg-Marquardt steps on the log-current residuals from one start."""
-
-    def cost(values: list[float]) -> float:
-        return sum(r * r for r in _residuals(values, channel, ut, samples))
-
-    damping, now = DAMPING, cost(figures)
-    for _ in range(FIT_STEPS):
-        base = _residuals(figures, channel, ut, samples)
-        jacobian = []
-        for k in range(len(figures)):
-            moved = figures[:]
-            moved[k] += 1e-6 * max(1.0, abs(figures[k]))
-            shifted = _residuals(moved, channel, ut, samples)
-            jacobian.append([(a - b) / (moved[k] - figures[k]) for a, b in zip(shifted, base)])
-        size = len(figures)
-        normal = [[sum(a * b for a, b in zip(jacobian[i], jacobian[j])) for j in range(size)] for i in range(size)]
-        gradient = [sum(a * r for a, r in zip(jacobian[i], base)) for i in range(size)]
-        trial, trial_cost = None, now
-        while damping < 1e12:
-            damped = [[normal[i][j] * (1 + damping) if i == j else normal[i][j] for j in range(size)]
-                      for i in range(size)]
-            step = linear(damped, [-g for g in gradient])
-            candidate = [f + s for f, s in zip(figures, step)]
-            if candidate[2] > 0.5:
-                candidate_cost = cost(candidate)
-                if candidate_cost < now:
-                    trial, trial_cost = candidate, candidate_cost
-                    break
-            damping *= 10
-        if trial is None:
-            break
-        improvement = now - trial_cost
-        figures, now, damping = trial, trial_cost, max(damping / 10, 1e-12)
-        if improvement < 1e-10 * max(now, 1e-30):
-            break
-    return figures, now
+def _start(channel: str, ut: float, samples: list[Sample], guess: float) -> np.ndarray:
+    """Is scaled so the largest sample is met, VT0 at the guess, n 1.3, theta 0.09 and no sigma."""
+    figures = np.array([0.0, guess, 1.3, 0.3, 0.0])
+    largest = max(samples, key=lambda s: s.current)
+    scale = _model(figures, channel, ut).current(largest.gate, largest.drain, largest.source, largest.bulk)
+    if scale > 0:
+        figures[0] = math.log(largest.current / scale)
+    return figures
 
 
 def fit(samples: list[Sample], channel: str, ut: float, threshold: float) -> Ekv:
     """Is, VT0, n, theta and sigma that fit the log of every sample's current.
 
-    threshold is a first guess of VT0 from the bulk; the descent starts from
-    it and from 0.2 V to either side, and the best end is kept.
+    threshold is a first guess of VT0 from the bulk; the fit starts from it
+    and from 0.2 V to either side, and the best end is kept.
     """
     if len(samples) < 10:
         raise FitError(f"{len(samples)} samples are too few for five figures")
@@ -186,16 +144,15 @@ def fit(samples: list[Sample], channel: str, ut: float, threshold: float) -> Ekv
         raise FitError(f"the threshold guess {threshold!r} is not a number")
     best = None
     for guess in (threshold, threshold - 0.2, threshold + 0.2):
-        figures = [0.0, guess, 1.3, 0.3, 0.0]
-        largest = max(samples, key=lambda s: s.current)
-        scale = _model(figures, channel, ut).current(largest.gate, largest.drain, largest.source, largest.bulk)
-        if scale > 0:
-            figures[0] = math.log(largest.current / scale)
-        found = _descend(figures, channel, ut, samples)
-        if best is None or found[1] < best[1]:
+        found = least_squares(_residuals, _start(channel, ut, samples, guess), args=(channel, ut, samples),
+                              bounds=LOWER, max_nfev=FIT_EVALUATIONS, ftol=FIT_TOLERANCE, xtol=FIT_TOLERANCE,
+                              gtol=FIT_TOLERANCE)
+        if found.status < 0:
+            raise FitError(f"the EKV fit stopped: {found.message}")
+        if best is None or found.cost < best.cost:
             best = found
 
-    figures = best[0]
+    figures = best.x
     worst = max(abs(r) for r in _residuals(figures, channel, ut, samples))
     if worst > FIT_LIMIT:
         raise FitError(f"the EKV fit misses a sample by {worst:.3f} in log current, over {FIT_LIMIT}")

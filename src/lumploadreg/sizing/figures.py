@@ -4,7 +4,7 @@
 
 from dataclasses import dataclass
 
-from .design import Sized
+from ..design import Sized
 from ..units import finite
 from .spice import Corner, SpiceError
 

@@ -6,13 +6,17 @@ import cmath
 import math
 from dataclasses import dataclass
 
+from scipy.optimize import brentq
+
+from ..design import Design
 from ..units import finite
-from .design import Design
 from .operating import Operating
 
-# frequency range and grid of the crossover search
+# frequency range and grid of the crossover search, and the crossing's
+# resolution in log frequency
 LOWEST_HZ, HIGHEST_HZ, PER_DECADE = 1.0, 1e11, 200
-BISECTIONS = 60
+CROSSING_XTOL = 1e-12
+CROSSING_ITERATIONS = 100
 
 
 class LoopError(ValueError):
@@ -143,18 +147,20 @@ def margin(network: Network, closed: bool = False) -> Margin:
         step = cmath.phase(values[k] / values[k - 1])
         before, after = abs(values[k - 1]) - 1, abs(values[k]) - 1
         if (before > 0) != (after > 0):
-            low, high = grid[k - 1], grid[k]
-            for _ in range(BISECTIONS):
-                middle = math.sqrt(low * high)
-                if (abs(ratio(middle)) > 1) == (before > 0):
-                    low = middle
-                else:
-                    high = middle
-            at = math.sqrt(low * high)
+            at = _crossing(ratio, grid[k - 1], grid[k])
             crossing_phase = phase + cmath.phase(ratio(at) / values[k - 1])
             crossings.append((at, 180 + math.degrees(crossing_phase)))
         phase += step
     return Margin(tuple(crossings))
+
+
+def _crossing(ratio, low: float, high: float) -> float:
+    """The frequency between low and high where |T| is one, found in log frequency."""
+    try:
+        return math.exp(brentq(lambda x: math.log(abs(ratio(math.exp(x)))), math.log(low), math.log(high),
+                               xtol=CROSSING_XTOL, maxiter=CROSSING_ITERATIONS))
+    except (RuntimeError, ValueError) as error:
+        raise LoopError(f"no unity crossing of |T| between {low:.6g} and {high:.6g} Hz: {error}") from None
 
 
 def network(design: Design, operating: Operating, cload: float) -> Network:

@@ -5,14 +5,15 @@
 import math
 import os
 import re
-import statistics
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 from ..cells import rdiv
+from ..design import Design
 from ..primitives.resistor import ResistorArray
 from ..units import finite
-from .design import Design
 from .operating import Operating
 from .spice import SpiceError, run
 
@@ -280,7 +281,7 @@ def measured_unit(array: ResistorArray | None = None, count: int = UNITS, seed: 
 
     if len(set(values)) != count:
         raise SpiceError(f"rppd mismatch: only {len(set(values))} of {count} units differ, the draws are shared")
-    return statistics.stdev(values) / statistics.mean(values)
+    return float(np.std(values, ddof=1) / np.mean(values))
 
 
 # ------------------------------------------------------------------------------

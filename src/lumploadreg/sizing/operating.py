@@ -5,14 +5,20 @@
 import math
 from dataclasses import dataclass, field
 
+import numpy as np
+from scipy.optimize import newton
+
 from ..cells import cbyp, ccomp, cvcn, rbias
-from .design import Design, Sized
+from ..design import Design, Sized
 from .figures import Figures, Point, deck, read
 from .spice import Corner, SpiceError, run
 
-# relative current accuracy of every forced device, and node-voltage settling
+# Relative current accuracy of every forced device, which a last ngspice run
+# checks, and the Newton step at which the iteration stops.  The pull of one
+# node on another is left out of the slopes, so the iteration is only linear
+# near its end and stops at a step of 10 uV.
 CURRENT_TOLERANCE = 1e-4
-VOLTAGE_TOLERANCE = 1e-4
+VOLTAGE_TOLERANCE = 1e-5
 
 # Newton steps over ngspice runs, each step bounded so that a device far in
 # weak inversion climbs to its current instead of overshooting
@@ -209,12 +215,16 @@ def _guesses(design: Design, corner: Corner, b: float | None) -> dict[str, float
 
 def _solve(design: Design, corner: Corner, passive: Passives, state: str, load: float,
            replica_gate: float | None, amplifier_b: float | None) -> Operating:
-    """Newton steps over ngspice runs until every forced device carries its branch current."""
+    """Newton steps over ngspice runs until every forced device carries its branch current.
+
+    Each forced device sets one net (SETTERS), and its own slope in the run
+    is the Newton derivative of its current error; the others' pull on that
+    net is left out.
+    """
     vout = design.vout.to("V").magnitude
     divider = vout / (sum(design.divider_units) * passive.unit_ohms)
     nodes = _guesses(design, corner, amplifier_b)
     mp_current = divider + load
-    replica, x, leak = 0.0, 0.0, 0.0
     bias, back = passive.bias_current, passive.return_current
     setters = dict(SETTERS)
     if amplifier_b is not None:
@@ -223,8 +233,20 @@ def _solve(design: Design, corner: Corner, passive: Passives, state: str, load: 
     skipped = {"MS1", "MS2", "MS3"} | ({"MP", "MPR"} if amplifier_b is not None else set())
     evaluated = [d for d in design.devices if d.name not in skipped]
 
-    history = []
-    for step in range(1, STEPS + 1):
+    nets = [design[name].source if setter == "source" else design[name].gate for name, setter in setters.items()]
+    last = {"runs": 0}
+
+    def evaluate(voltages: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+        """Every forced device's relative current error at the set voltages and its slope, one ngspice run.
+
+        A slope is raised where the Newton step over it would pass STEP_LIMIT,
+        which bounds the step.
+        """
+        if last.get("at") is not None and np.array_equal(last["at"], voltages):
+            return last["errors"], last["slopes"]
+        for net, volts in zip(nets, voltages):
+            nodes[net] = float(volts)
+        nodes["FB"] = nodes["VREF"]
         nodes["NRB"] = back * design.bias_units * passive.unit_ohms
         gate = nodes["B"] if replica_gate is None else replica_gate
         points = [Point(d.name.lower(), d, nodes[d.gate], nodes[d.drain], nodes[d.source], nodes[d.bulk])
@@ -251,32 +273,34 @@ def _solve(design: Design, corner: Corner, passive: Passives, state: str, load: 
         names += ["o_replica", "o_rr", "o_vbn", "o_x", "o_leak", "o_ms1"]
         values = run(deck(f"wlreg sizing {corner.name} {state}", corner, lines, lets, names), names)
 
-        replica, x, leak = abs(values["o_replica"]), values["o_x"], abs(values["o_leak"])
-        nodes["RR"], nodes["X"] = values["o_rr"], x
-        currents = branch_currents(design, bias, replica, mp_current, back)
+        nodes["RR"], nodes["X"] = values["o_rr"], values["o_x"]
+        currents = branch_currents(design, bias, abs(values["o_replica"]), mp_current, back)
         currents["MS1"] = abs(values["o_ms1"])
         figures = {p.device.name: read(p, values) for p in points}
+        found = np.array([(currents[name] - figures[name].current) / currents[name] for name in setters])
+        slope = np.array([-_slope(design[name], setter, figures[name]) / currents[name]
+                          for name, setter in setters.items()])
+        bounded = np.where(slope < 0, -1.0, 1.0) * np.maximum(np.abs(slope), np.abs(found) / STEP_LIMIT)
+        last.update(at=np.array(voltages), errors=found, slopes=bounded, values=values, currents=currents,
+                    figures=figures, runs=last["runs"] + 1)
+        return found, bounded
 
-        # Newton step on every set terminal, bounded
-        worst = 0.0
-        moves = {}
-        for name, setter in setters.items():
-            device, found = design[name], figures[name]
-            error = currents[name] - found.current
-            worst = max(worst, abs(error) / currents[name])
-            slope = _slope(device, setter, found)
-            step_volts = max(-STEP_LIMIT, min(STEP_LIMIT, error / slope)) if slope else 0.0
-            net = device.source if setter == "source" else device.gate
-            moves[net] = step_volts
-        for net, step_volts in moves.items():
-            nodes[net] += step_volts
-        nodes["FB"] = nodes["VREF"]
-        history.append((worst, max(abs(v) for v in moves.values())))
-        if worst < CURRENT_TOLERANCE and history[-1][1] < VOLTAGE_TOLERANCE:
-            return Operating(corner, state, load, passive, currents, dict(nodes), figures, replica, x, leak, step)
+    def errors(voltages: np.ndarray) -> np.ndarray:
+        return evaluate(voltages)[0]
 
-    raise SpiceError(f"{corner.name} {state}: the operating point did not settle in {STEPS} steps "
-                     f"(current error {history[-1][0]:.2e}, last step {history[-1][1] * 1e3:.3f} mV)")
+    def slopes(voltages: np.ndarray) -> np.ndarray:
+        return evaluate(voltages)[1]
+
+    start = np.array([nodes[net] for net in nets])
+    found, converged, _ = newton(errors, start, fprime=slopes, tol=VOLTAGE_TOLERANCE, maxiter=STEPS,
+                                 full_output=True, disp=False)
+    worst = float(np.max(np.abs(errors(found))))
+    if not np.all(converged) or worst >= CURRENT_TOLERANCE:
+        raise SpiceError(f"{corner.name} {state}: the operating point did not settle in {STEPS} steps "
+                         f"(current error {worst:.2e})")
+    values = last["values"]
+    return Operating(corner, state, load, passive, last["currents"], dict(nodes), last["figures"],
+                     abs(values["o_replica"]), values["o_x"], abs(values["o_leak"]), last["runs"])
 
 
 def solve(design: Design, corner: Corner, load: float, passive: Passives | None = None) -> Operating:

@@ -7,10 +7,12 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from scipy.optimize import brentq
+
+from ..design import Design, quarter_m13, wlreg
 from ..netlist import spice_number
 from ..units import finite
 from .core import driver
-from .design import Design, quarter_m13, wlreg
 from .figures import Point, deck, read
 from .loop import Margin, Network, margin, network, node_b, node_c_pole
 from .offset import Offset, Parameters, kit_parameters, offset
@@ -35,6 +37,7 @@ VCN_COUPLING = 0.25
 # much, to this resolution.
 ALLOWANCE_HIGH = 1e-12
 ALLOWANCE_STEPS = 12
+ALLOWANCE_ITERATIONS = 60
 
 # the dropout row's point: VOUT 25 mV under 2.5 V, VIN 300 mV above it
 DROPOUT_VOUT = 2.475
@@ -228,11 +231,16 @@ def allowance(design: Design, op: Operating, fits: tuple, table: Drive, cload: f
         return 0.0
     if recovered(ALLOWANCE_HIGH) <= bound:
         return ALLOWANCE_HIGH
-    low, high = 0.0, ALLOWANCE_HIGH
-    for _ in range(ALLOWANCE_STEPS):
-        middle = (low + high) / 2
-        low, high = (middle, high) if recovered(middle) <= bound else (low, middle)
-    return low
+
+    # The recovery time jumps where a ring of VOUT stops leaving the band, so
+    # the root is a step; it is taken from the side that still meets the bound.
+    resolution = ALLOWANCE_HIGH / 2 ** ALLOWANCE_STEPS
+    root, result = brentq(lambda extra: recovered(extra) - bound, 0.0, ALLOWANCE_HIGH, xtol=resolution,
+                          maxiter=ALLOWANCE_ITERATIONS, full_output=True, disp=False)
+    if not result.converged:
+        raise PredictionError(f"{op.corner.name}: the allowance at node B did not converge in "
+                              f"{ALLOWANCE_ITERATIONS} iterations")
+    return max(0.0, root - resolution)
 
 
 def predict(design: Design | None = None, locked: tuple[Corner, ...] | None = None,

@@ -6,9 +6,13 @@ import math
 from dataclasses import dataclass
 from functools import cached_property
 
+import numpy as np
+from scipy.integrate import solve_ivp
+from scipy.optimize import brentq
+
+from ..design import Design, Sized
 from ..units import finite
-from .design import Design, Sized
-from .ekv import Ekv, FitError, fit, linear, samples, thermal
+from .ekv import Ekv, FitError, fit, samples, thermal
 from .loop import node_b, node_c_pole
 from .operating import Operating
 from .spice import Corner
@@ -20,18 +24,22 @@ WINDOW = 500e-9
 # the rest state may drift by no more than TOLERANCE over this time
 REST = 20e-9
 
-# Adaptive steps of the integration, bounded by count: a run that needs more
-# has a node that rings faster than the model can follow, and fails.
+# Adaptive steps of the integration, bounded by a count of evaluations: a
+# run that needs more has a node that rings faster than the model can
+# follow, and fails.  The relative tolerance is the least the integrator
+# takes, so the error is held in absolute terms.
 TOLERANCE = 20e-6
-SHORTEST = 1e-14
+RELATIVE = 1e-12
+FIRST = 1e-12
 LONGEST = 2e-9
-STEPS = 200_000
+EVALUATIONS = 600_000
 
 # the error of the top mirror's current is weighed at 1 V per mA
 WEIGHTS = (1.0, 1.0, 1.0, 1.0, 1.0, 1e3, 1.0)
 
-# bisection of the rest state
-BISECTIONS = 80
+# root finding of the rest state and the replica's drain, in volt
+ROOT_XTOL = 1e-15
+ROOT_ITERATIONS = 100
 
 
 class StepError(ValueError):
@@ -141,10 +149,10 @@ class Circuit:
         return tail / 2 * (1 + share), tail / 2 * (1 - share)
 
     def replica(self, b: float, vbn: float) -> float:
-        """MPR's current into RREP and the sink reference, its drain found by bisection."""
+        """MPR's current into RREP and the sink reference, its drain found by brentq."""
         def excess(drain: float) -> float:
             return self.share * self.mp.current(b, drain, self.vin, self.vin) - (drain - vbn) / self.rrep
-        drain = _bisect(excess, vbn, self.vin, what=f"{self.name}: the replica's drain")
+        drain = _root(excess, vbn, self.vin, what=f"{self.name}: the replica's drain")
         return (drain - vbn) / self.rrep
 
     def reference(self, vbn: float) -> float:
@@ -162,12 +170,12 @@ class Circuit:
         """Nodes A, B, OUT, Vcn and VBN and the top mirror's current before the step, with FB at VREF."""
         out = self.vref / self.beta
         need = out / self.divider + self.load
-        b = _bisect(lambda v: self.mp.current(v, out, self.vin, self.vin) - need, 0.0, self.vin,
+        b = _root(lambda v: self.mp.current(v, out, self.vin, self.vin) - need, 0.0, self.vin,
                     what=f"{self.name}: node B for MP's {need:.3g} A")
         fold = self.sink - self.tail / 2
-        a = _bisect(lambda v: self.m13.current(self.vcn, b, v, 0.0) - fold, 0.0, self.vcn,
+        a = _root(lambda v: self.m13.current(self.vcn, b, v, 0.0) - fold, 0.0, self.vcn,
                     what=f"{self.name}: node A for M13's {fold:.3g} A")
-        vbn = _bisect(lambda v: self.feed + self.replica(b, v) - self.reference(v), 0.0, self.vin - 0.05,
+        vbn = _root(lambda v: self.feed + self.replica(b, v) - self.reference(v), 0.0, self.vin - 0.05,
                       what=f"{self.name}: VBN of the sink reference")
         return [a, b, out, self.vcn, vbn, fold]
 
@@ -187,37 +195,38 @@ class Circuit:
                 (settled - mirror) / self.lag, line_current / self.word_line]
 
 
-def _bisect(function, low: float, high: float, what: str) -> float:
+def _root(function, low: float, high: float, what: str) -> float:
+    """The root of function between low and high, which must bracket it."""
     f_low, f_high = function(low), function(high)
     if (f_low > 0) == (f_high > 0):
         raise StepError(f"{what} has no solution between {low:g} and {high:g} V")
-    for _ in range(BISECTIONS):
-        middle = (low + high) / 2
-        if (function(middle) > 0) == (f_low > 0):
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
+    root, result = brentq(function, low, high, xtol=ROOT_XTOL, maxiter=ROOT_ITERATIONS, full_output=True,
+                          disp=False)
+    if not result.converged:
+        raise StepError(f"{what} did not converge in {ROOT_ITERATIONS} iterations ({result.flag})")
+    return root
 
 
 @dataclass(frozen=True)
 class _Matrix:
     """The inverse of the capacitance matrix of nodes A, B, OUT and Vcn."""
 
-    rows: tuple[tuple[float, ...], ...]
+    rows: np.ndarray
 
-    def solve(self, *currents: float) -> tuple[float, ...]:
-        return tuple(sum(r * c for r, c in zip(row, currents)) for row in self.rows)
+    def solve(self, *currents: float) -> list[float]:
+        return list(self.rows @ np.array(currents))
 
 
 def _capacitances(circuit: Circuit) -> _Matrix:
     c = circuit
-    matrix = [[c.cc + c.ca, 0.0, -c.cc, -c.gate_source],
-              [0.0, c.cb, -c.cgd, -c.gate_drain],
-              [-c.cc, -c.cgd, c.cout, 0.0],
-              [-c.gate_source, -c.gate_drain, 0.0, c.cvcn]]
-    columns = [linear(matrix, [1.0 if i == k else 0.0 for i in range(4)]) for k in range(4)]
-    return _Matrix(tuple(tuple(columns[k][i] for k in range(4)) for i in range(4)))
+    matrix = np.array([[c.cc + c.ca, 0.0, -c.cc, -c.gate_source],
+                       [0.0, c.cb, -c.cgd, -c.gate_drain],
+                       [-c.cc, -c.cgd, c.cout, 0.0],
+                       [-c.gate_source, -c.gate_drain, 0.0, c.cvcn]])
+    try:
+        return _Matrix(np.linalg.solve(matrix, np.eye(4)))
+    except np.linalg.LinAlgError as error:
+        raise StepError(f"{c.name}: the capacitance matrix cannot be inverted ({error})") from None
 
 
 # ------------------------------------------------------------------------------
@@ -239,12 +248,36 @@ class Recovery:
     steps: int
 
 
-def integrate(circuit: Circuit, window: float = WINDOW) -> tuple[list[float], list[list[float]]]:
+@dataclass(frozen=True)
+class Trace:
+    """Times and states of one step, the moments VOUT crossed the edge of the band, and the slopes' evaluations."""
+
+    times: np.ndarray
+    states: np.ndarray
+    crossings: np.ndarray
+    evaluations: int
+
+
+class _Counted:
+    """The step's slopes, counting their evaluations and failing past the bound."""
+
+    def __init__(self, circuit: Circuit, reference: float, bound: int):
+        self.circuit, self.reference, self.bound, self.calls = circuit, reference, bound, 0
+
+    def __call__(self, _: float, state: np.ndarray) -> list[float]:
+        self.calls += 1
+        if self.calls > self.bound:
+            raise StepError(f"{self.circuit.name}: the step needed more than {self.bound} evaluations")
+        return self.circuit.slopes(list(state), True, self.reference)
+
+
+def integrate(circuit: Circuit, window: float = WINDOW, evaluations: int = EVALUATIONS) -> Trace:
     """Times and states from the select edge at 0 s to the end of the window.
 
-    Bogacki-Shampine steps of order three with an error estimate of order
-    two, the error held to TOLERANCE volt on every node and to TOLERANCE
-    milliampere on the top mirror.
+    scipy's solve_ivp with RK23 (Bogacki-Shampine, order three), the error held to
+    TOLERANCE volt on every node and to TOLERANCE milliampere on the top
+    mirror.  An event marks every crossing of the band around the rest
+    VOUT.
     """
     state = circuit.rest() + [0.0]
     reference = circuit.reference(state[4])
@@ -252,43 +285,44 @@ def integrate(circuit: Circuit, window: float = WINDOW) -> tuple[list[float], li
     if max(abs(v) for v in drift[:5]) * REST > TOLERANCE:
         raise StepError(f"{circuit.name}: the rest state drifts by {max(abs(v) for v in drift[:5]):.3g} V/s")
 
-    times, states = [0.0], [state[:]]
-    t, h = 0.0, 1e-12
-    k1 = circuit.slopes(state, True, reference)
-    for _ in range(STEPS):
-        if t >= window:
-            return times, states
-        h = min(h, window - t)
-        k2 = circuit.slopes([x + 0.5 * h * k for x, k in zip(state, k1)], True, reference)
-        k3 = circuit.slopes([x + 0.75 * h * k for x, k in zip(state, k2)], True, reference)
-        new = [x + h * (2 * p + 3 * q + 4 * r) / 9 for x, p, q, r in zip(state, k1, k2, k3)]
-        k4 = circuit.slopes(new, True, reference)
-        error = max(abs(h * (-5 * p / 72 + q / 12 + r / 9 - s / 8)) * w
-                    for p, q, r, s, w in zip(k1, k2, k3, k4, WEIGHTS))
-        if error <= TOLERANCE or h <= SHORTEST:
-            t += h
-            state, k1 = new, k4
-            times.append(t)
-            states.append(state[:])
-        factor = 0.9 * (TOLERANCE / error) ** (1 / 3) if error > 0 else 4.0
-        h = min(LONGEST, max(SHORTEST, h * min(4.0, max(0.2, factor))))
-    raise StepError(f"{circuit.name}: the step did not reach {window * 1e9:g} ns in {STEPS} steps")
+    target = state[2]
+
+    def band(_: float, values: np.ndarray) -> float:
+        return (values[2] - target) ** 2 - BAND ** 2
+
+    slopes = _Counted(circuit, reference, evaluations)
+    run = solve_ivp(slopes, (0.0, window), state, method="RK23",
+                    atol=TOLERANCE / np.array(WEIGHTS), rtol=RELATIVE, first_step=FIRST, max_step=LONGEST,
+                    events=band)
+    if run.status != 0:
+        raise StepError(f"{circuit.name}: the step stopped at {run.t[-1] * 1e9:.3g} ns: {run.message}")
+    return Trace(run.t, run.y.T, run.t_events[0], slopes.calls)
 
 
 def figures(circuit: Circuit, window: float = WINDOW) -> Recovery:
-    times, states = integrate(circuit, window)
+    trace = integrate(circuit, window)
+    states = trace.states
     target = states[0][2]
-    outs = [s[2] for s in states]
-    low = min(range(len(outs)), key=lambda k: outs[k])
+    outs = states[:, 2]
+    low = int(np.argmin(outs))
     drop = target - outs[low]
-    overshoot = max(0.0, max(outs[low:]) - target)
-    settled = settle(times, outs, target, BAND, window)
+    overshoot = max(0.0, float(np.max(outs[low:])) - target)
+    settled = recovered(trace, target, window)
     total = circuit.cout - circuit.cc + circuit.word_line
     peak = max(circuit.mp.current(s[1], s[2], circuit.vin, circuit.vin) for s in states)
-    return Recovery(drop=drop, overshoot=overshoot, t_recover=settled, excess=total * overshoot,
-                    b_low=min(s[1] for s in states), vcn_low=min(s[3] for s in states) - circuit.vcn,
-                    vbn_high=max(s[4] for s in states) - states[0][4],
-                    mp_peak=peak, steps=len(times) - 1)
+    return Recovery(drop=float(drop), overshoot=overshoot, t_recover=settled, excess=total * overshoot,
+                    b_low=float(np.min(states[:, 1])), vcn_low=float(np.min(states[:, 3])) - circuit.vcn,
+                    vbn_high=float(np.max(states[:, 4]) - states[0][4]),
+                    mp_peak=peak, steps=len(trace.times) - 1)
+
+
+def recovered(trace: Trace, target: float, window: float) -> float:
+    """The last entry into the band, zero when VOUT never left it, the window when it ends outside."""
+    if abs(trace.states[-1][2] - target) >= BAND:
+        return window
+    if len(trace.crossings) == 0:
+        return 0.0
+    return float(trace.crossings[-1])
 
 
 def settle(times: list[float], values: list[float], target: float, band: float, window: float) -> float:

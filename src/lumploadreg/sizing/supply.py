@@ -6,9 +6,10 @@ import cmath
 import math
 from dataclasses import dataclass
 
+import numpy as np
+
+from ..design import Design
 from ..units import finite
-from .design import Design
-from .ekv import linear
 from .operating import Operating
 
 PSRR_HZ = 20e6
@@ -31,19 +32,6 @@ class Supply:
     def share(self) -> float:
         """The share of node B's capacitance that ties it to VIN."""
         return self.to_vin / (self.to_vin + self.to_ground + self.to_out)
-
-
-def _complex_solve(matrix: list[list[complex]], vector: list[complex]) -> list[complex]:
-    """A 3 x 3 complex system as a 6 x 6 real one."""
-    size = len(vector)
-    real = [[0.0] * (2 * size) for _ in range(2 * size)]
-    for i in range(size):
-        for j in range(size):
-            value = matrix[i][j]
-            real[i][j], real[i][j + size] = value.real, -value.imag
-            real[i + size][j], real[i + size][j + size] = value.imag, value.real
-    found = linear(real, [v.real for v in vector] + [v.imag for v in vector])
-    return [complex(found[k], found[k + size]) for k in range(size)]
 
 
 def supply(design: Design, operating: Operating, cload: float, hertz: float = PSRR_HZ) -> Supply:
@@ -77,7 +65,10 @@ def supply(design: Design, operating: Operating, cload: float, hertz: float = PS
         [-s * cc, mp.gm - s * gate_drain, mp.gds + gdiv + s * (cload + cc + gate_drain + mp.cjd)],
     ]
     vector = [0j, cascode + s * to_vin, mp.gm + mp.gds + s * mp.cjd]
-    _, _, out = _complex_solve(matrix, vector)
+    try:
+        _, _, out = np.linalg.solve(np.array(matrix, dtype=complex), np.array(vector, dtype=complex))
+    except np.linalg.LinAlgError as error:
+        raise ValueError(f"{op.corner.name} {op.state}: the supply network cannot be solved ({error})") from None
     if not cmath.isfinite(out):
         raise ValueError(f"{op.corner.name} {op.state}: VOUT over VIN is not finite")
-    return Supply(to_vin, to_ground, gate_drain, out)
+    return Supply(to_vin, to_ground, gate_drain, complex(out))

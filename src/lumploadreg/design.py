@@ -5,8 +5,8 @@
 from dataclasses import dataclass, field, replace
 from typing import Any
 
-from ..tech import DEVICES, Kit
-from ..units import FieldError, count, length, plain, quantity
+from .tech import DEVICES, Kit
+from .units import FieldError, count, length, plain, quantity
 
 
 @dataclass(frozen=True)
@@ -26,7 +26,7 @@ class Sized:
     kit: Kit | None = None
 
     def __post_init__(self):
-        from ..tech import kit as default_kit
+        from .tech import kit as default_kit
 
         owner = f"Sized {self.name}"
         if not plain(self.name):

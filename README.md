@@ -221,7 +221,8 @@ The packages that the generator imports are given in the table below.
 | Package  | Use |
 |----------|-----|
 | klayout  | GDS drawing with the kit's PCells, own layout checks |
-| numpy    | tables and waveforms of the block's runs and their measures |
+| numpy    | tables and waveforms of the block's runs, their measures and the sizing's small solves |
+| scipy    | the sizing's fits (least_squares), roots (brentq, newton) and step integration (solve_ivp) |
 | pint     | quantities with units in every primitive field |
 | pytest   | unit tests |
 
@@ -266,7 +267,7 @@ then print "dummy missing" or "ring open".
 ## 6 Sizing
 
 The package `lumploadreg.sizing` sizes wlreg from the specification. Its device
-table (`lumploadreg.sizing.design.wlreg()`) gives every device of the block with
+table (`lumploadreg.design.wlreg()`) gives every device of the block with
 its total width, length, fingers and four nets, and the resistor units and
 capacitors. The later cells and the regulator netlist are to be generated from
 it, so no size is typed twice. The cells of Section 1 take their devices from it
@@ -280,16 +281,21 @@ Every device figure comes from the kit's models at the device's own operating
 point, at each locked corner read from signoff/wlreg.limits.toml. The branch
 currents follow from the beta multiplier current through the mirror ratios, and
 each node voltage is set by the device that forces it. The node voltages are found
-by bounded Newton steps over ngspice runs in which every terminal of every device
-is driven, so no run can fail to converge. The beta multiplier is solved on a grid
+by scipy's Newton iteration over ngspice runs in which every terminal of every
+device is driven, so no run can fail to converge. Each device's slope is raised
+where needed so that no node moves by more than 0.15 V in one step, and the point
+is taken when every node current balances to 1e-4 of its branch. The beta multiplier is solved on a grid
 of forced currents with every device at its own drain voltage. Each ngspice run
 has its own folder and one thread, and the runs of the corners go side by side.
 
-The word-line step is integrated in the time domain by `recovery.py`: nodes A, B
+The word-line step is integrated in the time domain by `recovery.py` with scipy's
+solve_ivp (RK23, at most 600000 evaluations of the right-hand side): nodes A, B
 and OUT, Vcn with Cvcn and its diode stack, the sink reference fed by the replica,
 the top mirror behind the pole of node C, and the word line behind the driver's
 current from the kit's model. MP, M13 and the sink reference carry EKV currents
-(`ekv.py`) fitted to the kit's model at every corner and state. `supply.py` solves
+(`ekv.py`) fitted to the kit's model at every corner and state by scipy's
+least_squares from three starts, and a fit whose worst residual passes 0.25 of the
+largest current is refused. `supply.py` solves
 VOUT over VIN at 20 MHz on the closed loop of nodes A, B and OUT, and `offset.py`
 gives the random offset at three sigma from the kit's mismatch parameters, group by
 group. `core.py` writes the sized core as an ngspice netlist with ideal bias
@@ -341,6 +347,30 @@ with the core at tt, the offset against 40 mismatch seeds. At 1 mA the supply mo
 gives -25.4 dB at 20 MHz against -20.1 dB on the core (doc/sizing.rst), more than
 the 4 dB that the test allows, because it leaves out node C and the replica's path.
 That case stays in the test as a listed miss.
+tests/test_sizing_numerics.py compares every figure of the sizing at tt with the
+values that the sizing gave before its fits, roots and integration moved onto scipy
+(tests/cases/sizing/tt.json, written at commit e5348cc by make_tt.py beside it),
+each kind within a tolerance that its comment gives.
+
+The device table lies beneath both the cells and the sizing, so the cells never
+import the sizing. The layers of the package are given in the table below, each
+importing only from the layers above it in the table.
+
+| Layer | Modules |
+|-------|---------|
+| units and kit | `units`, `tech` |
+| drawing and reading | `plan`, `netlist`, `gdsread` |
+| own layout checks | `rules`, `structure`, `checks` |
+| primitives | `lumploadreg.primitives` |
+| device table | `design` |
+| cells | `cells`, `doc` |
+| block | `regulator` |
+| sizing | `lumploadreg.sizing` |
+| block measures | `measure`, `montecarlo`, `powerup` |
+| views command | `__main__` |
+
+tests/test_sizing_numerics.py holds that rule: no module outside the sizing but
+the block measures imports it.
 
 ## 7 Block and Benches
 
