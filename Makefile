@@ -11,7 +11,7 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all build layouts views sizing mc test unit checks signoff clean
+.PHONY: all build layouts views netlists sizing mc test unit checks signoff clean
 
 all: views signoff
 
@@ -46,6 +46,12 @@ views: layouts
 	$(PYTHON) -m lumploadreg.doc build/doc/primitives.rst
 	cp build/views/*.spice build/views/*.lef views/
 	cp build/doc/primitives.rst doc/
+
+# Committed SPICE views alone, from the device table and the Regulator, with no
+# GDS, LEF or sizing run.  Every netlist fault is built this way.
+netlists: $(VENV)/installed
+	$(PYTHON) -m lumploadreg --spice-only --views build/netlists
+	cp build/netlists/*.spice views/
 
 # committed doc/sizing.rst, the sizing study of the device table
 sizing: $(VENV)/installed

@@ -153,7 +153,10 @@ case enters sign-off as a row of its own, as given in the table below.
      - Own row startup_settled (startup.vout_end, 2.425 to 2.575 V at the window end). The
        startup bench prints a failing figure unless VOUT settles in the window, and a
        dead-bias case tests this.
-     - Not built yet, open in signoff/pending as wlreg:spec:startup_settled, built at step 5
+     - Built. startup prints vout_end at 20 us and t_settle_us, the window length when VOUT
+       ends outside the band, so no measure can fail. The planted fault dead_bias leaves VOUT
+       between 0 V and 2.71 V at the end of the window and fails startup_settled at every
+       corner and load, which sign-off counts as caught (signoff run at commit {C}).
    * - R2, no recovery test at 1 mA
      - At 1 mA MPR raises M11 to 88 to 140 uA, so node B sees 250 to 440 uS before M9
        follows. No bench shows this loop at 1 mA, and recovery there is not measured.
@@ -197,8 +200,9 @@ the wlreg architecture (Section 3.6) carries.
        corner
      - MPR (2.5/0.45 um) feeds the sink reference through 6 rppd units of about 59 kOhm, which
        limit its current, and doc/sizing.rst gives every branch with the replica fully on. Not
-       built yet: the startup and dc benches from a VIN ramp and the startup_settled row (build
-       step 5 part 2).
+       startup powers the whole netlist up from a VIN ramp at every locked corner, at no load
+       and 2.5 kOhm, and every run ends regulating, VOUT 2.4994 to 2.5003 V at 20 us (signoff
+       run at commit {C}).
    * - FS3
      - tt, 1 mA: VOUT at 2.75 V with the sinks scaled and 2.60 V with the tail scaled too, as
        node B tracks the MP gate voltage while node C stays one M10 gate voltage under VIN
@@ -215,8 +219,8 @@ the wlreg architecture (Section 3.6) carries.
      - The Vcp diode MC2 (3.2/2 um) is fed by one sink unit (MFP), so the cascode gate bias
        follows the load current. The check saturation covers every device at no load, 1 mA
        and the surge state, and by the model its thinnest margin is M9 at no load, about 28 mV
-       at ss_hot_lowvin. Not built yet: the vout row at 1 mA and startup at every corner (build
-       step 5 part 2).
+       at ss_hot_lowvin. The vout row at 1 mA and startup at every corner and both loads are
+       met on the schematic (CI runs at commits 6ca2816 and {C}).
    * - FS5
      - Vcn of M13 and M14 from a 1 uA diode stack alone follows node A through the M13 gate
        capacitance: no-load recovery 62 ns at ss_hot_lowvin, PSRR -30 dB at ff_cold_highvin
@@ -268,8 +272,9 @@ with the fixes that the wlreg architecture (Sections 3.6, 6.2, 6.4 and 8) carrie
        views from the device table and the cells without the sizing study, which refuses a
        design off its rows. tests/test_fault_views.py shows that the rebuilt view changes in
        rdiv alone, with 14 and 11 units, and sign-off caught the fault on spec:vout at 2.7275 V
-       (CI run at commit 6ca2816). Not built yet: the patches of m13_quarter, m13_quarter_pm,
-       cc_to_b and dead_bias, whose entries carry the same build line.
+       (CI run at commit 6ca2816). Every netlist fault is now built by ``make netlists``, which
+       writes the SPICE views alone. dead_bias is built and caught on startup_settled. Not
+       built yet: the patches of m13_quarter, m13_quarter_pm and cc_to_b.
    * - NR2
      - A plain operating point lands in the latched state of FS2: a dc mismatch sample at
        sf_hot_highvin and 1 mA reads about 3.6 V, and wlstep passes in that state
@@ -282,7 +287,8 @@ with the fixes that the wlreg architecture (Sections 3.6, 6.2, 6.4 and 8) carrie
        agreed with the sizing within 0.3 mV at every corner and load in a run of
        lumploadreg.powerup against the sizing's operating point on the view of commit d681479,
        which tests/test_regulator.py holds within 10 mV.
-       Not built yet: the loop, psrr, wlstep and startup benches.
+       startup runs the whole netlist from a VIN ramp at both loads (signoff run at commit {C}).
+       Not built yet: the loop, psrr and wlstep benches.
    * - NR3
      - The device probes of iq are gone in the extracted netlist, which voids iq at every
        corner, and at 1 mA and 20 pF the phase crosses -135 deg once, so the loop zero cannot
@@ -395,8 +401,10 @@ doc/sizing.rst, unless a cell says otherwise.
        MFP in triode at 1 mA. The second and third were study runs of the same core whose
        scripts are not committed. A tighter replica limit, a wider or shorter tail, a lower Vcn,
        a shorter pair alone and Cff without a resistor each left the peak over the row or broke
-       another figure in the same study. Open: startup_peak stays in signoff/pending, and the
-       change goes to the netlist step with the quiet row and the startup bench.
+       another figure in the same study. The startup bench on the whole netlist gives 2.647 to
+       2.666 V at no load and 2.579 to 2.606 V at 2.5 kOhm, 0.6 to 3.1 mV above the sized core
+       (signoff run at commit {C}). Open: startup_peak and startup_peak_load stay in
+       signoff/pending for the next part of build step 5.
 
 7 Cells
 =======
@@ -442,7 +450,8 @@ built by ``make views``, unless a cell says otherwise.
      - Minor
      - None needed for the rows. The start-up with MS2 at 4/4 um is run first on the regulator
        netlist, because the sized core has ideal bias currents.
-     - Open for build step 5 part 2: the startup bench with the beta multiplier and MS1 to MS3.
+     - startup brings the bias up through MS1 to MS3 at every locked corner and both loads
+       (signoff run at commit {C}), and dead_bias, with MS2 cut off NBP, leaves it dead.
    * - CL4
      - The tracks of pass_mp are 2 um of Metal2 for the 1 mA load and the divider current along
        66 um, but the current density limit of the kit's metals was not read here. The process

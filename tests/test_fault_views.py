@@ -14,12 +14,12 @@ ROOT = Path(__file__).resolve().parents[1]
 VENV = ROOT / ".venv"
 
 # what each netlist patch must change in views/wlreg.spice, and nothing else
-EXPECTED = {"r_unit_to_r1": {"rdiv"}}
+EXPECTED = {"r_unit_to_r1": {"rdiv"}, "dead_bias": {"startup_n", "wlreg"}}
 
 
 def netlist_faults() -> list[dict]:
     entries = tomllib.loads((ROOT / "signoff" / "wlreg.toml").read_text())["fault"]
-    return [entry for entry in entries if entry.get("build") == "make views"]
+    return [entry for entry in entries if entry.get("build") == "make netlists"]
 
 
 def subcircuits(text: str) -> dict[str, list[str]]:
@@ -43,7 +43,7 @@ def units(lines: list[str], device: str) -> int:
 
 @pytest.fixture(scope="module")
 def faulted(tmp_path_factory):
-    """views/wlreg.spice of a copy of the project for each patch, after make views."""
+    """views/wlreg.spice of a copy of the project for each patch, after make netlists."""
     views = {}
     for entry in netlist_faults():
         patch = ROOT / entry["patch"]
@@ -52,7 +52,7 @@ def faulted(tmp_path_factory):
         copy = tmp_path_factory.mktemp(entry["name"]) / "project"
         shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns(".git", ".venv", "build", "__pycache__"))
         subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
-        done = subprocess.run(["make", "-s", "-o", f"{VENV}/installed", f"VENV={VENV}", "views"], cwd=copy,
+        done = subprocess.run(["make", "-s", "-o", f"{VENV}/installed", f"VENV={VENV}", "netlists"], cwd=copy,
                               capture_output=True, text=True)
         assert done.returncode == 0, done.stderr[-2000:]
         views[entry["name"]] = (copy / "views" / "wlreg.spice").read_text()
@@ -77,3 +77,18 @@ def test_r_unit_to_r1_moves_one_unit_from_r2_to_r1(faulted):
     changed = subcircuits(faulted["r_unit_to_r1"])["rdiv"]
     assert (units(clean, "R1"), units(clean, "R2")) == (13, 12)
     assert (units(changed, "R1"), units(changed, "R2")) == (14, 11)
+
+
+def test_dead_bias_moves_the_injector_s_drain_alone(faulted):
+    """MS2's drain leaves NBP for X; startup_n loses the NBP port and the block's instance follows."""
+    clean, changed = (subcircuits(text) for text in ((ROOT / "views" / "wlreg.spice").read_text(),
+                                                     faulted["dead_bias"]))
+    assert [line for line in clean["startup_n"] if line.startswith("XMS2")] == [
+        "XMS2_1 NBP X VSS VSS sg13_hv_nmos w=4u l=4u ng=1"]
+    assert [line for line in changed["startup_n"] if line.startswith("XMS2")] == [
+        "XMS2_1 X X VSS VSS sg13_hv_nmos w=4u l=4u ng=1"]
+    assert [line for line in clean["startup_n"] if not line.startswith("XMS2")] == [
+        line for line in changed["startup_n"] if not line.startswith("XMS2")]
+    assert [line for line in clean["wlreg"] if line not in changed["wlreg"]] == [
+        "Xstartup_n X NBP NBN VSS startup_n"]
+    assert [line for line in changed["wlreg"] if line not in clean["wlreg"]] == ["Xstartup_n X NBN VSS startup_n"]

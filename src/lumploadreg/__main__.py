@@ -19,6 +19,7 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="lumploadreg", description="write the views of the wlreg cells")
     parser.add_argument("--gds", type=Path, default=Path("build/gds"))
     parser.add_argument("--views", type=Path, default=Path("build/views"))
+    parser.add_argument("--spice-only", action="store_true", help="write the SPICE views alone, no GDS or LEF")
     parser.add_argument("cells", nargs="*", default=list(CELLS) + list(SIZES) + list(BLOCKS))
     args = parser.parse_args(argv)
 
@@ -33,7 +34,7 @@ def main(argv: list[str] | None = None) -> int:
             primitive = makers[name]()
 
             # the block has a netlist and no layout yet
-            if name in BLOCKS:
+            if name in BLOCKS or args.spice_only:
                 (args.views / f"{name}.spice").write_text(HEADER.format(name=name) + primitive.spice())
                 print(f"lumploadreg: wrote {name}")
                 continue

@@ -66,9 +66,7 @@ def lines_for(deck: Path, names: list[str]) -> tuple[str, list[str]]:
         if name not in makers:
             raise SpiceError(f"{deck}: no measure or let line makes {name}")
         wanted.add(name)
-        if makers[name].lower().startswith("let"):
-            used = re.findall(r"[A-Za-z_]\w*", makers[name].split("=", 1)[1])
-            queue += [word.lower() for word in used if word.lower() in makers]
+        queue += [word for word in _used(makers[name]) if word in makers]
     printed = [line for line in lines if line.lower().startswith("print")
                and set(line.lower().split()[1:]) & {name.lower() for name in names}]
     for name in names:
@@ -78,34 +76,48 @@ def lines_for(deck: Path, names: list[str]) -> tuple[str, list[str]]:
     return trans[0], picked
 
 
-def waveform(path: Path) -> tuple[np.ndarray, np.ndarray]:
-    """Two columns, time in seconds and volts, rising in time, every value finite."""
+def _used(line: str) -> list[str]:
+    """The words that a let or meas line reads, its own name left out."""
+    found = re.match(r"^\s*meas\s+\w+\s+\w+\s+(.*)$", line, re.I)
+    rest = found.group(1) if found else line.split("=", 1)[1] if "=" in line else ""
+    rest = re.sub(r"\b[vi]\([^)]*\)", " ", rest, flags=re.I)
+    return [word.lower() for word in re.findall(r"[A-Za-z_]\w*", rest)]
+
+
+def waveform(path: Path, nodes: int = 1) -> tuple[np.ndarray, np.ndarray]:
+    """Time in seconds and one column of volts for each node, rising in time, every value finite."""
     try:
         values = np.loadtxt(path, comments="#", ndmin=2)
     except (OSError, ValueError) as error:
         raise SpiceError(f"{path}: the waveform cannot be read ({error})") from None
-    if values.shape[1] != 2 or len(values) < 2:
-        raise SpiceError(f"{path}: needs rows of time and volts, got {values.shape[1]} columns and {len(values)} rows")
-    times, volts = values[:, 0], values[:, 1]
+    if values.shape[1] != nodes + 1 or len(values) < 2:
+        raise SpiceError(f"{path}: needs rows of time and {nodes} node voltages, got {values.shape[1]} columns "
+                         f"and {len(values)} rows")
+    times, volts = values[:, 0], values[:, 1:]
     if not (np.all(np.isfinite(values)) and np.all(np.diff(times) > 0)):
         raise SpiceError(f"{path}: a value is not finite or the time does not rise")
-    return times, volts
+    return times, volts if nodes > 1 else volts[:, 0]
 
 
-def on_waveform(deck: Path, node: str, names: list[str], path: Path) -> dict[str, float]:
-    """The figures names of deck, measured on node driven by the waveform of path.
+def on_waveform(deck: Path, nodes: str | tuple[str, ...], names: list[str], path: Path) -> dict[str, float]:
+    """The figures names of deck, measured on nodes driven by the waveforms of path.
 
+    The file holds time and one column for each node, in the order given.
     The waveform must span the deck's transient run, because a source that
     ends early would hold its last value and read as a steady line.
     """
+    nodes = (nodes,) if isinstance(nodes, str) else tuple(nodes)
     tran, picked = lines_for(deck, names)
     stop = _seconds(TRAN.match(tran).group(2))
-    times, volts = waveform(path)
+    times, volts = waveform(path, len(nodes))
     if times[0] > 0 or times[-1] < stop * (1 - 1e-9):
         raise SpiceError(f"{path}: the waveform spans {times[0]:g} to {times[-1]:g} s, the run 0 to {stop:g} s")
-    points = " ".join(f"{t:.12g} {v:.12g}" for t, v in zip(times, volts))
-    text = "\n".join([f"measure of {Path(deck).name} on {Path(path).name}",
-                      f"VWAVE {node} 0 PWL({points})", f"RWAVE {node} 0 1meg",
+    volts = volts.reshape(len(times), len(nodes))
+    sources = []
+    for k, node in enumerate(nodes):
+        points = " ".join(f"{t:.12g} {v:.12g}" for t, v in zip(times, volts[:, k]))
+        sources += [f"VWAVE{k} {node} 0 PWL({points})", f"RWAVE{k} {node} 0 1meg"]
+    text = "\n".join([f"measure of {Path(deck).name} on {Path(path).name}", *sources,
                       ".control", "set num_threads=1", tran, *picked, ".endc", ".end", ""])
     return run(text, names)
 

@@ -10,11 +10,13 @@ of 1.2 V, and holds VOUT at 2.5 V on 50 pF while a 2 pF word line is selected.
 
 The generator, the sizing of the block (Section 6), every cell of its devices and
 the schematic netlist of the whole block (views/wlreg.spice, Section 7) exist. The
-dc and iq benches run on that netlist, and the rows vout, vout_mismatch, iq and
-quiet are met on the schematic at every locked corner (sign-off in CI at commit
-dce3be2). The other benches, the
-layout of the whole block and every other row, cell and fault of the specification
-are open and listed in signoff/pending, with their reasons.
+dc, iq, dropout, linestep and startup benches run on that netlist. The rows vout,
+vout_mismatch, iq and quiet are met on the schematic at every locked corner
+(sign-off in CI at commit dce3be2), and so are dropout, line_step, line_step_load
+and startup_settled (CI run at commit {C}). startup_peak and startup_peak_load are
+missed at every corner by the start-up windup of design review SZ1. The other
+benches, the layout of the whole block and every other row, cell and fault of the
+specification are open and listed in signoff/pending, with their reasons.
 
 The cells of wlreg are given in the table below. Each transistor cell is one row of
 a unit device of the sizing, one unit for each finger, with a dummy at each end and
@@ -131,7 +133,9 @@ on those views before sign-off.
 `make views` writes the GDS of every cell into build/gds and the SPICE and LEF
 views into build/views, then copies the SPICE and LEF views and doc/primitives.rst
 into views/ and doc/, where they are committed. It reads the device table and the
-cells alone and takes a few seconds. `make sizing` runs the sizing study
+cells alone and takes a few seconds. `make netlists` writes the SPICE views alone
+into build/netlists and copies them into views/, with no GDS, LEF or sizing run, and
+is the build of every netlist fault. `make sizing` runs the sizing study
 (Section 6) and writes doc/sizing.rst, and `make build` does both into build/. The
 sign-off configuration declares the views and both documents as rebuilt, so
 sign-off fails when a committed one differs from the one just built. GDS files are
@@ -391,14 +395,49 @@ cvcn. The ideal-bias core of the sizing stays a sizing check.
 The benches are plain ngspice decks under benches/, wired in signoff/wlreg.toml,
 and are given in the table below. The adaptive bias has a latched state that an
 operating point can find, so each deck ramps VIN from 0 V to the corner's supply in
-10 us and reads the block at the end of the run. The load of dc is applied from
-12 to 13 us, once VIN has settled, because a current sink on an unpowered output
-drives it below ground.
+10 us, and the block is read or stimulated only after that. A current load is
+applied from 12 to 13 us, once VIN has settled, because a current sink on an
+unpowered output drives it below ground. linestep and dropout then move VIN to the
+level their row names (2.9 V and 3.3 V) by 12 us, the same at every corner.
 
 | Bench | Prints | Rows |
 |-------|--------|------|
 | benches/dc.sp | vout and vb (node B) at 20 us, vout_pp_mv over 18 to 20 us with no stimulus | vout, vout_mismatch, quiet, at no load and 1 mA |
 | benches/iq.sp | iq_ua, the mean VIN current over 15 to 16 us, no external load | iq |
+| benches/dropout.sp | dropout_mv, VIN minus VOUT at the first sample at which VOUT lies 25 mV under its value at 20 us, while VIN falls from 3.3 V at 20 us to 2.2 V at 75 us, 1 mA load | dropout |
+| benches/linestep.sp | dev_mv, the largest excursion of VOUT over 20 to 30 us from its value at 20 us, VIN stepped from 2.9 to 3.6 V at 20 us and back at 25 us with 1 us edges | line_step at no load, line_step_load at 1 mA |
+| benches/startup.sp | vout_peak, vout_end at 20 us and t_settle_us, VIN ramped from 0 V to the corner's supply in 10 us with VREF at 1.2 V x VIN / 1.5 V up to 1.2 V | startup_peak at no load, startup_peak_load at 2.5 kOhm, startup_settled at both |
+
+No measure of these decks can fail and void its run. A figure that has no answer
+is printed as a failing value instead. dropout prints the span of its sweep, 1100
+mV, when VOUT never falls by 25 mV or lies outside 2.425 to 2.575 V at 3.3 V.
+linestep takes the excursion from 2.5 V when VOUT lies outside that band before the
+first step, so a block that is not regulating fails. t_settle_us is the last sample
+of startup outside the startup_settled band, and so the window length of 20 us when
+VOUT ends outside it. startup carries its load as a conductance of iload / 2.5 V
+from the start, 2.5 kOhm at 1 mA and none at no load, and it runs the whole netlist,
+so the beta multiplier and the start-up branch must bring up the bias.
+
+The figures of a signoff run of these benches on the schematic (`signoff run
+signoff/wlreg.toml --only spec,faults` at commit {C}) are given in the table below,
+at no load and at 1 mA (2.5 kOhm for startup).
+
+| Corner | Dropout (mV) | Line step (mV) | Start-up peak (V) | VOUT at 20 us (V) | t_settle (us) |
+|--------|--------------|----------------|-------------------|-------------------|---------------|
+| tt | 123.8 | 10.85 / 4.74 | 2.654 / 2.594 | 2.5001 / 2.4999 | 8.53 / 8.39 |
+| ss_hot_lowvin | 191.6 | 13.39 / 6.50 | 2.657 / 2.579 | 2.5001 / 2.4994 | 9.77 / 9.70 |
+| ff_cold_highvin | 82.5 | 8.86 / 4.54 | 2.654 / 2.606 | 2.5001 / 2.5000 | 7.78 / 7.61 |
+| fs_cold_lowvin | 103.0 | 10.08 / 4.48 | 2.647 / 2.596 | 2.5000 / 2.5000 | 10.38 / 9.49 |
+| sf_hot_highvin | 158.6 | 11.90 / 5.79 | 2.666 / 2.591 | 2.5003 / 2.4995 | 7.98 / 7.78 |
+
+Every start-up run ends in the regulating state, with VOUT inside the vout row. The
+peaks lie 0.6 to 3.1 mV above the sized core's (doc/sizing.rst,
+Section 10), so startup_peak and startup_peak_load stay open with the windup of
+design review SZ1. The line step at no load is 1.2 to 1.5 times the sized core's,
+whose bias currents are ideal and do not follow VIN; the cause was not studied
+further. At tt the dropout of 123.8 mV lies 22 % under the 157.8 mV that follows from
+the sizing's 1.92 mA through MP at 300 mV scaled linearly to the 1.01 mA of load and
+divider, which tests/test_bench_measures.py holds within 35 %.
 
 In CI the row vout_mismatch runs 40 samples at every locked corner and both loads,
 each powering up from the ramp. doc/monte_carlo.rst gives the run of 300 samples,
@@ -412,11 +451,17 @@ the bench declares them as_printed. In dc the peak-to-peak is measured before th
 measure named vout, because ngspice then reads v(vout) as that measure and not as
 the node.
 
-`lumploadreg.measure` runs a bench's own measure lines, taken from its deck, on a
-waveform from a file, and tests/test_measure.py runs the quiet measure on the
-cases of tests/cases/dc (written by make_quiet.py): a ripple of 0.498 and 0.502 mV,
-a ripple only at the start of the window, a steady line, and a garbled, a short
-and a missing waveform, which fail.
+`lumploadreg.measure` runs a bench's own measure lines, taken from its deck, on
+waveforms from a file, one column for each node it drives, and tests/test_measure.py
+runs the quiet measure on the cases of tests/cases/dc (written by make_quiet.py): a
+ripple of 0.498 and 0.502 mV, a ripple only at the start of the window, a steady
+line, and a garbled, a short and a missing waveform, which fail.
+tests/test_bench_measures.py does the same for startup, linestep and dropout on the
+cases of tests/cases/startup, linestep and dropout, each written by the script
+beside it: a peak, an end value, an excursion and a headroom just inside and just
+outside each row, the larger excursion in both orders, a first fall that comes
+before a wider headroom, a dead block, a VOUT that never settles or never falls,
+and a garbled, a short and a missing waveform, which fail.
 
 `lumploadreg.powerup` reads views/wlreg.spice at the end of the same ramp, every
 node and the current of every device summed over its units, and
@@ -431,7 +476,19 @@ currents of every branch whose source is VIN added up to the VIN current within
 0.002 %.
 
 The planted fault r_unit_to_r1 moves one divider unit from R2 to R1 in the design
-(tests/faults/r_unit_to_r1.patch), rebuilt by `make views`. tests/test_fault_views.py
-applies it to a copy and shows that views/wlreg.spice changes in rdiv alone, with 14
-and 11 units. VOUT then rises to 1.2 V x 25/11 = 2.727 V, and sign-off must see the
-row vout fail.
+(tests/faults/r_unit_to_r1.patch). tests/test_fault_views.py applies it to a copy
+and shows that views/wlreg.spice changes in rdiv alone, with 14 and 11 units. VOUT
+then rises to 1.2 V x 25/11 = 2.727 V, and sign-off must see the row vout fail. The
+planted fault dead_bias moves the drain of the start-up injector MS2 from NBP to its
+own gate X in the design (tests/faults/dead_bias.patch), so the beta multiplier has
+no start-up branch while every device stays. The same test shows that only the MS2
+line of startup_n and the startup_n instance of the block change. VOUT then stays
+between 0 V and 2.71 V at the end of the window, depending on the corner's leakage,
+and sign-off must see the row startup_settled fail. Both faults are built by `make
+netlists`, which took 1.1 s on one core against 2.6 s for `make views` in a copy of
+the project at commit {C}.
+
+Every part of the block that is not built yet has an own row in signoff/pending
+under the check name own, with its build step: the layouts of wlreg and
+wlreg_probe, their extraction, the xschem symbol, the Verilog-A model and the
+datasheet. A row goes when its part is built.
