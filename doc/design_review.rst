@@ -156,7 +156,7 @@ case enters sign-off as a row of its own, as given in the table below.
      - Built. startup prints vout_end at 20 us and t_settle_us, the window length when VOUT
        ends outside the band, so no measure can fail. The planted fault dead_bias leaves VOUT
        between 0 V and 2.71 V at the end of the window and fails startup_settled at every
-       corner and load, which sign-off counts as caught (signoff run at commit {C}).
+       corner and load, which sign-off counts as caught (signoff run at commit f10216d).
    * - R2, no recovery test at 1 mA
      - At 1 mA MPR raises M11 to 88 to 140 uA, so node B sees 250 to 440 uS before M9
        follows. No bench shows this loop at 1 mA, and recovery there is not measured.
@@ -202,7 +202,7 @@ the wlreg architecture (Section 3.6) carries.
        limit its current, and doc/sizing.rst gives every branch with the replica fully on. Not
        startup powers the whole netlist up from a VIN ramp at every locked corner, at no load
        and 2.5 kOhm, and every run ends regulating, VOUT 2.4994 to 2.5003 V at 20 us (signoff
-       run at commit {C}).
+       run at commit f10216d).
    * - FS3
      - tt, 1 mA: VOUT at 2.75 V with the sinks scaled and 2.60 V with the tail scaled too, as
        node B tracks the MP gate voltage while node C stays one M10 gate voltage under VIN
@@ -220,7 +220,7 @@ the wlreg architecture (Section 3.6) carries.
        follows the load current. The check saturation covers every device at no load, 1 mA
        and the surge state, and by the model its thinnest margin is M9 at no load, about 28 mV
        at ss_hot_lowvin. The vout row at 1 mA and startup at every corner and both loads are
-       met on the schematic (CI runs at commits 6ca2816 and {C}).
+       met on the schematic (CI run at commit 6ca2816 and signoff run at commit f10216d).
    * - FS5
      - Vcn of M13 and M14 from a 1 uA diode stack alone follows node A through the M13 gate
        capacitance: no-load recovery 62 ns at ss_hot_lowvin, PSRR -30 dB at ff_cold_highvin
@@ -287,7 +287,7 @@ with the fixes that the wlreg architecture (Sections 3.6, 6.2, 6.4 and 8) carrie
        agreed with the sizing within 0.3 mV at every corner and load in a run of
        lumploadreg.powerup against the sizing's operating point on the view of commit d681479,
        which tests/test_regulator.py holds within 10 mV.
-       startup runs the whole netlist from a VIN ramp at both loads (signoff run at commit {C}).
+       startup runs the whole netlist from a VIN ramp at both loads (signoff run at commit f10216d).
        Not built yet: the loop, psrr and wlstep benches.
    * - NR3
      - The device probes of iq are gone in the extracted netlist, which voids iq at every
@@ -403,7 +403,7 @@ doc/sizing.rst, unless a cell says otherwise.
        a shorter pair alone and Cff without a resistor each left the peak over the row or broke
        another figure in the same study. The startup bench on the whole netlist gives 2.647 to
        2.666 V at no load and 2.579 to 2.606 V at 2.5 kOhm, 0.6 to 3.1 mV above the sized core
-       (signoff run at commit {C}). Open: startup_peak and startup_peak_load stay in
+       (signoff run at commit f10216d). Open: startup_peak and startup_peak_load stay in
        signoff/pending for the next part of build step 5.
 
 7 Cells
@@ -451,7 +451,7 @@ built by ``make views``, unless a cell says otherwise.
      - None needed for the rows. The start-up with MS2 at 4/4 um is run first on the regulator
        netlist, because the sized core has ideal bias currents.
      - startup brings the bias up through MS1 to MS3 at every locked corner and both loads
-       (signoff run at commit {C}), and dead_bias, with MS2 cut off NBP, leaves it dead.
+       (signoff run at commit f10216d), and dead_bias, with MS2 cut off NBP, leaves it dead.
    * - CL4
      - The tracks of pass_mp are 2 um of Metal2 for the 1 mA load and the divider current along
        66 um, but the current density limit of the kit's metals was not read here. The process

@@ -13,7 +13,7 @@ the schematic netlist of the whole block (views/wlreg.spice, Section 7) exist. T
 dc, iq, dropout, linestep and startup benches run on that netlist. The rows vout,
 vout_mismatch, iq and quiet are met on the schematic at every locked corner
 (sign-off in CI at commit dce3be2), and so are dropout, line_step, line_step_load
-and startup_settled (CI run at commit {C}). startup_peak and startup_peak_load are
+and startup_settled (signoff run at commit f10216d). startup_peak and startup_peak_load are
 missed at every corner by the start-up windup of design review SZ1. The other
 benches, the layout of the whole block and every other row, cell and fault of the
 specification are open and listed in signoff/pending, with their reasons.
@@ -419,7 +419,7 @@ from the start, 2.5 kOhm at 1 mA and none at no load, and it runs the whole netl
 so the beta multiplier and the start-up branch must bring up the bias.
 
 The figures of a signoff run of these benches on the schematic (`signoff run
-signoff/wlreg.toml --only spec,faults` at commit {C}) are given in the table below,
+signoff/wlreg.toml --only spec,faults` at commit f10216d) are given in the table below,
 at no load and at 1 mA (2.5 kOhm for startup).
 
 | Corner | Dropout (mV) | Line step (mV) | Start-up peak (V) | VOUT at 20 us (V) | t_settle (us) |
@@ -486,9 +486,12 @@ line of startup_n and the startup_n instance of the block change. VOUT then stay
 between 0 V and 2.71 V at the end of the window, depending on the corner's leakage,
 and sign-off must see the row startup_settled fail. Both faults are built by `make
 netlists`, which took 1.1 s on one core against 2.6 s for `make views` in a copy of
-the project at commit {C}.
+the project at commit f10216d.
 
-Every part of the block that is not built yet has an own row in signoff/pending
-under the check name own, with its build step: the layouts of wlreg and
-wlreg_probe, their extraction, the xschem symbol, the Verilog-A model and the
-datasheet. A row goes when its part is built.
+The parts of the block that are not built yet are held in signoff/pending where a
+check of sign-off covers them. Every row of the specification on wlreg names the
+missing layout and extraction of wlreg (build step 6) in its reason, and the drc,
+lvs, lef and pex rows of wlreg_probe name its missing layout. The xschem symbol,
+the Verilog-A model and the datasheet (build step 7) have no row, because no check
+of sign-off reads them and sign-off refuses a pending row that names no check of
+the configuration (a run with the row wlreg:own:layout_wlreg ended in SIGNOFF ERROR, "must name one check of this configuration").
