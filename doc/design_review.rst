@@ -389,22 +389,27 @@ doc/sizing.rst, unless a cell says otherwise.
        its target VOUT drags node A down with node B, and once VOUT passes 2.5 V node A and Cc
        must be charged back before M13 saturates, so node B rises too late and VOUT follows VIN.
      - Serious
-     - Proposed, not taken into the sized design: Cff of 12 cmim units of the ccomp unit in
-       series with 26 rppd units from SENSE to FB, which brings the worst peak to 2.509 V. It
-       leaves VOUT settling by 1.8 to 2.0 mV over the last 2 us of the ramp at tt, against the
-       0.5 mV of the own row quiet, and lowers the loop's phase margin at tt by up to 6.0 deg.
-     - Three attempts were run. Cff with Rff as above (doc/sizing.rst, Section 10). A soft start
-       of VREF through 58 rppd units and 8 cmim units to M1's gate brought the peak to 2.499 V
-       at every corner, but made slower ramps worse (2.598 V for a 40 us ramp) and the line step
-       at 1 mA about three times larger. M1 and M2 at 32/0.5 um with one replica unit brought it
-       to 2.568 V, with the phase margin at tt, no load and 80 pF at 46.1 deg and M11, M12 and
-       MFP in triode at 1 mA. The second and third were study runs of the same core whose
-       scripts are not committed. A tighter replica limit, a wider or shorter tail, a lower Vcn,
-       a shorter pair alone and Cff without a resistor each left the peak over the row or broke
-       another figure in the same study. The startup bench on the whole netlist gives 2.647 to
-       2.666 V at no load and 2.579 to 2.606 V at 2.5 kOhm, 0.6 to 3.1 mV above the sized core
-       (signoff run at commit f10216d). Open: startup_peak and startup_peak_load stay in
-       signoff/pending for the next part of build step 5.
+     - Taken: MA1 and MA2, 1/1 um copies of M13 from VIN on nodes A and A2 (gate Vcn), and Cff
+       of four ccomp units from SENSE to NFF, joined to FB by the antiparallel 1/1 um diodes MD1
+       and MD2 (cells floor_ff and cff). On the whole netlist the peak is 2.536 to 2.564 V at no
+       load and at most 2.4995 V with 2.5 kOhm, VOUT ends 0.3 to 3.8 mV low at 20 us while MD1
+       still discharges Cff, quiet reads at most 0.378 mV, and the dropout rose by 22 to 35 mV
+       (signoff run at the start-up windup commit).
+     - Attempts on the whole netlist (study runs of the startup bench with devices added to
+       views/wlreg.spice, scripts not committed): the floors alone gave 2.586 to 2.618 V at no
+       load and 2.518 to 2.532 V with 2.5 kOhm; with Cff of seven units 2.503 to 2.530 V, but
+       quiet read 0.844 mV at ss_hot_lowvin and 1 mA against 0.5 mV; with five units the last
+       2 us of the startup window moved by 0.60 mV at ss_hot_lowvin and 1 mA; four units were
+       taken. On the sized core the change moved the recovery at ss_hot_lowvin by 0.25 ns, the
+       phase margin at sf_hot_highvin, 1 mA and 20 pF by 0.07 deg and the PSRR at
+       ff_cold_highvin by 0.04 dB (tests/test_windup.py), and at tt the phase margin by at most
+       0.1 deg at CL 20 to 80 pF (doc/sizing.rst, Section 10). Earlier attempts on the sized
+       core: Cff of 12 ccomp units with 26 rppd units across R1 (2.509 V, but 1.8 to 2.0 mV of
+       settling and up to 6.0 deg less phase margin, doc/sizing.rst, Section 10), a soft start
+       of VREF (2.499 V, but 2.598 V for a 40 us ramp and three times the line step at 1 mA) and
+       M1 and M2 at 32/0.5 um (2.568 V, 46.1 deg at no load and 80 pF), the last two study runs
+       whose scripts are not committed. Not run yet: the 40 us and 400 us ramps and the VIN dip
+       into dropout on the chosen change.
 
 7 Cells
 =======

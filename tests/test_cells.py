@@ -29,6 +29,7 @@ HOLDERS = {
     "bias_p": ("MB3", "MB4", "MFN", "MFC"),
     "startup_n": ("MS3", "MS2"),
     "startup_p": ("MS1",),
+    "floor_ff": ("MA1", "MA2", "MD1", "MD2"),
     "stack_vcn": ("MC1", "MC1B"),
     "stack_vcp": ("MC2",),
 }

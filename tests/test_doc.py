@@ -46,6 +46,13 @@ def measured_name(primitive, name: str) -> str:
     return "-".join(sorted((resistor.start, resistor.end)))
 
 
+def units_of(primitive, name: str) -> int:
+    """The unit count of a device, the weight of its centroid."""
+    if isinstance(primitive, DeviceRow):
+        return next(branch.units for branch in primitive.branches if branch.name == name)
+    return 1
+
+
 # every cell whose table row prints centroids
 MEASURED = [name for name, maker in {**CELLS, **SIZES}.items()
             if isinstance(maker(), (DeviceRow, DiffPair, ResistorArray))]
@@ -92,12 +99,20 @@ def test_printed_centroids_match_gds(built, sg13g2, written, name):
         names = [resistor.name for resistor in primitive.resistors]
     assert sorted(name for name, _, _ in printed) == sorted(names)
 
+    # devices on one drain net (the floors of floor_ff on VIN) are measured
+    # together, at the centroid of all their units
     measured = centroids(built / "gds" / f"{primitive.name}.gds", sg13g2)
-    assert len(measured) == len(names)
+    groups: dict[str, list[tuple[float, float, float]]] = {}
     for name, x, y in printed:
-        actual = measured[measured_name(primitive, name)]
-        assert abs(float(x) * 1000 - actual[0]) <= sg13g2.grid_nm, (name, x, actual)
-        assert abs(float(y) * 1000 - actual[1]) <= sg13g2.grid_nm, (name, y, actual)
+        groups.setdefault(measured_name(primitive, name), []).append((units_of(primitive, name), float(x), float(y)))
+    assert sorted(measured) == sorted(groups)
+    for net, members in groups.items():
+        total = sum(weight for weight, _, _ in members)
+        x = sum(weight * x for weight, x, _ in members) / total
+        y = sum(weight * y for weight, _, y in members) / total
+        actual = measured[net]
+        assert abs(x * 1000 - actual[0]) <= sg13g2.grid_nm, (net, x, actual)
+        assert abs(y * 1000 - actual[1]) <= sg13g2.grid_nm, (net, y, actual)
 
 
 # ------------------------------------------------------------------------------

@@ -88,7 +88,8 @@ def _line(deviation):
 def _comparison(vout=2.5, state="regulating", peak=2.5, end=2.5, deviation=5.0):
     return Comparison(ramps={("tt", 0.0): _ramp(vout, state)}, startups={("tt", None): _startup(peak, end)},
                       linesteps={("tt", 0.0): _line(deviation)}, probes={}, steps={}, small_tau=1e-7,
-                      small_hand=1e-7, supplies={}, samples={0.0: (2.49, 2.5, 2.51)}, proposal_startups={},
+                      small_hand=1e-7, supplies={}, samples={0.0: (2.49, 2.5, 2.51)}, bare_startups={},
+                      bare_probes={}, proposal_startups={},
                       proposal_ramps={}, proposal_probes={}, width_probes={})
 
 

@@ -10,7 +10,7 @@ import pytest
 
 from lumploadreg.netlist import devices, range_problems
 from lumploadreg.sizing import core
-from lumploadreg.design import Design, wlreg
+from lumploadreg.design import Design, wlreg, without_windup
 from lumploadreg.sizing.operating import Passives, passives, solve
 from lumploadreg.sizing.spice import Corner, SpiceError, corners, run
 from lumploadreg.units import FieldError
@@ -78,8 +78,12 @@ def test_netlist_bias_currents_divider_replica_and_capacitors(tt):
     def starting(netlist, prefix):
         return [line for line in netlist.splitlines() if line.startswith(prefix)]
 
-    assert not starting(text, "XCFF") and not starting(text, "XRFF")
-    proposal = core.netlist(replace(design, feedforward=(3, 2)), tt, PASSIVES)
+    # Cff of the windup change to NFF, and no resistor; none without the change
+    assert starting(text, "XCFF") == ["XCFF NFF SENSE cff"] and not starting(text, "XRFF")
+    assert ".subckt cff NFF SENSE" in text
+    bare = without_windup(design)
+    assert not starting(core.netlist(bare, tt, PASSIVES), "XCFF")
+    proposal = core.netlist(replace(bare, feedforward=(3, 2)), tt, PASSIVES)
     capacitors, resistors = starting(proposal, "XCFF"), starting(proposal, "XRFF")
     assert len(capacitors) == 3 and all(line.split()[1:4] == ["SENSE", "NFF", "cap_cmim"] for line in capacitors)
     assert "w=20u l=20u" in capacitors[0]
@@ -116,7 +120,7 @@ def test_netlist_refuses_bad_inputs(tt, change):
 def test_nodesets_cover_every_inner_net_and_need_them(tt):
     design = wlreg()
     nodes = {net: 1.0 for net in ("VOUT", "FB", "B", "RR", "A", "A2", "TAIL", "VBP", "VBN", "VCP", "VCN", "C",
-                                  "D9", "D10", "NC1")}
+                                  "D9", "D10", "NC1", "NFF")}
     lines = core.nodesets(design, nodes)
     assert ".nodeset v(SENSE)=1" in lines and len(lines) == len(nodes) + 1
     del nodes["NC1"]

@@ -185,6 +185,15 @@ XDUMMY_1 VIN VIN VIN VIN sg13_hv_pmos w=0.3u l=10u ng=1
 XMS1_1 X VCN VIN VIN sg13_hv_pmos w=0.3u l=10u ng=1
 XDUMMY_2 VIN VIN VIN VIN sg13_hv_pmos w=0.3u l=10u ng=1
 .ends startup_p
+* floor_ff: sg13_hv_nmos device row, unit w=1u l=1u ng=1, order DUMMY MA1 MA2 MD1 MD2 DUMMY
+.subckt floor_ff VIN A A2 NFF FB VCN VSS
+XDUMMY_1 VSS VSS VSS VSS sg13_hv_nmos w=1u l=1u ng=1
+XMA1_1 VIN VCN A VSS sg13_hv_nmos w=1u l=1u ng=1
+XMA2_1 VIN VCN A2 VSS sg13_hv_nmos w=1u l=1u ng=1
+XMD1_1 NFF NFF FB VSS sg13_hv_nmos w=1u l=1u ng=1
+XMD2_1 FB FB NFF VSS sg13_hv_nmos w=1u l=1u ng=1
+XDUMMY_2 VSS VSS VSS VSS sg13_hv_nmos w=1u l=1u ng=1
+.ends floor_ff
 * stack_vcn: sg13_hv_nmos device row, unit w=1u l=4u ng=1, order DUMMY MC1 MC1B DUMMY
 .subckt stack_vcn VCN NC1 VSS
 XDUMMY_1 VSS VSS VSS VSS sg13_hv_nmos w=1u l=4u ng=1
@@ -266,7 +275,14 @@ XC2 B VIN cap_cmim w=9.935u l=9.935u
 XC1 VCN VSS cap_cmim w=18.195u l=18.195u
 XC2 VCN VSS cap_cmim w=18.195u l=18.195u
 .ends cvcn
-* wlreg: 18 cells, 29 devices of the sizing
+* cff: cap_cmim array of 2 x 2 units w=20u l=20u, top plate NFF, bottom plate SENSE
+.subckt cff NFF SENSE
+XC1 NFF SENSE cap_cmim w=20u l=20u
+XC2 NFF SENSE cap_cmim w=20u l=20u
+XC3 NFF SENSE cap_cmim w=20u l=20u
+XC4 NFF SENSE cap_cmim w=20u l=20u
+.ends cff
+* wlreg: 20 cells, 33 devices of the sizing
 .subckt wlreg VIN VSS VREF VOUT
 Xpass_mp VOUT RR B VIN pass_mp
 Xpair_in A A2 VREF FB TAIL pair_in
@@ -279,6 +295,7 @@ Xbias_n NBN NBP NRB VSS bias_n
 Xbias_p NBP NBN VBN VCN VIN bias_p
 Xstartup_n X NBP NBN VSS startup_n
 Xstartup_p X VCN VIN startup_p
+Xfloor_ff VIN A A2 NFF FB VCN VSS floor_ff
 Xstack_vcn VCN NC1 VSS stack_vcn
 Xstack_vcp VCP VIN stack_vcp
 Xrdiv VOUT FB VSS rdiv
@@ -286,4 +303,5 @@ Xrbias NRB RR VBN VSS rbias
 Xccomp A VOUT ccomp
 Xcbyp B VIN cbyp
 Xcvcn VCN VSS cvcn
+Xcff NFF VOUT cff
 .ends wlreg

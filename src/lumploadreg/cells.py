@@ -121,6 +121,12 @@ def startup_p(design: Design | None = None) -> DeviceRow:
     return sized_row("startup_p", ("MS1",), design=design)
 
 
+def floor_ff(design: Design | None = None) -> DeviceRow:
+    """Floors MA1 of node A and MA2 of node A2 from VIN, gate Vcn, and the antiparallel diodes MD1 and MD2
+    between NFF and FB."""
+    return sized_row("floor_ff", ("MA1", "MA2", "MD1", "MD2"), design=design)
+
+
 def stack_vcn(design: Design | None = None) -> DeviceRow:
     """Diode stack MC1 over MC1B that sets Vcn."""
     return sized_row("stack_vcn", ("MC1", "MC1B"), design=design)
@@ -192,6 +198,18 @@ def cvcn() -> MimArray:
     """
     return replace(ccomp(), name="cvcn", unit_width="18.195 um", unit_length="18.195 um", columns=1, rows=2,
                    top="VCN", bottom="VSS")
+
+
+def cff(design: Design | None = None) -> MimArray:
+    """Cff of the design's count of ccomp units, top plate on NFF, bottom plate on SENSE.
+
+    NFF is joined to FB only by the diodes of floor_ff, so small signals do
+    not reach FB through it.  The bottom plate goes on SENSE, as in ccomp.
+    """
+    units = (design or wlreg()).cff_units
+    if units < 2 or units % 2:
+        raise FieldError("cell cff", "units", f"{units} ccomp units do not fill two columns")
+    return replace(ccomp(), name="cff", columns=2, rows=units // 2, top="NFF")
 
 
 def ring_n() -> GuardRing:
@@ -337,6 +355,7 @@ CELLS = {
     "bias_p": bias_p,
     "startup_n": startup_n,
     "startup_p": startup_p,
+    "floor_ff": floor_ff,
     "stack_vcn": stack_vcn,
     "stack_vcp": stack_vcp,
     "ring_n": ring_n,
@@ -346,6 +365,7 @@ CELLS = {
     "ccomp": ccomp,
     "cbyp": cbyp,
     "cvcn": cvcn,
+    "cff": cff,
 }
 
 SIZES = {

@@ -74,8 +74,11 @@ class Design:
     """Every sized device, resistor string and capacitor of wlreg, with the targets they are sized for.
 
     cvcn is the least capacitance that the cvcn cell must give at the
-    typical corner; the sizing reads the cell's own value.  feedforward gives a Cff of cmim units of the ccomp unit in series with
-    rppd units from SENSE to FB, across R1; (0, 0) leaves it out.
+    typical corner; the sizing reads the cell's own value.  cff_units is
+    the count of ccomp units of Cff from SENSE to NFF, which the diodes MD1
+    and MD2 join to FB; 0 leaves Cff out.  feedforward gives a Cff of cmim
+    units of the ccomp unit in series with rppd units from SENSE to FB,
+    across R1, an earlier start-up study of the sizing; (0, 0) leaves it out.
     """
 
     devices: tuple[Sized, ...]
@@ -83,6 +86,7 @@ class Design:
     bias_units: int
     replica_units: int
     cvcn: Any
+    cff_units: int = 0
     feedforward: tuple[int, int] = (0, 0)
     vref: Any = "1.2 V"
     vout: Any = "2.5 V"
@@ -111,6 +115,8 @@ class Design:
         if self.feedforward != (0, 0):
             for units in self.feedforward:
                 count(owner, "feedforward", units)
+        if self.cff_units:
+            count(owner, "cff_units", self.cff_units)
         count(owner, "bias_units", self.bias_units)
         count(owner, "replica_units", self.replica_units)
         for name, dimension in (("cvcn", "[capacitance]"), ("vref", "[electric_potential]"),
@@ -205,8 +211,24 @@ def wlreg() -> Design:
         Sized("MS1", p, "0.3 um", "10 um", 1, "X", "VCN", "VIN", "VIN", "start-up pull-up, off once Vcn rises"),
         Sized("MS2", n, "4 um", "4 um", 1, "NBP", "X", "VSS", "VSS", "start-up injector"),
         Sized("MS3", n, "16 um", "4 um", 4, "X", "NBN", "VSS", "VSS", "pull-down of node X"),
+
+        # start-up windup: floors of nodes A and A2, and the diodes of the feed-forward node
+        Sized("MA1", n, "1 um", "1 um", 1, "VIN", "VCN", "A", "VSS", "floor of node A, off in regulation"),
+        Sized("MA2", n, "1 um", "1 um", 1, "VIN", "VCN", "A2", "VSS", "floor of node A2, off in regulation"),
+        Sized("MD1", n, "1 um", "1 um", 1, "NFF", "NFF", "FB", "VSS", "feed-forward diode, NFF to FB"),
+        Sized("MD2", n, "1 um", "1 um", 1, "FB", "FB", "NFF", "VSS", "feed-forward diode, FB to NFF"),
     )
-    return Design(devices=devices, divider_units=(13, 12), bias_units=10, replica_units=6, cvcn="1 pF")
+    return Design(devices=devices, divider_units=(13, 12), bias_units=10, replica_units=6, cvcn="1 pF",
+                  cff_units=4)
+
+
+# the start-up windup change: floors of nodes A and A2, and the diodes of NFF
+WINDUP = ("MA1", "MA2", "MD1", "MD2")
+
+
+def without_windup(design: Design) -> Design:
+    """The design without the floors, the diodes and Cff, as it was before the start-up windup was removed."""
+    return replace(design, devices=tuple(d for d in design.devices if d.name not in WINDUP), cff_units=0)
 
 
 def quarter_m13(design: Design) -> Design:

@@ -176,6 +176,7 @@ def wlreg(design: Design | None = None) -> Regulator:
         Part(cells.bias_p(design)),
         Part(cells.startup_n(design)),
         Part(cells.startup_p(design)),
+        Part(cells.floor_ff(design)),
         Part(cells.stack_vcn(design)),
         Part(cells.stack_vcp(design)),
         Part(cells.rdiv(design)),
@@ -183,6 +184,7 @@ def wlreg(design: Design | None = None) -> Regulator:
         Part(cells.ccomp(), sense),
         Part(cells.cbyp()),
         Part(cells.cvcn()),
+        *((Part(cells.cff(design), sense),) if design.cff_units else ()),
     )
     return Regulator(name="wlreg", design=design, parts=parts)
 

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ..design import quarter_m13
+from ..design import quarter_m13, without_windup
 from ..units import finite
 from .core import (EDGE, EDGE_RISE, LineStep, Probe, Ramp, Startup, Step, linestep, mismatch, psrr, ramp,
                    settle_band, startup, step, table, tian)
@@ -80,6 +80,8 @@ class Comparison:
     small_hand: float
     supplies: dict[float, float]
     samples: dict[float, tuple[float, ...]]
+    bare_startups: dict[tuple[str, float | None], Startup]
+    bare_probes: dict[tuple[float, float], Probe]
     proposal_startups: dict[tuple[str, float | None], Startup]
     proposal_ramps: dict[float, Ramp]
     proposal_probes: dict[tuple[float, float], Probe]
@@ -149,12 +151,20 @@ def compare(prediction: Prediction, workers: int | None = None) -> Comparison:
                 lambda c=cell.corner, p=cell.passives, variant=variant, nodes=nodes:
                 tian(variant, c, WIDTH_LOAD, WIDTH_CLOAD, p, nodes))
 
-    # the proposed feed-forward capacitor
-    proposal = replace(design, feedforward=PROPOSAL)
+    # the design without the windup change, and with the earlier attempt instead
+    bare = without_windup(design)
+    proposal = replace(bare, feedforward=PROPOSAL)
     for cell in prediction.corners:
         for ohms in STARTUP_OHMS:
+            jobs[("bare startup", cell.corner.name, ohms)] = (
+                lambda c=cell.corner, p=cell.passives, ohms=ohms: startup(bare, c, ohms, p))
             jobs[("proposal startup", cell.corner.name, ohms)] = (
                 lambda c=cell.corner, p=cell.passives, ohms=ohms: startup(proposal, c, ohms, p))
+    for load in loads:
+        for value in cloads:
+            jobs[("bare tian", load, value)] = (
+                lambda load=load, value=value, nodes=state(typical, load).nodes:
+                tian(bare, c, load, value, p, nodes))
     for load in loads:
         jobs[("proposal ramp", load)] = lambda load=load: ramp(proposal, c, load, p)
         for value in cloads:
@@ -181,6 +191,8 @@ def compare(prediction: Prediction, workers: int | None = None) -> Comparison:
         small_hand=time_constant(replace(design, word_line=SMALL_WORD_LINE), typical.idle, cload, SMALL_CB),
         supplies={k[1]: v for k, v in found.items() if k[0] == "psrr"},
         samples=samples,
+        bare_startups={(k[1], k[2]): v for k, v in found.items() if k[0] == "bare startup"},
+        bare_probes={(k[1], k[2]): v for k, v in found.items() if k[0] == "bare tian"},
         proposal_startups={(k[1], k[2]): v for k, v in found.items() if k[0] == "proposal startup"},
         proposal_ramps={k[1]: v for k, v in found.items() if k[0] == "proposal ramp"},
         proposal_probes={(k[1], k[2]): v for k, v in found.items() if k[0] == "proposal tian"},

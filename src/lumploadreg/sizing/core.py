@@ -13,7 +13,7 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
-from ..cells import cbyp, ccomp, rdiv
+from ..cells import cbyp, ccomp, cff, rdiv
 from ..design import REQUIRED, Design, Sized
 from ..units import finite
 from .loop import Margin
@@ -272,6 +272,12 @@ def netlist(design: Design, corner: Corner, passives: Passives, *, cb: float | N
     else:
         lines.append(f"CB B VIN {cb:.9g}")
     lines.append(f"CVCN VCN VSS {passives.cvcn:.9g}")
+
+    # Cff to NFF, which the diodes MD1 and MD2 join to FB
+    if design.cff_units:
+        feed = cff(design)
+        lines += feed.spice().rstrip("\n").splitlines()
+        lines.append(_instance("CFF", feed.ports, feed.name))
 
     # feed-forward across R1
     capacitors, resistors = design.feedforward

@@ -209,7 +209,8 @@ def _guesses(design: Design, corner: Corner, b: float | None) -> dict[str, float
     guesses = {"VIN": vin, "VSS": 0.0, "VOUT": design.vout.to("V").magnitude, "VREF": vref, "FB": vref,
                "B": vin - 0.8 if b is None else b, "NBN": 0.8, "NBP": vin - 0.9, "VBN": 1.0, "VBP": vin - 0.9,
                "NC1": 0.9, "VCN": 1.9, "VCP": vin - 1.1, "TAIL": vref + 0.9, "A": 1.1, "A2": 1.1,
-               "C": vin - 0.8, "D9": vin - 0.3, "D10": vin - 0.3, "RR": 1.5, "X": 0.0, "NRB": 0.1}
+               "C": vin - 0.8, "D9": vin - 0.3, "D10": vin - 0.3, "RR": 1.5, "X": 0.0, "NRB": 0.1,
+               "NFF": vref}
     return guesses
 
 
@@ -246,7 +247,8 @@ def _solve(design: Design, corner: Corner, passive: Passives, state: str, load: 
             return last["errors"], last["slopes"]
         for net, volts in zip(nets, voltages):
             nodes[net] = float(volts)
-        nodes["FB"] = nodes["VREF"]
+        # NFF rests at FB, where both of its diodes carry nothing
+        nodes["FB"] = nodes["NFF"] = nodes["VREF"]
         nodes["NRB"] = back * design.bias_units * passive.unit_ohms
         gate = nodes["B"] if replica_gate is None else replica_gate
         points = [Point(d.name.lower(), d, nodes[d.gate], nodes[d.drain], nodes[d.source], nodes[d.bulk])

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from scipy.optimize import brentq
 
-from ..design import Design, quarter_m13, wlreg
+from ..design import WINDUP, Design, quarter_m13, wlreg
 from ..netlist import spice_number
 from ..units import finite
 from .core import driver
@@ -26,6 +26,11 @@ from .supply import Supply, supply
 # VIN under load, and the limited replica works in triode by design.  The
 # start-up branch is solved apart and held by its own checks.
 TRIODE = ("MP", "MPR")
+
+# The floors MA1 and MA2 and the diodes MD1 and MD2 are off in the regulating
+# state, so they are held by the floor_leak bound instead: the floors' current
+# as a share of the folding current at node A.
+FLOOR_LEAK = 0.01
 
 # own bounds of the sizing
 SATURATION_MARGIN = 0.0
@@ -335,7 +340,7 @@ class Prediction:
 
             for state, op in c.states.items():
                 for device, figures in op.devices.items():
-                    if device not in TRIODE:
+                    if device not in TRIODE and device not in WINDUP:
                         found.append(Check("saturation", figures.margin, SATURATION_MARGIN, "min",
                                            f"{name}, {state}, {device}", "V"))
             for load in _loads(self.design):
@@ -352,6 +357,11 @@ class Prediction:
             found.append(Check("startup_leak", c.idle.startup_leak / c.idle.currents["MB1"], STARTUP_LEAK,
                                "max", name, ""))
             found.append(Check("vcn_coupling", c.coupling(), VCN_COUPLING, "max", name, ""))
+            for state, op in c.states.items():
+                for device in ("MA1", "MA2"):
+                    if device in op.devices:
+                        share = abs(op.devices[device].current) / op.currents["M11"]
+                        found.append(Check("floor_leak", share, FLOOR_LEAK, "max", f"{name}, {state}, {device}", ""))
         return found
 
     def eq1(self) -> float:

@@ -288,30 +288,46 @@ def _core(prediction: Prediction, comparison: Comparison) -> list[str]:
 
     lines += ["VIN was then ramped as at power-up, with VREF rising with VIN up to 1.2 V at VIN 1.5 V, at no load "
               "and with 2.5 kOhm on VOUT. The ideal bias currents flow from the start of the ramp, so the beta "
-              "multiplier's start-up is left out. VOUT overshoots the start-up row at every corner. While VOUT "
-              "is under its target, FB lies under VREF, M13 pulls node B to its floor and node A follows it down "
-              "to where M11 leaves saturation, and the replica lifts the sinks and the tail several times. Once "
-              "VOUT passes 2.5 V, node A and with it Cc must be charged back before M13 saturates again, and "
-              "until then only a few tenths of a microampere reach node B. MP stays on while VIN rises, and VOUT "
-              f"follows VIN. A feed-forward capacitor across R1, {PROPOSAL[0]} cmim units of the ccomp unit in "
-              f"series with {PROPOSAL[1]} rppd units from SENSE to FB, lifts FB while VOUT rises, so the "
-              "amplifier takes over before VOUT reaches its target. It is proposed and not part of the sized "
-              "design.", "",
+              "multiplier's start-up is left out. While VOUT is under its target, FB lies under VREF, M13 pulls "
+              "node B to its floor and node A follows it down to where M11 leaves saturation, and the replica "
+              "lifts the sinks and the tail several times. Once VOUT passes 2.5 V, node A and with it Cc must be "
+              "charged back before M13 saturates again, and until then only a few tenths of a microampere reach "
+              "node B. MP stays on while VIN rises, and VOUT follows VIN past its target.", "",
+              "The sized design therefore carries two changes against this windup. MA1 and MA2, 1/1 um copies of "
+              "M13 from VIN on nodes A and A2 with their gates on Vcn, floor both nodes while the loop is "
+              "saturated and carry under 1 % of the folding current in regulation (the check floor_leak). Cff of "
+              f"{prediction.design.cff_units} ccomp units from SENSE to NFF, which the antiparallel diodes MD1 "
+              "and MD2 join to FB, lifts FB ahead of VOUT while VOUT rises by more than a diode's drop, and "
+              "small signals do not pass the diodes at zero bias. An earlier attempt, a feed-forward capacitor "
+              f"across R1 of {PROPOSAL[0]} ccomp units in series with {PROPOSAL[1]} rppd units from SENSE to FB "
+              "on the design without the change, is run beside it.", "",
               "The highest VOUT, the VIN at which it was reached, VOUT at the end and the time until VOUT stayed "
-              "within the start-up band are given below, with the peak and the end of the proposal beside them.",
-              ""]
+              "within the start-up band are given below, with the peak without the change and the peak and the "
+              "end of the earlier attempt beside them.", ""]
     rows = []
     for c in prediction.corners:
         for ohms in STARTUP_OHMS:
-            run, other = (runs[(c.corner.name, ohms)] for runs in (comparison.startups, comparison.proposal_startups))
+            run, bare, other = (runs[(c.corner.name, ohms)] for runs in
+                                (comparison.startups, comparison.bare_startups, comparison.proposal_startups))
             rows.append([c.corner.name, "no load" if ohms is None else f"{ohms / 1e3:g} kOhm",
                          f"{run.vout_peak:.4f}", f"{run.vin_peak:.3f}", f"{run.vout_end:.4f}",
-                         f"{run.t_settle_us:.2f}", f"{other.vout_peak:.4f}", f"{other.vout_end:.4f}"])
+                         f"{run.t_settle_us:.2f}", f"{bare.vout_peak:.4f}", f"{other.vout_peak:.4f}",
+                         f"{other.vout_end:.4f}"])
     lines += table(["Corner", "Load", "Peak (V)", "VIN at peak (V)", "End (V)", "Settled (us)",
-                    "Peak, proposal (V)", "End, proposal (V)"], [16, 9, 9, 10, 9, 9, 10, 10], rows)
-    lines += ["The feed-forward path adds a slow doublet. At tt the ramp of the proposal ends with VOUT and the "
-              "peak-to-peak of its last 2 us as given below, beside the loop's lowest phase margin at CL 20, 50 "
-              "and 80 pF against the sized core.", ""]
+                    "Peak without (V)", "Peak, Cff and Rff (V)", "End, Cff and Rff (V)"],
+                   [14, 8, 8, 9, 8, 8, 9, 9, 9], rows)
+    lines += ["At tt the loop's lowest phase margin at CL 20, 50 and 80 pF is given below with and without the "
+              "change, so the diodes are shown open to small signals.", ""]
+    rows = []
+    for load in sorted({key[0] for key in comparison.probes}):
+        own = [comparison.probes[key] for key in sorted(comparison.probes) if key[0] == load]
+        bare = [comparison.bare_probes[key] for key in sorted(comparison.bare_probes) if key[0] == load]
+        rows.append([f"{load * 1e3:g}", " / ".join(f"{probe.phase_margin:.1f}" for probe in own),
+                     " / ".join(f"{probe.phase_margin:.1f}" for probe in bare)])
+    lines += table(["Load (mA)", "PM sized (deg)", "PM without (deg)"], [12, 24, 24], rows)
+    lines += ["The earlier attempt adds a slow doublet. At tt its ramp ends with VOUT and the peak-to-peak of its "
+              "last 2 us as given below, beside the loop's lowest phase margin at CL 20, 50 and 80 pF against "
+              "the sized core.", ""]
     rows = []
     for load, run in sorted(comparison.proposal_ramps.items()):
         probes = [comparison.proposal_probes[key] for key in sorted(comparison.proposal_probes) if key[0] == load]
@@ -319,7 +335,7 @@ def _core(prediction: Prediction, comparison: Comparison) -> list[str]:
         rows.append([f"{load * 1e3:g}", f"{run.vout:.4f}", f"{run.vout_pp * 1e3:.2f}",
                      " / ".join(f"{probe.phase_margin:.1f}" for probe in probes),
                      " / ".join(f"{probe.phase_margin:.1f}" for probe in own)])
-    lines += table(["Load (mA)", "VOUT (V)", "VOUT p-p (mV)", "PM proposal (deg)", "PM sized (deg)"],
+    lines += table(["Load (mA)", "VOUT (V)", "VOUT p-p (mV)", "PM Cff and Rff (deg)", "PM sized (deg)"],
                    [10, 10, 12, 22, 22], rows)
 
     lines += ["VIN was stepped from 2.9 V to 3.6 V and back with 1 us edges at CL 50 pF. The largest excursion "
@@ -462,11 +478,14 @@ def _rows(prediction: Prediction, comparison: Comparison) -> list[str]:
                key=lambda found: found[0])
     proposed = max(run.vout_peak for run in comparison.proposal_startups.values())
     slowest = max(run.vout_pp for run in comparison.proposal_ramps.values())
-    lines += [f"The startup_peak row is predicted to miss at every corner, worst {peak[0]:.4f} V at {peak[1]} "
-              f"with {'no load' if peak[2] is None else f'{peak[2] / 1e3:g} kOhm'}. The feed-forward capacitor "
-              f"of Section 10 brings the worst peak to {proposed:.4f} V, but leaves VOUT settling by up to "
-              f"{slowest * 1e3:.2f} mV over the last 2 us of the ramp at tt and lowers the loop's phase margin, "
-              "so it is proposed for the netlist step rather than taken into the sized design.", ""]
+    bare = max(run.vout_peak for run in comparison.bare_startups.values())
+    verdict = ("is predicted to miss" if peak[0] > limit("startup_peak", "max") else "is predicted to be met")
+    lines += [f"The startup_peak row {verdict} at every corner with the windup change of Section 10, worst "
+              f"{peak[0]:.4f} V at {peak[1]} with {'no load' if peak[2] is None else f'{peak[2] / 1e3:g} kOhm'}. "
+              f"Without the change the worst peak is {bare:.4f} V. The earlier attempt, a feed-forward "
+              f"capacitor with a series resistor, brings it to {proposed:.4f} V, but leaves VOUT settling by up "
+              f"to {slowest * 1e3:.2f} mV over the last 2 us of the ramp at tt and lowers the loop's phase "
+              "margin.", ""]
     lines += ["The stretch row psrr_stretch asks for -50 dB at no load, and the supply model gives at worst "
               f"{stretch[0]:.1f} dB at {stretch[1]}. The area row waits for the layout of the block and is not "
               "predicted here.", "",
@@ -487,8 +506,8 @@ def _checks(prediction: Prediction, comparison: Comparison) -> list[str]:
     for check in found:
         kinds.setdefault(check.name, []).append(check)
     lines = ["Every bound of the sizing is listed below with its worst place and the number of places that miss "
-             f"it. The saturation bound covers every device but {' and '.join(TRIODE)} and the start-up branch, "
-             "which has bounds of its own.", ""]
+             f"it. The saturation bound covers every device but {' and '.join(TRIODE)}, the start-up branch "
+             "and the floors and diodes of the windup change, which have bounds of their own.", ""]
     rows = []
     for name, group in kinds.items():
         w = worst(group)

@@ -13,8 +13,8 @@ the schematic netlist of the whole block (views/wlreg.spice, Section 7) exist. T
 dc, iq, dropout, linestep and startup benches run on that netlist. The rows vout,
 vout_mismatch, iq and quiet are met on the schematic at every locked corner
 (sign-off in CI at commit dce3be2), and so are dropout, line_step, line_step_load
-and startup_settled (signoff run at commit f10216d). startup_peak and startup_peak_load are
-missed at every corner by the start-up windup of design review SZ1. The other
+and startup_settled, and with the start-up windup change of Section 7 also
+startup_peak and startup_peak_load (signoff run at the start-up windup commit). The other
 benches, the layout of the whole block and every other row, cell and fault of the
 specification are open and listed in signoff/pending, with their reasons.
 
@@ -35,6 +35,7 @@ its own guard ring, and every branch names its drain, gate and source (Section 4
 | bias_p      | beta multiplier diode MB3 on NBP, MB4 (drain NBN), MFN of 2 units (drain VBN) and MFC (drain VCN), sg13_hv_pmos 2/4 um, gate NBP | drc, lvs, lef, pex, rebuilt |
 | startup_n   | pull-down MS3 of node X, 4 units on gate NBN, and the injector MS2 from NBP, one unit on gate X, sg13_hv_nmos 4/4 um | drc, lvs, lef, pex, rebuilt |
 | startup_p   | pull-up MS1 of node X, sg13_hv_pmos 0.3/10 um, gate VCN | drc, lvs, lef, pex, rebuilt |
+| floor_ff    | floors MA1 (drain VIN, source A) and MA2 (source A2) on gate VCN, and the antiparallel diodes MD1 (NFF to FB) and MD2 (FB to NFF), sg13_hv_nmos 1/1 um | drc, lvs, lef, pex, rebuilt |
 | stack_vcn   | diode MC1 on VCN over diode MC1B on NC1, sg13_hv_nmos 1/4 um | drc, lvs, lef, pex, rebuilt |
 | stack_vcp   | diode MC2 on VCP, sg13_hv_pmos 3.2/2 um | drc, lvs, lef, pex, rebuilt |
 | ring_n      | ntap ring to VIN of mirror_top, n-well inside | drc, lef, pex, rebuilt; lvs open |
@@ -44,6 +45,7 @@ its own guard ring, and every branch names its drain, gate and source (Section 4
 | ccomp       | Cc of 2 x 2 cap_cmim units of 20 x 20 um (603.80 fF each, 2.4152 pF in total by the PCell formula), top plate A, bottom plate SENSE | drc, lvs, lef, pex, rebuilt |
 | cbyp        | Cb of 1 x 2 cap_cmim units of 9.935 x 9.935 um (149.95 fF each, 299.89 fF in total), top plate B, bottom plate VIN | drc, lvs, lef, pex, rebuilt |
 | cvcn        | Cvcn of 1 x 2 cap_cmim units of 18.195 x 18.195 um (500.05 fF each, 1.0001 pF in total), top plate VCN, bottom plate VSS | drc, lvs, lef, pex, rebuilt |
+| cff         | Cff of 2 x 2 cap_cmim units of the ccomp unit (2.4152 pF), top plate NFF, bottom plate SENSE | drc, lvs, lef, pex, rebuilt |
 
 Seventeen more cells are not part of wlreg. They take the generators to the
 corners of what the regulator may ask for, and pass through the same sign-off
@@ -327,7 +329,8 @@ Every bound named by a row is read from the locked specification.
 | iq | quiescent current of every branch at no load, at most the iq row |
 | phase_margin | return ratio at SENSE, M13 at W, at least the phase_margin row |
 | dropout_current | MP at 300 mV with its gate at node A's 1 mA level carries the 1 mA load and the divider |
-| saturation | drain-source voltage above saturation at least 0 V, every device but MP, MPR and the start-up branch, at no load, 1 mA and with the replica fully on |
+| saturation | drain-source voltage above saturation at least 0 V, every device but MP, MPR, the start-up branch and the floors and diodes of floor_ff, at no load, 1 mA and with the replica fully on |
+| floor_leak | current of MA1 and MA2 at most 0.01 of the folding current, at no load, 1 mA and with the replica fully on |
 | startup_x | node X of the start-up branch at most 0.1 V |
 | startup_leak | MS2 current at most 0.01 of the bias current |
 | vcn_coupling | share of a step at nodes A and B that reaches Vcn through M13 at most 0.25 |
@@ -419,30 +422,44 @@ from the start, 2.5 kOhm at 1 mA and none at no load, and it runs the whole netl
 so the beta multiplier and the start-up branch must bring up the bias.
 
 The figures of a signoff run of these benches on the schematic (`signoff run
-signoff/wlreg.toml --only spec,faults` at commit f10216d) are given in the table below,
-at no load and at 1 mA (2.5 kOhm for startup).
+signoff/wlreg.toml --only drc,lvs,lef,pex,spec,faults` at the start-up windup commit, with the
+start-up windup change below) are given in the table below, at no load and at 1 mA
+(2.5 kOhm for startup). The peak without the change (commit f10216d) stands beside.
 
-| Corner | Dropout (mV) | Line step (mV) | Start-up peak (V) | VOUT at 20 us (V) | t_settle (us) |
-|--------|--------------|----------------|-------------------|-------------------|---------------|
-| tt | 123.8 | 10.85 / 4.74 | 2.654 / 2.594 | 2.5001 / 2.4999 | 8.53 / 8.39 |
-| ss_hot_lowvin | 191.6 | 13.39 / 6.50 | 2.657 / 2.579 | 2.5001 / 2.4994 | 9.77 / 9.70 |
-| ff_cold_highvin | 82.5 | 8.86 / 4.54 | 2.654 / 2.606 | 2.5001 / 2.5000 | 7.78 / 7.61 |
-| fs_cold_lowvin | 103.0 | 10.08 / 4.48 | 2.647 / 2.596 | 2.5000 / 2.5000 | 10.38 / 9.49 |
-| sf_hot_highvin | 158.6 | 11.90 / 5.79 | 2.666 / 2.591 | 2.5003 / 2.4995 | 7.98 / 7.78 |
+| Corner | Dropout (mV) | Line step (mV) | Start-up peak (V) | Peak without (V) | VOUT at 20 us (V) | t_settle (us) |
+|--------|--------------|----------------|-------------------|------------------|-------------------|---------------|
+| tt | 150.4 | 10.61 / 4.77 | 2.546 / 2.499 | 2.654 / 2.594 | 2.4994 / 2.4986 | 7.36 / 7.81 |
+| ss_hot_lowvin | 218.2 | 12.97 / 6.51 | 2.556 / 2.496 | 2.657 / 2.579 | 2.4990 / 2.4962 | 8.38 / 9.11 |
+| ff_cold_highvin | 110.1 | 8.75 / 4.66 | 2.544 / 2.500 | 2.654 / 2.606 | 2.4997 / 2.4995 | 6.74 / 7.04 |
+| fs_cold_lowvin | 138.0 | 9.87 / 4.69 | 2.536 / 2.499 | 2.647 / 2.596 | 2.4995 / 2.4985 | 8.37 / 8.85 |
+| sf_hot_highvin | 180.6 | 11.63 / 5.81 | 2.564 / 2.498 | 2.666 / 2.591 | 2.4995 / 2.4980 | 6.74 / 7.23 |
 
-Every start-up run ends in the regulating state, with VOUT inside the vout row. The
-peaks lie 0.6 to 3.1 mV above the sized core's (doc/sizing.rst,
-Section 10), so startup_peak and startup_peak_load stay open with the windup of
-design review SZ1. The line step at no load is 1.2 to 1.5 times the sized core's,
-whose bias currents are ideal and do not follow VIN; the cause was not studied
-further. At tt the dropout of 123.8 mV lies 22 % under the 157.8 mV that follows from
-the sizing's 1.92 mA through MP at 300 mV scaled linearly to the 1.01 mA of load and
-divider, which tests/test_bench_measures.py holds within 35 %.
+Every start-up run ends in the regulating state, with VOUT inside the vout row.
+Without the change VOUT followed VIN past its target at every corner (the windup of
+design review SZ1), 0.6 to 3.1 mV above the sized core's peaks (doc/sizing.rst,
+Section 10). The change is two parts, drawn in floor_ff and cff. MA1 and MA2, 1/1
+um copies of M13 from VIN on nodes A and A2 with their gates on Vcn, floor both
+nodes while the loop is saturated. Cff of four ccomp units from SENSE to NFF, which
+the antiparallel diodes MD1 and MD2 join to FB, lifts FB ahead of VOUT while VOUT
+rises by more than a diode's drop; at zero bias the diodes pass no small signal. Its
+costs, all inside their rows: after the ramp the forward diode still discharges Cff
+into FB, so VOUT creeps back from up to 3.8 mV low at 20 us and the own row quiet
+reads up to 0.378 mV where it read microvolts (ss_hot_lowvin, 1 mA). The floors
+carry 0.34 to 0.40 uA at 1 mA, where the adaptive bias lowers node A. The dropout
+rose by 22 to 35 mV, because node B, pulled down to node A, now stops at the floor.
+On the sized core the change moved the recovery at ss_hot_lowvin by 0.25 ns, the
+phase margin at sf_hot_highvin, 1 mA and 20 pF by 0.07 deg and the PSRR at
+ff_cold_highvin by 0.04 dB (tests/test_windup.py). The line step at no load is 1.2
+to 1.5 times the sized core's, whose bias currents are ideal and do not follow VIN;
+the cause was not studied further. At tt the dropout of 150.4 mV lies 5 % under the
+157.8 mV that follows from the sizing's 1.92 mA through MP at 300 mV scaled linearly
+to the 1.01 mA of load and divider, which tests/test_bench_measures.py holds within
+35 %. The change was not run on slower VIN ramps (40 and 400 us) or on a VIN dip yet.
 
 In CI the row vout_mismatch runs 40 samples at every locked corner and both loads,
 each powering up from the ramp. doc/monte_carlo.rst gives the run of 300 samples,
 in which three sigma lies between 21 and 24 mV and the lowest reach is 2.4754 V
-(sf_hot_highvin, 1 mA).
+(sf_hot_highvin, 1 mA), run on the block before the start-up windup change.
 
 The own row quiet holds vout_pp_mv at 0.5 mV or less at every corner and both
 loads, because a start-up branch that is not fully off can ring with the bias where
