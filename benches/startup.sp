@@ -43,6 +43,24 @@ print vout_end
 let outside = (v(vout) lt 2.425) or (v(vout) gt 2.575)
 let t_settle_us = vecmax(time * outside) * 1e6
 print t_settle_us
+
+* The windup, read while VIN lies between 2.0 V, where VREF has been at 1.2 V
+* for 1.5 us and the bias is up, and the 2.5 V target: the lowest voltages of
+* nodes A and B, and the largest drop from Vcn to node A, which a floor from
+* Vcn holds under one gate-source voltage.  Node B is lifted when it parts
+* from node A, which M13 in triode holds it to while the loop is saturated:
+* t_lift_us is the last sample after VIN passes 2.0 V with B within 0.2 V of
+* A, 0 when B never comes that close.
+let window = (v(vin) gt 2.0) and (v(vin) lt 2.5)
+let a_low_v = vecmin(v(xdut.a) * window + 10 * (1 - window))
+print a_low_v
+let b_low_v = vecmin(v(xdut.b) * window + 10 * (1 - window))
+print b_low_v
+let a_gap_v = vecmax((v(xdut.vcn) - v(xdut.a)) * window)
+print a_gap_v
+let joined = (v(vin) gt 2.0) and ((v(xdut.b) - v(xdut.a)) lt 0.2)
+let t_lift_us = vecmax(time * joined) * 1e6
+print t_lift_us
 .endc
 
 .end

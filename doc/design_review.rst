@@ -394,7 +394,8 @@ doc/sizing.rst, unless a cell says otherwise.
        and MD2 (cells floor_ff and cff). On the whole netlist the peak is 2.536 to 2.564 V at no
        load and at most 2.4995 V with 2.5 kOhm, VOUT ends 0.3 to 3.8 mV low at 20 us while MD1
        still discharges Cff, quiet reads at most 0.378 mV, and the dropout rose by 22 to 35 mV
-       (signoff run at the start-up windup commit).
+       (signoff run at RUNREF). On 40 and 400 us ramps the peak is at most 2.545 V and on a
+       VIN dip to 2.6 V at most 2.569 V (rows ramp_peak and dip_peak, README Section 7).
      - Attempts on the whole netlist (study runs of the startup bench with devices added to
        views/wlreg.spice, scripts not committed): the floors alone gave 2.586 to 2.618 V at no
        load and 2.518 to 2.532 V with 2.5 kOhm; with Cff of seven units 2.503 to 2.530 V, but
@@ -408,8 +409,77 @@ doc/sizing.rst, unless a cell says otherwise.
        settling and up to 6.0 deg less phase margin, doc/sizing.rst, Section 10), a soft start
        of VREF (2.499 V, but 2.598 V for a 40 us ramp and three times the line step at 1 mA) and
        M1 and M2 at 32/0.5 um (2.568 V, 46.1 deg at no load and 80 pF), the last two study runs
-       whose scripts are not committed. Not run yet: the 40 us and 400 us ramps and the VIN dip
-       into dropout on the chosen change.
+       whose scripts are not committed. A floor on node B, a 1/1 um copy of M13 from VIN with
+       its gate on Vcn, gave 2.587 to 2.617 V at no load, and at 4/1 um 2.584 to 2.607 V. The
+       attempts at every corner are given in the table below.
+
+The attempts on the whole netlist of SZ1 at every corner are given below: the peak of the
+startup bench at no load and with 2.5 kOhm, and the peak-to-peak of VOUT over the last 2 us
+of its window at 2.5 kOhm, where the creep of Cff through MD1 is largest and which the dc
+bench's quiet row reads over the same span after its own ramp. Each ran the startup deck of
+the signoff run on views/wlreg.spice of commit 1d594ea with the devices added to the wlreg
+subcircuit (study scripts not committed).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13
+
+   * - Attempt
+     - tt
+     - ss_hot_lowvin
+     - ff_cold_highvin
+     - fs_cold_lowvin
+     - sf_hot_highvin
+   * - Without a change
+     - 2.654 / 2.594 V, 0.00 mV
+     - 2.657 / 2.579 V, 0.00 mV
+     - 2.654 / 2.606 V, 0.00 mV
+     - 2.647 / 2.596 V, 0.00 mV
+     - 2.666 / 2.591 V, 0.00 mV
+   * - Floors of A and A2 alone
+     - 2.600 / 2.525 V, 0.00 mV
+     - 2.609 / 2.523 V, 0.00 mV
+     - 2.595 / 2.525 V, 0.00 mV
+     - 2.586 / 2.518 V, 0.00 mV
+     - 2.618 / 2.532 V, 0.00 mV
+   * - Floor of B, 1/1 um
+     - 2.600 / 2.528 V, 0.00 mV
+     - 2.608 / 2.523 V, 0.00 mV
+     - 2.597 / 2.529 V, 0.00 mV
+     - 2.587 / 2.522 V, 0.00 mV
+     - 2.617 / 2.533 V, 0.00 mV
+   * - Floor of B, 4/1 um
+     - 2.594 / 2.516 V, 0.00 mV
+     - 2.598 / 2.509 V, 0.00 mV
+     - 2.594 / 2.523 V, 0.00 mV
+     - 2.584 / 2.516 V, 0.00 mV
+     - 2.607 / 2.516 V, 0.00 mV
+   * - Floors, Cff 7 units
+     - 2.511 / 2.498 V, 0.44 mV
+     - 2.523 / 2.494 V, 0.97 mV
+     - 2.511 / 2.499 V, 0.22 mV
+     - 2.503 / 2.498 V, 0.41 mV
+     - 2.530 / 2.497 V, 0.53 mV
+   * - Floors, Cff 5 units
+     - 2.534 / 2.498 V, 0.27 mV
+     - 2.544 / 2.496 V, 0.61 mV
+     - 2.532 / 2.499 V, 0.14 mV
+     - 2.525 / 2.498 V, 0.26 mV
+     - 2.552 / 2.498 V, 0.33 mV
+   * - Floors at 2/1 um, Cff 4 units
+     - 2.542 / 2.498 V, 0.21 mV
+     - 2.550 / 2.495 V, 0.45 mV
+     - 2.543 / 2.500 V, 0.11 mV
+     - 2.535 / 2.498 V, 0.19 mV
+     - 2.557 / 2.498 V, 0.25 mV
+   * - Floors, Cff 4 units (taken)
+     - 2.546 / 2.499 V, 0.21 mV
+     - 2.556 / 2.496 V, 0.45 mV
+     - 2.544 / 2.500 V, 0.11 mV
+     - 2.536 / 2.499 V, 0.19 mV
+     - 2.564 / 2.498 V, 0.25 mV
+
+Each cell reads peak at no load / peak at 2.5 kOhm, then the peak-to-peak at 2.5 kOhm.
 
 7 Cells
 =======

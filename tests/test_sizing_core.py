@@ -374,6 +374,38 @@ def test_startup_deck_load_resistor_only_when_asked(tt):
     assert _lines(loaded, "CL") == ["CL VOUT 0 5e-11"]
 
 
+# The slower ramps and the VIN dip: the same deck with another VIN and window
+
+def test_the_profiles_are_the_vinramp_and_vindip_benches(tt):
+    """40 and 400 us ramps ending 20 us later; the dip from the supply to 2.6 V at 30 us, back by 42 us, end 62 us."""
+    ramps, dip = core.PROFILES[:2], core.PROFILES[2]
+    assert [(p.rise, p.end, p.after) for p in ramps] == [(40e-6, 60e-6, 0.0), (400e-6, 420e-6, 0.0)]
+    assert dip.points(3.3) == [(0.0, 0.0), (10e-6, 3.3), (30e-6, 3.3), (31e-6, 2.6), (41e-6, 2.6), (42e-6, 3.3)]
+    assert (dip.end, dip.after) == (62e-6, 30e-6)
+    deck = core._startup_deck(wlreg(), tt, None, PASSIVES, ramps[1])
+    supply, reference = (_lines(deck, name)[0] for name in ("VVIN", "VVREF"))
+    assert _pwl(supply) == [(0.0, 0.0), (400e-6, 3.3)]
+    assert _value(_pwl(supply), _pwl(reference)[1][0]) == pytest.approx(1.5, abs=1e-9)
+    assert "tran 1e-09 0.00042 0 1e-08" in deck and "at=0.00042" in deck and "from=0 to=0.00042" in deck
+
+
+@pytest.mark.parametrize("changes", [{"rise": 0.0}, {"end": 9e-6}, {"after": 70e-6},
+                                     {"later": ((5e-6, 2.6),)}, {"end": math.nan}])
+def test_a_profile_whose_times_do_not_rise_fails(changes):
+    fields = {"name": "bad", "rise": 10e-6, "end": 20e-6} | changes
+    with pytest.raises(SpiceError, match="do not rise"):
+        core.Profile(**fields)
+
+
+@pytest.mark.parametrize("vout, top", [([0.0, 2.62, 2.5, 2.55, 2.5], 3), ([0.0, 2.55, 2.5, 2.62, 2.5], 3)])
+def test_a_dip_s_peak_is_read_after_the_power_up_in_either_order(vout, top):
+    """The window opens at the third of five samples, 10 us: a higher peak before it is left out."""
+    profile = core.Profile("dip", 5e-6, 20e-6, after=10e-6)
+    data = _ramp_table(vout)
+    found = core.startup_result("tt", None, data, vout[top], 2.5, profile)
+    assert found.vout_peak == vout[top] and found.vin_peak == pytest.approx(data["v(vin)"][top])
+
+
 # ------------------------------------------------------------------------------
 # Line-step figures and source
 # ------------------------------------------------------------------------------

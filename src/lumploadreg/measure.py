@@ -99,16 +99,27 @@ def waveform(path: Path, nodes: int = 1) -> tuple[np.ndarray, np.ndarray]:
     return times, volts if nodes > 1 else volts[:, 0]
 
 
-def on_waveform(deck: Path, nodes: str | tuple[str, ...], names: list[str], path: Path) -> dict[str, float]:
+# a parameter line of the deck, which a stop time such as $&tstop may read
+PARAMS = re.compile(r"^\s*\.(?:cs)?param\b.*$", re.I | re.M)
+
+
+def on_waveform(deck: Path, nodes: str | tuple[str, ...], names: list[str], path: Path,
+                stop: float | None = None) -> dict[str, float]:
     """The figures names of deck, measured on nodes driven by the waveforms of path.
 
     The file holds time and one column for each node, in the order given.
     The waveform must span the deck's transient run, because a source that
-    ends early would hold its last value and read as a steady line.
+    ends early would hold its last value and read as a steady line.  The
+    deck's parameter lines come along; a deck whose stop time is a vector
+    made from them, as $&tstop, needs that time given as stop, in seconds.
     """
     nodes = (nodes,) if isinstance(nodes, str) else tuple(nodes)
     tran, picked = lines_for(deck, names)
-    stop = _seconds(TRAN.match(tran).group(2))
+    written = TRAN.match(tran).group(2)
+    if stop is None:
+        stop = _seconds(written)
+    elif NUMBER.fullmatch(written):
+        raise SpiceError(f"{deck}: the run stops at {written}, so no stop is given")
     times, volts = waveform(path, len(nodes))
     if times[0] > 0 or times[-1] < stop * (1 - 1e-9):
         raise SpiceError(f"{path}: the waveform spans {times[0]:g} to {times[-1]:g} s, the run 0 to {stop:g} s")
@@ -117,7 +128,8 @@ def on_waveform(deck: Path, nodes: str | tuple[str, ...], names: list[str], path
     for k, node in enumerate(nodes):
         points = " ".join(f"{t:.12g} {v:.12g}" for t, v in zip(times, volts[:, k]))
         sources += [f"VWAVE{k} {node} 0 PWL({points})", f"RWAVE{k} {node} 0 1meg"]
-    text = "\n".join([f"measure of {Path(deck).name} on {Path(path).name}", *sources,
+    params = PARAMS.findall(Path(deck).read_text())
+    text = "\n".join([f"measure of {Path(deck).name} on {Path(path).name}", *params, *sources,
                       ".control", "set num_threads=1", tran, *picked, ".endc", ".end", ""])
     return run(text, names)
 

@@ -7,14 +7,14 @@ import os
 import shutil
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
 from ..design import quarter_m13, without_windup
 from ..units import finite
-from .core import (EDGE, EDGE_RISE, LineStep, Probe, Ramp, Startup, Step, linestep, mismatch, psrr, ramp,
+from .core import (EDGE, EDGE_RISE, PROFILES, LineStep, Probe, Ramp, Startup, Step, linestep, mismatch, psrr, ramp,
                    settle_band, startup, step, table, tian)
 from .prediction import Check, CornerPrediction, Prediction
 from .recovery import time_constant
@@ -86,6 +86,8 @@ class Comparison:
     proposal_ramps: dict[float, Ramp]
     proposal_probes: dict[tuple[float, float], Probe]
     width_probes: dict[tuple[str, str], Probe]
+    profiles: dict[tuple[str, str, float | None], Startup] = field(default_factory=dict)
+    bare_profiles: dict[tuple[str, str, float | None], Startup] = field(default_factory=dict)
 
     def spread(self, load: float) -> tuple[float, float]:
         """Mean and three sample standard deviations of VOUT over the seeds."""
@@ -160,6 +162,14 @@ def compare(prediction: Prediction, workers: int | None = None) -> Comparison:
                 lambda c=cell.corner, p=cell.passives, ohms=ohms: startup(bare, c, ohms, p))
             jobs[("proposal startup", cell.corner.name, ohms)] = (
                 lambda c=cell.corner, p=cell.passives, ohms=ohms: startup(proposal, c, ohms, p))
+    # the slower ramps and the VIN dip, with and without the change
+    for cell in prediction.corners:
+        for profile in PROFILES:
+            for ohms in STARTUP_OHMS:
+                for label, variant in (("profile", design), ("bare profile", bare)):
+                    jobs[(label, cell.corner.name, profile.name, ohms)] = (
+                        lambda c=cell.corner, p=cell.passives, ohms=ohms, variant=variant, profile=profile:
+                        startup(variant, c, ohms, p, profile=profile))
     for load in loads:
         for value in cloads:
             jobs[("bare tian", load, value)] = (
@@ -196,7 +206,9 @@ def compare(prediction: Prediction, workers: int | None = None) -> Comparison:
         proposal_startups={(k[1], k[2]): v for k, v in found.items() if k[0] == "proposal startup"},
         proposal_ramps={k[1]: v for k, v in found.items() if k[0] == "proposal ramp"},
         proposal_probes={(k[1], k[2]): v for k, v in found.items() if k[0] == "proposal tian"},
-        width_probes={(k[1], k[2]): v for k, v in found.items() if k[0] == "width"})
+        width_probes={(k[1], k[2]): v for k, v in found.items() if k[0] == "width"},
+        profiles={k[1:]: v for k, v in found.items() if k[0] == "profile"},
+        bare_profiles={k[1:]: v for k, v in found.items() if k[0] == "bare profile"})
 
 
 def checks(comparison: Comparison, path: Path = LIMITS) -> list[Check]:

@@ -464,34 +464,71 @@ def settle_band() -> tuple[float, float]:
     return limit("startup_settled", "min", OWN), limit("startup_settled", "max", OWN)
 
 
-def startup_sources(design: Design, corner: Corner) -> list[str]:
-    """VIN ramped from 0 V to the corner's supply in 10 us, VREF at vref x VIN / 1.5 V until it reaches vref."""
+@dataclass(frozen=True)
+class Profile:
+    """A VIN waveform of the start-up deck.
+
+    VIN ramps from 0 V to the corner's supply in rise seconds and then
+    follows later, a tuple of (time, volts) in which None stands for the
+    corner's supply.  The run ends at end, and the peak is read from after
+    on, so that a dip's peak is not the power-up's.
+    """
+
+    name: str
+    rise: float
+    end: float
+    later: tuple[tuple[float, float | None], ...] = ()
+    after: float = 0.0
+
+    def __post_init__(self):
+        times = [0.0, self.rise] + [point[0] for point in self.later]
+        if not (all(finite(value) for value in times + [self.end, self.after]) and self.rise > 0
+                and all(b > a for a, b in zip(times, times[1:])) and times[-1] < self.end
+                and 0 <= self.after < self.end):
+            raise SpiceError(f"profile {self.name}: times {times}, end {self.end!r} and after {self.after!r} "
+                             "do not rise from 0 to the end")
+
+    def points(self, vdd: float) -> list[tuple[float, float]]:
+        return [(0.0, 0.0), (self.rise, vdd)] + [(t, vdd if v is None else v) for t, v in self.later]
+
+
+# the power-up of the startup row, and the slower ramps and the VIN dip of
+# the vinramp and vindip benches
+POWER_UP = Profile("ramp 10 us", RAMP_RISE, RAMP_END)
+PROFILES = (Profile("ramp 40 us", 40e-6, 60e-6), Profile("ramp 400 us", 400e-6, 420e-6),
+            Profile("dip to 2.6 V", RAMP_RISE, 62e-6, ((30e-6, None), (31e-6, 2.6), (41e-6, 2.6), (42e-6, None)),
+                    after=30e-6))
+
+
+def startup_sources(design: Design, corner: Corner, profile: Profile = POWER_UP) -> list[str]:
+    """VIN after the profile, VREF at vref x VIN / 1.5 V while VIN ramps, until it reaches vref."""
     vref = design.vref.to("V").magnitude
     if not corner.vdd > VREF_KNEE:
         raise SpiceError(f"startup {corner.name}: VIN {corner.vdd:g} V never reaches the {VREF_KNEE:g} V knee")
-    knee = RAMP_RISE * VREF_KNEE / corner.vdd
-    return [f"VVIN VIN 0 {_pwl([(0.0, 0.0), (RAMP_RISE, corner.vdd)])}",
+    knee = profile.rise * VREF_KNEE / corner.vdd
+    return [f"VVIN VIN 0 {_pwl(profile.points(corner.vdd))}",
             f"VVREF VREF 0 {_pwl([(0.0, 0.0), (knee, vref)])}"]
 
 
-def _startup_deck(design: Design, corner: Corner, load_ohms: float | None, passives: Passives) -> str:
+def _startup_deck(design: Design, corner: Corner, load_ohms: float | None, passives: Passives,
+                  profile: Profile = POWER_UP) -> str:
     if load_ohms is not None and not (finite(load_ohms) and load_ohms > 0):
         raise SpiceError(f"load {load_ohms!r} ohm is not a positive resistance")
     body = [netlist(design, corner, passives).rstrip("\n"),
-            *startup_sources(design, corner),
+            *startup_sources(design, corner, profile),
             f"CL VOUT 0 {design.cload.to('F').magnitude:g}"]
     if load_ohms is not None:
         body.append(f"RLOAD VOUT 0 {load_ohms:.9g}")
     columns = ["v(vout)", "v(vin)", "v(vref)"] + [f"v({node.lower()})" for node in NODES]
     control = ["set wr_singlescale", "set wr_vecnames", "set numdgt=10",
-               f"tran {RAMP_STEP / 10:g} {RAMP_END:g} 0 {RAMP_STEP:g}",
-               "meas tran vout_top max v(vout)",
-               f"meas tran vout_at_end find v(vout) at={RAMP_END:g}",
+               f"tran {RAMP_STEP / 10:g} {profile.end:g} 0 {RAMP_STEP:g}",
+               f"meas tran vout_top max v(vout) from={profile.after:g} to={profile.end:g}",
+               f"meas tran vout_at_end find v(vout) at={profile.end:g}",
                "let vout_peak = vout_top", "print vout_peak",
                "let vout_end = vout_at_end", "print vout_end",
                f"wrdata startup.txt {' '.join(columns)}"]
     load = "no load" if load_ohms is None else f"{load_ohms:g} ohm"
-    return deck(f"wlreg core startup {corner.name} {load}", corner, body, control, gear=True)
+    return deck(f"wlreg core startup {corner.name} {load} {profile.name}", corner, body, control, gear=True)
 
 
 def settle(times: list[float], values: list[float], low: float, high: float) -> float:
@@ -512,13 +549,16 @@ def settle(times: list[float], values: list[float], low: float, high: float) -> 
 
 
 def startup_result(corner: str, load_ohms: float | None, data: Table, vout_peak: float,
-                   vout_end: float) -> Startup:
-    """The start-up figures from its table, checked against the peak and end the deck printed."""
+                   vout_end: float, profile: Profile = POWER_UP) -> Startup:
+    """The start-up figures from its table, checked against the peak and end the deck printed.
+
+    The peak is the highest sample from the profile's after on.
+    """
     times, vout, vin = data.scale, data["v(vout)"], data["v(vin)"]
-    if times[0] != 0 or times[-1] < RAMP_END * (1 - 1e-9):
+    if times[0] != 0 or times[-1] < profile.end * (1 - 1e-9):
         raise SpiceError(f"startup {corner}: the table spans {times[0]:g} to {times[-1]:g} s, "
-                         f"not 0 to {RAMP_END:g} s")
-    top = max(range(len(vout)), key=vout.__getitem__)
+                         f"not 0 to {profile.end:g} s")
+    top = max((k for k, t in enumerate(times) if t >= profile.after), key=vout.__getitem__)
     for name, found, printed in (("peak", vout[top], vout_peak), ("end", vout[-1], vout_end)):
         if abs(found - printed) > 1e-6:
             raise SpiceError(f"startup {corner}: VOUT {name} {found} V in the table against {printed} V printed")
@@ -528,7 +568,7 @@ def startup_result(corner: str, load_ohms: float | None, data: Table, vout_peak:
 
 
 def startup(design: Design, corner: Corner, load_ohms: float | None, passives: Passives, *,
-            trace: Path | None = None) -> Startup:
+            trace: Path | None = None, profile: Profile = POWER_UP) -> Startup:
     """VIN ramped from 0 V to the corner's supply in 10 us with VREF following it, the load resistor throughout.
 
     The ideal bias currents give this core no zero-current state, so the
@@ -538,11 +578,13 @@ def startup(design: Design, corner: Corner, load_ohms: float | None, passives: P
     """
     folder = Path(tempfile.mkdtemp(prefix="lumploadreg-core-"))
     try:
-        values = run(_startup_deck(design, corner, load_ohms, passives), ["vout_peak", "vout_end"], folder)
+        values = run(_startup_deck(design, corner, load_ohms, passives, profile), ["vout_peak", "vout_end"],
+                     folder)
         written = folder / "startup.txt"
         if trace is not None and written.is_file():
             shutil.copy(written, trace)
-        return startup_result(corner.name, load_ohms, table(written), values["vout_peak"], values["vout_end"])
+        return startup_result(corner.name, load_ohms, table(written), values["vout_peak"], values["vout_end"],
+                              profile)
     finally:
         shutil.rmtree(folder, ignore_errors=True)
 

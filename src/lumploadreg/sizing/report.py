@@ -6,6 +6,7 @@ import math
 
 from ..doc import heading, table
 from .comparison import PROPOSAL, SEEDS, WIDTH_CLOAD, WIDTH_LOAD, SMALL_CB, SMALL_WORD_LINE, STARTUP_OHMS, Comparison, checks
+from .core import PROFILES
 from .loop import Network
 from .offset import DIVIDER, GROUPS
 from .prediction import (ALLOWANCE_HIGH, DROPOUT_VOLTS, DROPOUT_VOUT, STARTUP_LEAK, STARTUP_X, TRIODE,
@@ -337,6 +338,27 @@ def _core(prediction: Prediction, comparison: Comparison) -> list[str]:
                      " / ".join(f"{probe.phase_margin:.1f}" for probe in own)])
     lines += table(["Load (mA)", "VOUT (V)", "VOUT p-p (mV)", "PM Cff and Rff (deg)", "PM sized (deg)"],
                    [10, 10, 12, 22, 22], rows)
+    names = [profile.name for profile in PROFILES]
+    lines += ["A slower power-up and a VIN that falls under VOUT plus the dropout and comes back wind the loop "
+              "up the same way. VIN was ramped from 0 V to the corner's supply in 40 us and in 400 us, each "
+              "run ending 20 us after the ramp, and, after the 10 us power-up, dropped from the corner's supply "
+              "to 2.6 V in 1 us at 30 us, held there 10 us and brought back in 1 us, the run ending 20 us "
+              "later; the dip's peak is read from 30 us on. The highest VOUT and VOUT at the end are given "
+              "below with and without the change, as peak / end, against the "
+              f"{limit('startup_peak', 'max'):g} V of startup_peak.", ""]
+    rows = []
+    for c in prediction.corners:
+        for ohms in STARTUP_OHMS:
+            row = [c.corner.name, "no load" if ohms is None else f"{ohms / 1e3:g} kOhm"]
+            for name in names:
+                own, bare = (runs[(c.corner.name, name, ohms)] for runs in
+                             (comparison.profiles, comparison.bare_profiles))
+                row += [f"{own.vout_peak:.4f} / {own.vout_end:.4f}", f"{bare.vout_peak:.4f}"]
+            rows.append(row)
+    heads = []
+    for name in names:
+        heads += [f"{name[0].upper()}{name[1:]} (V)", "Peak without (V)"]
+    lines += table(["Corner", "Load"] + heads, [14, 8] + [16, 9] * len(names), rows)
 
     lines += ["VIN was stepped from 2.9 V to 3.6 V and back with 1 us edges at CL 50 pF. The largest excursion "
               "of VOUT is given below.", ""]

@@ -10,11 +10,11 @@ of 1.2 V, and holds VOUT at 2.5 V on 50 pF while a 2 pF word line is selected.
 
 The generator, the sizing of the block (Section 6), every cell of its devices and
 the schematic netlist of the whole block (views/wlreg.spice, Section 7) exist. The
-dc, iq, dropout, linestep and startup benches run on that netlist. The rows vout,
-vout_mismatch, iq and quiet are met on the schematic at every locked corner
-(sign-off in CI at commit dce3be2), and so are dropout, line_step, line_step_load
-and startup_settled, and with the start-up windup change of Section 7 also
-startup_peak and startup_peak_load (signoff run at the start-up windup commit). The other
+dc, iq, dropout, linestep, startup, vinramp and vindip benches run on that netlist.
+With the start-up windup change of Section 7, the rows vout, vout_mismatch, iq,
+quiet, dropout, line_step, line_step_load, startup_peak, startup_peak_load,
+startup_settled, ramp_peak, ramp_settled, dip_peak and dip_settled are met on the
+schematic at every locked corner (signoff run at RUNREF). The other
 benches, the layout of the whole block and every other row, cell and fault of the
 specification are open and listed in signoff/pending, with their reasons.
 
@@ -409,7 +409,9 @@ level their row names (2.9 V and 3.3 V) by 12 us, the same at every corner.
 | benches/iq.sp | iq_ua, the mean VIN current over 15 to 16 us, no external load | iq |
 | benches/dropout.sp | dropout_mv, VIN minus VOUT at the first sample at which VOUT lies 25 mV under its value at 20 us, while VIN falls from 3.3 V at 20 us to 2.2 V at 75 us, 1 mA load | dropout |
 | benches/linestep.sp | dev_mv, the largest excursion of VOUT over 20 to 30 us from its value at 20 us, VIN stepped from 2.9 to 3.6 V at 20 us and back at 25 us with 1 us edges | line_step at no load, line_step_load at 1 mA |
-| benches/startup.sp | vout_peak, vout_end at 20 us and t_settle_us, VIN ramped from 0 V to the corner's supply in 10 us with VREF at 1.2 V x VIN / 1.5 V up to 1.2 V | startup_peak at no load, startup_peak_load at 2.5 kOhm, startup_settled at both |
+| benches/startup.sp | vout_peak, vout_end at 20 us and t_settle_us, VIN ramped from 0 V to the corner's supply in 10 us with VREF at 1.2 V x VIN / 1.5 V up to 1.2 V; and the windup while VIN lies between 2.0 and 2.5 V: a_low_v and b_low_v, the lowest voltages of nodes A and B, a_gap_v, the largest drop from Vcn to node A, and t_lift_us, the last sample after VIN passes 2.0 V at which node B lies within 0.2 V of node A | startup_peak at no load, startup_peak_load at 2.5 kOhm, startup_settled at both; the windup figures are printed only |
+| benches/vinramp.sp | ramp_peak and ramp_end, VIN ramped as in startup in tramp, 40 or 400 us, the run ending 20 us after the ramp | ramp_peak and ramp_settled, both ramps, no load and 2.5 kOhm |
+| benches/vindip.sp | dip_peak, dip_low and dip_end from 30 to 62 us, after the 10 us power-up VIN falling from the corner's supply to 2.6 V at 30 us in 1 us, held 10 us and back in 1 us | dip_peak and dip_settled, no load and 2.5 kOhm; dip_low is printed only |
 
 No measure of these decks can fail and void its run. A figure that has no answer
 is printed as a failing value instead. dropout prints the span of its sweep, 1100
@@ -422,9 +424,9 @@ from the start, 2.5 kOhm at 1 mA and none at no load, and it runs the whole netl
 so the beta multiplier and the start-up branch must bring up the bias.
 
 The figures of a signoff run of these benches on the schematic (`signoff run
-signoff/wlreg.toml --only drc,lvs,lef,pex,spec,faults` at the start-up windup commit, with the
-start-up windup change below) are given in the table below, at no load and at 1 mA
-(2.5 kOhm for startup). The peak without the change (commit f10216d) stands beside.
+signoff/wlreg.toml --only drc,lvs,lef,pex,spec,faults` at RUNREF, with the start-up
+windup change below) are given in the table below, at no load and at 1 mA (2.5 kOhm
+for startup). The peak without the change (commit f10216d) stands beside.
 
 | Corner | Dropout (mV) | Line step (mV) | Start-up peak (V) | Peak without (V) | VOUT at 20 us (V) | t_settle (us) |
 |--------|--------------|----------------|-------------------|------------------|-------------------|---------------|
@@ -454,7 +456,52 @@ to 1.5 times the sized core's, whose bias currents are ideal and do not follow V
 the cause was not studied further. At tt the dropout of 150.4 mV lies 5 % under the
 157.8 mV that follows from the sizing's 1.92 mA through MP at 300 mV scaled linearly
 to the 1.01 mA of load and divider, which tests/test_bench_measures.py holds within
-35 %. The change was not run on slower VIN ramps (40 and 400 us) or on a VIN dip yet.
+35 %. 
+The windup was measured first on the whole netlist, with the startup bench's windup
+figures, and then with the change. The table below gives them at every corner and
+load as without / with the change: without from `signoff sim signoff/wlreg.toml
+startup --schematic` on the views of commit 1d594ea with the startup deck of RUNREF,
+with from the same command at RUNREF. Without the change node A falls to 0.33 to
+0.47 V while VIN is under the target, 1.38 to 1.54 V under Vcn, and node B, held to
+it by M13 in triode, with it. The floor MA1 holds node A within 1.05 to 1.20 V of
+Vcn, one gate-source voltage of MA1 at up to the 12.4 uA of M11 at tt, and node B
+comes 0.23 to 0.43 V higher; M13 lifts node B 0.2 to 0.5 us earlier.
+
+| Corner | Load | Peak (V) | Lowest A (V) | Lowest B (V) | Vcn - A (V) | t_lift (us) |
+|--------|------|----------|--------------|--------------|-------------|-------------|
+| tt | none | 2.654 / 2.546 | 0.410 / 0.744 | 0.412 / 0.748 | 1.470 / 1.103 | 8.00 / 7.60 |
+| tt | 2.5 kOhm | 2.594 / 2.499 | 0.376 / 0.691 | 0.378 / 0.694 | 1.512 / 1.162 | 8.39 / 8.15 |
+| ss_hot_lowvin | none | 2.657 / 2.556 | 0.474 / 0.719 | 0.476 / 0.724 | 1.395 / 1.121 | 9.10 / 8.69 |
+| ss_hot_lowvin | 2.5 kOhm | 2.579 / 2.496 | 0.424 / 0.655 | 0.426 / 0.658 | 1.462 / 1.196 | 9.77 / 9.57 |
+| ff_cold_highvin | none | 2.654 / 2.544 | 0.353 / 0.783 | 0.354 / 0.787 | 1.505 / 1.058 | 7.34 / 6.96 |
+| ff_cold_highvin | 2.5 kOhm | 2.606 / 2.499 | 0.330 / 0.743 | 0.331 / 0.746 | 1.531 / 1.101 | 7.59 / 7.32 |
+| fs_cold_lowvin | none | 2.647 / 2.536 | 0.377 / 0.793 | 0.378 / 0.797 | 1.505 / 1.054 | 9.10 / 8.63 |
+| fs_cold_lowvin | 2.5 kOhm | 2.596 / 2.498 | 0.347 / 0.736 | 0.348 / 0.739 | 1.540 / 1.110 | 9.49 / 9.22 |
+| sf_hot_highvin | none | 2.666 / 2.564 | 0.468 / 0.710 | 0.470 / 0.714 | 1.384 / 1.120 | 7.35 / 7.01 |
+| sf_hot_highvin | 2.5 kOhm | 2.591 / 2.498 | 0.427 / 0.659 | 0.429 / 0.663 | 1.438 / 1.179 | 7.78 / 7.58 |
+
+The change also holds on slower power-ups and on a VIN dip, which wind the loop up
+the same way (vinramp and vindip). The table below gives the peaks as without /
+with the change, from `signoff sim` of both benches on the same two netlists as
+above, and the end values with it. The dip to 2.6 V lies under VOUT plus the dropout
+at 1 mA, where VOUT falls to 2.40 to 2.47 V. At no load the dropout is under 100 mV
+at 2.6 V, VOUT stays within 18 mV and the change does not move the dip's peak; at 1
+mA it brings the peak from 2.578 to 2.653 V down to 2.519 to 2.569 V. The 400 us
+ramp without the change already stays under the startup_peak bound; at 40 us the
+peak without it is 2.574 to 2.580 V.
+
+| Corner | Load | Ramp 40 us peak (V) | Ramp 400 us peak (V) | Dip peak (V) | Dip low (V) | End of 40 us / 400 us / dip (V) |
+|--------|------|---------------------|----------------------|--------------|-------------|-------------------------|
+| tt | none | 2.5752 / 2.5378 | 2.5181 / 2.5120 | 2.5112 / 2.5112 | 2.4890 / 2.4888 | 2.5000 / 2.5002 / 2.5001 |
+| tt | 2.5 kOhm | 2.5310 / 2.4992 | 2.5015 / 2.4994 | 2.6271 / 2.5464 | 2.4495 / 2.4480 | 2.4992 / 2.4994 / 2.4993 |
+| ss_hot_lowvin | none | 2.5753 / 2.5408 | 2.5174 / 2.5124 | 2.5067 / 2.5067 | 2.4942 / 2.4939 | 2.5000 / 2.5004 / 2.5003 |
+| ss_hot_lowvin | 2.5 kOhm | 2.5206 / 2.4973 | 2.4994 / 2.4977 | 2.5779 / 2.5236 | 2.4114 / 2.3992 | 2.4973 / 2.4977 / 2.4976 |
+| ff_cold_highvin | none | 2.5768 / 2.5364 | 2.5201 / 2.5116 | 2.5129 / 2.5129 | 2.4872 / 2.4870 | 2.5000 / 2.5001 / 2.5000 |
+| ff_cold_highvin | 2.5 kOhm | 2.5400 / 2.4998 | 2.5048 / 2.5000 | 2.5923 / 2.5452 | 2.4703 / 2.4692 | 2.4998 / 2.5000 / 2.4999 |
+| fs_cold_lowvin | none | 2.5737 / 2.5319 | 2.5192 / 2.5102 | 2.5046 / 2.5046 | 2.4956 / 2.4954 | 2.4999 / 2.5001 / 2.5001 |
+| fs_cold_lowvin | 2.5 kOhm | 2.5350 / 2.4990 | 2.5035 / 2.4992 | 2.5854 / 2.5191 | 2.4649 / 2.4621 | 2.4990 / 2.4992 / 2.4991 |
+| sf_hot_highvin | none | 2.5795 / 2.5451 | 2.5187 / 2.5138 | 2.5178 / 2.5179 | 2.4830 / 2.4828 | 2.5002 / 2.5006 / 2.5004 |
+| sf_hot_highvin | 2.5 kOhm | 2.5264 / 2.4987 | 2.4998 / 2.4991 | 2.6528 / 2.5691 | 2.4241 / 2.4224 | 2.4987 / 2.4991 / 2.4989 |
 
 In CI the row vout_mismatch runs 40 samples at every locked corner and both loads,
 each powering up from the ramp. doc/monte_carlo.rst gives the run of 300 samples,
@@ -479,6 +526,20 @@ beside it: a peak, an end value, an excursion and a headroom just inside and jus
 outside each row, the larger excursion in both orders, a first fall that comes
 before a wider headroom, a dead block, a VOUT that never settles or never falls,
 and a garbled, a short and a missing waveform, which fail.
+
+tests/test_windup_measures.py does the same for vinramp and vindip (cases in
+tests/cases/vinramp and vindip: a peak and an end value just inside and just
+outside each row, a power-up peak before the dip that the dip's peak leaves out)
+and for the windup figures of startup. Those run on the waveforms of VIN, nodes A
+and B and Vcn of the startup run at tt and no load without and with the change,
+sampled every 50 ns by tests/cases/windup/make_windup.py from the two signoff sim
+runs above. The largest drop from Vcn to node A is held against the gate-source
+voltage of MA1 alone carrying the 12.4 uA of M11 at tt's operating point, a second
+simulation: 1.103 V with the change lies between the 0.837 V of MA1 at 0.1 uA and
+that 1.204 V, and 1.470 V without it lies over it by more than 0.2 V, so a floor on
+node B or one pulling node A down would fail. Each figure is also read again with
+numpy from the case file, within one sample. The measure of a deck whose run ends
+at a time made from its parameters, as vinramp's $&tstop, is given that end.
 
 `lumploadreg.powerup` reads views/wlreg.spice at the end of the same ramp, every
 node and the current of every device summed over its units, and
