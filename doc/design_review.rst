@@ -536,3 +536,47 @@ built by ``make views``, unless a cell says otherwise.
      - The limit taken from the kit's documents before the layout of the block, and the widths
        of VIN and VOUT set from it.
      - Open for build step 6.
+
+8 Word-Line Step
+================
+
+Running the word-line step on the whole netlist (build step 5 part 5) found the cases
+below. The figures come from `signoff sim signoff/wlreg.toml wlstep --schematic` at
+RUNREF27, on the committed views unless a cell says otherwise; the runs with a
+capacitor added at node B or with M13 at a quarter ran the same bench on a copy of
+the project with views/wlreg.spice changed (study runs, not committed).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - WS1
+     - The sizing allows node B 196 fF of wiring at ss_hot_lowvin before the no-load
+       recovery reaches 50 ns (doc/sizing.rst, Section 7), but the block is slower than the
+       sizing's step model (42.6 ns against 36.99 ns on the sized core at ss_hot_lowvin), and
+       with 196 fF from node B to VIN it recovers in 65.2 ns at ss_hot_lowvin and 61.4 ns at
+       sf_hot_highvin, 35.9 to 45.5 ns elsewhere.
+     - Serious
+     - The node B allowance taken from the block, not from the step model, before the layout of
+       wlreg is drawn (build step 6); the wiring at node B kept under it, or cbyp trimmed.
+     - Study run: wlstep at every locked corner, no load, with Cwire of 196 fF from B to VIN in
+       the wlreg subcircuit of a copy of views/wlreg.spice.
+   * - WS2
+     - The planted fault m13_quarter (M13 at 30 um in three fingers) is not caught by recovery:
+       M13 runs in weak inversion, where its surge current does not follow its width, and its
+       drain, a quarter as wide, leaves node B less capacitance, so the step recovers faster
+       than with M13 whole. The sizing predicts 14.8 to 29.0 ns.
+     - Minor
+     - None: M13 is never made weaker to catch it. The fault stays a listed miss, and
+       m13_quarter_pm judges the same patch on phase_margin with the loop bench.
+     - Three runs at every locked corner and no load, M13 whole against a quarter: CL 50 pF
+       22.7 to 42.6 ns against 18.3 to 34.4 ns; CL 80 pF 31.7 to 59.0 ns against 25.9 to 48.4
+       ns; CL 50 pF with 196 fF at node B 35.9 to 65.2 ns against 29.7 to 54.6 ns. In every
+       run the quarter recovers sooner at every corner, so no load capacitance or wiring
+       catches the fault without failing the whole design first. tests/test_fault_views.py
+       shows the faulted views hold M13 at 3 units and change nothing else.

@@ -139,3 +139,43 @@ def _seconds(text: str) -> float:
     if not found:
         raise SpiceError(f"{text!r} is not a time")
     return float(found.group(1)) * SCALE[found.group(2)]
+
+
+# the model and include lines of a deck that its run at a corner replaces
+LIB = re.compile(r"^\s*\.lib\b.*$", re.I | re.M)
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.I | re.M)
+
+
+def at_corner(deck: Path, corner, params: dict[str, str] | None = None) -> str:
+    """The deck as its run at the corner reads it: the corner's models, includes written out.
+
+    The deck's own .lib lines give way to the corner's model sections and
+    temperature, and each .include is replaced by the text of that file,
+    found from the deck's folder, as sign-off does, so the run needs no
+    other file.  params are set after the deck's own .param lines, ahead of
+    its .end, where the last value of a parameter holds, as sign-off does.
+    """
+    deck = Path(deck)
+    try:
+        lines = deck.read_text().splitlines()
+    except OSError as error:
+        raise SpiceError(f"{deck}: the deck cannot be read ({error})") from None
+    if len(lines) < 2:
+        raise SpiceError(f"{deck}: no title and body")
+    body = []
+    for line in lines[1:]:
+        if LIB.match(line):
+            continue
+        found = INCLUDE.match(line)
+        if found:
+            path = deck.parent / found.group(1)
+            if not path.is_file():
+                raise SpiceError(f"{deck}: the included {found.group(1)} is not a file")
+            body += path.read_text().splitlines()
+            continue
+        body.append(line)
+    ends = [k for k, line in enumerate(body) if line.strip().lower() == ".end"]
+    if not ends:
+        raise SpiceError(f"{deck}: no .end line")
+    body[ends[-1]:ends[-1]] = [f".param {name}={value}" for name, value in (params or {}).items()]
+    return "\n".join([lines[0], corner.header().rstrip("\n"), *body, ""])

@@ -10,11 +10,13 @@ of 1.2 V, and holds VOUT at 2.5 V on 50 pF while a 2 pF word line is selected.
 
 The generator, the sizing of the block (Section 6), every cell of its devices and
 the schematic netlist of the whole block (views/wlreg.spice, Section 7) exist. The
-dc, iq, dropout, linestep, startup, vinramp and vindip benches run on that netlist.
-With the start-up windup change of Section 7, the rows vout, vout_mismatch, iq,
-quiet, dropout, line_step, line_step_load, startup_peak, startup_peak_load,
+dc, iq, dropout, linestep, startup, vinramp, vindip and wlstep benches run on that
+netlist. With the start-up windup change of Section 7, the rows vout, vout_mismatch,
+iq, quiet, dropout, line_step, line_step_load, startup_peak, startup_peak_load,
 startup_settled, ramp_peak, ramp_settled, dip_peak and dip_settled are met on the
-schematic at every locked corner (signoff run at RUNREF). The other
+schematic at every locked corner (signoff run at RUNREF), and so are recovery and
+recovery_load (signoff run at RUNREF27). The planted fault m13_quarter is not caught
+(design review WS2). The other
 benches, the layout of the whole block and every other row, cell and fault of the
 specification are open and listed in signoff/pending, with their reasons.
 
@@ -411,6 +413,7 @@ level their row names (2.9 V and 3.3 V) by 12 us, the same at every corner.
 | benches/linestep.sp | dev_mv, the largest excursion of VOUT over 20 to 30 us from its value at 20 us, VIN stepped from 2.9 to 3.6 V at 20 us and back at 25 us with 1 us edges | line_step at no load, line_step_load at 1 mA |
 | benches/startup.sp | vout_peak, vout_end at 20 us and t_settle_us, VIN ramped from 0 V to the corner's supply in 10 us with VREF at 1.2 V x VIN / 1.5 V up to 1.2 V; and the windup while VIN lies between 2.0 and 2.5 V: a_low_v and b_low_v, the lowest voltages of nodes A and B, a_gap_v, the largest drop from Vcn to node A, and t_lift_us, the last sample after VIN passes 2.0 V at which node B lies within 0.2 V of node A | startup_peak at no load, startup_peak_load at 2.5 kOhm, startup_settled at both; the windup figures are printed only |
 | benches/vinramp.sp | ramp_peak and ramp_end, VIN ramped as in startup in tramp, 40 or 400 us, the run ending 20 us after the ramp | ramp_peak and ramp_settled, both ramps, no load and 2.5 kOhm |
+| benches/wlstep.sp | t_recover_ns, drop_mv and overshoot_mv: from an operating point led by the nodeset of the regulating state (benches/regulating.inc), the word-line driver selects a discharged 2 pF line from VOUT at 200 ns, CL 50 pF unless cload says otherwise, and the 500 ns after the edge are read | recovery at no load, recovery_load at 1 mA, the stretch rows recovery_cl20 and recovery_cl80 at no load |
 | benches/vindip.sp | dip_peak, dip_low and dip_end from 30 to 62 us, after the 10 us power-up VIN falling from the corner's supply to 2.6 V at 30 us in 1 us, held 10 us and back in 1 us | dip_peak and dip_settled, no load and 2.5 kOhm; dip_low is printed only |
 
 No measure of these decks can fail and void its run. A figure that has no answer
@@ -502,6 +505,59 @@ peak without it is 2.574 to 2.580 V.
 | fs_cold_lowvin | 2.5 kOhm | 2.5350 / 2.4990 | 2.5035 / 2.4992 | 2.5854 / 2.5191 | 2.4649 / 2.4621 | 2.4990 / 2.4992 / 2.4991 |
 | sf_hot_highvin | none | 2.5795 / 2.5451 | 2.5187 / 2.5138 | 2.5178 / 2.5179 | 2.4830 / 2.4828 | 2.5002 / 2.5006 / 2.5004 |
 | sf_hot_highvin | 2.5 kOhm | 2.5264 / 2.4987 | 2.4998 / 2.4991 | 2.6528 / 2.5691 | 2.4241 / 2.4224 | 2.4987 / 2.4991 / 2.4989 |
+
+The word-line step (wlstep) selects the discharged 2 pF line through the driver of
+benches/wldriver.sp, an sg13_hv_pmos pull-up of 10/0.45 um in two fingers from VOUT
+and an sg13_hv_nmos pull-down of 2/0.45 um, the sizing's, whose input falls from 2.5
+V in 1 ns. The driver belongs to the benches, not to wlreg, and every bench that
+selects a line includes it. The run starts from an operating point led by
+benches/regulating.inc, a nodeset of every inner net at the sizing's operating point
+at tt and no load, written by benches/make_regulating.py. VOUT at the edge outside
+2.425 to 2.575 V, or VOUT still 25 mV or more from it at the end of the window,
+prints the window length of 500 ns. The figures of `signoff sim signoff/wlreg.toml
+wlstep --schematic` at RUNREF27 (with `--at cload=20p,80p` for the stretch rows)
+are given below, as t_recover (ns) / drop (mV) / overshoot (mV).
+
+| Corner | CL 50 pF, no load | CL 50 pF, 1 mA | CL 20 pF, no load | CL 80 pF, no load |
+|--------|-------------------|----------------|-------------------|-------------------|
+| tt | 29.1 / 86.3 / 8.0 | 8.3 / 53.0 / 3.8 | 398.5 / 162.1 / 79.5 | 40.9 / 57.6 / 8.9 |
+| ss_hot_lowvin | 42.6 / 86.3 / 8.6 | 11.8 / 54.3 / 3.8 | 91.0 / 164.6 / 47.7 | 59.0 / 57.5 / 9.3 |
+| ff_cold_highvin | 22.7 / 86.4 / 8.0 | 6.7 / 55.3 / 4.2 | 470.9 / 162.3 / 95.7 | 31.7 / 57.7 / 9.0 |
+| fs_cold_lowvin | 24.4 / 84.8 / 7.4 | 8.4 / 53.8 / 4.5 | 500 / 155.2 / 99.1 | 34.6 / 57.0 / 8.4 |
+| sf_hot_highvin | 39.6 / 87.7 / 9.2 | 9.2 / 54.8 / 3.7 | 73.6 / 170.5 / 43.0 | 54.0 / 58.1 / 9.9 |
+
+recovery and recovery_load are met at every locked corner. The operating point does
+not reach every state of the powered-up block (the feed-forward node NFF sits at
+about 1.0 V there and 1.85 V after the ramp), so the same bench was also run as a
+study with VIN ramped from 0 V in 10 us, as in dc, and the line selected at 30 us:
+every figure of the table moved by at most 1.4 ns, 0.05 mV of drop and 0.07 mV of
+overshoot. At 20 pF MP cannot sink
+the overshoot, which falls back only with the divider current, so the stretch row
+recovery_cl20 reads 73.6 ns to the whole window; at 80 pF the slower loop leaves
+ss_hot_lowvin and sf_hot_highvin over 50 ns. Both gate nothing.
+
+tests/test_chargeshare.py runs benches/chargeshare.sp, the same driver and line on
+CL of 50 pF charged to 2.5 V with no regulator, at every locked corner: the drop is
+97.22 to 97.32 mV, 1.1 to 1.2 % over the 96.15 mV of eq. (1) of the reference,
+2.5 V x 2 pF / 52 pF, held within 5 % at tt. The driver's drain junctions add to the
+line's 2 pF, and its pull-up's gate coupling and the crowbar current of the 1 ns
+edge take a little more from CL; the hand value is eq. (1) alone, and the test
+holds the bench at or over it. tests/test_step_proof.py sets the sizing's
+large-signal step model beside wlstep at tt: at no load the model gives 21.7 ns and
+6.1 mV of overshoot against the bench's 29.1 ns and 8.0 mV, at 1 mA 7.5 ns and 5.4
+mV against 8.3 ns and 3.8 mV, inside 40 % for the recovery and 40 % or 3 mV for
+the overshoot. tests/test_wlstep_measures.py runs the deck's measures on the cases
+of tests/cases/wlstep: a recovery just inside and just outside the row, a VOUT
+ending just inside and outside the 25 mV band, one that never settles, one not
+steady before the edge, a bump before the low, two dips and two bumps in both
+orders, and a garbled, a short and a missing waveform, which fail.
+
+The planted fault m13_quarter cuts M13 to 30 um in three fingers in the device
+table (tests/faults/m13_quarter.patch), rebuilt by make netlists; tests/test_fault_views.py
+shows that over every rebuilt view only the units of M13 change, 12 to 3. The fault
+is not caught and stays a listed miss in signoff/pending: with M13 at a quarter the
+no-load step recovers in 18.3 to 34.4 ns, faster than with M13 whole. Design review
+WS2 gives the three runs.
 
 In CI the row vout_mismatch runs 40 samples at every locked corner and both loads,
 each powering up from the ramp. doc/monte_carlo.rst gives the run of 300 samples,
