@@ -13,11 +13,14 @@ wlreg start-up from a slow VIN ramp
 * Conditions
 * ------------------------------------------------------------------------------
 * The window ends 20 us after the ramp, as the startup bench's does after its
-* 10 us ramp.
+* 10 us ramp.  The largest time step is the startup bench's 10 ns for the 40 us
+* ramp and a 4000th of the ramp beyond it, 100 ns at 400 us, which moved no
+* figure by 0.1 mV at any corner and load and takes a third of the time.
 .param vdd   = 3.3
 .param iload = 0
 .param tramp = 40u
 .csparam tstop = {tramp + 20u}
+.csparam tmax = {max(10n, tramp / 4000)}
 
 * ------------------------------------------------------------------------------
 * Block, supply, reference and load
@@ -33,7 +36,7 @@ GLOAD vout 0 vout 0 {iload / 2.5}
 .option method=gear
 
 .control
-tran 1n $&tstop 0 10n
+tran 1n $&tstop 0 $&tmax
 
 meas tran ramp_peak max v(vout)
 print ramp_peak

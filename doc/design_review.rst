@@ -394,7 +394,7 @@ doc/sizing.rst, unless a cell says otherwise.
        and MD2 (cells floor_ff and cff). On the whole netlist the peak is 2.536 to 2.564 V at no
        load and at most 2.4995 V with 2.5 kOhm, VOUT ends 0.3 to 3.8 mV low at 20 us while MD1
        still discharges Cff, quiet reads at most 0.378 mV, and the dropout rose by 22 to 35 mV
-       (signoff run at RUNREF). On 40 and 400 us ramps the peak is at most 2.545 V and on a
+       (signoff run in CI at ebe083f). On 40 and 400 us ramps the peak is at most 2.545 V and on a
        VIN dip to 2.6 V at most 2.569 V (rows ramp_peak and dip_peak, README Section 7).
      - Attempts on the whole netlist (study runs of the startup bench with devices added to
        views/wlreg.spice, scripts not committed): the floors alone gave 2.586 to 2.618 V at no

@@ -386,7 +386,8 @@ def test_the_profiles_are_the_vinramp_and_vindip_benches(tt):
     supply, reference = (_lines(deck, name)[0] for name in ("VVIN", "VVREF"))
     assert _pwl(supply) == [(0.0, 0.0), (400e-6, 3.3)]
     assert _value(_pwl(supply), _pwl(reference)[1][0]) == pytest.approx(1.5, abs=1e-9)
-    assert "tran 1e-09 0.00042 0 1e-08" in deck and "at=0.00042" in deck and "from=0 to=0.00042" in deck
+    assert "tran 1e-09 0.00042 0 1e-07" in deck and "at=0.00042" in deck and "from=0 to=0.00042" in deck
+    assert [profile.largest_step for profile in (core.POWER_UP, *core.PROFILES)] == pytest.approx([10e-9, 10e-9, 100e-9, 10e-9])
 
 
 @pytest.mark.parametrize("changes", [{"rise": 0.0}, {"end": 9e-6}, {"after": 70e-6},

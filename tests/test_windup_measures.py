@@ -143,7 +143,8 @@ def test_the_ramp_run_stops_20_us_after_the_40_us_ramp():
     text = (BENCHES / "vinramp.sp").read_text()
     assert re.search(r"^\.param tramp = 40u$", text, re.M)
     assert re.search(r"^\.csparam tstop = \{tramp \+ 20u\}$", text, re.M)
-    assert re.search(r"^tran 1n \$&tstop 0 10n$", text, re.M)
+    assert re.search(r"^\.csparam tmax = \{max\(10n, tramp / 4000\)\}$", text, re.M)
+    assert re.search(r"^tran 1n \$&tstop 0 \$&tmax$", text, re.M)
 
 
 @pytest.mark.parametrize("case, peak, meets", [("peak_under", 2.574, True), ("peak_over", 2.576, False)])

@@ -491,6 +491,11 @@ class Profile:
     def points(self, vdd: float) -> list[tuple[float, float]]:
         return [(0.0, 0.0), (self.rise, vdd)] + [(t, vdd if v is None else v) for t, v in self.later]
 
+    @property
+    def largest_step(self) -> float:
+        """The power-up's 10 ns, or a 4000th of a slower ramp, as the vinramp bench takes it."""
+        return max(RAMP_STEP, self.rise / 4000)
+
 
 # the power-up of the startup row, and the slower ramps and the VIN dip of
 # the vinramp and vindip benches
@@ -521,7 +526,7 @@ def _startup_deck(design: Design, corner: Corner, load_ohms: float | None, passi
         body.append(f"RLOAD VOUT 0 {load_ohms:.9g}")
     columns = ["v(vout)", "v(vin)", "v(vref)"] + [f"v({node.lower()})" for node in NODES]
     control = ["set wr_singlescale", "set wr_vecnames", "set numdgt=10",
-               f"tran {RAMP_STEP / 10:g} {profile.end:g} 0 {RAMP_STEP:g}",
+               f"tran {RAMP_STEP / 10:g} {profile.end:g} 0 {profile.largest_step:g}",
                f"meas tran vout_top max v(vout) from={profile.after:g} to={profile.end:g}",
                f"meas tran vout_at_end find v(vout) at={profile.end:g}",
                "let vout_peak = vout_top", "print vout_peak",

@@ -14,7 +14,7 @@ dc, iq, dropout, linestep, startup, vinramp and vindip benches run on that netli
 With the start-up windup change of Section 7, the rows vout, vout_mismatch, iq,
 quiet, dropout, line_step, line_step_load, startup_peak, startup_peak_load,
 startup_settled, ramp_peak, ramp_settled, dip_peak and dip_settled are met on the
-schematic at every locked corner (signoff run at RUNREF). The other
+schematic at every locked corner (signoff run in CI at ebe083f). The other
 benches, the layout of the whole block and every other row, cell and fault of the
 specification are open and listed in signoff/pending, with their reasons.
 
@@ -423,9 +423,9 @@ VOUT ends outside it. startup carries its load as a conductance of iload / 2.5 V
 from the start, 2.5 kOhm at 1 mA and none at no load, and it runs the whole netlist,
 so the beta multiplier and the start-up branch must bring up the bias.
 
-The figures of a signoff run of these benches on the schematic (`signoff run
-signoff/wlreg.toml --only drc,lvs,lef,pex,spec,faults` at RUNREF, with the start-up
-windup change below) are given in the table below, at no load and at 1 mA (2.5 kOhm
+The figures of the signoff run of these benches on the schematic in CI at commit
+ebe083f (`signoff run signoff/wlreg.toml`, with the start-up windup change below)
+are given in the table below, at no load and at 1 mA (2.5 kOhm
 for startup). The peak without the change (commit f10216d) stands beside.
 
 | Corner | Dropout (mV) | Line step (mV) | Start-up peak (V) | Peak without (V) | VOUT at 20 us (V) | t_settle (us) |
@@ -460,8 +460,8 @@ to the 1.01 mA of load and divider, which tests/test_bench_measures.py holds wit
 The windup was measured first on the whole netlist, with the startup bench's windup
 figures, and then with the change. The table below gives them at every corner and
 load as without / with the change: without from `signoff sim signoff/wlreg.toml
-startup --schematic` on the views of commit 1d594ea with the startup deck of RUNREF,
-with from the same command at RUNREF. Without the change node A falls to 0.33 to
+startup --schematic` on the views of commit 1d594ea with the startup deck of ebe083f,
+with from the same command at ebe083f. Without the change node A falls to 0.33 to
 0.47 V while VIN is under the target, 1.38 to 1.54 V under Vcn, and node B, held to
 it by M13 in triode, with it. The floor MA1 holds node A within 1.05 to 1.20 V of
 Vcn, one gate-source voltage of MA1 at up to the 12.4 uA of M11 at tt, and node B
