@@ -14,8 +14,8 @@ dc, iq, dropout, linestep, startup, vinramp, vindip and wlstep benches run on th
 netlist. With the start-up windup change of Section 7, the rows vout, vout_mismatch,
 iq, quiet, dropout, line_step, line_step_load, startup_peak, startup_peak_load,
 startup_settled, ramp_peak, ramp_settled, dip_peak and dip_settled are met on the
-schematic at every locked corner (signoff run at RUNREF), and so are recovery and
-recovery_load (signoff run at RUNREF27). The planted fault m13_quarter is not caught
+schematic at every locked corner (signoff run in CI at ebe083f), and so are recovery and
+recovery_load (signoff run at 0c04a57). The planted fault m13_quarter is not caught
 (design review WS2). The other
 benches, the layout of the whole block and every other row, cell and fault of the
 specification are open and listed in signoff/pending, with their reasons.
@@ -426,9 +426,9 @@ VOUT ends outside it. startup carries its load as a conductance of iload / 2.5 V
 from the start, 2.5 kOhm at 1 mA and none at no load, and it runs the whole netlist,
 so the beta multiplier and the start-up branch must bring up the bias.
 
-The figures of a signoff run of these benches on the schematic (`signoff run
-signoff/wlreg.toml --only drc,lvs,lef,pex,spec,faults` at RUNREF, with the start-up
-windup change below) are given in the table below, at no load and at 1 mA (2.5 kOhm
+The figures of the signoff run of these benches on the schematic in CI at commit
+ebe083f (`signoff run signoff/wlreg.toml`, with the start-up windup change below)
+are given in the table below, at no load and at 1 mA (2.5 kOhm
 for startup). The peak without the change (commit f10216d) stands beside.
 
 | Corner | Dropout (mV) | Line step (mV) | Start-up peak (V) | Peak without (V) | VOUT at 20 us (V) | t_settle (us) |
@@ -463,8 +463,8 @@ to the 1.01 mA of load and divider, which tests/test_bench_measures.py holds wit
 The windup was measured first on the whole netlist, with the startup bench's windup
 figures, and then with the change. The table below gives them at every corner and
 load as without / with the change: without from `signoff sim signoff/wlreg.toml
-startup --schematic` on the views of commit 1d594ea with the startup deck of RUNREF,
-with from the same command at RUNREF. Without the change node A falls to 0.33 to
+startup --schematic` on the views of commit 1d594ea with the startup deck of ebe083f,
+with from the same command at ebe083f. Without the change node A falls to 0.33 to
 0.47 V while VIN is under the target, 1.38 to 1.54 V under Vcn, and node B, held to
 it by M13 in triode, with it. The floor MA1 holds node A within 1.05 to 1.20 V of
 Vcn, one gate-source voltage of MA1 at up to the 12.4 uA of M11 at tt, and node B
@@ -514,9 +514,12 @@ selects a line includes it. The run starts from an operating point led by
 benches/regulating.inc, a nodeset of every inner net at the sizing's operating point
 at tt and no load, written by benches/make_regulating.py. VOUT at the edge outside
 2.425 to 2.575 V, or VOUT still 25 mV or more from it at the end of the window,
-prints the window length of 500 ns. The figures of `signoff sim signoff/wlreg.toml
-wlstep --schematic` at RUNREF27 (with `--at cload=20p,80p` for the stretch rows)
-are given below, as t_recover (ns) / drop (mV) / overshoot (mV).
+prints the window length of 500 ns. The figures of `signoff run signoff/wlreg.toml
+--only spec,faults` at 0c04a57 are given below, as t_recover (ns) / drop (mV) /
+overshoot (mV). At ff_cold_highvin and fs_cold_lowvin, and at tt with 1 mA, ngspice
+reached the operating point only by its transient fallback, after gmin and source
+stepping failed on the resistor string of rbias, and sign-off notes it; the state
+reached is the regulating one, as the study run from the ramp below confirms.
 
 | Corner | CL 50 pF, no load | CL 50 pF, 1 mA | CL 20 pF, no load | CL 80 pF, no load |
 |--------|-------------------|----------------|-------------------|-------------------|
@@ -556,8 +559,10 @@ The planted fault m13_quarter cuts M13 to 30 um in three fingers in the device
 table (tests/faults/m13_quarter.patch), rebuilt by make netlists; tests/test_fault_views.py
 shows that over every rebuilt view only the units of M13 change, 12 to 3. The fault
 is not caught and stays a listed miss in signoff/pending: with M13 at a quarter the
-no-load step recovers in 18.3 to 34.4 ns, faster than with M13 whole. Design review
-WS2 gives the three runs.
+no-load step recovers in 18.3 to 34.4 ns, faster than with M13 whole. Sign-off does
+not run the fault at all while spec:recovery fails for want of the layout of wlreg,
+so these figures are study runs of wlstep on a patched copy; design review WS2 gives
+the three runs.
 
 In CI the row vout_mismatch runs 40 samples at every locked corner and both loads,
 each powering up from the ramp. doc/monte_carlo.rst gives the run of 300 samples,
