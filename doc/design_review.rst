@@ -541,7 +541,7 @@ built by ``make views``, unless a cell says otherwise.
 ================
 
 Running the word-line step on the whole netlist (build step 5 part 5) found the cases
-below. The figures come from `signoff sim signoff/wlreg.toml wlstep --schematic` at
+below. The figures come from `signoff run signoff/wlreg.toml --only spec,faults` at
 0c04a57, on the committed views unless a cell says otherwise; the runs with a
 capacitor added at node B or with M13 at a quarter ran the same bench on a copy of
 the project with views/wlreg.spice changed (study runs, not committed).
