@@ -580,3 +580,50 @@ the project with views/wlreg.spice changed (study runs, not committed).
        run the quarter recovers sooner at every corner, so no load capacitance or wiring
        catches the fault without failing the whole design first. tests/test_fault_views.py
        shows the faulted views hold M13 at 3 units and change nothing else.
+
+9 Loop and Supply
+=================
+
+Running the loop and psrr benches on the whole netlist (build step 5 part 6) found the
+cases below. The figures come from `signoff sim` of loop and psrr at the tree of
+LOOPREF, on the committed views unless a cell says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - LP1
+     - Hand P2 of eq. (4), 3.007 MHz at tt, no load and 50 pF, lies 43 % over the block's
+       crossover of 2.097 MHz, past the 40 % of the proof; the three-node model crosses at
+       3.18 MHz and the sized core at 2.30 MHz. The node C pole, the replica's path and the
+       coupling of node B to Vcn move the phase, not |T| at the crossover, and the term that
+       lowers it was not found.
+     - Minor
+     - The missing term found and added to the three-node network, with eq. (4) kept as the
+       paper writes it.
+     - tests/test_loop_proofs.py, a listed miss (strict xfail). The zero (0.795 against
+       0.752 MHz) and the margin (68.40 against 74.11 deg; 53.25 against 63.17 deg at 1 mA
+       and 20 pF, 0.08 deg inside the 10 deg bound) hold.
+   * - LP2
+     - At ff_cold_highvin and fs_cold_lowvin with no load, and in wlstep at tt with 1 mA,
+       ngspice's gmin and source stepping fail on the rbias string and the operating point
+       comes from its transient fallback. The loop gain under 10 kHz then depends on where
+       that transient stops: 88 to 135 dB at 1 Hz for the same corner at different CL, and
+       at fs_cold_lowvin and 20 pF T starts at -180 deg and fzero_mhz reads 497 Hz.
+     - Minor
+     - An operating point that converges directly, for example a nodeset per corner, before
+       the gain or the zero at the cold corners is used.
+     - The crossover and the margin do not move (README Section 7); the wlstep figures from
+       a power-up ramp agree with those from the operating point within 1.4 ns.
+   * - LP3
+     - The PSRR at 20 MHz and no load is 4.9 to 5.3 dB worse on the block than on the sized
+       core, 1.3 dB inside the row at ff_cold_highvin (-36.33 against -35 dB).
+     - Moderate
+     - The path from VIN studied on the block against the core, whose bias currents are
+       ideal, before the layout adds its wiring at node B.
+     - psrr at every locked corner; not studied further.

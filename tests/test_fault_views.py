@@ -14,7 +14,8 @@ ROOT = Path(__file__).resolve().parents[1]
 VENV = ROOT / ".venv"
 
 # what each netlist patch must change in views/wlreg.spice, and nothing else
-EXPECTED = {"r_unit_to_r1": {"rdiv"}, "dead_bias": {"startup_n", "wlreg"}, "m13_quarter": {"pair_cg"}}
+EXPECTED = {"r_unit_to_r1": {"rdiv"}, "dead_bias": {"startup_n", "wlreg"}, "m13_quarter": {"pair_cg"},
+            "m13_quarter_pm": {"pair_cg"}, "cc_to_b": {"wlreg"}}
 
 
 def netlist_faults() -> list[dict]:
@@ -94,10 +95,11 @@ def test_dead_bias_moves_the_injector_s_drain_alone(faulted):
     assert [line for line in changed["wlreg"] if line not in clean["wlreg"]] == ["Xstartup_n X NBN VSS startup_n"]
 
 
-def test_m13_quarter_leaves_m13_at_a_quarter_and_every_other_line_of_every_view(faulted):
+@pytest.mark.parametrize("name", ["m13_quarter", "m13_quarter_pm"])
+def test_m13_quarter_leaves_m13_at_a_quarter_and_every_other_line_of_every_view(faulted, name):
     """Over every rebuilt view, 12 units of M13 become 3 and nothing else moves, M14 included."""
     clean = {path.name: path.read_text() for path in sorted((ROOT / "views").glob("*.spice"))}
-    changed = faulted["m13_quarter"]
+    changed = faulted[name]
     assert sorted(changed) == sorted(clean)
     moved = set()
     for name in clean:
@@ -112,4 +114,12 @@ def test_m13_quarter_leaves_m13_at_a_quarter_and_every_other_line_of_every_view(
                 assert (units(before[cell], "M13"), units(after[cell], "M13")) == (12, 3)
                 assert {line.split(" ", 1)[1] for line in after[cell] if line.startswith("XM13_")} == {
                     "B VCN A VSS sg13_hv_nmos w=10u l=0.5u ng=1"}
-    assert moved == {("pair_cg.spice", "pair_cg"), ("wlreg.spice", "pair_cg")}
+    assert moved == {("pair_cg.spice", "pair_cg"), ("wlreg.spice", "pair_cg"), ("wlreg_probe.spice", "pair_cg")}
+
+
+def test_cc_to_b_moves_the_inner_plate_of_cc_alone(faulted):
+    """The ccomp instance leaves node A for node B; every cell and every other instance stays."""
+    clean, changed = (subcircuits(text) for text in ((ROOT / "views" / "wlreg.spice").read_text(),
+                                                     faulted["cc_to_b"]["wlreg.spice"]))
+    assert [line for line in clean["wlreg"] if line not in changed["wlreg"]] == ["Xccomp A VOUT ccomp"]
+    assert [line for line in changed["wlreg"] if line not in clean["wlreg"]] == ["Xccomp B VOUT ccomp"]

@@ -292,3 +292,34 @@ def test_vout_at_tt_and_no_load_by_hand(compared):
     block, _ = compared[("tt", 0.0)]
     assert abs(block.vout - 1.2 * 25 / 12) < VOUT_TOLERANCE
 
+
+
+# ------------------------------------------------------------------------------
+# The probe view
+# ------------------------------------------------------------------------------
+
+def test_the_probe_differs_from_the_block_only_at_the_sense_point():
+    """Divider top, Cc and Cff leave VOUT for SENSE, which becomes a port; every other line stays."""
+    block, probe = wlreg(), wlreg().probe()
+    assert probe.name == "wlreg_probe" and probe.ports == block.ports + ("SENSE",) and probe.joins == ()
+    ours, theirs = block.spice().splitlines(), probe.spice().splitlines()
+    assert len(ours) == len(theirs)
+    changed = [(a, b) for a, b in zip(ours, theirs) if a != b]
+    assert changed == [
+        ("* wlreg: 20 cells, 33 devices of the sizing", "* wlreg_probe: 20 cells, 33 devices of the sizing"),
+        (".subckt wlreg VIN VSS VREF VOUT", ".subckt wlreg_probe VIN VSS VREF VOUT SENSE"),
+        ("Xrdiv VOUT FB VSS rdiv", "Xrdiv SENSE FB VSS rdiv"),
+        ("Xccomp A VOUT ccomp", "Xccomp A SENSE ccomp"),
+        ("Xcff NFF VOUT cff", "Xcff NFF SENSE cff"),
+        (".ends wlreg", ".ends wlreg_probe")]
+
+
+def test_the_committed_probe_view_is_the_probe_s():
+    text = (ROOT / "views" / "wlreg_probe.spice").read_text()
+    assert text.split("\n", 1)[1] == wlreg().probe().spice()
+
+
+@pytest.mark.parametrize("joins", [(("VOUT", "SENSE"),), (("SENSE", "SENSE"),), (("SENSE", "no net"),)])
+def test_a_join_of_a_port_onto_itself_or_a_bad_name_is_refused(joins):
+    with pytest.raises(FieldError, match="does not tie an inner net"):
+        replace(wlreg(), joins=joins)

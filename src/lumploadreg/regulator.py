@@ -3,7 +3,7 @@
 # ==============================================================================
 
 from collections import Counter
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from typing import Any
 
 from . import cells
@@ -46,12 +46,16 @@ class Regulator:
 
     The views are written from the cells alone, so a change of a cell's field
     reaches the block's netlist, and its layout once that is drawn, together.
+    joins ties a net of the parts to another inside the block, as SENSE to
+    VOUT in wlreg; probe() writes the same block with those nets brought out
+    as ports instead.
     """
 
     name: str
     design: Design
     parts: tuple[Part, ...]
     ports: tuple[str, ...] = PORTS
+    joins: tuple[tuple[str, str], ...] = ()
 
     def __post_init__(self):
         owner = f"Regulator {self.name}"
@@ -74,6 +78,9 @@ class Regulator:
                     raise FieldError(owner, "parts", f"{part.cell.name} has no port {port}")
                 if not plain(net):
                     raise FieldError(owner, "parts", f"{net!r} on {part.cell.name}.{port} is not a plain net name")
+        for net, onto in self.joins:
+            if not (plain(net) and plain(onto)) or net in self.ports or net == onto:
+                raise FieldError(owner, "joins", f"{net} onto {onto} does not tie an inner net to another")
         twice = sorted(name for name, number in names.items() if number > 1)
         if twice:
             raise FieldError(owner, "parts", f"{', '.join(twice)} placed twice")
@@ -81,6 +88,19 @@ class Regulator:
             raise FieldError(owner, "parts", f"a part is named like the block, {self.name}")
         self._devices(owner)
         self._nets(owner)
+
+    def net(self, part: Part, port: str) -> str:
+        """The block net of a part's port, after the joins."""
+        net = part.net(port)
+        return dict(self.joins).get(net, net)
+
+    def line(self, part: Part) -> str:
+        return f"{part.name} {' '.join(self.net(part, port) for port in part.cell.ports)} {part.cell.name}"
+
+    def probe(self) -> "Regulator":
+        """The same block with every joined net brought out as a port of its own, named <name>_probe."""
+        return replace(self, name=f"{self.name}_probe", ports=self.ports + tuple(net for net, _ in self.joins),
+                       joins=())
 
     # --------------------------------------------------------------------------
     # Checks against the design
@@ -96,12 +116,13 @@ class Regulator:
                     nets = (branch.drain, branch.gate, branch.source, cell.rail)
                     found.setdefault(branch.name, []).append(
                         (cell.model, branch.units, cell.unit_width, cell.unit_length * cell.series,
-                         *map(part.net, nets)))
+                         *(self.net(part, net) for net in nets)))
             elif isinstance(cell, DiffPair):
                 for half in cell.halves:
                     nets = (half.drain, half.gate, cell.source, cell.source)
                     found.setdefault(half.name, []).append(
-                        ("sg13_hv_pmos", cell.units, cell.unit_width, cell.unit_length, *map(part.net, nets)))
+                        ("sg13_hv_pmos", cell.units, cell.unit_width, cell.unit_length,
+                         *(self.net(part, net) for net in nets)))
         doubled = sorted(name for name, places in found.items() if len(places) > 1)
         if doubled:
             raise FieldError(f"Regulator {self.name}", "parts", f"{', '.join(doubled)} drawn in more than one cell")
@@ -138,7 +159,7 @@ class Regulator:
                 models = [k for k, word in enumerate(words) if word in MODELS]
                 if line[:1] in "Xx" and models:
                     nodes = words[1:models[0]]
-                    terminals.update(part.net(node) for node in set(nodes) if node in part.cell.ports)
+                    terminals.update(self.net(part, node) for node in set(nodes) if node in part.cell.ports)
         unused = [port for port in self.ports if port not in terminals]
         if unused:
             raise FieldError(owner, "ports", f"{', '.join(unused)} reaches no device")
@@ -155,15 +176,18 @@ class Regulator:
         lines = [part.cell.spice().rstrip("\n") for part in self.parts]
         lines += [f"* {self.name}: {len(self.parts)} cells, {len(self.design.devices)} devices of the sizing",
                   f".subckt {self.name} {' '.join(self.ports)}"]
-        lines += [part.line() for part in self.parts]
+        lines += [self.line(part) for part in self.parts]
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
 
 
 def wlreg(design: Design | None = None) -> Regulator:
-    """The word-line regulator from the sized devices, SENSE joined to VOUT inside."""
+    """The word-line regulator from the sized devices, SENSE joined to VOUT inside.
+
+    The sense point is the top of the divider and the bottom plates of Cc
+    and Cff; probe() brings it out on its own port for the loop bench.
+    """
     design = design or sized()
-    sense = (("SENSE", "VOUT"),)
     parts = (
         Part(cells.pass_mp(design)),
         Part(cells.pair_in(design)),
@@ -179,14 +203,14 @@ def wlreg(design: Design | None = None) -> Regulator:
         Part(cells.floor_ff(design)),
         Part(cells.stack_vcn(design)),
         Part(cells.stack_vcp(design)),
-        Part(cells.rdiv(design)),
+        Part(cells.rdiv(design), (("VOUT", "SENSE"),)),
         Part(cells.rbias(design)),
-        Part(cells.ccomp(), sense),
+        Part(cells.ccomp()),
         Part(cells.cbyp()),
         Part(cells.cvcn()),
-        *((Part(cells.cff(design), sense),) if design.cff_units else ()),
+        *((Part(cells.cff(design)),) if design.cff_units else ()),
     )
-    return Regulator(name="wlreg", design=design, parts=parts)
+    return Regulator(name="wlreg", design=design, parts=parts, joins=(("SENSE", "VOUT"),))
 
 
-BLOCKS = {"wlreg": wlreg}
+BLOCKS = {"wlreg": wlreg, "wlreg_probe": lambda: wlreg().probe()}

@@ -106,11 +106,12 @@ def limit(name: str, bound: str, path: Path = LIMITS) -> float:
 # Runs
 # ------------------------------------------------------------------------------
 
-def run(deck: str, names: list[str], folder: Path | None = None) -> dict[str, float]:
+def run(deck: str, names: list[str], folder: Path | None = None, may_fail: tuple[str, ...] = ()) -> dict[str, float]:
     """Run one deck in a folder of its own and return the figures it prints.
 
     The deck prints each figure as 'name = value'.  Every name asked for must
-    be printed once as a finite number, or the run fails.
+    be printed once as a finite number, or the run fails.  A failed measure
+    named in may_fail is let pass, as sign-off lets a bench's may_fail.
     """
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -133,16 +134,22 @@ def run(deck: str, names: list[str], folder: Path | None = None) -> dict[str, fl
                                   capture_output=True, text=True, timeout=HUNG_SECONDS)
         except subprocess.TimeoutExpired:
             raise SpiceError(f"ngspice did not end within {HUNG_SECONDS} s in {folder}") from None
-        return parse(done.stdout + done.stderr, names, done.returncode, deck.splitlines()[0])
+        return parse(done.stdout + done.stderr, names, done.returncode, deck.splitlines()[0], may_fail)
     finally:
         if own:
             shutil.rmtree(folder, ignore_errors=True)
 
 
-def parse(text: str, names: list[str], returncode: int = 0, title: str = "deck") -> dict[str, float]:
-    """The figures of one ngspice log, each printed exactly once and finite."""
+def parse(text: str, names: list[str], returncode: int = 0, title: str = "deck",
+          may_fail: tuple[str, ...] = ()) -> dict[str, float]:
+    """The figures of one ngspice log, each printed exactly once and finite.
+
+    Any error line fails the run, but the error of a measure named in may_fail.
+    """
+    allowed = [re.compile(rf"\s*Error: measure\s+{re.escape(name)}\s", re.I) for name in may_fail]
     problems = [line for line in text.splitlines()
-                if re.match(r"\s*(Error|error:|.*simulation\(s\) aborted|.*Timestep too small)", line)]
+                if re.match(r"\s*(Error|error:|.*simulation\(s\) aborted|.*Timestep too small)", line)
+                and not any(pattern.match(line) for pattern in allowed)]
     if returncode != 0 or problems:
         detail = "; ".join(problems[:3]) or f"exit code {returncode}"
         raise SpiceError(f"{title}: ngspice failed ({detail})")

@@ -10,13 +10,15 @@ of 1.2 V, and holds VOUT at 2.5 V on 50 pF while a 2 pF word line is selected.
 
 The generator, the sizing of the block (Section 6), every cell of its devices and
 the schematic netlist of the whole block (views/wlreg.spice, Section 7) exist. The
-dc, iq, dropout, linestep, startup, vinramp, vindip and wlstep benches run on that
-netlist. With the start-up windup change of Section 7, the rows vout, vout_mismatch,
+dc, iq, dropout, linestep, startup, vinramp, vindip, wlstep, loop and psrr benches
+run on that netlist, loop on views/wlreg_probe.spice, the same block with its sense
+point on a SENSE port. With the start-up windup change of Section 7, the rows vout, vout_mismatch,
 iq, quiet, dropout, line_step, line_step_load, startup_peak, startup_peak_load,
 startup_settled, ramp_peak, ramp_settled, dip_peak and dip_settled are met on the
 schematic at every locked corner (signoff run in CI at ebe083f), and so are recovery and
-recovery_load (signoff run at 0c04a57). The planted fault m13_quarter is not caught
-(design review WS2). The other
+recovery_load (signoff run at 0c04a57), and phase_margin and psrr (signoff run in CI
+at LOOPREF). The planted faults cc_to_b and m13_quarter_pm are caught; m13_quarter
+is not (design review WS2). The other
 benches, the layout of the whole block and every other row, cell and fault of the
 specification are open and listed in signoff/pending, with their reasons.
 
@@ -414,6 +416,8 @@ level their row names (2.9 V and 3.3 V) by 12 us, the same at every corner.
 | benches/startup.sp | vout_peak, vout_end at 20 us and t_settle_us, VIN ramped from 0 V to the corner's supply in 10 us with VREF at 1.2 V x VIN / 1.5 V up to 1.2 V; and the windup while VIN lies between 2.0 and 2.5 V: a_low_v and b_low_v, the lowest voltages of nodes A and B, a_gap_v, the largest drop from Vcn to node A, and t_lift_us, the last sample after VIN passes 2.0 V at which node B lies within 0.2 V of node A | startup_peak at no load, startup_peak_load at 2.5 kOhm, startup_settled at both; the windup figures are printed only |
 | benches/vinramp.sp | ramp_peak and ramp_end, VIN ramped as in startup in tramp, 40 or 400 us, the run ending 20 us after the ramp | ramp_peak and ramp_settled, both ramps, no load and 2.5 kOhm |
 | benches/wlstep.sp | t_recover_ns, drop_mv and overshoot_mv: from an operating point led by the nodeset of the regulating state (benches/regulating.inc), the word-line driver selects a discharged 2 pF line from VOUT at 200 ns, CL 50 pF unless cload says otherwise, and the 500 ns after the edge are read | recovery at no load, recovery_load at 1 mA, the stretch rows recovery_cl20 and recovery_cl80 at no load |
+| benches/loop.sp | pm_deg, ugf_mhz and gain_db of the loop gain of wlreg_probe broken between VOUT and SENSE by Tian's double injection, 1 Hz to 1 GHz at 10 points a decade, from the operating point led by regulating.inc, and fzero_mhz, where the phase comes back up through -135 deg, at no load only | phase_margin at CL 20, 50 and 80 pF, no load and 1 mA |
+| benches/psrr.sp | psrr_20meg_db, VOUT over VIN at 20 MHz with 1 V of AC on VIN, CL 50 pF, at iload, and psrr_20meg_1ma_db, the same at 1 mA, printed only | psrr and the stretch row psrr_stretch at no load |
 | benches/vindip.sp | dip_peak, dip_low and dip_end from 30 to 62 us, after the 10 us power-up VIN falling from the corner's supply to 2.6 V at 30 us in 1 us, held 10 us and back in 1 us | dip_peak and dip_settled, no load and 2.5 kOhm; dip_low is printed only |
 
 No measure of these decks can fail and void its run. A figure that has no answer
@@ -563,6 +567,59 @@ no-load step recovers in 18.3 to 34.4 ns, faster than with M13 whole. Sign-off d
 not run the fault at all while spec:recovery fails for want of the layout of wlreg,
 so these figures are study runs of wlstep on a patched copy; design review WS2 gives
 the three runs.
+
+The loop gain is taken at the sense point of wlreg_probe, which the Regulator
+writes from the same object as wlreg: its probe() brings the net SENSE, which wlreg
+joins to VOUT inside, out as a port, so the two views differ only in the divider's
+top, the bottom plates of Cc and Cff and the port list (tests/test_regulator.py).
+Like wlreg it has no layout until build step 6. loop prints 0 deg and 0 MHz when
+VOUT at the operating point lies outside 2.425 to 2.575 V or |T| never crosses one;
+its crossover and zero measures are listed in may_fail, so a missing crossing reads
+0 instead of voiding the run. psrr prints 0 dB when VOUT lies outside the band. The
+figures of `signoff sim signoff/wlreg.toml loop --schematic` and of psrr, at the
+tree of LOOPREF, are given below: the phase margin (deg) at CL 20 / 50 / 80 pF, and
+the PSRR at 20 MHz.
+
+| Corner | PM no load | PM 1 mA | Crossover no load, 50 pF (MHz) | PSRR no load (dB) | PSRR 1 mA (dB) |
+|--------|------------|---------|--------------------------------|-------------------|----------------|
+| tt | 74.4 / 74.1 / 63.6 | 63.2 / 75.9 / 79.9 | 2.10 | -39.3 | -18.2 |
+| ss_hot_lowvin | 75.1 / 72.1 / 62.0 | 69.2 / 82.1 / 86.6 | 1.53 | -42.6 | -14.7 |
+| ff_cold_highvin | 73.8 / 73.6 / 62.9 | 67.7 / 74.6 / 75.5 | 2.68 | -36.3 | -16.8 |
+| fs_cold_lowvin | 73.8 / 76.4 / 66.5 | 68.8 / 80.8 / 84.5 | 2.46 | -37.7 | -15.5 |
+| sf_hot_highvin | 74.9 / 69.1 / 58.6 | 61.5 / 74.8 / 79.0 | 1.67 | -41.4 | -19.2 |
+
+phase_margin and psrr are met at every locked corner; the stretch row psrr_stretch
+(-50 dB) is not. The PSRR at no load lies 4.9 to 5.3 dB above the sized core's
+(doc/sizing.rst, Section 8), 1.3 dB inside the row at ff_cold_highvin; the cause
+was not studied. At the cold
+corners and no load ngspice reaches the operating point only by its transient
+fallback, and the loop gain under 10 kHz then depends on the state it stops in: 88
+to 135 dB at 1 Hz where the hot corners read the same at every CL, and at
+fs_cold_lowvin and 20 pF T starts at -180 deg and comes up through -135 deg at 497
+Hz, which fzero_mhz reads as the zero. The crossover and the margin lie at MHz and
+do not move.
+
+tests/test_loop_measure.py runs the loop deck on a linear two-pole loop in place of
+wlreg_probe and holds its margin against the hand value: 73.56 deg against 73.61
+deg for a gain of 1000 and 61.55 against 61.59 for 2000, within 1 deg, the crossover
+within 3 %, and 0 deg for a loop that never crosses or rests outside the band.
+tests/test_psrr_measure.py runs the psrr deck on a resistive divider with CL:
+-16.151 dB against -16.151 dB by hand. tests/test_loop_proofs.py holds the hand
+figures of the sizing's three-node network at tt, gm from the sizing's operating
+point, against loop: the main-loop zero beta gm1 / (2 pi Cc) 0.795 MHz against 0.752
+MHz, and the three-node margin 68.40 deg against 74.11 deg at no load and 50 pF and
+53.25 deg against 63.17 deg at 1 mA and 20 pF, inside 10 deg. Hand P2 of eq. (4),
+3.007 MHz, lies 43 % over the 2.097 MHz crossover and misses the 40 % bound, a
+listed miss: the sized core crosses at 2.30 MHz and the three-node model at 3.18
+MHz, and the term that lowers the crossing was not found.
+
+The planted fault cc_to_b moves the inner plate of Cc from node A to node B in the
+Regulator (tests/faults/cc_to_b.patch): psrr reads -29.2 to -33.5 dB at no load, over
+the -35 dB row at every corner, so it is caught. m13_quarter_pm applies the
+m13_quarter patch on phase_margin: 49.82 deg at sf_hot_highvin, 1 mA and 20 pF, 0.18
+deg under the row, 51.14 deg at tt there and 54.7 deg or more elsewhere, so it is
+caught at sf_hot_highvin alone, as the sizing predicts. Both figures are from `signoff sim` of
+psrr and loop on a patched copy at the tree of LOOPREF.
 
 In CI the row vout_mismatch runs 40 samples at every locked corner and both loads,
 each powering up from the ramp. doc/monte_carlo.rst gives the run of 300 samples,
