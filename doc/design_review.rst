@@ -586,7 +586,7 @@ the project with views/wlreg.spice changed (study runs, not committed).
 
 Running the loop and psrr benches on the whole netlist (build step 5 part 6) found the
 cases below. The figures come from `signoff sim` of loop and psrr at the tree of
-LOOPREF, on the committed views unless a cell says otherwise.
+fceaf46, on the committed views unless a cell says otherwise.
 
 .. list-table::
    :header-rows: 1

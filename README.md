@@ -17,7 +17,7 @@ iq, quiet, dropout, line_step, line_step_load, startup_peak, startup_peak_load,
 startup_settled, ramp_peak, ramp_settled, dip_peak and dip_settled are met on the
 schematic at every locked corner (signoff run in CI at ebe083f), and so are recovery and
 recovery_load (signoff run at 0c04a57), and phase_margin and psrr (signoff run in CI
-at LOOPREF). The planted faults cc_to_b and m13_quarter_pm are caught; m13_quarter
+at fceaf46). The planted faults cc_to_b and m13_quarter_pm are caught; m13_quarter
 is not (design review WS2). The other
 benches, the layout of the whole block and every other row, cell and fault of the
 specification are open and listed in signoff/pending, with their reasons.
@@ -150,6 +150,10 @@ never committed.
 `make mc` runs the dc bench with 300 mismatch samples at every locked corner and
 both loads through `signoff sim`, outside CI, and writes doc/monte_carlo.rst from
 the figures that signoff printed. Its run at d681479 took 30 minutes on 6 cores.
+
+doc/ci_budget.rst gives the time of `.ci/run` by step, bench and fault, measured on
+a clean clone of fceaf46 pinned to two cores: 46 min 46 s in all, over the 45-minute
+target, with the short forms that would bring it back.
 
 The machine tools that the project expects are given in the table below. None of
 them can be installed by pip.
@@ -576,9 +580,9 @@ Like wlreg it has no layout until build step 6. loop prints 0 deg and 0 MHz when
 VOUT at the operating point lies outside 2.425 to 2.575 V or |T| never crosses one;
 its crossover and zero measures are listed in may_fail, so a missing crossing reads
 0 instead of voiding the run. psrr prints 0 dB when VOUT lies outside the band. The
-figures of `signoff sim signoff/wlreg.toml loop --schematic` and of psrr, at the
-tree of LOOPREF, are given below: the phase margin (deg) at CL 20 / 50 / 80 pF, and
-the PSRR at 20 MHz.
+figures of `signoff sim signoff/wlreg.toml loop --schematic` and of psrr at the tree
+of fceaf46, which the signoff run in CI at fceaf46 repeated, are given below: the
+phase margin (deg) at CL 20 / 50 / 80 pF, and the PSRR at 20 MHz.
 
 | Corner | PM no load | PM 1 mA | Crossover no load, 50 pF (MHz) | PSRR no load (dB) | PSRR 1 mA (dB) |
 |--------|------------|---------|--------------------------------|-------------------|----------------|
@@ -619,7 +623,7 @@ the -35 dB row at every corner, so it is caught. m13_quarter_pm applies the
 m13_quarter patch on phase_margin: 49.82 deg at sf_hot_highvin, 1 mA and 20 pF, 0.18
 deg under the row, 51.14 deg at tt there and 54.7 deg or more elsewhere, so it is
 caught at sf_hot_highvin alone, as the sizing predicts. Both figures are from `signoff sim` of
-psrr and loop on a patched copy at the tree of LOOPREF.
+psrr and loop on a patched copy at fceaf46.
 
 In CI the row vout_mismatch runs 40 samples at every locked corner and both loads,
 each powering up from the ramp. doc/monte_carlo.rst gives the run of 300 samples,
