@@ -690,8 +690,9 @@ the project at commit f10216d.
 
 The parts of the block that are not built yet are held in signoff/pending where a
 check of sign-off covers them. Every row of the specification on wlreg names the
-missing layout and extraction of wlreg (build step 6) in its reason, and the drc,
-lvs, lef and pex rows of wlreg_probe name its missing layout. The xschem symbol,
+missing layout and extraction of wlreg (build step 6) in its reason. wlreg_probe,
+like wlreg, is configured without a layout or a LEF until build step 6, so sign-off
+checks neither's layout and no pending row names it. The xschem symbol,
 the Verilog-A model and the datasheet (build step 7) have no row, because no check
 of sign-off reads them and sign-off refuses a pending row that names no check of
 the configuration (a run with the row wlreg:own:layout_wlreg ended in SIGNOFF ERROR, "must name one check of this configuration").
