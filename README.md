@@ -548,13 +548,14 @@ recovery_cl20 reads 73.6 ns to the whole window; at 80 pF the slower loop leaves
 ss_hot_lowvin and sf_hot_highvin over 50 ns. Both gate nothing.
 
 tests/test_chargeshare.py runs benches/chargeshare.sp, the same driver and line on
-CL of 50 pF charged to 2.5 V with no regulator, at every locked corner: the drop is
-97.22 to 97.32 mV, 1.1 to 1.2 % over the 96.15 mV of eq. (1) of the reference,
+CL of 50 pF charged to 2.5 V with no regulator, at every locked corner: in its run
+with `pytest -s` at the tree of 0c04a57 the drop is 97.22 to 97.32 mV, 1.1 to 1.2 % over the 96.15 mV of eq. (1) of the reference,
 2.5 V x 2 pF / 52 pF, held within 5 % at tt. The driver's drain junctions add to the
 line's 2 pF, and its pull-up's gate coupling and the crowbar current of the 1 ns
 edge take a little more from CL; the hand value is eq. (1) alone, and the test
 holds the bench at or over it. tests/test_step_proof.py sets the sizing's
-large-signal step model beside wlstep at tt: at no load the model gives 21.7 ns and
+large-signal step model beside wlstep at tt (its run with `pytest -s` at the tree
+of 0c04a57): at no load the model gives 21.7 ns and
 6.1 mV of overshoot against the bench's 29.1 ns and 8.0 mV, at 1 mA 7.5 ns and 5.4
 mV against 8.3 ns and 3.8 mV, inside 40 % for the recovery and 40 % or 3 mV for
 the overshoot. tests/test_wlstep_measures.py runs the deck's measures on the cases
@@ -604,7 +605,8 @@ Hz, which fzero_mhz reads as the zero. The crossover and the margin lie at MHz a
 do not move.
 
 tests/test_loop_measure.py runs the loop deck on a linear two-pole loop in place of
-wlreg_probe and holds its margin against the hand value: 73.56 deg against 73.61
+wlreg_probe and holds its margin against the hand value (figures of its run with
+`pytest -s` at the tree of fceaf46, as are those of the two tests after it): 73.56 deg against 73.61
 deg for a gain of 1000 and 61.55 against 61.59 for 2000, within 1 deg, the crossover
 within 3 %, and 0 deg for a loop that never crosses or rests outside the band.
 tests/test_psrr_measure.py runs the psrr deck on a resistive divider with CL:
