@@ -6,6 +6,11 @@ export PDK        := ihp-sg13g2
 export PDK_ROOT   ?= /opt/pdk
 export PYTHONPATH := src
 
+# Logs of the ngspice runs of the sizing and the unit tests, kept by the hash
+# of their deck, so that a deck that the sizing has run is not run again.
+# make clean empties it, as a new kit or ngspice must.
+export LUMPLOADREG_RUNS := $(CURDIR)/build/runs
+
 PYTHON3 ?= $(shell command -v python3.11 || command -v python3)
 VENV    := .venv
 PYTHON  := $(VENV)/bin/python
@@ -67,9 +72,13 @@ mc: $(VENV)/installed
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 # The unit tests read the views that build wrote, so one make run draws every
-# cell once.
+# cell once.  make test runs them after sign-off and points them at its runs,
+# so a test that holds a bench's figure reads it there; make unit runs those
+# benches itself.
 
-test: unit checks signoff
+test: checks signoff
+	LUMPLOADREG_BUILD=$(CURDIR)/build LUMPLOADREG_SIGNOFF=$(CURDIR)/build/signoff/wlreg \
+	    $(PYTHON) -m pytest -q -p no:cacheprovider
 
 unit: build
 	LUMPLOADREG_BUILD=$(CURDIR)/build $(PYTHON) -m pytest -q -p no:cacheprovider

@@ -14,6 +14,8 @@ wlreg dc after power-up
 * ------------------------------------------------------------------------------
 .param vdd   = 3.3
 .param iload = 0
+.param tmax  = 50n
+.csparam tmax = {tmax}
 
 * ------------------------------------------------------------------------------
 * Block, supply and load
@@ -28,10 +30,15 @@ VVREF vref 0 DC 1.2
 CL vout 0 50p
 ILOAD vout 0 PWL(0 0 12u 0 13u {iload})
 
+* VOUT settles to within microvolts long before 20 us, so a largest step of
+* 50 ns moves it by under 0.01 mV; the 400 mismatch samples run that way.  At
+* 100 ns six of them stopped on a time step too small at VOUT while VIN passed
+* 1.05 V at ff_cold_highvin.  The quiet row watches for ringing at several
+* MHz, which so long a step can damp away, and reads its own runs at 10 ns.
 .option method=gear
 
 .control
-tran 1n 20u 0 10n
+tran 1n 20u 0 $&tmax
 * peak-to-peak of VOUT over the last 2 us, no stimulus there; measured first,
 * because a measure named vout then stands for the node in v(vout)
 meas tran vout_pp pp v(vout) from=18u to=20u

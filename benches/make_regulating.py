@@ -4,32 +4,68 @@
 
 """Usage: make_regulating.py
 
-Writes benches/regulating.inc: a .nodeset line for every inner net of wlreg
-and for VOUT, at the sizing's operating point at tt and no load.  The
-benches that start from an operating point (wlstep) include it, so that
-the operating point lands in the regulating state and not in the latched
-one of the adaptive bias.  The same values lead the operating point at the
-other corners, where the benches check VOUT before they measure."""
+Writes benches/regulating.inc, which the benches that start from an
+operating point (loop, psrr, wlstep) include.  Every net of wlreg but its
+ports, and VOUT, is read at the end of the dc bench's VIN ramp at each
+locked corner, at no load and at 1 mA, and its nodeset is the plane through
+those values in vdd and iload that least squares gives.  A deck sees neither
+the corner's process nor its temperature, so the plane is the nearest a
+plain deck can follow each corner."""
 
+import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 from lumploadreg.design import wlreg
-from lumploadreg.sizing.operating import solve
+from lumploadreg.powerup import NODES, powerup
 from lumploadreg.sizing.spice import corners
 
-HERE = Path(__file__).parent
-PORTS = ("VIN", "VSS", "VREF")
+HERE  = Path(__file__).parent
+LOADS = (0.0, 1e-3)
+
+# NFF has no path to any other net but the diodes MD1 and MD2, which carry
+# under an attoampere at zero bias at -40 C.  ngspice's Newton cannot place
+# such a node and falls back on a transient.  rshunt puts 1 TOhm from every
+# net to ground, which stands for the junction leakage of the diodes' NFF
+# diffusions, so NFF settles where MD2 passes it, a few tenths of a volt
+# under FB, as it does once the creep after power-up has ended.
+SHUNT = ".option rshunt=1e12"
+
+
+def plane(points: list[tuple[float, float, dict[str, float]]]) -> dict[str, tuple[float, float, float, float]]:
+    """Each net as a + b vdd + c iload, by least squares, with the largest misfit in volts."""
+    inputs = np.array([[1.0, vdd, load] for vdd, load, _ in points])
+    fitted = {}
+    for net in NODES:
+        values = np.array([nodes[net] for _, _, nodes in points])
+        solution, *_ = np.linalg.lstsq(inputs, values, rcond=None)
+        misfit = float(np.max(np.abs(inputs @ solution - values)))
+        fitted[net] = (*(float(term) for term in solution), misfit)
+    return fitted
+
+
+def nodeset(net: str, a: float, b: float, c: float) -> str:
+    node = "vout" if net == "VOUT" else f"xdut.{net.lower()}"
+    terms = f"{a:.4f} {'-' if b < 0 else '+'} {abs(b):.4f}*vdd {'-' if c < 0 else '+'} {abs(c):.2f}*iload"
+    return f".nodeset v({node})={{{terms}}}"
 
 
 def main() -> None:
-    tt = next(corner for corner in corners() if corner.name == "tt")
-    nodes = solve(wlreg(), tt, 0.0).nodes
-    lines = ["* written by benches/make_regulating.py from the sizing's operating point at tt and no load;",
-             "* do not edit",
-             f".nodeset v(vout)={nodes['VOUT']:.4f}"]
-    lines += [f".nodeset v(xdut.{net.lower()})={value:.4f}" for net, value in sorted(nodes.items())
-              if net not in PORTS + ("VOUT",)]
+    design = wlreg()
+    jobs = [(corner, load) for corner in corners() for load in LOADS]
+    with ThreadPoolExecutor() as pool:
+        ends = list(pool.map(lambda job: powerup(design, *job), jobs))
+    points = [(corner.vdd, load, end.nodes) for (corner, load), end in zip(jobs, ends)]
+    fitted = plane(points)
+    lines = ["* written by benches/make_regulating.py from the end of the dc ramp at every locked",
+             "* corner, no load and 1 mA, each net fitted in vdd and iload; do not edit", SHUNT]
+    lines += [nodeset(net, a, b, c) for net, (a, b, c, _) in fitted.items()]
     (HERE / "regulating.inc").write_text("\n".join(lines) + "\n")
+    worst = max(fitted, key=lambda net: fitted[net][3])
+    print(f"regulating.inc: {len(fitted)} nets, largest misfit {fitted[worst][3] * 1e3:.1f} mV at {worst}",
+          file=sys.stderr)
 
 
 if __name__ == "__main__":

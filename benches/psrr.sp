@@ -39,8 +39,10 @@ let rejection = vecmax(db(v(vout)))
 let psrr_20meg_db = op1.steady * rejection
 print psrr_20meg_db
 
-* the same at 1 mA
-alter iload dc = 1m
+* the same at 1 mA; the circuit is read again so that the nodeset follows
+* the load
+alterparam iload = 1m
+reset
 op
 let vout_op_1ma = v(vout)
 let steady_1ma = (vout_op_1ma ge 2.425) and (vout_op_1ma le 2.575)

@@ -611,15 +611,21 @@ fceaf46, on the committed views unless a cell says otherwise.
        and 20 pF, 0.08 deg inside the 10 deg bound) hold.
    * - LP2
      - At ff_cold_highvin and fs_cold_lowvin with no load, and in wlstep at tt with 1 mA,
-       ngspice's gmin and source stepping fail on the rbias string and the operating point
-       comes from its transient fallback. The loop gain under 10 kHz then depends on where
-       that transient stops: 88 to 135 dB at 1 Hz for the same corner at different CL, and
-       at fs_cold_lowvin and 20 pF T starts at -180 deg and fzero_mhz reads 497 Hz.
+       ngspice's gmin and source stepping fail and the operating point comes from its
+       transient fallback. The loop gain under 10 kHz then depends on where that transient
+       stops: 88 to 135 dB at 1 Hz for the same corner at different CL, and at
+       fs_cold_lowvin and 20 pF T starts at -180 deg and fzero_mhz reads 497 Hz. The cause
+       is NFF, which only the diodes MD1 and MD2 reach at zero bias, with far under a
+       picoampere at -40 C, and a nodeset of tt that lies up to 2 V from the other corners
+       and 1 mA (README Section 7).
      - Minor
-     - An operating point that converges directly, for example a nodeset per corner, before
-       the gain or the zero at the cold corners is used.
-     - The crossover and the margin do not move (README Section 7); the wlstep figures from
-       a power-up ramp agree with those from the operating point within 1.4 ns.
+     - Mended: regulating.inc sets rshunt of 1 TOhm, which stands for the junction leakage
+       of NFF, and a nodeset fitted in vdd and iload to the end of the dc ramp at every
+       locked corner and load. Every operating point of wlstep, loop and psrr converges by
+       Newton from it, and the gain at 1 Hz is the same at every CL of a corner.
+     - tests/test_operating_points.py (the operating points against the end of the ramp
+       within 5 mV at ff_cold_highvin, and the way to every operating point of the loop
+       deck there) and tests/test_oplog.py.
    * - LP3
      - The PSRR at 20 MHz and no load is 4.9 to 5.3 dB worse on the block than on the sized
        core, 1.3 dB inside the row at ff_cold_highvin (-36.33 against -35 dB).

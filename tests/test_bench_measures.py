@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from lumploadreg.measure import lines_for, on_waveform
-from lumploadreg.sizing.spice import SpiceError, run
+from lumploadreg.sizing.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -206,17 +206,7 @@ def test_a_waveform_without_vin_fails():
 # The dropout at tt by hand
 # ------------------------------------------------------------------------------
 
-def _bench_at(deck: Path, corner, names: list[str]) -> dict[str, float]:
-    """A bench deck run on the committed view at one corner, its models and view put in as sign-off does."""
-    text = deck.read_text().splitlines()
-    kept = [f".param vdd = {corner.vdd:g}" if line.startswith(".param vdd") else line
-            for line in text if not line.startswith((".lib ", ".include "))]
-    body = [kept[0], corner.header(), f".include {ROOT / 'views' / 'wlreg.spice'}", *kept[1:]]
-    return run("\n".join(line.replace(".control", ".control\nset num_threads=1") for line in body) + "\n",
-               names)
-
-
-def test_the_dropout_at_tt_against_mp_at_300_mv(typical):
+def test_the_dropout_at_tt_against_mp_at_300_mv(typical, bench_figures):
     """MP in triode with its gate at node B's floor carries about VDS / Ron.
 
     The sizing gives the current MP carries at 300 mV (gate at node A's 1 mA
@@ -229,7 +219,7 @@ def test_the_dropout_at_tt_against_mp_at_300_mv(typical):
     cell = typical.corners[0]
     need = 1e-3 + cell.idle.currents["MP"]
     hand_mv = 300.0 * need / cell.dropout_current
-    bench_mv = _bench_at(BENCHES / "dropout.sp", cell.corner, ["dropout_mv"])["dropout_mv"]
+    bench_mv = bench_figures("dropout", cell.corner, {}, ["dropout_mv"])["dropout_mv"]
     print(f"dropout at tt: bench {bench_mv:.1f} mV, hand {hand_mv:.1f} mV "
           f"(MP {cell.dropout_current * 1e3:.3f} mA at 300 mV, load and divider {need * 1e3:.3f} mA)")
     assert bench_mv == pytest.approx(hand_mv, rel=0.35)

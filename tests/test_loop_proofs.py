@@ -9,21 +9,19 @@ from pathlib import Path
 import pytest
 
 from lumploadreg.design import wlreg
-from lumploadreg.measure import at_corner
 from lumploadreg.sizing.loop import margin, network
 from lumploadreg.sizing.operating import solve
-from lumploadreg.sizing.spice import corners, run
+from lumploadreg.sizing.spice import corners
 
 ROOT = Path(__file__).resolve().parents[1]
-DECK = ROOT / "benches" / "loop.sp"
 
 # eq. (4) and the zero within 40 % of the bench, the three-node margin within 10 deg
 SHARE = 0.40
 DEGREES = 10.0
 
 # the points of the proofs, at tt: (load in A, CL in F) and the bench's parameters
-POINTS = {"no load, 50 pF": (0.0, 50e-12, {"iload": "0", "cload": "50p"}),
-          "1 mA, 20 pF": (1e-3, 20e-12, {"iload": "1m", "cload": "20p"})}
+POINTS = {"no load, 50 pF": (0.0, 50e-12, {"cload": "50p", "iload": "0"}),
+          "1 mA, 20 pF": (1e-3, 20e-12, {"cload": "20p", "iload": "1m"})}
 
 # Eq. (4) puts the crossover at 3.0 MHz at no load and 50 pF, 43 % over the
 # 2.1 MHz that the block crosses at; the sized core of the sizing crosses at
@@ -39,14 +37,14 @@ def may_fail() -> tuple[str, ...]:
 
 
 @pytest.fixture(scope="module")
-def points():
+def points(bench_figures):
     """The bench and the three-node network at each point, gm from the sizing's operating point at tt."""
     tt = next(corner for corner in corners() if corner.name == "tt")
     design = wlreg()
     names = ["pm_deg", "ugf_mhz", "gain_db"]
     with ThreadPoolExecutor(max_workers=4) as pool:
-        benches = {label: pool.submit(run, at_corner(DECK, tt, params),
-                                      names + (["fzero_mhz"] if load == 0 else []), None, may_fail())
+        benches = {label: pool.submit(bench_figures, "loop", tt, params,
+                                      names + (["fzero_mhz"] if load == 0 else []), may_fail())
                    for label, (load, _, params) in POINTS.items()}
         states = {load: pool.submit(solve, design, tt, load) for load in {0.0, 1e-3}}
         found = {}

@@ -30,7 +30,7 @@ def peak_to_peak(case: str) -> float:
 
 def test_the_measure_is_the_deck_s_own():
     tran, lines = lines_for(DC, ["vout_pp_mv"])
-    assert tran == "tran 1n 20u 0 10n"
+    assert tran == "tran 1n 20u 0 $&tmax"
     assert lines == ["meas tran vout_pp pp v(vout) from=18u to=20u", "let vout_pp_mv = vout_pp * 1000",
                      "print vout_pp_mv"]
 

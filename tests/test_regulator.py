@@ -11,7 +11,8 @@ from pathlib import Path
 import pytest
 
 from lumploadreg import cells
-from lumploadreg.powerup import powerup, result, units
+from lumploadreg.powerup import NODES as NODES_READ
+from lumploadreg.powerup import result, units
 from lumploadreg.sizing.core import table
 from lumploadreg.regulator import Part, Regulator, wlreg
 from lumploadreg.design import quarter_m13
@@ -145,15 +146,16 @@ def _table(tmp_path, rows):
     return path
 
 
-NODE_COLUMNS = " ".join(f"v(xdut.{node.lower()})" for node in ("A", "A2", "B", "C", "TAIL", "VBN", "VBP",
-                                                                  "VCN", "VCP", "NBN", "NBP", "X"))
+INNER = [node for node in NODES_READ if node != "VOUT"]
+NODE_COLUMNS = " ".join(f"v(xdut.{node.lower()})" for node in INNER)
 
 
 def test_a_table_is_read_to_its_last_row(tmp_path):
     grouped = {"MP": ["i1", "i2"]}
+    last = " ".join("0.002" if node == "X" else "1.5" for node in INNER)
     path = _table(tmp_path, [f"time v(vout) i(vvin) i1 i2 {NODE_COLUMNS}",
-                             "1.9e-05 2.4 -1e-3 -4e-4 -5e-4" + " 1.0" * 12,
-                             "2e-05 2.5 -2e-3 -6e-4 -7e-4" + " 1.5" * 11 + " 0.002"])
+                             "1.9e-05 2.4 -1e-3 -4e-4 -5e-4" + " 1.0" * len(INNER),
+                             f"2e-05 2.5 -2e-3 -6e-4 -7e-4 {last}"])
     found = result("tt", 0.0, table(path), grouped)
     assert found.vout == 2.5 and found.vin_current == pytest.approx(2e-3)
     assert found.currents["MP"] == pytest.approx(1.3e-3)
@@ -200,17 +202,13 @@ def test_a_view_without_the_block_is_refused(tmp_path):
 # ------------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def compared():
+def compared(ramp_ends):
     """The block after the ramp and the sizing's operating point, for every corner and load."""
     design = sized()
-
-    def one(job):
-        corner, load = job
-        return corner.name, load, powerup(design, corner, load), solve(design, corner, load)
-
     jobs = [(corner, load) for corner in corners() for load in LOADS]
     with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
-        return {(name, load): (block, op) for name, load, block, op in pool.map(one, jobs)}
+        points = list(pool.map(lambda job: solve(design, *job), jobs))
+    return {(corner.name, load): (ramp_ends[(corner.name, load)], op) for (corner, load), op in zip(jobs, points)}
 
 
 def _predicted_currents(op):

@@ -184,7 +184,7 @@ def test_a_fit_out_of_evaluations_is_still_held_to_its_bound(monkeypatch, one_sa
 # ------------------------------------------------------------------------------
 
 # modules above the sizing, which read its corners, runs and tables
-ABOVE_SIZING = {"measure.py", "montecarlo.py", "powerup.py"}
+ABOVE_SIZING = {"measure.py", "montecarlo.py", "oplog.py", "powerup.py"}
 
 
 def sizing_imports(source: str) -> list[str]:

@@ -3,16 +3,12 @@
 # ==============================================================================
 
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import pytest
 
-from lumploadreg.measure import at_corner
 from lumploadreg.sizing.prediction import predict
-from lumploadreg.sizing.spice import corners, run
+from lumploadreg.sizing.spice import corners
 
-ROOT = Path(__file__).resolve().parents[1]
-DECK = ROOT / "benches" / "wlstep.sp"
 FIGURES = ["t_recover_ns", "drop_mv", "overshoot_mv"]
 
 # The model's recovery within 40 % of the bench's, and its overshoot within
@@ -22,12 +18,15 @@ OVERSHOOT_MV = 3.0
 LOADS = {"0": 0.0, "1m": 1e-3}
 CLOAD = 50e-12
 
+# the bench's parameters at each load, as the rows recovery and recovery_load give them
+POINTS = {"0": {}, "1m": {"iload": "1m"}}
+
 
 @pytest.fixture(scope="module")
-def pairs():
+def pairs(bench_figures):
     tt = next(corner for corner in corners() if corner.name == "tt")
     with ThreadPoolExecutor(max_workers=3) as pool:
-        benches = {label: pool.submit(run, at_corner(DECK, tt, {"iload": label}), FIGURES) for label in LOADS}
+        benches = {label: pool.submit(bench_figures, "wlstep", tt, POINTS[label], FIGURES) for label in LOADS}
         cell = predict(locked=(tt,)).corners[0]
         found = {}
         for label, load in LOADS.items():

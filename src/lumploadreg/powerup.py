@@ -23,8 +23,9 @@ from .units import finite
 VIEW  = ROOT / "views" / "wlreg.spice"
 BLOCK = "wlreg"
 
-# nodes read at the end of the ramp, by their names inside the block
-NODES = ("VOUT", "A", "A2", "B", "C", "TAIL", "VBN", "VBP", "VCN", "VCP", "NBN", "NBP", "X")
+# every net of the block but its ports, by its name inside the block
+NODES = ("VOUT", "A", "A2", "B", "C", "D9", "D10", "FB", "TAIL", "VBN", "VBP", "VCN", "VCP", "NBN", "NBP",
+         "NC1", "NFF", "NRB", "RR", "X")
 
 # the table holds only the last stretch of the ramp
 KEPT = 0.2e-6

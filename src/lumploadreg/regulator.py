@@ -36,9 +36,6 @@ class Part:
     def net(self, port: str) -> str:
         return dict(self.nets).get(port, port)
 
-    def line(self) -> str:
-        return f"{self.name} {' '.join(self.net(port) for port in self.cell.ports)} {self.cell.name}"
-
 
 @dataclass(frozen=True)
 class Regulator:

@@ -2,12 +2,14 @@
 # spice.py   Locked corners and ngspice runs of the sizing
 # ==============================================================================
 
+import hashlib
 import math
 import os
 import re
 import shutil
 import subprocess
 import tempfile
+import threading
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -109,7 +111,8 @@ def limit(name: str, bound: str, path: Path = LIMITS) -> float:
 def run(deck: str, names: list[str], folder: Path | None = None, may_fail: tuple[str, ...] = ()) -> dict[str, float]:
     """Run one deck in a folder of its own and return the figures it prints.
 
-    The deck prints each figure as 'name = value'.  Every name asked for must
+    The deck prints each figure as 'name = value'.  ngspice's output is kept
+    in run.log of the folder, where one is given.  Every name asked for must
     be printed once as a finite number, or the run fails.  A failed measure
     named in may_fail is let pass, as sign-off lets a bench's may_fail.
     """
@@ -123,21 +126,68 @@ def run(deck: str, names: list[str], folder: Path | None = None, may_fail: tuple
         raise SpiceError("ngspice is not on PATH")
 
     own = folder is None
+    kept = kept_log(deck) if own else None
+    if kept is not None:
+        return parse(kept, names, 0, deck.splitlines()[0], may_fail)
     folder = Path(tempfile.mkdtemp(prefix="lumploadreg-sizing-")) if own else folder
     folder.mkdir(parents=True, exist_ok=True)
     try:
         shutil.copy(spiceinit, folder / ".spiceinit")
         (folder / "deck.sp").write_text(deck)
         environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+        # ngspice writes its notes on the way to an operating point to stderr
+        # and the analyses to stdout; one line-buffered stream keeps them in
+        # order, so the log shows which analysis each note belongs to.
         try:
-            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                                  capture_output=True, text=True, timeout=HUNG_SECONDS)
+            done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                  timeout=HUNG_SECONDS)
         except subprocess.TimeoutExpired:
             raise SpiceError(f"ngspice did not end within {HUNG_SECONDS} s in {folder}") from None
-        return parse(done.stdout + done.stderr, names, done.returncode, deck.splitlines()[0], may_fail)
+        (folder / "run.log").write_text(done.stdout)
+        figures = parse(done.stdout, names, done.returncode, deck.splitlines()[0], may_fail)
+        if own:
+            keep_log(deck, done.stdout)
+        return figures
     finally:
         if own:
             shutil.rmtree(folder, ignore_errors=True)
+
+
+# ------------------------------------------------------------------------------
+# Kept runs
+# ------------------------------------------------------------------------------
+# The sizing study and the unit tests simulate many of the same decks, and
+# ngspice gives the same log for the same deck.  Where LUMPLOADREG_RUNS names
+# a folder, the log of every run that passed is kept there under a hash of
+# its deck, and a later run of the same deck reads it instead of simulating
+# again.  Only runs whose folder is their own are kept, because a caller that
+# gives the folder reads other files that ngspice wrote into it.
+
+def _kept_path(deck: str) -> Path | None:
+    folder = os.environ.get("LUMPLOADREG_RUNS")
+    if not folder:
+        return None
+    return Path(folder) / f"{hashlib.sha256(deck.encode()).hexdigest()}.log"
+
+
+def kept_log(deck: str) -> str | None:
+    """The log of an earlier run of exactly this deck, where runs are kept and it passed."""
+    path = _kept_path(deck)
+    if path is None or not path.is_file():
+        return None
+    return path.read_text()
+
+
+def keep_log(deck: str, log: str) -> None:
+    """Keep the log of a run that passed, written whole before it is seen under its name."""
+    path = _kept_path(deck)
+    if path is None:
+        return
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_suffix(f".{os.getpid()}.{threading.get_ident()}.part")
+    partial.write_text(log)
+    os.replace(partial, path)
 
 
 def parse(text: str, names: list[str], returncode: int = 0, title: str = "deck",

@@ -128,13 +128,21 @@ which nothing fails, so they are not in signoff/pending.
 Two commands are needed, from the project's root:
 
     make        # views and sign-off
-    make test   # unit tests and sign-off
+    make test   # sign-off and unit tests
 
 Both work on a fresh clone. make creates the Python environment .venv from
 pyproject.toml (with Python 3.11) when it is missing or older than pyproject.toml,
 and sets PDK=ihp-sg13g2 and, unless given, PDK_ROOT=/opt/pdk, because the machine
-defaults to another kit. `make test` draws every cell once and runs the unit tests
-on those views before sign-off.
+defaults to another kit. `make test` draws every cell once, runs sign-off on those
+views and then the unit tests, which read the bench figures they hold from
+sign-off's runs (Section 7). `make unit` runs the unit tests alone, and those tests
+then run their benches themselves.
+
+make keeps the log of every ngspice run of the sizing and the unit tests in
+build/runs, under a hash of its deck, and a run of the same deck reads the kept log
+instead of simulating again (`lumploadreg.sizing.spice.run`, LUMPLOADREG_RUNS). Only
+runs that passed and wrote nothing that the caller reads are kept. `make clean`
+empties the folder, which a new kit or ngspice needs.
 
 `make views` writes the GDS of every cell into build/gds and the SPICE and LEF
 views into build/views, then copies the SPICE and LEF views and doc/primitives.rst
@@ -243,7 +251,7 @@ The packages that the generator imports are given in the table below.
 ## 5 Own layout checks
 
 `make checks` runs `python -m lumploadreg.checks` on every GDS in build/gds, and
-`make test` runs it between the unit tests and sign-off. It prints one line for
+`make test` runs it before sign-off. It prints one line for
 every violation, with its place and measured value, and fails on a missing, empty
 or unreadable GDS with one line `error FILE: reason`. An unknown option ends with
 the usage line and status 2, and no case ends in a Python traceback. The GDS reading
@@ -413,7 +421,7 @@ level their row names (2.9 V and 3.3 V) by 12 us, the same at every corner.
 
 | Bench | Prints | Rows |
 |-------|--------|------|
-| benches/dc.sp | vout and vb (node B) at 20 us, vout_pp_mv over 18 to 20 us with no stimulus | vout, vout_mismatch, quiet, at no load and 1 mA |
+| benches/dc.sp | vout and vb (node B) at 20 us, vout_pp_mv over 18 to 20 us with no stimulus, the whole ramp at a largest step of tmax, 50 ns unless set | vout and vout_mismatch at 50 ns, quiet at 10 ns, at no load and 1 mA |
 | benches/iq.sp | iq_ua, the mean VIN current over 15 to 16 us, no external load | iq |
 | benches/dropout.sp | dropout_mv, VIN minus VOUT at the first sample at which VOUT lies 25 mV under its value at 20 us, while VIN falls from 3.3 V at 20 us to 2.2 V at 75 us, 1 mA load | dropout |
 | benches/linestep.sp | dev_mv, the largest excursion of VOUT over 20 to 30 us from its value at 20 us, VIN stepped from 2.9 to 3.6 V at 20 us and back at 25 us with 1 us edges | line_step at no load, line_step_load at 1 mA |
@@ -421,7 +429,7 @@ level their row names (2.9 V and 3.3 V) by 12 us, the same at every corner.
 | benches/vinramp.sp | ramp_peak and ramp_end, VIN ramped as in startup in tramp, 40 or 400 us, the run ending 20 us after the ramp | ramp_peak and ramp_settled, both ramps, no load and 2.5 kOhm |
 | benches/wlstep.sp | t_recover_ns, drop_mv and overshoot_mv: from an operating point led by the nodeset of the regulating state (benches/regulating.inc), the word-line driver selects a discharged 2 pF line from VOUT at 200 ns, CL 50 pF unless cload says otherwise, and the 500 ns after the edge are read | recovery at no load, recovery_load at 1 mA, the stretch rows recovery_cl20 and recovery_cl80 at no load |
 | benches/loop.sp | pm_deg, ugf_mhz and gain_db of the loop gain of wlreg_probe broken between VOUT and SENSE by Tian's double injection, 1 Hz to 1 GHz at 10 points a decade, from the operating point led by regulating.inc, and fzero_mhz, where the phase comes back up through -135 deg, at no load only | phase_margin at CL 20, 50 and 80 pF, no load and 1 mA |
-| benches/psrr.sp | psrr_20meg_db, VOUT over VIN at 20 MHz with 1 V of AC on VIN, CL 50 pF, at iload, and psrr_20meg_1ma_db, the same at 1 mA, printed only | psrr and the stretch row psrr_stretch at no load |
+| benches/psrr.sp | psrr_20meg_db, VOUT over VIN at 20 MHz with 1 V of AC on VIN, CL 50 pF, at iload, and psrr_20meg_1ma_db, the same at 1 mA | psrr and the stretch row psrr_stretch at no load, the own stretch row psrr_load at 1 mA |
 | benches/vindip.sp | dip_peak, dip_low and dip_end from 30 to 62 us, after the 10 us power-up VIN falling from the corner's supply to 2.6 V at 30 us in 1 us, held 10 us and back in 1 us | dip_peak and dip_settled, no load and 2.5 kOhm; dip_low is printed only |
 
 No measure of these decks can fail and void its run. A figure that has no answer
@@ -519,15 +527,15 @@ benches/wldriver.sp, an sg13_hv_pmos pull-up of 10/0.45 um in two fingers from V
 and an sg13_hv_nmos pull-down of 2/0.45 um, the sizing's, whose input falls from 2.5
 V in 1 ns. The driver belongs to the benches, not to wlreg, and every bench that
 selects a line includes it. The run starts from an operating point led by
-benches/regulating.inc, a nodeset of every inner net at the sizing's operating point
-at tt and no load, written by benches/make_regulating.py. VOUT at the edge outside
+benches/regulating.inc (see below the table). VOUT at the edge outside
 2.425 to 2.575 V, or VOUT still 25 mV or more from it at the end of the window,
 prints the window length of 500 ns. The figures of `signoff run signoff/wlreg.toml
 --only spec,faults` at 0c04a57 are given below, as t_recover (ns) / drop (mV) /
-overshoot (mV). At ff_cold_highvin and fs_cold_lowvin, and at tt with 1 mA, ngspice
-reached the operating point only by its transient fallback, after gmin and source
-stepping failed on the resistor string of rbias, and sign-off notes it; the state
-reached is the regulating one, as the study run from the ramp below confirms.
+overshoot (mV). In that run ngspice reached the operating point at ff_cold_highvin
+and fs_cold_lowvin, and at tt with 1 mA, only by its transient fallback; the
+operating points of the benches below describe the cause and the repair, after
+which `signoff sim` of wlstep, loop and psrr at XCOMMITX gave the same figures
+within 2 ns (20 pF at ff_cold_highvin, 470.9 to 468.9 ns) and 0.1 deg.
 
 | Corner | CL 50 pF, no load | CL 50 pF, 1 mA | CL 20 pF, no load | CL 80 pF, no load |
 |--------|-------------------|----------------|-------------------|-------------------|
@@ -538,14 +546,59 @@ reached is the regulating one, as the study run from the ramp below confirms.
 | sf_hot_highvin | 39.6 / 87.7 / 9.2 | 9.2 / 54.8 / 3.7 | 73.6 / 170.5 / 43.0 | 54.0 / 58.1 / 9.9 |
 
 recovery and recovery_load are met at every locked corner. The operating point does
-not reach every state of the powered-up block (the feed-forward node NFF sits at
-about 1.0 V there and 1.85 V after the ramp), so the same bench was also run as a
+not reach every state of the powered-up block (the feed-forward node NFF sat at
+about 1.0 V in the operating point of that run and 1.85 V after the ramp), so the same bench was also run as a
 study with VIN ramped from 0 V in 10 us, as in dc, and the line selected at 30 us:
 every figure of the table moved by at most 1.4 ns, 0.05 mV of drop and 0.07 mV of
 overshoot. At 20 pF MP cannot sink
 the overshoot, which falls back only with the divider current, so the stretch row
 recovery_cl20 reads 73.6 ns to the whole window; at 80 pF the slower loop leaves
 ss_hot_lowvin and sf_hot_highvin over 50 ns. Both gate nothing.
+
+The benches that start from an operating point (wlstep, loop and psrr) include
+benches/regulating.inc. Up to commit dc1e443 it held a nodeset of the sizing's
+operating point at tt and no load for every corner, and ngspice's Newton, gmin
+stepping and source stepping all failed at ff_cold_highvin (every loop point, psrr
+and wlstep), at fs_cold_lowvin (the loop points at no load, psrr and wlstep) and in
+wlstep at tt with 1 mA, so the operating point came from ngspice's transient
+fallback, which sign-off notes. Runs of the operating point alone of the three decks
+at every corner and load (study runs on that tree) found two causes. NFF, the node
+between Cff and the diodes MD1 and MD2, reaches no other net at zero bias but
+through the diodes' subthreshold and junction currents, which are far under a
+picoampere at -40 C. Newton could not place it: at ff_cold_highvin and no load one
+deck left NFF at 1.67 V after gmin stepping and another at 1.98 V after the
+fallback, with every other net the same. With a 1 TOhm resistor
+from NFF to FB in a study netlist no run fell back at any corner. Second, the
+nodeset of tt lies far from the state of the other corners and of 1 mA (the nets
+referred to VIN follow vdd, and at 1 mA node B falls by 0.6 V and RR rises by 2 V),
+so Newton from it fails where a closer start succeeds: with each corner's own
+operating point as the nodeset every run converged at once.
+
+The repair is in the benches, not in the block. regulating.inc sets ngspice's rshunt
+option, 1 TOhm from every net to ground, which stands for the junction leakage of
+NFF's diffusions. NFF then settles where MD2 passes that picoampere from FB, 0.3 to
+0.5 V under FB, and no other net moves by more than 0.01 mV. The nodeset of each net
+is a plane in vdd and iload, fitted by least squares to its value at the end of the
+dc ramp at the five locked corners and both loads by benches/make_regulating.py
+(largest misfit 0.22 V, at VBN), because a deck sees neither the process nor the
+temperature of its corner. psrr reads the circuit again with alterparam before its
+point at 1 mA, so the nodeset follows the load. Every operating point of wlstep,
+loop and psrr at every locked corner and point then converges by Newton from the
+nodeset alone, without gmin or source stepping: no log of the `signoff sim` run above
+holds a warning.
+
+tests/test_operating_points.py runs the operating point of each of the three decks
+at ff_cold_highvin at both loads and holds VOUT, A, B and Vcn within 5 mV of their
+values at the end of the dc ramp (`lumploadreg.powerup`). In its run A, B and Vcn
+agreed within 0.01 mV and VOUT lay 0.50 to 0.51 mV higher, the creep of Cff through
+MD1 that the ramp still shows at 20 us. The same test runs the whole loop deck there
+at both loads and reads its log with `lumploadreg.oplog`, which names the way to the
+operating point of each analysis (direct, gmin, source or transient) and refuses a
+log cut short, an analysis without its data rows and a missing log. Every analysis
+was direct. tests/test_oplog.py holds the reader on three logs of the project's runs
+of loop and psrr at ff_cold_highvin under tests/cases/oplog: direct after the repair,
+the transient fallback before it, and psrr's two analyses by gmin stepping followed by
+two by the fallback before it.
 
 tests/test_chargeshare.py runs benches/chargeshare.sp, the same driver and line on
 CL of 50 pF charged to 2.5 V with no regulator, at every locked corner: in its run
@@ -594,7 +647,9 @@ phase margin (deg) at CL 20 / 50 / 80 pF, and the PSRR at 20 MHz.
 | sf_hot_highvin | 74.9 / 69.1 / 58.6 | 61.5 / 74.8 / 79.0 | 1.67 | -41.4 | -19.2 |
 
 phase_margin and psrr are met at every locked corner; the stretch row psrr_stretch
-(-50 dB) is not. The PSRR at no load lies 4.9 to 5.3 dB above the sized core's
+(-50 dB) is not. The own stretch row psrr_load holds the figure at 1 mA to the same
+-35 dB, so the sign-off table shows it beside the row at no load; it gates nothing,
+and at 1 mA, where gmp is 17 times its value at no load, it reads -14.7 to -19.2 dB. The PSRR at no load lies 4.9 to 5.3 dB above the sized core's
 (doc/sizing.rst, Section 8), 1.3 dB inside the row at ff_cold_highvin; the cause
 was not studied. At the cold
 corners and no load ngspice reaches the operating point only by its transient
@@ -638,6 +693,20 @@ no AC or step bench looks. Its microvolt values are printed in mV as they are, s
 the bench declares them as_printed. In dc the peak-to-peak is measured before the
 measure named vout, because ngspice then reads v(vout) as that measure and not as
 the node.
+
+dc runs its ramp at a largest step of 50 ns, which the 410 runs of vout and
+vout_mismatch take, and the quiet row reads dc again at 10 ns (at = {tmax = "10n"}),
+because ringing of several MHz, the 7 MHz of the start-up branch that the row was
+written for among it, can be damped away by so long a step. At 100 ns six of the
+400 samples stopped with a time step too small at VOUT while VIN passed 1.05 V at
+ff_cold_highvin (samples 27, 28 and 38 at both loads, in a `signoff run` on the
+working tree); at 50 ns each of the 420 runs ended, in 1.9 s on average against
+6.9 s at 10 ns. VOUT has settled to
+microvolts well before it is read at 20 us. tests/test_short_forms.py holds vout
+and vb of the short form against the fine form at every locked corner and both
+loads within 0.5 mV, reading both from sign-off's runs: in the `signoff sim` run of
+dc on the working tree of this change they differed by at most 0.003 mV. The fine
+form keeps the quiet row's figures as they were (0.0918 to 0.3777 mV).
 
 `lumploadreg.measure` runs a bench's own measure lines, taken from its deck, on
 waveforms from a file, one column for each node it drives, and tests/test_measure.py
