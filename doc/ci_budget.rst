@@ -2,238 +2,213 @@
 CI Budget
 =========
 
-The time that ``.ci/run`` takes, measured on a clean clone of commit fceaf46 pinned to
-two cores (``taskset -c 4,5``) with an empty HOME, against the planning table of the
-wlreg architecture (Section 7). The whole run took 46 min 46 s, over the target of 45
-minutes and under the limit of 60. For its first 21 minutes another CI run shared the
-machine on two other cores.
+The time that ``.ci/run`` takes, measured on a clean clone pinned to two cores
+(``taskset -c 6,7``) with an empty HOME, before and after the repair of the operating
+points and the short forms of this budget. Before is commit dc1e443, which took 52 min
+50 s; after is commit 200be48, which took 25 min 25 s, against the target of 30 minutes
+that leaves room for the extracted benches under the 45-minute target. While the run at
+dc1e443 went on, other simulations used the machine's other six cores for most of its
+time, so it ran slower than the 46 min 46 s that the same steps took at fceaf46; the run
+at 200be48 had the machine nearly to itself.
 
 How the figures were read: the step times come from the CI log, each of whose lines
 was stamped with the seconds since the start by the shell that started the run (not
 by ``.ci/run``); the sign-off checks print their own seconds. A bench's core-minutes
 are the sum, over its run folders under build/signoff/wlreg/spec, of the time from the
 writing of the deck to the last write of its log, each run being one ngspice thread.
-The same sum over the fault folders overcounts, because sign-off ran the faults' runs
-side by side on more threads than cores: the faults' runs add to 11.5 core-minutes in
-3.5 minutes of wall time on two cores, which hold at most 7.0.
+The same sum over the fault folders overcounts, because sign-off runs the faults' runs
+side by side on more threads than cores.
 
 Steps
 =====
+
+The steps of ``make test`` are given in the table below. At 200be48 sign-off runs
+before the unit tests, which read the bench figures they hold from its runs.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 14 14
 
    * - Step of .ci/run
-     - Wall (min)
-     - Core-minutes
+     - dc1e443 (min)
+     - 200be48 (min)
    * - Virtual environment and packages
-     - 0.37
-     - 0.4
+     - 0.28
+     - 0.30
    * - Views of every cell (GDS, SPICE, LEF) and doc/primitives.rst
-     - 0.06
-     - 0.1
-   * - Sizing study, doc/sizing.rst
-     - 4.38
-     - 8.8
-   * - Unit tests (1229 passed, 4 listed misses)
-     - 11.49
-     - 23.0
+     - 0.05
+     - 0.03
    * - Own layout checks of 39 cells
-     - 0.20
-     - 0.2
-   * - Sign-off of wlreg
-     - 30.27
-     - 60.5
+     - 0.22
+     - 0.18
+   * - Sizing study, doc/sizing.rst
+     - 4.63
+     - 4.52
+   * - Sign-off of wlreg: cell checks, spec and faults
+     - 37.07
+     - 14.62
    * - Sign-off of rom8x8 (every item pending)
-     - 0.01
-     - 0.0
+     - 0.02
+     - 0.02
+   * - Unit tests (1229 and 1279 passed, 4 listed misses each)
+     - 10.57
+     - 5.72
    * - Whole run
-     - 46.77
-     - 93.0
+     - 52.83
+     - 25.42
 
-The core-minutes of a step are twice its wall time where it keeps both cores busy
-(sizing, unit tests and sign-off), and its wall time where it runs on one. Sign-off
-of wlreg printed its checks' own times, some of which overlap: lef 1 s, rebuilt 1 s,
-drc 33 s, pex 50 s, lvs 50 s, spec 1606 s (the benches below) and faults 209 s (the
-faults below).
+Sign-off of wlreg printed its checks' own times, some of which overlap. At dc1e443:
+lef 1 s, rebuilt 1 s, drc 29 s, pex 33 s, lvs 33 s, spec 1963 s and faults 261 s. At
+200be48: lef 1 s, rebuilt 1 s, drc 25 s, pex 23 s, lvs 23 s, spec 774 s and faults
+102 s.
 
 Benches
 =======
 
+The core-minutes of each bench are given in the table below.
+
 .. list-table::
    :header-rows: 1
-   :widths: 16 10 14 40
+   :widths: 14 10 14 14 40
 
    * - Bench
      - Runs
-     - Core-minutes
+     - dc1e443
+     - 200be48
      - Rows
    * - dc
-     - 410
-     - 36.08
-     - vout and quiet at five corners and two loads, vout_mismatch at 40 samples each
+     - 410, 420
+     - 47.29
+     - 12.13
+     - vout and vout_mismatch at a largest step of 50 ns (400 of the runs are the
+       mismatch samples), quiet at 10 ns in ten runs of its own
    * - vinramp
      - 20
-     - 4.14
+     - 4.43
+     - 3.49
      - ramp_peak and ramp_settled
    * - wlstep
      - 20
-     - 3.16
+     - 3.14
+     - 2.25
      - recovery, recovery_load and the two CL stretch rows
-   * - loop
-     - 30
-     - 2.40
-     - phase_margin
    * - vindip
      - 10
-     - 2.29
+     - 2.59
+     - 2.28
      - dip_peak and dip_settled
    * - linestep
      - 10
-     - 2.25
+     - 2.11
+     - 2.27
      - line_step and line_step_load
    * - startup
      - 15
-     - 1.28
+     - 1.20
+     - 1.31
      - startup_peak, startup_peak_load and startup_settled
    * - dropout
      - 5
-     - 0.79
+     - 0.73
+     - 0.66
      - dropout
-   * - psrr
-     - 5
-     - 0.38
-     - psrr and psrr_stretch
+   * - loop
+     - 30
+     - 2.59
+     - 0.48
+     - phase_margin
    * - iq
      - 5
-     - 0.34
+     - 0.35
+     - 0.35
      - iq
+   * - psrr
+     - 5
+     - 0.46
+     - 0.09
+     - psrr, psrr_stretch and the own stretch row psrr_load
    * - All benches
-     - 530
-     - 54.76
+     - 525, 535
+     - 64.89
+     - 25.31
      -
+
+Three changes made the difference. dc took 6.92 s a run at a largest step of 10 ns
+and takes 1.73 s at 50 ns; tests/test_short_forms.py holds its vout and vb against
+the ten runs at 10 ns that the quiet row reads anyway. The transient fallback of
+ngspice, which loop, psrr and wlstep took at the cold corners, cost most of their
+time: a loop run took 5.17 s on average and takes 0.96 s now that every operating
+point converges by Newton from the nodeset. The other benches ran as before.
 
 Faults
 ======
 
-Each netlist fault is rebuilt by ``make netlists`` in 1.7 to 3.0 s. The two layout
-faults run the own structure check alone.
+The run-time sums of the faults' runs are given in the table below. Each netlist fault
+is rebuilt by ``make netlists``, and the two layout faults run the own structure check
+alone.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 12 10 16
+   :widths: 18 14 10 14 14
 
    * - Fault
      - Row
      - Runs
-     - Run-time sum (min)
+     - dc1e443 (min)
+     - 200be48 (min)
    * - m13_quarter_pm
      - phase_margin
      - 30
-     - 5.79
+     - 7.13
+     - 1.18
    * - r_unit_to_r1
      - vout
      - 10
-     - 1.87
+     - 2.03
+     - 0.53
    * - dead_bias
      - startup_settled
      - 10
-     - 1.52
+     - 2.10
+     - 1.62
    * - m13_quarter
      - recovery
      - 5
-     - 1.17
+     - 1.58
+     - 1.00
    * - cc_to_b
      - psrr
      - 5
-     - 1.12
+     - 1.33
+     - 0.18
    * - rdiv_dummy, ring_segment
      - structure check
      - 0
      - 0
+     - 0
+
+Unit tests
+==========
+
+The unit tests took 10.57 minutes at dc1e443 and take 5.72 minutes at 200be48 with 50
+more tests. The sizing study and the unit tests simulated many of the same decks:
+in a profiling run of ``make build`` and the unit tests on six cores, on the tree of
+dc1e443 with the first changes of this repair and every ngspice run logged, 425 of
+the decks of the unit tests were decks that the sizing had
+just run, and the unit tests ran 280 of their own decks more than once. make now keeps
+the log of each run that passed under a hash of its deck (LUMPLOADREG_RUNS), and a run
+of the same deck reads it. The proof tests that compare the sizing with wlstep, loop
+and dropout at tt, and the short form of dc with its fine form at every locked corner,
+read sign-off's runs instead of simulating those points again. The ten power-up
+ramps of test_regulator.py are shared with the new operating-point tests, which add
+six operating points and two loop runs at ff_cold_highvin.
 
 Against the plan
 ================
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 14 14
-
-   * - Step of the plan
-     - Plan (core-min)
-     - Measured (core-min)
-   * - Views, unit tests and the sizing checks
-     - 5
-     - 32.3
-   * - DRC, LVS, LEF and extraction of the cells (their printed times added)
-     - 3
-     - 2.3
-   * - Benches at five corners (schematic; extraction is not built yet)
-     - 45
-     - 18.7
-   * - Monte Carlo, short power-up transients (dc)
-     - 15
-     - 36.1
-   * - Netlist faults with their rebuilds
-     - 25
-     - 7.0
-   * - Layout faults, structure check only
-     - 1
-     - 0
-   * - Total on 2 cores
-     - about 47 min
-     - 46.8 min
-
-The unit tests and the Monte Carlo power-ups take four and two times their plan, the
-benches under half of theirs, on the schematic. The benches will grow once they run
-on the extracted netlist (build step 6).
-
-The short forms that bring the run back under 45 minutes, none of which drops a
-corner, a row or a sample: the power-up of dc, which the 400 Monte Carlo samples
-repeat, with a coarser largest step, as vinramp took for its 400 us ramp, once it is
-shown to move no figure; and the unit tests that
-simulate the whole netlist at every corner, whose slowest are given below, sharing
-their runs with one fixture. Neither is applied yet.
-
-The slowest unit tests on six cores at fceaf46 (``pytest --durations``) are given
-below, the ten slowest; the whole suite took 5 min 37 s there. A setup is a module's
-fixture, shared by the tests of that module.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 10 8 60
-
-   * - Seconds
-     - Phase
-     - Test
-   * - 65.42
-     - setup
-     - ``tests/test_windup.py::test_the_recovery_at_its_worst_corner_stays``
-   * - 58.57
-     - setup
-     - ``tests/test_regulator.py::test_every_corner_and_load_regulates[tt-0]``
-   * - 25.19
-     - setup
-     - ``tests/test_bench_measures.py::test_the_dropout_at_tt_against_mp_at_300_mv``
-   * - 22.43
-     - setup
-     - ``tests/test_step_proof.py::test_the_model_s_recovery_lies_within_40_percent_of_the_bench_s[0]``
-   * - 15.42
-     - setup
-     - ``tests/test_loop_proofs.py::test_hand_p2_of_eq_4_against_the_bench_s_crossover``
-   * - 13.88
-     - call
-     - ``tests/test_sizing_compare.py::test_offset_matches_forty_seeds_at_tt[0``
-   * - 13.03
-     - call
-     - ``tests/test_sizing_compare.py::test_offset_matches_forty_seeds_at_tt[1``
-   * - 10.20
-     - setup
-     - ``tests/test_sizing_core.py::test_ramp_at_tt_reaches_the_regulating_state``
-   * - 9.88
-     - call
-     - ``tests/test_bench_measures.py::test_the_dropout_at_tt_against_mp_at_300_mv``
-   * - 9.78
-     - setup
-     - ``tests/test_fault_views.py::test_the_patch_changes_only_the_expected_cells[cc_to_b]``
+The planning table of the wlreg architecture (Section 7) set 47 minutes on two cores
+for the block on its extracted netlists. On the schematic the run now takes 25 min
+25 s, so about 20 minutes stand for what extraction adds to reach 45: the cell-level
+rc runs were 6 to 33 % slower, which on the 25 core-minutes of benches and the 5 of
+faults is about 2 to 10 core-minutes, and the rebuilds and extractions of the faulted
+tops come on top.

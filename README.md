@@ -160,8 +160,9 @@ both loads through `signoff sim`, outside CI, and writes doc/monte_carlo.rst fro
 the figures that signoff printed. Its run at d681479 took 30 minutes on 6 cores.
 
 doc/ci_budget.rst gives the time of `.ci/run` by step, bench and fault, measured on
-a clean clone of fceaf46 pinned to two cores: 46 min 46 s in all, over the 45-minute
-target, with the short forms that would bring it back.
+a clean clone pinned to two cores: 25 min 25 s at 200be48, against 52 min 50 s at
+dc1e443 on the same machine, so that the benches on the extracted block can fit under
+the 45-minute target.
 
 The machine tools that the project expects are given in the table below. None of
 them can be installed by pip.
@@ -533,9 +534,10 @@ prints the window length of 500 ns. The figures of `signoff run signoff/wlreg.to
 --only spec,faults` at 0c04a57 are given below, as t_recover (ns) / drop (mV) /
 overshoot (mV). In that run ngspice reached the operating point at ff_cold_highvin
 and fs_cold_lowvin, and at tt with 1 mA, only by its transient fallback; the
-operating points of the benches below describe the cause and the repair, after
-which `signoff sim` of wlstep, loop and psrr at XCOMMITX gave the same figures
-within 2 ns (20 pF at ff_cold_highvin, 470.9 to 468.9 ns) and 0.1 deg.
+paragraphs below the table give the cause and the repair. In the signoff run in
+CI at 200be48, after it, every recovery moved by at most 2 ns (20 pF at
+ff_cold_highvin, 470.9 to 468.9 ns), the drops by at most 0.07 mV and the
+overshoots by at most 0.1 mV, each at the points that had taken the fallback.
 
 | Corner | CL 50 pF, no load | CL 50 pF, 1 mA | CL 20 pF, no load | CL 80 pF, no load |
 |--------|-------------------|----------------|-------------------|-------------------|
@@ -584,8 +586,8 @@ dc ramp at the five locked corners and both loads by benches/make_regulating.py
 temperature of its corner. psrr reads the circuit again with alterparam before its
 point at 1 mA, so the nodeset follows the load. Every operating point of wlstep,
 loop and psrr at every locked corner and point then converges by Newton from the
-nodeset alone, without gmin or source stepping: no log of the `signoff sim` run above
-holds a warning.
+nodeset alone, without gmin or source stepping: no log of these benches in the
+signoff run in CI at 200be48 holds a warning, and sign-off notes no fallback.
 
 tests/test_operating_points.py runs the operating point of each of the three decks
 at ff_cold_highvin at both loads and holds VOUT, A, B and Vcn within 5 mV of their
@@ -651,13 +653,17 @@ phase_margin and psrr are met at every locked corner; the stretch row psrr_stret
 -35 dB, so the sign-off table shows it beside the row at no load; it gates nothing,
 and at 1 mA, where gmp is 17 times its value at no load, it reads -14.7 to -19.2 dB. The PSRR at no load lies 4.9 to 5.3 dB above the sized core's
 (doc/sizing.rst, Section 8), 1.3 dB inside the row at ff_cold_highvin; the cause
-was not studied. At the cold
-corners and no load ngspice reaches the operating point only by its transient
-fallback, and the loop gain under 10 kHz then depends on the state it stops in: 88
-to 135 dB at 1 Hz where the hot corners read the same at every CL, and at
-fs_cold_lowvin and 20 pF T starts at -180 deg and comes up through -135 deg at 497
-Hz, which fzero_mhz reads as the zero. The crossover and the margin lie at MHz and
-do not move.
+was not studied. In that run
+ngspice reached the operating point at the cold corners and no load only by its
+transient fallback, and the loop gain under 10 kHz depended on the state it stopped
+in: 88 to 135 dB at 1 Hz where the hot corners read the same at every CL, and at
+fs_cold_lowvin and 20 pF T started at -180 deg and came up through -135 deg at 497
+Hz, which fzero_mhz read as the zero. Since the repair of the operating points
+(above, with the word-line step) the gain at 1 Hz is the same at every CL of a
+corner, 100.2 dB at ff_cold_highvin and 97.6 dB at fs_cold_lowvin at no load, and
+fzero_mhz reads 0.744 MHz at fs_cold_lowvin and 20 pF; the margins at those two
+corners rose by 0.1 to 0.5 deg and every other figure of the table moved by under
+0.01 deg and 0.01 dB (signoff run in CI at 200be48).
 
 tests/test_loop_measure.py runs the loop deck on a linear two-pole loop in place of
 wlreg_probe and holds its margin against the hand value (figures of its run with
@@ -697,16 +703,17 @@ the node.
 dc runs its ramp at a largest step of 50 ns, which the 410 runs of vout and
 vout_mismatch take, and the quiet row reads dc again at 10 ns (at = {tmax = "10n"}),
 because ringing of several MHz, the 7 MHz of the start-up branch that the row was
-written for among it, can be damped away by so long a step. At 100 ns six of the
-400 samples stopped with a time step too small at VOUT while VIN passed 1.05 V at
-ff_cold_highvin (samples 27, 28 and 38 at both loads, in a `signoff run` on the
-working tree); at 50 ns each of the 420 runs ended, in 1.9 s on average against
-6.9 s at 10 ns. VOUT has settled to
-microvolts well before it is read at 20 us. tests/test_short_forms.py holds vout
-and vb of the short form against the fine form at every locked corner and both
-loads within 0.5 mV, reading both from sign-off's runs: in the `signoff sim` run of
-dc on the working tree of this change they differed by at most 0.003 mV. The fine
-form keeps the quiet row's figures as they were (0.0918 to 0.3777 mV).
+written for among it, can be damped away by so long a step. A first try at 100 ns
+stopped six of the 400 samples with a time step too small at VOUT while VIN passed
+1.05 V at ff_cold_highvin (samples 27, 28 and 38 at both loads, a sign-off run of
+the uncommitted tree); at 50 ns every run ends. In the signoff run in CI at 200be48
+a dc run took 1.73 s on average against 6.92 s at 10 ns in the run at dc1e443 on the
+same machine. VOUT has settled to microvolts well before it is read at 20 us.
+tests/test_short_forms.py holds vout and vb of the short form against the fine form
+at every locked corner and both loads within 0.5 mV, reading both from sign-off's
+runs; in the signoff run in CI at 200be48 no vout row moved by 0.025 mV from the run
+at dc1e443, the lowest mean less three sigma is 2.4682 V as before, and the quiet
+row reads 0.0918 to 0.3777 mV as before.
 
 `lumploadreg.measure` runs a bench's own measure lines, taken from its deck, on
 waveforms from a file, one column for each node it drives, and tests/test_measure.py
