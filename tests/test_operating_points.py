@@ -48,9 +48,10 @@ def rests():
 @pytest.mark.parametrize("load", list(LOADS))
 def test_the_bench_starts_where_the_ramp_ends(rests, ramp_ends, deck, load):
     end = ramp_ends[(CORNER.name, LOADS[load])]
+    found = {name: rests[(deck, load)][f"op_{name.lower()}"] for name in NODES}
+    print(f"{deck} {load}: " + ", ".join(f"{name} {(found[name] - end.nodes[name]) * 1e3:+.2f} mV" for name in NODES))
     for name in NODES:
-        found = rests[(deck, load)][f"op_{name.lower()}"]
-        assert abs(found - end.nodes[name]) < TOLERANCE, (deck, load, name, found, end.nodes[name])
+        assert abs(found[name] - end.nodes[name]) < TOLERANCE, (deck, load, name, found[name], end.nodes[name])
 
 
 @pytest.fixture(scope="module")

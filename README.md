@@ -579,7 +579,8 @@ operating point as the nodeset every run converged at once.
 The repair is in the benches, not in the block. regulating.inc sets ngspice's rshunt
 option, 1 TOhm from every net to ground, which stands for the junction leakage of
 NFF's diffusions. NFF then settles where MD2 passes that picoampere from FB, 0.3 to
-0.5 V under FB, and no other net moves by more than 0.01 mV. The nodeset of each net
+0.5 V under FB, and VOUT, A, B and Vcn move by 0.01 mV or less (study runs of the
+operating point with and without rshunt at tt and ff_cold_highvin). The nodeset of each net
 is a plane in vdd and iload, fitted by least squares to its value at the end of the
 dc ramp at the five locked corners and both loads by benches/make_regulating.py
 (largest misfit 0.22 V, at VBN), because a deck sees neither the process nor the
@@ -591,8 +592,9 @@ signoff run in CI at 200be48 holds a warning, and sign-off notes no fallback.
 
 tests/test_operating_points.py runs the operating point of each of the three decks
 at ff_cold_highvin at both loads and holds VOUT, A, B and Vcn within 5 mV of their
-values at the end of the dc ramp (`lumploadreg.powerup`). In its run A, B and Vcn
-agreed within 0.01 mV and VOUT lay 0.50 to 0.51 mV higher, the creep of Cff through
+values at the end of the dc ramp (`lumploadreg.powerup`). In its run with `pytest -s`
+on the tree of this change A, B and Vcn agreed within 0.01 mV and VOUT lay 0.50 to
+0.51 mV higher, the creep of Cff through
 MD1 that the ramp still shows at 20 us. The same test runs the whole loop deck there
 at both loads and reads its log with `lumploadreg.oplog`, which names the way to the
 operating point of each analysis (direct, gmin, source or transient) and refuses a
@@ -651,7 +653,8 @@ phase margin (deg) at CL 20 / 50 / 80 pF, and the PSRR at 20 MHz.
 phase_margin and psrr are met at every locked corner; the stretch row psrr_stretch
 (-50 dB) is not. The own stretch row psrr_load holds the figure at 1 mA to the same
 -35 dB, so the sign-off table shows it beside the row at no load; it gates nothing,
-and at 1 mA, where gmp is 17 times its value at no load, it reads -14.7 to -19.2 dB. The PSRR at no load lies 4.9 to 5.3 dB above the sized core's
+and at 1 mA, where gmp is 17 times its value at no load, it reads -14.7 to -19.2 dB.
+The PSRR at no load lies 4.9 to 5.3 dB above the sized core's
 (doc/sizing.rst, Section 8), 1.3 dB inside the row at ff_cold_highvin; the cause
 was not studied. In that run
 ngspice reached the operating point at the cold corners and no load only by its
