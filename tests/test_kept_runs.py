@@ -59,3 +59,12 @@ def test_nothing_is_kept_without_the_folder(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     assert run(DECK, ["vb"]) == {"vb": pytest.approx(0.25)}
     assert not list(tmp_path.rglob("*.log"))
+
+
+def test_an_included_file_drawn_again_is_simulated_again(kept, tmp_path):
+    divider = tmp_path / "divider.spice"
+    divider.write_text("R1 a b 3k\nR2 b 0 1k\n")
+    deck = DECK.replace("R1 a b 3k\nR2 b 0 1k\n", f".include {divider}\n")
+    assert run(deck, ["vb"]) == {"vb": pytest.approx(0.25)}
+    divider.write_text("R1 a b 1k\nR2 b 0 1k\n")
+    assert run(deck, ["vb"]) == {"vb": pytest.approx(0.5)}

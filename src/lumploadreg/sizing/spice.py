@@ -162,13 +162,23 @@ def run(deck: str, names: list[str], folder: Path | None = None, may_fail: tuple
 # a folder, the log of every run that passed is kept there under a hash of
 # its deck, and a later run of the same deck reads it instead of simulating
 # again.  Only runs whose folder is their own are kept, because a caller that
-# gives the folder reads other files that ngspice wrote into it.
+# gives the folder reads other files that ngspice wrote into it.  A file that
+# the deck includes by its path counts with its text, so a view drawn again
+# under the same name is simulated again.
+
+INCLUDED = re.compile(r"^\s*\.include\s+['\"]?([^'\"\s]+)", re.I | re.M)
+
 
 def _kept_path(deck: str) -> Path | None:
     folder = os.environ.get("LUMPLOADREG_RUNS")
     if not folder:
         return None
-    return Path(folder) / f"{hashlib.sha256(deck.encode()).hexdigest()}.log"
+    digest = hashlib.sha256(deck.encode())
+    for name in INCLUDED.findall(deck):
+        path = Path(name)
+        if path.is_absolute() and path.is_file():
+            digest.update(path.read_bytes())
+    return Path(folder) / f"{digest.hexdigest()}.log"
 
 
 def kept_log(deck: str) -> str | None:
