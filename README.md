@@ -141,8 +141,10 @@ then run their benches themselves.
 make keeps the log of every ngspice run of the sizing and the unit tests in
 build/runs, under a hash of its deck, and a run of the same deck reads the kept log
 instead of simulating again (`lumploadreg.sizing.spice.run`, LUMPLOADREG_RUNS). Only
-runs that passed and wrote nothing that the caller reads are kept. `make clean`
-empties the folder, which a new kit or ngspice needs.
+runs that passed and wrote nothing that the caller reads are kept, and a file that a
+deck includes by its path counts with its text, so a view drawn again is simulated
+again. The kit's model files do not count: `make clean` empties the folder, which a
+new kit or ngspice needs.
 
 `make views` writes the GDS of every cell into build/gds and the SPICE and LEF
 views into build/views, then copies the SPICE and LEF views and doc/primitives.rst
