@@ -26,11 +26,11 @@ HERE  = Path(__file__).parent
 LOADS = (0.0, 1e-3)
 
 # NFF has no path to any other net but the diodes MD1 and MD2, which carry
-# under an attoampere at zero bias at -40 C.  ngspice's Newton cannot place
-# such a node and falls back on a transient.  rshunt puts 1 TOhm from every
-# net to ground, which stands for the junction leakage of the diodes' NFF
-# diffusions, so NFF settles where MD2 passes it, a few tenths of a volt
-# under FB, as it does once the creep after power-up has ended.
+# far under a picoampere at zero bias at -40 C.  ngspice's Newton cannot
+# place such a node and falls back on a transient.  rshunt puts 1 TOhm from
+# every net to ground, which stands for the junction leakage of the diodes'
+# NFF diffusions, so NFF settles where MD2 passes it, a few tenths of a volt
+# under FB.
 SHUNT = ".option rshunt=1e12"
 
 

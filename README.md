@@ -585,7 +585,7 @@ NFF's diffusions. NFF then settles where MD2 passes that picoampere from FB, 0.3
 operating point with and without rshunt at tt and ff_cold_highvin). The nodeset of each net
 is a plane in vdd and iload, fitted by least squares to its value at the end of the
 dc ramp at the five locked corners and both loads by benches/make_regulating.py
-(largest misfit 0.22 V, at VBN), because a deck sees neither the process nor the
+(largest misfit 0.22 V, at VBN, in the run that wrote the committed file), because a deck sees neither the process nor the
 temperature of its corner. psrr reads the circuit again with alterparam before its
 point at 1 mA, so the nodeset follows the load. Every operating point of wlstep,
 loop and psrr at every locked corner and point then converges by Newton from the
