@@ -16,7 +16,7 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all build layouts views netlists sizing mc test unit checks signoff clean
+.PHONY: all build layouts views netlists sizing mc crossings test unit checks signoff clean
 
 all: views signoff
 
@@ -67,6 +67,22 @@ sizing: $(VENV)/installed
 mc: $(VENV)/installed
 	$(SIGNOFF) sim signoff/wlreg.toml dc --schematic --samples 300
 	$(PYTHON) -m lumploadreg.montecarlo build/signoff/wlreg.sim.dc/spec/values.csv doc/monte_carlo.rst
+
+# Every bench once at each corner crossing, outside CI, and their table.  A
+# row that misses at a crossing still gets its table, where it is set in bold;
+# a run that fails leaves a crossing without figures, and the table refuses it.
+CROSSING_BENCHES := dc iq dropout linestep startup vinramp vindip wlstep psrr loop
+CROSSING_RUNS    := build/signoff/wlreg-crossings.sim.$(subst $(eval) ,+,$(CROSSING_BENCHES))
+CROSSING_JOBS    ?= 2
+
+crossings: $(VENV)/installed
+	rm -rf $(CROSSING_RUNS)
+	mkdir -p build
+	$(PYTHON) -m lumploadreg.crossings corners signoff/crossings.toml > build/crossings.txt
+	$(SIGNOFF) sim signoff/crossings.toml $(CROSSING_BENCHES) --schematic --samples 0 -j $(CROSSING_JOBS) \
+	    --corner $$(cat build/crossings.txt) \
+	    || echo "make crossings: signoff sim reports a missed row or a failed run"
+	$(PYTHON) -m lumploadreg.crossings report signoff/crossings.toml $(CROSSING_RUNS)/spec/values.csv doc/crossings.rst
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -7,7 +7,7 @@
 Writes benches/regulating.inc, which the benches that start from an
 operating point (loop, psrr, wlstep) include.  Every net of wlreg but its
 ports, and VOUT, is read at the end of the dc bench's VIN ramp at each
-locked corner, at no load and at 1 mA, and its nodeset is the plane through
+corner of the configuration, at no load and at 1 mA, and its nodeset is the plane through
 those values in vdd and iload that least squares gives.  A deck sees neither
 the corner's process nor its temperature, so the plane is the nearest a
 plain deck can follow each corner."""
@@ -59,8 +59,8 @@ def main() -> None:
         ends = list(pool.map(lambda job: powerup(design, *job), jobs))
     points = [(corner.vdd, load, end.nodes) for (corner, load), end in zip(jobs, ends)]
     fitted = plane(points)
-    lines = ["* written by benches/make_regulating.py from the end of the dc ramp at every locked",
-             "* corner, no load and 1 mA, each net fitted in vdd and iload; do not edit", SHUNT]
+    lines = ["* written by benches/make_regulating.py from the end of the dc ramp at every corner",
+             "* of the configuration, no load and 1 mA, each net fitted in vdd and iload; do not edit", SHUNT]
     lines += [nodeset(net, a, b, c) for net, (a, b, c, _) in fitted.items()]
     (HERE / "regulating.inc").write_text("\n".join(lines) + "\n")
     worst = max(fitted, key=lambda net: fitted[net][3])

@@ -633,3 +633,40 @@ fceaf46, on the committed views unless a cell says otherwise.
      - The path from VIN studied on the block against the core, whose bias currents are
        ideal, before the layout adds its wiring at node B.
      - psrr at every locked corner; not studied further.
+
+10 Corner Crossings
+===================
+
+Running every bench at the corner crossings of the wlreg architecture (Section 6.5) found the
+case below. The crossings are the corners of signoff/crossings.toml, and the figures come from
+``signoff sim`` of every bench there on the schematic: at 135cb14 with the crossing
+configuration added for the failing case, and on copies of that tree with RB or the divider
+changed in views/wlreg.spice for the attempts (study runs, not committed). doc/crossings.rst
+gives every figure of ``make crossings`` on the committed design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - CX1
+     - At 125 C with the bcs passives the quiescent current is over its 60 uA row at every
+       transistor corner but ff at 2.9 V: 60.32 to 62.67 uA, worst at ss and 3.6 V. The beta
+       multiplier current, and with it every bias current, follows 1/RB and rises about 25 %
+       from 27 to 125 C, and the divider current follows rdiv, so both rise as the rppd
+       corner falls 10 %. The locked corners never put the low-resistance passives at 125 C.
+     - Serious
+     - RB of 12 rppd units in place of 10, so the bias currents fall by about a sixth. IQ is
+       51.22 uA at ss_hot_highvin_bcs and at most 51.22 uA over the locked corners and every
+       crossing, and every other row still holds there. The lower bias lowers the main-loop
+       zero beta gm1/Cc against P2, so the least phase margin rises from 54.46 to 58.69 deg and
+       the PSRR at ff_cold_highvin from -36.33 to -36.70 dB. The divider was left at 10 uA,
+       because it is MP's whole current at no load, and the rsil part was left out, because
+       the kit's resistor corners move every type the same way.
+     - ss_hot_highvin_bcs is a corner of signoff/wlreg.toml, so sign-off holds every row
+       there; ``make crossings`` writes doc/crossings.rst; tests/test_crossings.py and the
+       budget test in tests/test_sizing_bias.py.

@@ -11,7 +11,7 @@ import pytest
 from lumploadreg.design import Sized, quarter_m13, wlreg
 from lumploadreg.sizing.prediction import Check, PredictionError, nearest, worst
 from lumploadreg.sizing.reference import drop, drop_approximate, output
-from lumploadreg.sizing.spice import Corner, SpiceError, corners, limit, parse
+from lumploadreg.sizing.spice import LIMITS, Corner, SpiceError, corners, limit, parse
 from lumploadreg.units import FieldError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -127,11 +127,29 @@ def test_quarter_m13_changes_m13_only():
 # Corners and ngspice output
 # ------------------------------------------------------------------------------
 
-def test_locked_corners_are_read():
+def test_the_corners_of_the_configuration_are_read():
     found = {c.name: c for c in corners()}
-    assert set(found) == {"tt", "ss_hot_lowvin", "ff_cold_highvin", "fs_cold_lowvin", "sf_hot_highvin"}
+    assert list(found) == ["tt", "ss_hot_lowvin", "ff_cold_highvin", "fs_cold_lowvin", "sf_hot_highvin",
+                           "ss_hot_highvin_bcs"]
     assert found["ss_hot_lowvin"].header().splitlines() == [
         ".lib cornerMOShv.lib mos_ss", ".lib cornerRES.lib res_wcs", ".lib cornerCAP.lib cap_wcs", ".temp 125"]
+    assert found["ss_hot_highvin_bcs"].header().splitlines() == [
+        ".lib cornerMOShv.lib mos_ss", ".lib cornerRES.lib res_bcs", ".lib cornerCAP.lib cap_bcs", ".temp 125"]
+    assert [c.name for c in corners(LIMITS)] == list(found)[:5]
+
+
+def test_a_configuration_that_includes_itself_fails(tmp_path):
+    path = tmp_path / "loop.toml"
+    path.write_text(f'include = "{path}"\n')
+    with pytest.raises(SpiceError, match="includes itself"):
+        corners(path)
+
+
+def test_a_corner_named_in_the_configuration_and_its_include_fails(tmp_path):
+    path = tmp_path / "twice.toml"
+    path.write_text(f'include = "{LIMITS}"\n[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 3.3\ntemp = 27\n')
+    with pytest.raises(SpiceError, match="given twice"):
+        corners(path)
 
 
 @pytest.mark.parametrize("text", ["", "[[corner]]\nname='tt'\nprocess='tt'\nvdd=3.3\n",

@@ -9,7 +9,8 @@ import pytest
 from lumploadreg.cells import rbias, rdiv
 from lumploadreg.design import wlreg
 from lumploadreg.sizing.figures import deck
-from lumploadreg.sizing.prediction import DROPOUT_VOLTS, DROPOUT_VOUT
+from lumploadreg.sizing.operating import solve
+from lumploadreg.sizing.prediction import DROPOUT_VOLTS, DROPOUT_VOUT, quiescent
 from lumploadreg.sizing.spice import SpiceError, corners, run
 
 # The bias network as sized; MP, M5 and the amplifier core are stood in for
@@ -226,3 +227,35 @@ def test_node_b_capacitance_by_hand(predicted):
     assert sum(parts.values()) == pytest.approx(by_hand, rel=1e-12)
     assert [loop.network.cb for loop in predicted.loops if loop.variant == "W" and loop.load == 0][0] == \
         pytest.approx(by_hand, rel=1e-12)
+
+
+# ------------------------------------------------------------------------------
+# The budget at the kept crossing
+# ------------------------------------------------------------------------------
+# The iq bench reads the whole VIN current of the block at the end of its ramp,
+# the budget the branches that the sizing solves.  Where no branch is missing
+# the two agree within 5 %; the divider alone is a fifth of the total and the
+# sinks half, so a budget without either lies far outside.
+
+KEPT = "ss_hot_highvin_bcs"
+BENCH_TOLERANCE = 0.05
+
+
+@pytest.fixture(scope="module")
+def kept_budget():
+    corner = next(corner for corner in corners() if corner.name == KEPT)
+    return corner, quiescent(solve(wlreg(), corner, 0.0))
+
+
+def test_the_budget_at_the_kept_crossing_is_the_iq_bench(kept_budget, bench_figures):
+    corner, budget = kept_budget
+    bench = bench_figures("iq", corner, {}, ["iq_ua"])["iq_ua"] * 1e-6
+    print(f"{KEPT}: budget {sum(budget.values()) * 1e6:.2f} uA, iq bench {bench * 1e6:.2f} uA")
+    assert sum(budget.values()) == pytest.approx(bench, rel=BENCH_TOLERANCE)
+
+
+@pytest.mark.parametrize("row", ["Divider through MP", "Sinks M11 and M12 (tail, M9 and M10 inside)"])
+def test_a_budget_without_a_large_branch_misses_the_bench(kept_budget, bench_figures, row):
+    corner, budget = kept_budget
+    bench = bench_figures("iq", corner, {}, ["iq_ua"])["iq_ua"] * 1e-6
+    assert abs((sum(budget.values()) - budget[row]) / bench - 1) > BENCH_TOLERANCE

@@ -6,15 +6,18 @@ import ast
 import importlib.util
 import json
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
+from lumploadreg.design import wlreg
 from lumploadreg.sizing import ekv, loop, recovery
 from lumploadreg.sizing.core import driver
 from lumploadreg.sizing.ekv import Ekv, FitError, Sample, fit, thermal
 from lumploadreg.sizing.loop import LoopError
-from lumploadreg.sizing.prediction import ALLOWANCE_HIGH, ALLOWANCE_STEPS
+from lumploadreg.sizing.prediction import ALLOWANCE_HIGH, ALLOWANCE_STEPS, predict
+from lumploadreg.sizing.spice import corners
 from lumploadreg.sizing.recovery import BAND, StepError, circuit, drive, fitted, integrate
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -70,9 +73,22 @@ def _tolerance(name: str, value: float) -> float:
     return OPERATING_SHARE * abs(value)
 
 
-def test_figures_at_tt_before_and_after(typical):
+# tt.json holds the figures of the design of that commit, which the design
+# kept until RB took 12 units, the Vcn diodes 5.5 um and the Vcp diode 2.4 um,
+# so the numerics are held on that design.
+def _design_then():
+    return (replace(wlreg(), bias_units=10).with_device("MC1", length="4 um").with_device("MC1B", length="4 um")
+            .with_device("MC2", length="2 um"))
+
+
+@pytest.fixture(scope="module")
+def typical_then():
+    return predict(_design_then(), locked=tuple(corner for corner in corners() if corner.name == "tt"))
+
+
+def test_figures_at_tt_before_and_after(typical_then):
     before = json.loads((CASES / "tt.json").read_text())
-    after = _figures_of()(typical.corners[0])
+    after = _figures_of()(typical_then.corners[0])
     assert sorted(after) == sorted(before)
 
     moved = {name: (before[name], after[name]) for name in before
@@ -184,7 +200,7 @@ def test_a_fit_out_of_evaluations_is_still_held_to_its_bound(monkeypatch, one_sa
 # ------------------------------------------------------------------------------
 
 # modules above the sizing, which read its corners, runs and tables
-ABOVE_SIZING = {"measure.py", "montecarlo.py", "oplog.py", "powerup.py"}
+ABOVE_SIZING = {"crossings.py", "measure.py", "montecarlo.py", "oplog.py", "powerup.py"}
 
 
 def sizing_imports(source: str) -> list[str]:

@@ -7,7 +7,7 @@ MACRO rbias
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN rbias 0 0 ;
-  SIZE 30.760 BY 30.420 ;
+  SIZE 33.760 BY 30.420 ;
   SYMMETRY X Y ;
   PIN NRB
     DIRECTION INOUT ;
@@ -40,11 +40,11 @@ MACRO rbias
         LAYER Metal1 ;
           RECT 0.180 0.180 1.180 30.240 ;
         LAYER Metal1 ;
-          RECT 29.580 0.180 30.580 30.240 ;
+          RECT 32.580 0.180 33.580 30.240 ;
         LAYER Metal1 ;
-          RECT 1.180 0.180 29.580 1.180 ;
+          RECT 1.180 0.180 32.580 1.180 ;
         LAYER Metal1 ;
-          RECT 1.180 29.240 29.580 30.240 ;
+          RECT 1.180 29.240 32.580 30.240 ;
         LAYER Metal2 ;
           RECT 0.000 2.180 1.180 2.480 ;
         LAYER Metal2 ;
@@ -53,9 +53,9 @@ MACRO rbias
   END VSS
   OBS
         LAYER Metal1 ;
-          RECT 1.180 1.180 29.580 29.240 ;
+          RECT 1.180 1.180 32.580 29.240 ;
         LAYER Metal2 ;
-          RECT 1.180 1.180 29.580 29.240 ;
+          RECT 1.180 1.180 32.580 29.240 ;
   END
 END rbias
 

@@ -194,18 +194,18 @@ XMD1_1 NFF NFF FB VSS sg13_hv_nmos w=1u l=1u ng=1
 XMD2_1 FB FB NFF VSS sg13_hv_nmos w=1u l=1u ng=1
 XDUMMY_2 VSS VSS VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 .ends floor_ff
-* stack_vcn: sg13_hv_nmos device row, unit w=1u l=4u ng=1, order DUMMY MC1 MC1B DUMMY
+* stack_vcn: sg13_hv_nmos device row, unit w=1u l=5.5u ng=1, order DUMMY MC1 MC1B DUMMY
 .subckt stack_vcn VCN NC1 VSS
-XDUMMY_1 VSS VSS VSS VSS sg13_hv_nmos w=1u l=4u ng=1
-XMC1_1 VCN VCN NC1 VSS sg13_hv_nmos w=1u l=4u ng=1
-XMC1B_1 NC1 NC1 VSS VSS sg13_hv_nmos w=1u l=4u ng=1
-XDUMMY_2 VSS VSS VSS VSS sg13_hv_nmos w=1u l=4u ng=1
+XDUMMY_1 VSS VSS VSS VSS sg13_hv_nmos w=1u l=5.5u ng=1
+XMC1_1 VCN VCN NC1 VSS sg13_hv_nmos w=1u l=5.5u ng=1
+XMC1B_1 NC1 NC1 VSS VSS sg13_hv_nmos w=1u l=5.5u ng=1
+XDUMMY_2 VSS VSS VSS VSS sg13_hv_nmos w=1u l=5.5u ng=1
 .ends stack_vcn
-* stack_vcp: sg13_hv_pmos mirror, unit w=3.2u l=2u ng=1, order DUMMY MC2 DUMMY
+* stack_vcp: sg13_hv_pmos mirror, unit w=3.2u l=2.4u ng=1, order DUMMY MC2 DUMMY
 .subckt stack_vcp VCP VIN
-XDUMMY_1 VIN VIN VIN VIN sg13_hv_pmos w=3.2u l=2u ng=1
-XMC2_1 VCP VCP VIN VIN sg13_hv_pmos w=3.2u l=2u ng=1
-XDUMMY_2 VIN VIN VIN VIN sg13_hv_pmos w=3.2u l=2u ng=1
+XDUMMY_1 VIN VIN VIN VIN sg13_hv_pmos w=3.2u l=2.4u ng=1
+XMC2_1 VCP VCP VIN VIN sg13_hv_pmos w=3.2u l=2.4u ng=1
+XDUMMY_2 VIN VIN VIN VIN sg13_hv_pmos w=3.2u l=2.4u ng=1
 .ends stack_vcp
 * rdiv: rppd array, unit w=0.5u l=19.2u b=0, R1 13 units VOUT to FB, R2 12 units FB to VSS, order DUMMY R1 R2 R1 R2 R1 R2 R1 R2 R1 R2 R1 R2 R1 R2 R1 R2 R1 R2 R1 R2 R1 R2 R1 R2 R1 DUMMY
 .subckt rdiv VOUT FB VSS
@@ -237,7 +237,7 @@ XR2_12 R2_n11 VSS VSS rppd w=0.5u l=19.2u b=0
 XR1_13 R1_n12 FB VSS rppd w=0.5u l=19.2u b=0
 XDUMMY_2 VSS VSS VSS rppd w=0.5u l=19.2u b=0
 .ends rdiv
-* rbias: rppd array, unit w=0.5u l=19.2u b=0, RB 10 units NRB to VSS, RREP 6 units RR to VBN, order DUMMY RB RREP RB RB RREP RB RREP RB RB RREP RB RREP RB RB RREP RB DUMMY
+* rbias: rppd array, unit w=0.5u l=19.2u b=0, RB 12 units NRB to VSS, RREP 6 units RR to VBN, order DUMMY RB RREP RB RB RREP RB RB RREP RB RB RREP RB RB RREP RB RB RREP RB DUMMY
 .subckt rbias NRB RR VBN VSS
 XDUMMY_1 VSS VSS VSS rppd w=0.5u l=19.2u b=0
 XRB_1 NRB RB_n1 VSS rppd w=0.5u l=19.2u b=0
@@ -246,16 +246,18 @@ XRB_2 RB_n1 RB_n2 VSS rppd w=0.5u l=19.2u b=0
 XRB_3 RB_n2 RB_n3 VSS rppd w=0.5u l=19.2u b=0
 XRREP_2 RREP_n1 RREP_n2 VSS rppd w=0.5u l=19.2u b=0
 XRB_4 RB_n3 RB_n4 VSS rppd w=0.5u l=19.2u b=0
-XRREP_3 RREP_n2 RREP_n3 VSS rppd w=0.5u l=19.2u b=0
 XRB_5 RB_n4 RB_n5 VSS rppd w=0.5u l=19.2u b=0
+XRREP_3 RREP_n2 RREP_n3 VSS rppd w=0.5u l=19.2u b=0
 XRB_6 RB_n5 RB_n6 VSS rppd w=0.5u l=19.2u b=0
-XRREP_4 RREP_n3 RREP_n4 VSS rppd w=0.5u l=19.2u b=0
 XRB_7 RB_n6 RB_n7 VSS rppd w=0.5u l=19.2u b=0
-XRREP_5 RREP_n4 RREP_n5 VSS rppd w=0.5u l=19.2u b=0
+XRREP_4 RREP_n3 RREP_n4 VSS rppd w=0.5u l=19.2u b=0
 XRB_8 RB_n7 RB_n8 VSS rppd w=0.5u l=19.2u b=0
 XRB_9 RB_n8 RB_n9 VSS rppd w=0.5u l=19.2u b=0
+XRREP_5 RREP_n4 RREP_n5 VSS rppd w=0.5u l=19.2u b=0
+XRB_10 RB_n9 RB_n10 VSS rppd w=0.5u l=19.2u b=0
+XRB_11 RB_n10 RB_n11 VSS rppd w=0.5u l=19.2u b=0
 XRREP_6 RREP_n5 VBN VSS rppd w=0.5u l=19.2u b=0
-XRB_10 RB_n9 VSS VSS rppd w=0.5u l=19.2u b=0
+XRB_12 RB_n11 VSS VSS rppd w=0.5u l=19.2u b=0
 XDUMMY_2 VSS VSS VSS rppd w=0.5u l=19.2u b=0
 .ends rbias
 * ccomp: cap_cmim array of 2 x 2 units w=20u l=20u, top plate A, bottom plate SENSE

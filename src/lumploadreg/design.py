@@ -166,6 +166,18 @@ def wlreg() -> Design:
     that the start-up needs.  The start-up pull-up MS1 takes its gate from Vcn, which is at VSS until the
     bias runs, so it is off once Vcn has risen and its standing current
     stays under 1 uA at the fast cold corner.
+
+    RB takes 12 units where 10 were first drawn.  Every bias current and
+    the divider current rise together at 125 C with the low-resistance
+    passives, and with 10 units the quiescent current reached 62.7 uA at ss,
+    3.6 V and 125 C there.  The lower bias current also lowers the main-loop
+    zero beta gm1/Cc against P2, so the phase margin gains.  The Vcn diodes
+    are 5.5 um long where they were 4 um, and the Vcp diode 2.4 um where it
+    was 2 um, so that both cascode gates keep their level at the lower
+    current.  At 1 mA the sinks carry the replica's current, not the bias
+    current, and with the shorter Vcn diodes M11 left saturation at
+    sf_hot_highvin; with the shorter Vcp diode the top mirror kept 17 mV of
+    saturation margin at ss_hot_lowvin.
     """
     p, n = "sg13_hv_pmos", "sg13_hv_nmos"
     devices = (
@@ -195,9 +207,9 @@ def wlreg() -> Design:
         Sized("M10C", p, "60 um", "1 um", 6, "C", "VCP", "D10", "VIN", "cascode of M10, diode at node C"),
 
         # cascode gate biases
-        Sized("MC1", n, "1 um", "4 um", 1, "VCN", "VCN", "NC1", "VSS", "Vcn stack, upper diode"),
-        Sized("MC1B", n, "1 um", "4 um", 1, "NC1", "NC1", "VSS", "VSS", "Vcn stack, lower diode"),
-        Sized("MC2", p, "3.2 um", "2 um", 1, "VCP", "VCP", "VIN", "VIN", "Vcp diode, fed by one sink unit"),
+        Sized("MC1", n, "1 um", "5.5 um", 1, "VCN", "VCN", "NC1", "VSS", "Vcn stack, upper diode"),
+        Sized("MC1B", n, "1 um", "5.5 um", 1, "NC1", "NC1", "VSS", "VSS", "Vcn stack, lower diode"),
+        Sized("MC2", p, "3.2 um", "2.4 um", 1, "VCP", "VCP", "VIN", "VIN", "Vcp diode, fed by one sink unit"),
 
         # beta multiplier, K = 4, and its outputs
         Sized("MB1", n, "2 um", "4 um", 1, "NBN", "NBN", "VSS", "VSS", "beta multiplier, unit"),
@@ -218,7 +230,7 @@ def wlreg() -> Design:
         Sized("MD1", n, "1 um", "1 um", 1, "NFF", "NFF", "FB", "VSS", "feed-forward diode, NFF to FB"),
         Sized("MD2", n, "1 um", "1 um", 1, "FB", "FB", "NFF", "VSS", "feed-forward diode, FB to NFF"),
     )
-    return Design(devices=devices, divider_units=(13, 12), bias_units=10, replica_units=6, cvcn="1 pF",
+    return Design(devices=devices, divider_units=(13, 12), bias_units=12, replica_units=6, cvcn="1 pF",
                   cff_units=4)
 
 

@@ -124,6 +124,22 @@ class StepCase:
     recovery: Recovery
 
 
+def quiescent(op: Operating) -> dict[str, float]:
+    """Every VIN branch of an operating point, in ampere, as the quiescent budget names them."""
+    c = op.currents
+    return {
+        "Beta multiplier, MB3 and MB4": c["MB3"] + c["MB4"],
+        "Start-up pull-up MS1": c["MS1"],
+        "Vcn stack through MFC": c["MFC"],
+        "Sink reference feed MFN": c["MFN"],
+        "Load replica MPR": c["MPR"],
+        "Tail reference M5D through MT": c["M5D"],
+        "Vcp stack MC2 through MFP": c["MC2"],
+        "Sinks M11 and M12 (tail, M9 and M10 inside)": c["M11"] + c["M12"],
+        "Divider through MP": c["MP"],
+    }
+
+
 @dataclass(frozen=True)
 class CornerPrediction:
     """Every predicted figure of one locked corner."""
@@ -152,18 +168,7 @@ class CornerPrediction:
 
     def iq(self) -> dict[str, float]:
         """Every VIN branch at no load, in ampere."""
-        c = self.idle.currents
-        return {
-            "Beta multiplier, MB3 and MB4": c["MB3"] + c["MB4"],
-            "Start-up pull-up MS1": c["MS1"],
-            "Vcn stack through MFC": c["MFC"],
-            "Sink reference feed MFN": c["MFN"],
-            "Load replica MPR": c["MPR"],
-            "Tail reference M5D through MT": c["M5D"],
-            "Vcp stack MC2 through MFP": c["MC2"],
-            "Sinks M11 and M12 (tail, M9 and M10 inside)": c["M11"] + c["M12"],
-            "Divider through MP": c["MP"],
-        }
+        return quiescent(self.idle)
 
     def node_b(self, state: str = "0 mA") -> dict[str, float]:
         return node_b(self.states[state])

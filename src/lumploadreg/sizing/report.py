@@ -470,10 +470,10 @@ ROWS = (
 
 def _rows(prediction: Prediction, comparison: Comparison) -> list[str]:
     found = prediction.checks() + checks(comparison)
-    lines = ["Every row of the specification is given below with its worst predicted place over the locked "
-             "corners, both loads and, for the phase margin, CL 20 to 80 pF, and the model or run that "
-             "predicts it. The dropout row is predicted as the current MP carries at 300 mV against the load and "
-             "the divider.", ""]
+    lines = ["Every row of the specification is given below with its worst predicted place over the "
+             "corners of the configuration (the locked ones and the kept crossing), both loads and, for the "
+             "phase margin, CL 20 to 80 pF, and the model or run that predicts it. The dropout row is "
+             "predicted as the current MP carries at 300 mV against the load and the divider.", ""]
     rows = []
     for row, names, source in ROWS:
         group = [check for check in found if check.name in names]
@@ -554,10 +554,10 @@ def document(prediction: Prediction, comparison: Comparison) -> str:
     lines += heading("1 Design", "=")
     lines += ["wlreg is sized in code from the specification. Every device figure (gm, gds, gmb, the "
               "saturation voltage and the capacitances) is read from an ngspice operating point of the kit's "
-              "models at the device's own current and terminal voltages, at every locked corner. The branch "
-              "currents follow from the beta multiplier current through exact mirror ratios. Each node voltage "
-              "is set by the device that forces it, found by bounded Newton steps over ngspice runs in which "
-              "every terminal is driven, until every forced device carries its branch current within 0.01 %.",
+              "models at the device's own current and terminal voltages, at every corner of the configuration. "
+              "The branch currents follow from the beta multiplier current through exact mirror ratios. Each "
+              "node voltage is set by the device that forces it, found by bounded Newton steps over ngspice runs "
+              "in which every terminal is driven, until every forced device carries its branch current within 0.01 %.",
               "",
               "The loop is the three-node network of nodes A, B and OUT broken at SENSE. Its return ratio "
               "loads OUT with the sense side (the divider and Cc into node A) as a probe at SENSE does, and "

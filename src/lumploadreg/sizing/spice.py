@@ -1,5 +1,5 @@
 # ==============================================================================
-# spice.py   Locked corners and ngspice runs of the sizing
+# spice.py   Corners and ngspice runs of the sizing
 # ==============================================================================
 
 import hashlib
@@ -19,6 +19,7 @@ from ..units import finite
 
 ROOT = Path(__file__).resolve().parents[3]
 LIMITS = ROOT / "signoff" / "wlreg.limits.toml"
+CONFIG = ROOT / "signoff" / "wlreg.toml"
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("typ", "bcs", "wcs")
@@ -36,7 +37,7 @@ class SpiceError(RuntimeError):
 
 @dataclass(frozen=True)
 class Corner:
-    """One locked corner: process, supply VIN, temperature and passive corners."""
+    """One corner: process, supply VIN, temperature and passive corners."""
 
     name: str
     process: str
@@ -67,14 +68,28 @@ class Corner:
                 f".temp {self.temp:g}\n")
 
 
-def corners(path: Path = LIMITS) -> tuple[Corner, ...]:
-    """The corners of the locked specification, in its order."""
+def _corner_entries(path: Path, seen: tuple[Path, ...] = ()) -> list[dict]:
+    """The [[corner]] entries of a configuration, those of the files it includes first."""
+    path = Path(path)
+    if path in seen:
+        raise SpiceError(f"{path}: the configuration includes itself")
     try:
-        table = tomllib.loads(Path(path).read_text())
+        table = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SpiceError(f"{path}: the corners cannot be read ({error})") from None
-    found = table.get("corner")
-    if not isinstance(found, list) or not found:
+    included = table.get("include", [])
+    included = [included] if isinstance(included, str) else included
+    found = [entry for name in included for entry in _corner_entries(ROOT / name, (*seen, path))]
+    own = table.get("corner", [])
+    if not isinstance(own, list):
+        raise SpiceError(f"{path}: corner is not a list of [[corner]] tables")
+    return found + own
+
+
+def corners(path: Path = CONFIG) -> tuple[Corner, ...]:
+    """The corners of the project's configuration, the locked ones first, each in its file's order."""
+    found = _corner_entries(path)
+    if not found:
         raise SpiceError(f"{path}: no [[corner]] is given")
     result = []
     for entry in found:

@@ -40,12 +40,12 @@ its own guard ring, and every branch names its drain, gate and source (Section 4
 | startup_n   | pull-down MS3 of node X, 4 units on gate NBN, and the injector MS2 from NBP, one unit on gate X, sg13_hv_nmos 4/4 um | drc, lvs, lef, pex, rebuilt |
 | startup_p   | pull-up MS1 of node X, sg13_hv_pmos 0.3/10 um, gate VCN | drc, lvs, lef, pex, rebuilt |
 | floor_ff    | floors MA1 (drain VIN, source A) and MA2 (source A2) on gate VCN, and the antiparallel diodes MD1 (NFF to FB) and MD2 (FB to NFF), sg13_hv_nmos 1/1 um | drc, lvs, lef, pex, rebuilt |
-| stack_vcn   | diode MC1 on VCN over diode MC1B on NC1, sg13_hv_nmos 1/4 um | drc, lvs, lef, pex, rebuilt |
-| stack_vcp   | diode MC2 on VCP, sg13_hv_pmos 3.2/2 um | drc, lvs, lef, pex, rebuilt |
+| stack_vcn   | diode MC1 on VCN over diode MC1B on NC1, sg13_hv_nmos 1/5.5 um | drc, lvs, lef, pex, rebuilt |
+| stack_vcp   | diode MC2 on VCP, sg13_hv_pmos 3.2/2.4 um | drc, lvs, lef, pex, rebuilt |
 | ring_n      | ntap ring to VIN of mirror_top, n-well inside | drc, lef, pex, rebuilt; lvs open |
 | ring_p      | ptap ring to VSS of mirror_fold               | drc, lef, pex, rebuilt; lvs open |
 | rdiv        | R1 of 13 and R2 of 12 rppd units (0.5/19.2 um, 10.006 kOhm each by the PCell formula, doc/primitives.rst) from VOUT through FB to VSS, in a ptap ring | drc, lvs, lef, pex, rebuilt |
-| rbias       | RB of 10 rppd units of the same size from NRB to VSS and the replica limit RREP of 6 units from RR to VBN, in a ptap ring | drc, lvs, lef, pex, rebuilt |
+| rbias       | RB of 12 rppd units of the same size from NRB to VSS and the replica limit RREP of 6 units from RR to VBN, in a ptap ring | drc, lvs, lef, pex, rebuilt |
 | ccomp       | Cc of 2 x 2 cap_cmim units of 20 x 20 um (603.80 fF each, 2.4152 pF in total by the PCell formula), top plate A, bottom plate SENSE | drc, lvs, lef, pex, rebuilt |
 | cbyp        | Cb of 1 x 2 cap_cmim units of 9.935 x 9.935 um (149.95 fF each, 299.89 fF in total), top plate B, bottom plate VIN | drc, lvs, lef, pex, rebuilt |
 | cvcn        | Cvcn of 1 x 2 cap_cmim units of 18.195 x 18.195 um (500.05 fF each, 1.0001 pF in total), top plate VCN, bottom plate VSS | drc, lvs, lef, pex, rebuilt |
@@ -160,6 +160,14 @@ never committed.
 `make mc` runs the dc bench with 300 mismatch samples at every locked corner and
 both loads through `signoff sim`, outside CI, and writes doc/monte_carlo.rst from
 the figures that signoff printed. Its run at d681479 took 30 minutes on 6 cores.
+
+`make crossings` runs every bench once at the corner crossings through `signoff
+sim`, outside CI, on the schematic, and writes doc/crossings.rst with every row's
+worst figure at each crossing. signoff/crossings.toml includes signoff/wlreg.toml and
+adds the crossings as corners: every transistor corner with the bcs passives at
+125 C and both supplies, fast and hot at 2.9 V, slow and cold, and passives against
+transistors at both ends of the temperature range. CROSSING_JOBS sets the cores
+(2 unless given). The mismatch rows are left out.
 
 doc/ci_budget.rst gives the time of `.ci/run` by step, bench and fault, measured on
 a clean clone pinned to two cores: 25 min 25 s at 200be48, against 52 min 50 s at
@@ -303,7 +311,8 @@ drawn in lumploadreg.cells, and the sizing reads their capacitance at each corne
 from an ngspice run of the cell.
 
 Every device figure comes from the kit's models at the device's own operating
-point, at each locked corner read from signoff/wlreg.limits.toml. The branch
+point, at each corner of signoff/wlreg.toml, the locked corners of
+signoff/wlreg.limits.toml and the crossing that the project keeps (Section 7). The branch
 currents follow from the beta multiplier current through the mirror ratios, and
 each node voltage is set by the device that forces it. The node voltages are found
 by scipy's Newton iteration over ngspice runs in which every terminal of every
