@@ -638,11 +638,11 @@ fceaf46, on the committed views unless a cell says otherwise.
 ===================
 
 Running every bench at the corner crossings of the wlreg architecture (Section 6.5) found the
-case below. The crossings are the corners of signoff/crossings.toml, and the figures come from
-``signoff sim`` of every bench there on the schematic: at 135cb14 with the crossing
-configuration added for the failing case, and on copies of that tree with RB or the divider
-changed in views/wlreg.spice for the attempts (study runs, not committed). doc/crossings.rst
-gives every figure of ``make crossings`` on the committed design.
+case below. The crossings are the corners of signoff/crossings.toml. The failing case comes
+from ``signoff sim`` of every bench at the crossings on the schematic at 135cb14, the
+attempts from the same runs on copies of that tree with RB, the divider or the Vcn diodes
+changed in views/wlreg.spice (study runs, not committed), and the fix from the signoff run in
+CI at 1004979 and from ``make crossings`` at that commit (doc/crossings.rst).
 
 .. list-table::
    :header-rows: 1
@@ -658,15 +658,24 @@ gives every figure of ``make crossings`` on the committed design.
        transistor corner but ff at 2.9 V: 60.32 to 62.67 uA, worst at ss and 3.6 V. The beta
        multiplier current, and with it every bias current, follows 1/RB and rises about 25 %
        from 27 to 125 C, and the divider current follows rdiv, so both rise as the rppd
-       corner falls 10 %. The locked corners never put the low-resistance passives at 125 C.
+       corner falls 10 %. The kit moves every resistor type the same way (res_bcs lowers
+       rhigh by 25 %, rppd by 10 % and rsil by 14 %), so no mix of types makes the two
+       spreads cancel. The locked corners never put the low-resistance passives at 125 C.
      - Serious
-     - RB of 12 rppd units in place of 10, so the bias currents fall by about a sixth. IQ is
-       51.22 uA at ss_hot_highvin_bcs and at most 51.22 uA over the locked corners and every
-       crossing, and every other row still holds there. The lower bias lowers the main-loop
-       zero beta gm1/Cc against P2, so the least phase margin rises from 54.46 to 58.69 deg and
-       the PSRR at ff_cold_highvin from -36.33 to -36.70 dB. The divider was left at 10 uA,
-       because it is MP's whole current at no load, and the rsil part was left out, because
-       the kit's resistor corners move every type the same way.
+     - RB of 12 rppd units in place of 10, so the bias currents fall by a sixth to a quarter,
+       and the Vcn diodes MC1 and MC1B 5.5 um long in place of 4 um and the Vcp diode MC2
+       2.4 um in place of 2 um, so that both cascode gates keep their level at the lower
+       current. IQ is at most 51.03 uA, at ss_hot_highvin_bcs, over the locked corners and
+       every crossing. The lower bias lowers the main-loop zero beta gm1/Cc against P2, so
+       the least phase margin over the crossings rises from 54.46 to 58.63 deg and the PSRR
+       at ff_cold_highvin from -36.33 to -36.67 dB. Attempts that were
+       no fix: the divider 20 % higher (60.07 uA, recovery 48.8 ns and 51.0 deg, because the
+       divider current is MP's whole current at no load), and a quarter of RB in rsil, whose
+       +3100 ppm/K takes out part of the rise at 125 C (58.79 uA, and the PSRR at
+       ff_cold_highvin fell to -36.23 dB as the cold currents rose). RB of 12 units alone
+       took M11 out of saturation at sf_hot_highvin and 1 mA (-37 mV in the sizing), because
+       Vcn fell with the bias while the sinks carry the replica's current there.
      - ss_hot_highvin_bcs is a corner of signoff/wlreg.toml, so sign-off holds every row
-       there; ``make crossings`` writes doc/crossings.rst; tests/test_crossings.py and the
-       budget test in tests/test_sizing_bias.py.
+       there; ``make crossings`` writes doc/crossings.rst; tests/test_crossings.py, and
+       tests/test_sizing_bias.py holds the sizing's quiescent budget at ss_hot_highvin_bcs
+       within 5 % of the iq bench there (50.85 against 51.03 uA).

@@ -83,7 +83,7 @@ def test_the_worst_of_a_row_with_both_bounds_is_the_one_nearest_a_bound():
 def test_figures_just_inside_their_rows_meet_them():
     known, found = _report("values.csv")
     text = document(_corners(), known, found, "commit 0000000", "2026-12-25")
-    assert "Every row is met at every crossing." in text
+    assert "Every row that gates is met at every crossing. The stretch rows psrr_stretch are missed." in text
     assert "**" not in text.split("3 Every Row")[0]
     assert "missed (stretch)" in text
 
@@ -91,7 +91,7 @@ def test_figures_just_inside_their_rows_meet_them():
 def test_figures_just_past_their_rows_miss_them():
     known, found = _report("values_past.csv")
     text = document(_corners(), known, found, "commit 0000000", "2026-12-25")
-    assert "The run misses iq, phase_margin, vout at one crossing or more." in text
+    assert "The run misses iq, phase_margin, vout at one crossing or more. The stretch rows psrr_stretch" in text
     assert "**60.01**" in text and "**49.99**" in text and "**2.4249**" in text
 
 

@@ -196,7 +196,8 @@ def document(corners: tuple[Corner, ...], known: dict[str, Row], found: dict[tup
              "1 Run", "-----", "",
              f"Every bench of wlreg was run once at each crossing by ``make crossings``, which calls ``{COMMAND}``, "
              f"on the schematic of wlreg at {commit}, on {day}. The mismatch rows are left out. The crossings are "
-             "the corners of the configuration signoff/crossings.toml, given below.", ""]
+             "the corners of signoff/crossings.toml and of signoff/wlreg.toml, which it includes, that the locked "
+             "specification does not name. They are given below.", ""]
     lines += _list_table("28 10 14 10 10", ["Crossing", "MOS", "RES, CAP", "VIN (V)", "T (C)"],
                          [[c.name, c.process, c.res if c.res == c.cap else f"{c.res}, {c.cap}", f"{c.vdd:g}",
                            f"{c.temp:g}"] for c in corners])
@@ -222,8 +223,11 @@ def document(corners: tuple[Corner, ...], known: dict[str, Row], found: dict[tup
         body.append([name, f"{row.bounds} {row.unit}".strip(), _figure(row, value), place,
                      status + " (stretch)" * row.stretch])
     lines += _list_table("22 20 12 28 14", ["Row", "Bound", "Worst", "Crossing", "Status"], body)
-    lines += [("Every row is met at every crossing." if not missed else
-               f"The run misses {', '.join(missed)} at one crossing or more."), ""]
+    stretched = [name for name in run if known[name].stretch and not all(
+        known[name].meets(value) for (row, _), found_values in found.items() if row == name for value in found_values)]
+    lines += [("Every row that gates is met at every crossing." if not missed else
+               f"The run misses {', '.join(missed)} at one crossing or more.")
+              + (f" The stretch rows {', '.join(stretched)} are missed." if stretched else ""), ""]
     return "\n".join(lines)
 
 

@@ -12,14 +12,15 @@ The generator, the sizing of the block (Section 6), every cell of its devices an
 the schematic netlist of the whole block (views/wlreg.spice, Section 7) exist. The
 dc, iq, dropout, linestep, startup, vinramp, vindip, wlstep, loop and psrr benches
 run on that netlist, loop on views/wlreg_probe.spice, the same block with its sense
-point on a SENSE port. With the start-up windup change of Section 7, the rows vout, vout_mismatch,
-iq, quiet, dropout, line_step, line_step_load, startup_peak, startup_peak_load,
-startup_settled, ramp_peak, ramp_settled, dip_peak and dip_settled are met on the
-schematic at every locked corner (signoff run in CI at ebe083f), and so are recovery and
-recovery_load (signoff run at 0c04a57), and phase_margin and psrr (signoff run in CI
-at fceaf46). The planted faults cc_to_b and m13_quarter_pm are caught; m13_quarter
-is not (design review WS2). The other
-benches, the layout of the whole block and every other row, cell and fault of the
+point on a SENSE port. Every gating row of the specification and every own row that
+gates is met on the schematic at every corner of the configuration, the five locked corners
+and ss_hot_highvin_bcs, a corner crossing that the project keeps (signoff run in CI
+at 1004979). The crossings are run outside CI by `make crossings` (Section 2), and
+doc/crossings.rst gives every row at each of them; with RB of 12 units the quiescent
+current is at most 51.03 uA there and at every crossing (design review CX1). The
+stretch rows psrr_stretch, recovery_cl20, recovery_cl80 and psrr_load are missed.
+The planted faults cc_to_b and m13_quarter_pm are caught; m13_quarter is not (design
+review WS2). The other benches, the layout of the whole block and every other row, cell and fault of the
 specification are open and listed in signoff/pending, with their reasons.
 
 The cells of wlreg are given in the table below. Each transistor cell is one row of
@@ -167,12 +168,14 @@ worst figure at each crossing. signoff/crossings.toml includes signoff/wlreg.tom
 adds the crossings as corners: every transistor corner with the bcs passives at
 125 C and both supplies, fast and hot at 2.9 V, slow and cold, and passives against
 transistors at both ends of the temperature range. CROSSING_JOBS sets the cores
-(2 unless given). The mismatch rows are left out.
+(2 unless given). The mismatch rows are left out. Its run at 1004979, 504 ngspice
+runs at 18 crossings, took 9.7 minutes on 6 cores with CROSSING_JOBS=6, the
+install of .venv included.
 
 doc/ci_budget.rst gives the time of `.ci/run` by step, bench and fault, measured on
-a clean clone pinned to two cores: 25 min 25 s at 200be48, against 52 min 50 s at
-dc1e443 on the same machine, so that the benches on the extracted block can fit under
-the 45-minute target.
+a clean clone pinned to two cores: 28 min 39 s at 1004979 with the kept crossing as a
+sixth corner, 25 min 25 s at 200be48, and 52 min 50 s at dc1e443 on the same machine,
+so that the benches on the extracted block can fit under the 45-minute target.
 
 The machine tools that the project expects are given in the table below. None of
 them can be installed by pip.
@@ -379,13 +382,15 @@ tests/test_sizing_recovery.py compares the step model's recovery with the core's
 word-line step at tt, and the hand time constant with the core at Cb of 1 pF.
 tests/test_sizing_compare.py compares the rejection of VIN at no load and the offset
 with the core at tt, the offset against 40 mismatch seeds. At 1 mA the supply model
-gives -25.4 dB at 20 MHz against -20.1 dB on the core (doc/sizing.rst), more than
+gives -25.3 dB at 20 MHz against -20.1 dB on the core (doc/sizing.rst), more than
 the 4 dB that the test allows, because it leaves out node C and the replica's path.
 That case stays in the test as a listed miss.
 tests/test_sizing_numerics.py compares every figure of the sizing at tt with the
 values that the sizing gave before its fits, roots and integration moved onto scipy
 (tests/cases/sizing/tt.json, written at commit e5348cc by make_tt.py beside it),
-each kind within a tolerance that its comment gives.
+each kind within a tolerance that its comment gives. It sizes the design of that
+commit for the comparison (RB of 10 units, the Vcn diodes 4 um and the Vcp diode
+2 um long), because the figures of the present design differ by design.
 
 The device table lies beneath both the cells and the sizing, so the cells never
 import the sizing. The layers of the package are given in the table below, each
@@ -401,7 +406,7 @@ importing only from the layers above it in the table.
 | cells | `cells`, `doc` |
 | block | `regulator` |
 | sizing | `lumploadreg.sizing` |
-| block measures | `measure`, `montecarlo`, `powerup` |
+| block measures | `measure`, `montecarlo`, `oplog`, `powerup`, `crossings` |
 | views command | `__main__` |
 
 tests/test_sizing_numerics.py holds that rule: no module outside the sizing but
@@ -541,32 +546,33 @@ V in 1 ns. The driver belongs to the benches, not to wlreg, and every bench that
 selects a line includes it. The run starts from an operating point led by
 benches/regulating.inc (see below the table). VOUT at the edge outside
 2.425 to 2.575 V, or VOUT still 25 mV or more from it at the end of the window,
-prints the window length of 500 ns. The figures of `signoff run signoff/wlreg.toml
---only spec,faults` at 0c04a57 are given below, as t_recover (ns) / drop (mV) /
-overshoot (mV). In that run ngspice reached the operating point at ff_cold_highvin
-and fs_cold_lowvin, and at tt with 1 mA, only by its transient fallback; the
-paragraphs below the table give the cause and the repair. In the signoff run in
-CI at 200be48, after it, every recovery moved by at most 2 ns (20 pF at
-ff_cold_highvin, 470.9 to 468.9 ns), the drops by at most 0.07 mV and the
-overshoots by at most 0.1 mV, each at the points that had taken the fallback.
+prints the window length of 500 ns. The figures of the signoff run in CI at 1004979
+are given below, as t_recover (ns) / drop (mV) / overshoot (mV), at every corner of
+the configuration. An earlier run at 0c04a57, with RB of 10 units, reached the
+operating point at ff_cold_highvin and fs_cold_lowvin, and at tt with 1 mA, only by
+ngspice's transient fallback; the paragraphs below the table give the cause and the
+repair, after which every recovery moved by at most 2 ns (signoff run in CI at
+200be48).
 
 | Corner | CL 50 pF, no load | CL 50 pF, 1 mA | CL 20 pF, no load | CL 80 pF, no load |
 |--------|-------------------|----------------|-------------------|-------------------|
-| tt | 29.1 / 86.3 / 8.0 | 8.3 / 53.0 / 3.8 | 398.5 / 162.1 / 79.5 | 40.9 / 57.6 / 8.9 |
-| ss_hot_lowvin | 42.6 / 86.3 / 8.6 | 11.8 / 54.3 / 3.8 | 91.0 / 164.6 / 47.7 | 59.0 / 57.5 / 9.3 |
-| ff_cold_highvin | 22.7 / 86.4 / 8.0 | 6.7 / 55.3 / 4.2 | 470.9 / 162.3 / 95.7 | 31.7 / 57.7 / 9.0 |
-| fs_cold_lowvin | 24.4 / 84.8 / 7.4 | 8.4 / 53.8 / 4.5 | 500 / 155.2 / 99.1 | 34.6 / 57.0 / 8.4 |
-| sf_hot_highvin | 39.6 / 87.7 / 9.2 | 9.2 / 54.8 / 3.7 | 73.6 / 170.5 / 43.0 | 54.0 / 58.1 / 9.9 |
+| tt | 28.9 / 87.1 / 7.2 | 8.3 / 53.1 / 3.8 | 500 / 165.2 / 108.5 | 41.5 / 57.9 / 8.2 |
+| ss_hot_lowvin | 42.6 / 87.3 / 7.7 | 11.8 / 54.4 / 3.7 | 147.8 / 168.2 / 69.9 | 60.2 / 57.9 / 8.4 |
+| ff_cold_highvin | 22.5 / 87.2 / 7.2 | 6.7 / 55.4 / 4.2 | 500 / 164.9 / 128.5 | 32.3 / 58.0 / 8.3 |
+| fs_cold_lowvin | 24.4 / 85.6 / 6.6 | 8.4 / 53.9 / 4.4 | 500 / 158.0 / 129.0 | 35.0 / 57.4 / 7.8 |
+| sf_hot_highvin | 39.4 / 88.6 / 8.3 | 9.2 / 54.9 / 3.6 | 126.8 / 173.9 / 66.0 | 55.2 / 58.4 / 9.1 |
+| ss_hot_highvin_bcs | 43.2 / 85.7 / 9.4 | 10.8 / 50.0 / 4.5 | 39.4 / 162.8 / 27.8 | 57.0 / 57.2 / 10.0 |
 
-recovery and recovery_load are met at every locked corner. The operating point does
-not reach every state of the powered-up block (the feed-forward node NFF sat at
-about 1.0 V in the operating point of that run and 1.85 V after the ramp), so the same bench was also run as a
-study with VIN ramped from 0 V in 10 us, as in dc, and the line selected at 30 us:
-every figure of the table moved by at most 1.4 ns, 0.05 mV of drop and 0.07 mV of
-overshoot. At 20 pF MP cannot sink
+recovery and recovery_load are met at every corner of the configuration. The
+operating point does not reach every state of the powered-up block (the feed-forward
+node NFF sat at about 1.0 V in the operating point of the run at 0c04a57 and 1.85 V
+after the ramp), so the same bench was also run then as a study with VIN ramped from
+0 V in 10 us, as in dc, and the line selected at 30 us: every figure of that run's
+table moved by at most 1.4 ns, 0.05 mV of drop and 0.07 mV of overshoot. At 20 pF MP
+cannot sink
 the overshoot, which falls back only with the divider current, so the stretch row
-recovery_cl20 reads 73.6 ns to the whole window; at 80 pF the slower loop leaves
-ss_hot_lowvin and sf_hot_highvin over 50 ns. Both gate nothing.
+recovery_cl20 reads 39.4 ns to the whole window; at 80 pF the slower loop leaves
+ss_hot_lowvin, sf_hot_highvin and ss_hot_highvin_bcs over 50 ns. Both gate nothing.
 
 The benches that start from an operating point (wlstep, loop and psrr) include
 benches/regulating.inc. Up to commit dc1e443 it held a nodeset of the sizing's
@@ -593,13 +599,17 @@ NFF's diffusions. NFF then settles where MD2 passes that picoampere from FB, 0.3
 0.5 V under FB, and VOUT, A, B and Vcn move by 0.01 mV or less (study runs of the
 operating point with and without rshunt at tt and ff_cold_highvin). The nodeset of each net
 is a plane in vdd and iload, fitted by least squares to its value at the end of the
-dc ramp at the five locked corners and both loads by benches/make_regulating.py
-(largest misfit 0.22 V, at VBN, in the run that wrote the committed file), because a deck sees neither the process nor the
-temperature of its corner. psrr reads the circuit again with alterparam before its
-point at 1 mA, so the nodeset follows the load. Every operating point of wlstep,
-loop and psrr at every locked corner and point then converges by Newton from the
-nodeset alone, without gmin or source stepping: no log of these benches in the
-signoff run in CI at 200be48 holds a warning, and sign-off notes no fallback.
+dc ramp at the six corners of the configuration and both loads by
+benches/make_regulating.py (largest misfit 0.22 V, at VBN, in the run that wrote the
+committed file), because a deck sees neither the process nor the temperature of its
+corner. psrr reads the circuit again with alterparam before its point at 1 mA, so the
+nodeset follows the load. Every operating point of wlstep, loop and psrr at every
+corner of the configuration and point then converges by Newton from the nodeset
+alone, without gmin or source stepping: no log of these benches in the signoff run
+in CI at 1004979 holds a warning, and sign-off notes no fallback. At the crossings
+that the plane was not fitted to, ss at -40 C with typical or bcs passives, some of
+these operating points need gmin stepping, though none takes the transient fallback
+(doc/crossings.rst).
 
 tests/test_operating_points.py runs the operating point of each of the three decks
 at ff_cold_highvin at both loads and holds VOUT, A, B and Vcn within 5 mV of their
@@ -649,25 +659,26 @@ Like wlreg it has no layout until build step 6. loop prints 0 deg and 0 MHz when
 VOUT at the operating point lies outside 2.425 to 2.575 V or |T| never crosses one;
 its crossover and zero measures are listed in may_fail, so a missing crossing reads
 0 instead of voiding the run. psrr prints 0 dB when VOUT lies outside the band. The
-figures of `signoff sim signoff/wlreg.toml loop --schematic` and of psrr at the tree
-of fceaf46, which the signoff run in CI at fceaf46 repeated, are given below: the
-phase margin (deg) at CL 20 / 50 / 80 pF, and the PSRR at 20 MHz.
+figures of the signoff run in CI at 1004979 are given below: the phase margin (deg)
+at CL 20 / 50 / 80 pF, and the PSRR at 20 MHz.
 
 | Corner | PM no load | PM 1 mA | Crossover no load, 50 pF (MHz) | PSRR no load (dB) | PSRR 1 mA (dB) |
 |--------|------------|---------|--------------------------------|-------------------|----------------|
-| tt | 74.4 / 74.1 / 63.6 | 63.2 / 75.9 / 79.9 | 2.10 | -39.3 | -18.2 |
-| ss_hot_lowvin | 75.1 / 72.1 / 62.0 | 69.2 / 82.1 / 86.6 | 1.53 | -42.6 | -14.7 |
-| ff_cold_highvin | 73.8 / 73.6 / 62.9 | 67.7 / 74.6 / 75.5 | 2.68 | -36.3 | -16.8 |
-| fs_cold_lowvin | 73.8 / 76.4 / 66.5 | 68.8 / 80.8 / 84.5 | 2.46 | -37.7 | -15.5 |
-| sf_hot_highvin | 74.9 / 69.1 / 58.6 | 61.5 / 74.8 / 79.0 | 1.67 | -41.4 | -19.2 |
+| tt | 72.6 / 76.6 / 67.9 | 63.0 / 75.8 / 79.8 | 2.11 | -39.9 | -18.2 |
+| ss_hot_lowvin | 73.6 / 75.1 / 66.1 | 68.9 / 82.0 / 86.5 | 1.53 | -43.4 | -14.7 |
+| ff_cold_highvin | 72.4 / 76.2 / 67.4 | 67.5 / 74.5 / 75.3 | 2.71 | -36.7 | -16.8 |
+| fs_cold_lowvin | 72.0 / 78.8 / 71.0 | 68.6 / 80.7 / 84.5 | 2.49 | -38.2 | -15.5 |
+| sf_hot_highvin | 73.7 / 72.4 / 62.7 | 61.3 / 74.7 / 78.9 | 1.66 | -42.0 | -19.2 |
+| ss_hot_highvin_bcs | 73.9 / 68.9 / 58.9 | 65.2 / 77.0 / 80.2 | 1.75 | -40.5 | -18.6 |
 
-phase_margin and psrr are met at every locked corner; the stretch row psrr_stretch
+phase_margin and psrr are met at every corner of the configuration; the stretch row psrr_stretch
 (-50 dB) is not. The own stretch row psrr_load holds the figure at 1 mA to the same
 -35 dB, so the sign-off table shows it beside the row at no load; it gates nothing,
 and at 1 mA, where gmp is 17 times its value at no load, it reads -14.7 to -19.2 dB.
-The PSRR at no load lies 4.9 to 5.3 dB above the sized core's
-(doc/sizing.rst, Section 8), 1.3 dB inside the row at ff_cold_highvin; the cause
-was not studied. In that run
+With RB of 10 units the PSRR at no load lay 4.9 to 5.3 dB above the sized core's
+(doc/sizing.rst, Section 8, against `signoff sim` of loop and psrr at the tree of
+fceaf46), 1.3 dB inside the row at ff_cold_highvin, where it is 1.7 dB inside now;
+the cause was not studied. In that run
 ngspice reached the operating point at the cold corners and no load only by its
 transient fallback, and the loop gain under 10 kHz depended on the state it stopped
 in: 88 to 135 dB at 1 Hz where the hot corners read the same at every CL, and at
@@ -687,25 +698,27 @@ within 3 %, and 0 deg for a loop that never crosses or rests outside the band.
 tests/test_psrr_measure.py runs the psrr deck on a resistive divider with CL:
 -16.151 dB against -16.151 dB by hand. tests/test_loop_proofs.py holds the hand
 figures of the sizing's three-node network at tt, gm from the sizing's operating
-point, against loop: the main-loop zero beta gm1 / (2 pi Cc) 0.795 MHz against 0.752
-MHz, and the three-node margin 68.40 deg against 74.11 deg at no load and 50 pF and
-53.25 deg against 63.17 deg at 1 mA and 20 pF, inside 10 deg. Hand P2 of eq. (4),
-3.007 MHz, lies 43 % over the 2.097 MHz crossover and misses the 40 % bound, a
-listed miss: the sized core crosses at 2.30 MHz and the three-node model at 3.18
-MHz, and the term that lowers the crossing was not found.
+point, against loop (its run with `pytest -s` at 1004979, against that commit's
+sign-off runs): the main-loop zero beta gm1 / (2 pi Cc) 0.687 MHz against 0.631
+MHz, and the three-node margin 68.26 deg against 76.62 deg at no load and 50 pF and
+53.04 deg against 62.99 deg at 1 mA and 20 pF, inside 10 deg by 0.05 deg. Hand P2
+of eq. (4), 3.007 MHz, lies 42 % over the 2.113 MHz crossover and misses the 40 %
+bound, a listed miss: at fceaf46 the sized core crossed at 2.30 MHz and the
+three-node model at 3.18 MHz, and the term that lowers the crossing was not found.
 
 The planted fault cc_to_b moves the inner plate of Cc from node A to node B in the
 Regulator (tests/faults/cc_to_b.patch): psrr reads -29.2 to -33.5 dB at no load, over
 the -35 dB row at every corner, so it is caught. m13_quarter_pm applies the
-m13_quarter patch on phase_margin: 49.82 deg at sf_hot_highvin, 1 mA and 20 pF, 0.18
-deg under the row, 51.14 deg at tt there and 54.7 deg or more elsewhere, so it is
-caught at sf_hot_highvin alone, as the sizing predicts. Both figures are from `signoff sim` of
-psrr and loop on a patched copy at fceaf46.
+m13_quarter patch on phase_margin: 49.73 deg at sf_hot_highvin, 1 mA and 20 pF, 0.27
+deg under the row, 50.96 deg at tt there and 53.39 deg or more elsewhere, so it is
+caught at sf_hot_highvin alone, as the sizing predicts. Both figures are from the
+faults of the signoff run in CI at 1004979.
 
 In CI the row vout_mismatch runs 40 samples at every locked corner and both loads,
 each powering up from the ramp. doc/monte_carlo.rst gives the run of 300 samples,
 in which three sigma lies between 21 and 24 mV and the lowest reach is 2.4754 V
-(sf_hot_highvin, 1 mA), run on the block before the start-up windup change.
+(sf_hot_highvin, 1 mA), run on the block before the start-up windup change and
+before RB took 12 units.
 
 The own row quiet holds vout_pp_mv at 0.5 mV or less at every corner and both
 loads, because a start-up branch that is not fully off can ring with the bias where
