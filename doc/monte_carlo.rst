@@ -4,7 +4,7 @@ Monte Carlo of VOUT
 1 Run
 -----
 
-The dc bench was run by ``make mc``, which calls ``signoff sim signoff/wlreg.toml dc --schematic --samples 300``, on the schematic of wlreg at commit d681479, on 2026-12-24. Each sample powers up from the VIN ramp with the kit's mismatch sections for transistors and resistors, on the fixed seeds that signoff gives, at every locked corner and at no load and 1 mA. The run gave 300 samples at each point.
+The dc bench was run by ``make mc``, which calls ``signoff sim signoff/wlreg.toml dc --schematic --samples 300``, on the schematic of wlreg at commit 9d8f11a, on 2026-12-25. Each sample powers up from the VIN ramp with the kit's mismatch sections for transistors and resistors, on the fixed seeds that signoff gives, at every locked corner and at no load and 1 mA. The run gave 300 samples at each point.
 
 2 VOUT over Mismatch
 --------------------
@@ -25,72 +25,72 @@ The mean and three sample standard deviations of VOUT at the end of the ramp are
    * - tt
      - no load
      - 300
-     - 2.4998
-     - 21.4
-     - 2.4783
-     - 2.5212
+     - 2.4988
+     - 22.1
+     - 2.4767
+     - 2.5210
    * - tt
      - 1 mA
      - 300
-     - 2.4997
-     - 23.6
-     - 2.4761
-     - 2.5233
+     - 2.4982
+     - 24.8
+     - 2.4734
+     - 2.5230
    * - ss_hot_lowvin
      - no load
      - 300
-     - 2.4998
-     - 21.7
-     - 2.4781
-     - 2.5216
+     - 2.4984
+     - 22.6
+     - 2.4757
+     - 2.5210
    * - ss_hot_lowvin
      - 1 mA
      - 300
-     - 2.4992
-     - 23.5
-     - 2.4757
-     - 2.5227
+     - 2.4961
+     - 24.8
+     - 2.4713
+     - 2.5208
    * - ff_cold_highvin
      - no load
      - 300
-     - 2.4997
-     - 21.1
-     - 2.4786
+     - 2.4991
+     - 21.7
+     - 2.4774
      - 2.5208
    * - ff_cold_highvin
      - 1 mA
      - 300
-     - 2.4998
-     - 23.9
-     - 2.4759
-     - 2.5237
+     - 2.4991
+     - 25.0
+     - 2.4741
+     - 2.5241
    * - fs_cold_lowvin
      - no load
      - 300
-     - 2.4997
-     - 21.3
-     - 2.4784
-     - 2.5210
+     - 2.4989
+     - 22.0
+     - 2.4769
+     - 2.5209
    * - fs_cold_lowvin
      - 1 mA
      - 300
-     - 2.4997
-     - 23.5
-     - 2.4762
-     - 2.5232
+     - 2.4981
+     - 24.8
+     - 2.4733
+     - 2.5229
    * - sf_hot_highvin
      - no load
      - 300
-     - 2.5000
-     - 21.5
-     - 2.4785
-     - 2.5215
+     - 2.4988
+     - 22.3
+     - 2.4766
+     - 2.5211
    * - sf_hot_highvin
      - 1 mA
      - 300
-     - 2.4993
-     - 23.9
-     - 2.4754
-     - 2.5233
+     - 2.4977
+     - 25.1
+     - 2.4726
+     - 2.5228
 
-The lowest reach is 2.4754 V at sf_hot_highvin and 1 mA, the highest 2.5237 V at ff_cold_highvin and 1 mA, against the row's 2.425 to 2.575 V, which the run meets.
+The lowest reach is 2.4713 V at ss_hot_lowvin and 1 mA, the highest 2.5241 V at ff_cold_highvin and 1 mA, against the row's 2.425 to 2.575 V, which the run meets.

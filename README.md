@@ -160,7 +160,8 @@ never committed.
 
 `make mc` runs the dc bench with 300 mismatch samples at every locked corner and
 both loads through `signoff sim`, outside CI, and writes doc/monte_carlo.rst from
-the figures that signoff printed. Its run at d681479 took 30 minutes on 6 cores.
+the figures that signoff printed. Its run at 9d8f11a took 15 minutes on 6 cores, the
+install of .venv included.
 
 `make crossings` runs every bench once at the corner crossings through `signoff
 sim`, outside CI, on the schematic, and writes doc/crossings.rst with every row's
@@ -715,10 +716,9 @@ caught at sf_hot_highvin alone, as the sizing predicts. Both figures are from th
 faults of the signoff run in CI at 1004979.
 
 In CI the row vout_mismatch runs 40 samples at every locked corner and both loads,
-each powering up from the ramp. doc/monte_carlo.rst gives the run of 300 samples,
-in which three sigma lies between 21 and 24 mV and the lowest reach is 2.4754 V
-(sf_hot_highvin, 1 mA), run on the block before the start-up windup change and
-before RB took 12 units.
+each powering up from the ramp. doc/monte_carlo.rst gives the run of 300 samples at
+9d8f11a, in which three sigma lies between 21.7 and 25.1 mV and the lowest reach is
+2.4713 V (ss_hot_lowvin, 1 mA).
 
 The own row quiet holds vout_pp_mv at 0.5 mV or less at every corner and both
 loads, because a start-up branch that is not fully off can ring with the bias where
