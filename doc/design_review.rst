@@ -657,7 +657,7 @@ CI at 1004979 and from ``make crossings`` at that commit (doc/crossings.rst).
      - At 125 C with the bcs passives the quiescent current is over its 60 uA row at every
        transistor corner but ff at 2.9 V: 60.32 to 62.67 uA, worst at ss and 3.6 V. The beta
        multiplier current, and with it every bias current, follows 1/RB and rises about 25 %
-       from 27 to 125 C, and the divider current follows rdiv, so both rise as the rppd
+       from 27 to 125 C (the budget of doc/sizing.rst, Section 9, at 135cb14), and the divider current follows rdiv, so both rise as the rppd
        corner falls 10 %. The kit moves every resistor type the same way (res_bcs lowers
        rhigh by 25 %, rppd by 10 % and rsil by 14 %), so no mix of types makes the two
        spreads cancel. The locked corners never put the low-resistance passives at 125 C.
@@ -668,14 +668,17 @@ CI at 1004979 and from ``make crossings`` at that commit (doc/crossings.rst).
        current. IQ is at most 51.03 uA, at ss_hot_highvin_bcs, over the locked corners and
        every crossing. The lower bias lowers the main-loop zero beta gm1/Cc against P2, so
        the least phase margin over the crossings rises from 54.46 to 58.63 deg and the PSRR
-       at ff_cold_highvin from -36.33 to -36.67 dB. Attempts that were
+       at ff_cold_highvin from -36.33 to -36.67 dB (signoff runs in CI at 135cb14 and
+       1004979). Attempts that were
        no fix: the divider 20 % higher (60.07 uA, recovery 48.8 ns and 51.0 deg, because the
        divider current is MP's whole current at no load), and a quarter of RB in rsil, whose
        +3100 ppm/K takes out part of the rise at 125 C (58.79 uA, and the PSRR at
        ff_cold_highvin fell to -36.23 dB as the cold currents rose). RB of 12 units alone
-       took M11 out of saturation at sf_hot_highvin and 1 mA (-37 mV in the sizing), because
-       Vcn fell with the bias while the sinks carry the replica's current there.
+       took M11 out of saturation at sf_hot_highvin and 1 mA (-37 mV in a study run of the
+       sizing's operating points with the old diode lengths, not committed), because Vcn
+       fell with the bias while the sinks carry the replica's current there.
      - ss_hot_highvin_bcs is a corner of signoff/wlreg.toml, so sign-off holds every row
        there; ``make crossings`` writes doc/crossings.rst; tests/test_crossings.py, and
        tests/test_sizing_bias.py holds the sizing's quiescent budget at ss_hot_highvin_bcs
-       within 5 % of the iq bench there (50.85 against 51.03 uA).
+       within 5 % of the iq bench there (50.85 against 51.03 uA in its run with ``pytest -s``
+       on the tree of 1004979).

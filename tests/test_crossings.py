@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from lumploadreg.crossings import BENCHES, ReportError, crossings, document, main, rows, values
-from lumploadreg.sizing.spice import ROOT
+from lumploadreg.sizing.spice import LIMITS, ROOT
 
 CASES = Path(__file__).resolve().parent / "cases" / "crossings"
 CONFIG = ROOT / "signoff" / "crossings.toml"
@@ -111,7 +111,7 @@ def test_a_missing_or_garbled_run_fails(case, words):
 def test_a_configuration_without_crossings_fails(tmp_path):
     (tmp_path / "none.toml").write_text('include = "limits.toml"\n')
     shutil.copy(CASES / "limits.toml", tmp_path)
-    with pytest.raises(ReportError, match="no crossing"):
+    with pytest.raises(ReportError, match=r"no \[\[corner\]\] is given"):
         crossings(tmp_path / "none.toml", root=tmp_path)
     with pytest.raises(ReportError, match="cannot be read"):
         crossings(tmp_path / "absent.toml", root=tmp_path)
@@ -121,8 +121,14 @@ def test_a_crossing_named_twice_fails(tmp_path):
     text = (CASES / "crossings.toml").read_text()
     (tmp_path / "twice.toml").write_text(text + text[text.index("[[corner]]"):])
     shutil.copy(CASES / "limits.toml", tmp_path)
-    with pytest.raises(ReportError, match="named twice"):
+    with pytest.raises(ReportError, match="given twice"):
         crossings(tmp_path / "twice.toml", root=tmp_path)
+
+
+def test_a_configuration_of_locked_corners_alone_has_no_crossing(tmp_path):
+    (tmp_path / "locked.toml").write_text(f'include = "{LIMITS}"\n')
+    with pytest.raises(ReportError, match="no crossing"):
+        crossings(tmp_path / "locked.toml", root=tmp_path)
 
 
 def test_the_kept_crossing_is_a_crossing_and_no_locked_corner_is():

@@ -169,15 +169,15 @@ def wlreg() -> Design:
 
     RB takes 12 units where 10 were first drawn.  Every bias current and
     the divider current rise together at 125 C with the low-resistance
-    passives, and with 10 units the quiescent current reached 62.7 uA at ss,
+    passives, and with 10 units the quiescent current passed its row at ss,
     3.6 V and 125 C there.  The lower bias current also lowers the main-loop
     zero beta gm1/Cc against P2, so the phase margin gains.  The Vcn diodes
     are 5.5 um long where they were 4 um, and the Vcp diode 2.4 um where it
     was 2 um, so that both cascode gates keep their level at the lower
     current.  At 1 mA the sinks carry the replica's current, not the bias
     current, and with the shorter Vcn diodes M11 left saturation at
-    sf_hot_highvin; with the shorter Vcp diode the top mirror kept 17 mV of
-    saturation margin at ss_hot_lowvin.
+    sf_hot_highvin, and with the shorter Vcp diode the top mirror came
+    within a few millivolts of it at ss_hot_lowvin.
     """
     p, n = "sg13_hv_pmos", "sg13_hv_nmos"
     devices = (

@@ -80,7 +80,8 @@ def worst(found: list[Spread]) -> tuple[Spread, Spread]:
     return min(found, key=lambda s: s.low), max(found, key=lambda s: s.high)
 
 
-def _commit() -> str:
+def commit() -> str:
+    """The commit of the tree that a report names, and whether its views, benches or signoff differ."""
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
                               check=True).stdout.strip()
@@ -129,7 +130,7 @@ def main(argv: list[str] | None = None) -> int:
         print(usage, file=sys.stderr)
         return 2
     try:
-        text = document(spreads(Path(argv[0])), _commit(), date.today().isoformat())
+        text = document(spreads(Path(argv[0])), commit(), date.today().isoformat())
     except (ReportError, SpiceError) as error:
         print(f"lumploadreg.montecarlo: {error}", file=sys.stderr)
         return 1

@@ -68,27 +68,28 @@ class Corner:
                 f".temp {self.temp:g}\n")
 
 
-def _corner_entries(path: Path, seen: tuple[Path, ...] = ()) -> list[dict]:
-    """The [[corner]] entries of a configuration, those of the files it includes first."""
+def configuration(path: Path, root: Path = ROOT, seen: tuple[Path, ...] = ()) -> list[dict]:
+    """The tables of a configuration and of every file it includes, the included ones first."""
     path = Path(path)
     if path in seen:
         raise SpiceError(f"{path}: the configuration includes itself")
     try:
         table = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SpiceError(f"{path}: the corners cannot be read ({error})") from None
+        raise SpiceError(f"{path}: the configuration cannot be read ({error})") from None
     included = table.get("include", [])
     included = [included] if isinstance(included, str) else included
-    found = [entry for name in included for entry in _corner_entries(ROOT / name, (*seen, path))]
-    own = table.get("corner", [])
-    if not isinstance(own, list):
-        raise SpiceError(f"{path}: corner is not a list of [[corner]] tables")
-    return found + own
+    return [one for name in included for one in configuration(root / name, root, (*seen, path))] + [table]
 
 
-def corners(path: Path = CONFIG) -> tuple[Corner, ...]:
+def corners(path: Path = CONFIG, root: Path = ROOT) -> tuple[Corner, ...]:
     """The corners of the project's configuration, the locked ones first, each in its file's order."""
-    found = _corner_entries(path)
+    found = []
+    for table in configuration(path, root):
+        own = table.get("corner", [])
+        if not isinstance(own, list):
+            raise SpiceError(f"{path}: corner is not a list of [[corner]] tables")
+        found += own
     if not found:
         raise SpiceError(f"{path}: no [[corner]] is given")
     result = []
