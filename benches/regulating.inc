@@ -17,7 +17,7 @@
 .nodeset v(xdut.nbn)={0.7113 + 0.0155*vdd - 0.00*iload}
 .nodeset v(xdut.nbp)={-1.0634 + 1.0197*vdd + 0.00*iload}
 .nodeset v(xdut.nc1)={0.7552 + 0.0506*vdd - 0.00*iload}
-.nodeset v(xdut.nff)={2.1384 - 0.0546*vdd + 0.51*iload}
+.nodeset v(xdut.nff)={2.1384 - 0.0546*vdd + 0.52*iload}
 .nodeset v(xdut.nrb)={0.0319 + 0.0219*vdd - 0.00*iload}
 .nodeset v(xdut.rr)={-0.4190 + 0.4442*vdd + 2073.76*iload}
 .nodeset v(xdut.x)={-0.0168 + 0.0059*vdd + 0.00*iload}

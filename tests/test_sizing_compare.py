@@ -41,9 +41,8 @@ def test_supply_rejection_matches_the_core_at_no_load(typical):
     assert abs(model - core) < PSRR_TOLERANCE_DB
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: at 1 mA the loop gain at 20 MHz is above one and the "
-                                       "three-node model is 5.3 dB more optimistic than the core")
 def test_supply_rejection_matches_the_core_at_one_milliampere(typical):
+    # With Vcn held still, as the model first had it, it lay 5.3 dB over the core here.
     model, core = _psrr(typical, "1 mA")
     assert abs(model - core) < PSRR_TOLERANCE_DB
 

@@ -11,8 +11,9 @@ from pathlib import Path
 
 import pytest
 
+from lumploadreg import cells
 from lumploadreg.design import wlreg
-from lumploadreg.sizing import ekv, loop, recovery
+from lumploadreg.sizing import ekv, loop, operating, recovery
 from lumploadreg.sizing.core import driver
 from lumploadreg.sizing.ekv import Ekv, FitError, Sample, fit, thermal
 from lumploadreg.sizing.loop import LoopError
@@ -49,7 +50,9 @@ ALLOWANCE_RESOLUTION = 2 * ALLOWANCE_HIGH / 2 ** ALLOWANCE_STEPS
 # The overshoot of M13 at W/4, 1 mA and 20 pF was 25.18 mV, just over the
 # 25 mV band, with the old fit; with the new one it is 24.06 mV, under it, so
 # VOUT no longer rings out of the band once more and recovers 3.6 ns sooner.
-MOVED = {"step W/4 1 mA 20 pF t_recover": 5.2535e-9}
+# The supply model gained Vcn as a node, which it first held still, so
+# the rejection of VIN at 20 MHz is 4.7 dB worse at no load and 5.3 dB at 1 mA.
+MOVED = {"step W/4 1 mA 20 pF t_recover": 5.2535e-9, "supply 0 mA decibels": -39.6217, "supply 1 mA decibels": -20.0301}
 
 
 def _figures_of():
@@ -75,15 +78,20 @@ def _tolerance(name: str, value: float) -> float:
 
 # tt.json holds the figures of the design of that commit, which the design
 # kept until RB took 12 units, the Vcn diodes 5.5 um and the Vcp diode 2.4 um,
-# so the numerics are held on that design.
+# and Cvcn 2 pF on a Vcn stack of two units, so the numerics are held on that
+# design, the cvcn cell of two units included.
 def _design_then():
-    return (replace(wlreg(), bias_units=10).with_device("MC1", length="4 um").with_device("MC1B", length="4 um")
-            .with_device("MC2", length="2 um"))
+    return (replace(wlreg(), bias_units=10, cvcn="1 pF")
+            .with_device("MC1", width="1 um", fingers=1, length="4 um")
+            .with_device("MC1B", width="1 um", fingers=1, length="4 um")
+            .with_device("MC2", length="2 um").with_device("MFC", width="2 um", fingers=1))
 
 
 @pytest.fixture(scope="module")
 def typical_then():
-    return predict(_design_then(), locked=tuple(corner for corner in corners() if corner.name == "tt"))
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(operating, "cvcn", lambda: replace(cells.cvcn(), columns=1))
+        return predict(_design_then(), locked=tuple(corner for corner in corners() if corner.name == "tt"))
 
 
 def test_figures_at_tt_before_and_after(typical_then):

@@ -7,7 +7,7 @@ MACRO bias_p
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN bias_p 0 0 ;
-  SIZE 42.840 BY 11.290 ;
+  SIZE 48.120 BY 11.290 ;
   SYMMETRY X Y ;
   PIN NBP
     DIRECTION INOUT ;
@@ -48,22 +48,22 @@ MACRO bias_p
         LAYER Metal1 ;
           RECT 0.620 0.620 1.620 10.670 ;
         LAYER Metal1 ;
-          RECT 41.220 0.620 42.220 10.670 ;
+          RECT 46.500 0.620 47.500 10.670 ;
         LAYER Metal1 ;
-          RECT 1.620 0.620 41.220 1.620 ;
+          RECT 1.620 0.620 46.500 1.620 ;
         LAYER Metal1 ;
-          RECT 1.620 9.670 41.220 10.670 ;
+          RECT 1.620 9.670 46.500 10.670 ;
         LAYER Metal2 ;
           RECT 0.000 5.020 1.620 5.320 ;
     END
   END VIN
   OBS
         LAYER Metal1 ;
-          RECT 1.620 1.620 41.220 9.670 ;
+          RECT 1.620 1.620 46.500 9.670 ;
         LAYER Metal2 ;
-          RECT 1.620 1.620 41.220 9.670 ;
+          RECT 1.620 1.620 46.500 9.670 ;
         LAYER Metal3 ;
-          RECT 1.620 1.620 41.220 9.670 ;
+          RECT 1.620 1.620 46.500 9.670 ;
   END
 END bias_p
 

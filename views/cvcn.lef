@@ -7,7 +7,7 @@ MACRO cvcn
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN cvcn 0 0 ;
-  SIZE 24.395 BY 44.790 ;
+  SIZE 44.790 BY 44.790 ;
   SYMMETRY X Y ;
   PIN VCN
     DIRECTION INOUT ;
@@ -27,9 +27,9 @@ MACRO cvcn
   END VSS
   OBS
         LAYER Metal5 ;
-          RECT 2.000 2.000 24.395 44.790 ;
+          RECT 2.000 2.000 44.790 44.790 ;
         LAYER TopMetal1 ;
-          RECT 2.000 2.000 24.395 44.790 ;
+          RECT 2.000 2.000 44.790 44.790 ;
   END
 END cvcn
 

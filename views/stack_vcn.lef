@@ -7,7 +7,7 @@ MACRO stack_vcn
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN stack_vcn 0 0 ;
-  SIZE 32.945 BY 9.615 ;
+  SIZE 46.505 BY 9.615 ;
   SYMMETRY X Y ;
   PIN VCN
     DIRECTION INOUT ;
@@ -32,22 +32,22 @@ MACRO stack_vcn
         LAYER Metal1 ;
           RECT 0.180 0.180 1.180 9.435 ;
         LAYER Metal1 ;
-          RECT 31.765 0.180 32.765 9.435 ;
+          RECT 45.325 0.180 46.325 9.435 ;
         LAYER Metal1 ;
-          RECT 1.180 0.180 31.765 1.180 ;
+          RECT 1.180 0.180 45.325 1.180 ;
         LAYER Metal1 ;
-          RECT 1.180 8.435 31.765 9.435 ;
+          RECT 1.180 8.435 45.325 9.435 ;
         LAYER Metal2 ;
           RECT 0.000 3.380 1.180 3.680 ;
     END
   END VSS
   OBS
         LAYER Metal1 ;
-          RECT 1.180 1.180 31.765 8.435 ;
+          RECT 1.180 1.180 45.325 8.435 ;
         LAYER Metal2 ;
-          RECT 1.180 1.180 31.765 8.435 ;
+          RECT 1.180 1.180 45.325 8.435 ;
         LAYER Metal3 ;
-          RECT 1.180 1.180 31.765 8.435 ;
+          RECT 1.180 1.180 45.325 8.435 ;
   END
 END stack_vcn
 

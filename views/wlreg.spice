@@ -159,13 +159,14 @@ XMB2_3 NBP NBN NRB VSS sg13_hv_nmos w=2u l=4u ng=1
 XMB2_4 NBP NBN NRB VSS sg13_hv_nmos w=2u l=4u ng=1
 XDUMMY_2 VSS VSS VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 .ends bias_n
-* bias_p: sg13_hv_pmos mirror, unit w=2u l=4u ng=1, order DUMMY MFN MB3 MB4 MFC MFN DUMMY
+* bias_p: sg13_hv_pmos mirror, unit w=2u l=4u ng=1, order DUMMY MFN MFC MB3 MB4 MFC MFN DUMMY
 .subckt bias_p NBP NBN VBN VCN VIN
 XDUMMY_1 VIN VIN VIN VIN sg13_hv_pmos w=2u l=4u ng=1
 XMFN_1 VBN NBP VIN VIN sg13_hv_pmos w=2u l=4u ng=1
+XMFC_1 VCN NBP VIN VIN sg13_hv_pmos w=2u l=4u ng=1
 XMB3_1 NBP NBP VIN VIN sg13_hv_pmos w=2u l=4u ng=1
 XMB4_1 NBN NBP VIN VIN sg13_hv_pmos w=2u l=4u ng=1
-XMFC_1 VCN NBP VIN VIN sg13_hv_pmos w=2u l=4u ng=1
+XMFC_2 VCN NBP VIN VIN sg13_hv_pmos w=2u l=4u ng=1
 XMFN_2 VBN NBP VIN VIN sg13_hv_pmos w=2u l=4u ng=1
 XDUMMY_2 VIN VIN VIN VIN sg13_hv_pmos w=2u l=4u ng=1
 .ends bias_p
@@ -194,11 +195,13 @@ XMD1_1 NFF NFF FB VSS sg13_hv_nmos w=1u l=1u ng=1
 XMD2_1 FB FB NFF VSS sg13_hv_nmos w=1u l=1u ng=1
 XDUMMY_2 VSS VSS VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 .ends floor_ff
-* stack_vcn: sg13_hv_nmos device row, unit w=1u l=5.5u ng=1, order DUMMY MC1 MC1B DUMMY
+* stack_vcn: sg13_hv_nmos device row, unit w=1u l=5.5u ng=1, order DUMMY MC1 MC1B MC1B MC1 DUMMY
 .subckt stack_vcn VCN NC1 VSS
 XDUMMY_1 VSS VSS VSS VSS sg13_hv_nmos w=1u l=5.5u ng=1
 XMC1_1 VCN VCN NC1 VSS sg13_hv_nmos w=1u l=5.5u ng=1
 XMC1B_1 NC1 NC1 VSS VSS sg13_hv_nmos w=1u l=5.5u ng=1
+XMC1B_2 NC1 NC1 VSS VSS sg13_hv_nmos w=1u l=5.5u ng=1
+XMC1_2 VCN VCN NC1 VSS sg13_hv_nmos w=1u l=5.5u ng=1
 XDUMMY_2 VSS VSS VSS VSS sg13_hv_nmos w=1u l=5.5u ng=1
 .ends stack_vcn
 * stack_vcp: sg13_hv_pmos mirror, unit w=3.2u l=2.4u ng=1, order DUMMY MC2 DUMMY
@@ -272,10 +275,12 @@ XC4 A SENSE cap_cmim w=20u l=20u
 XC1 B VIN cap_cmim w=9.935u l=9.935u
 XC2 B VIN cap_cmim w=9.935u l=9.935u
 .ends cbyp
-* cvcn: cap_cmim array of 1 x 2 units w=18.195u l=18.195u, top plate VCN, bottom plate VSS
+* cvcn: cap_cmim array of 2 x 2 units w=18.195u l=18.195u, top plate VCN, bottom plate VSS
 .subckt cvcn VCN VSS
 XC1 VCN VSS cap_cmim w=18.195u l=18.195u
 XC2 VCN VSS cap_cmim w=18.195u l=18.195u
+XC3 VCN VSS cap_cmim w=18.195u l=18.195u
+XC4 VCN VSS cap_cmim w=18.195u l=18.195u
 .ends cvcn
 * cff: cap_cmim array of 2 x 2 units w=20u l=20u, top plate NFF, bottom plate SENSE
 .subckt cff NFF SENSE

@@ -191,12 +191,12 @@ def cbyp() -> MimArray:
 
 
 def cvcn() -> MimArray:
-    """Cvcn of 1 x 2 units of 18.195 um, 1.0001 pF, top plate on Vcn, bottom plate on VSS.
+    """Cvcn of 2 x 2 units of 18.195 um, 2.0002 pF, top plate on Vcn, bottom plate on VSS.
 
-    18.195 um is the smallest square unit on the grid that takes the pair to
-    the 1 pF that Vcn is sized for.  One grid step less falls under it.
+    18.195 um is the smallest square unit on the grid that takes the four
+    units to the 2 pF that Vcn is sized for.  One grid step less falls under it.
     """
-    return replace(ccomp(), name="cvcn", unit_width="18.195 um", unit_length="18.195 um", columns=1, rows=2,
+    return replace(ccomp(), name="cvcn", unit_width="18.195 um", unit_length="18.195 um", columns=2, rows=2,
                    top="VCN", bottom="VSS")
 
 

@@ -178,6 +178,15 @@ def wlreg() -> Design:
     current, and with the shorter Vcn diodes M11 left saturation at
     sf_hot_highvin, and with the shorter Vcp diode the top mirror came
     within a few millivolts of it at ss_hot_lowvin.
+
+    Cvcn is 2 pF where 1 pF was first drawn.  The drains of M13 and M14
+    follow VIN at 20 MHz and couple it into Vcn through their gate overlap,
+    and the current that Vcn's ripple then drives through M13 pulls node B
+    away from VIN, which set the rejection of VIN at the cold corners.  The
+    Vcn stack carries two units of the feed where it carried one, each
+    diode twice as wide, so Vcn keeps its level and charges as fast as
+    before at power-up.  With 2 pF on one unit VOUT rose past its start-up
+    limit at the hot corners.
     """
     p, n = "sg13_hv_pmos", "sg13_hv_nmos"
     devices = (
@@ -207,8 +216,8 @@ def wlreg() -> Design:
         Sized("M10C", p, "60 um", "1 um", 6, "C", "VCP", "D10", "VIN", "cascode of M10, diode at node C"),
 
         # cascode gate biases
-        Sized("MC1", n, "1 um", "5.5 um", 1, "VCN", "VCN", "NC1", "VSS", "Vcn stack, upper diode"),
-        Sized("MC1B", n, "1 um", "5.5 um", 1, "NC1", "NC1", "VSS", "VSS", "Vcn stack, lower diode"),
+        Sized("MC1", n, "2 um", "5.5 um", 2, "VCN", "VCN", "NC1", "VSS", "Vcn stack, upper diode"),
+        Sized("MC1B", n, "2 um", "5.5 um", 2, "NC1", "NC1", "VSS", "VSS", "Vcn stack, lower diode"),
         Sized("MC2", p, "3.2 um", "2.4 um", 1, "VCP", "VCP", "VIN", "VIN", "Vcp diode, fed by one sink unit"),
 
         # beta multiplier, K = 4, and its outputs
@@ -217,7 +226,7 @@ def wlreg() -> Design:
         Sized("MB3", p, "2 um", "4 um", 1, "NBP", "NBP", "VIN", "VIN", "beta multiplier, pmos diode"),
         Sized("MB4", p, "2 um", "4 um", 1, "NBN", "NBP", "VIN", "VIN", "beta multiplier, pmos output"),
         Sized("MFN", p, "4 um", "4 um", 2, "VBN", "NBP", "VIN", "VIN", "sink reference feed, two units"),
-        Sized("MFC", p, "2 um", "4 um", 1, "VCN", "NBP", "VIN", "VIN", "Vcn stack feed, one unit"),
+        Sized("MFC", p, "4 um", "4 um", 2, "VCN", "NBP", "VIN", "VIN", "Vcn stack feed, two units"),
 
         # start-up
         Sized("MS1", p, "0.3 um", "10 um", 1, "X", "VCN", "VIN", "VIN", "start-up pull-up, off once Vcn rises"),
@@ -230,7 +239,7 @@ def wlreg() -> Design:
         Sized("MD1", n, "1 um", "1 um", 1, "NFF", "NFF", "FB", "VSS", "feed-forward diode, NFF to FB"),
         Sized("MD2", n, "1 um", "1 um", 1, "FB", "FB", "NFF", "VSS", "feed-forward diode, FB to NFF"),
     )
-    return Design(devices=devices, divider_units=(13, 12), bias_units=12, replica_units=6, cvcn="1 pF",
+    return Design(devices=devices, divider_units=(13, 12), bias_units=12, replica_units=6, cvcn="2 pF",
                   cff_units=4)
 
 

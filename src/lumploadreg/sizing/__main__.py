@@ -3,10 +3,12 @@
 # ==============================================================================
 
 import sys
+from dataclasses import replace
 
 from ..doc import write
 from ..tech import KitError
 from ..units import FieldError
+from .allowance import AllowanceError, measure
 from .comparison import ComparisonError, compare
 from .ekv import FitError
 from .loop import LoopError
@@ -20,11 +22,12 @@ from .spice import SpiceError
 def main(argv: list[str] | None = None) -> int:
     def make() -> str:
         prediction = predict()
-        return document(prediction, compare(prediction))
+        comparison = compare(prediction)
+        return document(replace(prediction, wiring=measure()), comparison)
 
     return write(argv, "lumploadreg.sizing", make,
-                 (ComparisonError, FieldError, FitError, KitError, LoopError, MismatchError, PredictionError,
-                  SpiceError, StepError))
+                 (AllowanceError, ComparisonError, FieldError, FitError, KitError, LoopError, MismatchError,
+                  PredictionError, SpiceError, StepError))
 
 
 if __name__ == "__main__":

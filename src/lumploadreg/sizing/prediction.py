@@ -12,6 +12,7 @@ from scipy.optimize import brentq
 from ..design import WINDUP, Design, quarter_m13, wlreg
 from ..netlist import spice_number
 from ..units import finite
+from .allowance import Allowance
 from .core import driver
 from .figures import Point, deck, read
 from .loop import Margin, Network, margin, network, node_b, node_c_pole
@@ -37,6 +38,9 @@ SATURATION_MARGIN = 0.0
 STARTUP_X = 0.1
 STARTUP_LEAK = 0.01
 VCN_COUPLING = 0.25
+
+# the wiring at node B that the layout is planned for, in fF
+WIRING_TARGET = 40.0
 
 # The wiring at node B that the recovery row allows is searched up to this
 # much, to this resolution.
@@ -317,6 +321,7 @@ class Prediction:
 
     design: Design
     corners: tuple[CornerPrediction, ...]
+    wiring: Allowance | None = None
 
     def checks(self, path: Path = LIMITS) -> list[Check]:
         """Every bound the sizing is held to, at every corner and state."""
@@ -367,6 +372,10 @@ class Prediction:
                     if device in op.devices:
                         share = abs(op.devices[device].current) / op.currents["M11"]
                         found.append(Check("floor_leak", share, FLOOR_LEAK, "max", f"{name}, {state}, {device}", ""))
+        if self.wiring is not None:
+            bound = self.wiring.binding
+            found.append(Check("node_b_wiring", self.wiring.femtofarads, WIRING_TARGET, "min",
+                               f"{bound.row}, {bound.corner}, {bound.where}", "fF"))
         return found
 
     def eq1(self) -> float:

@@ -6,6 +6,7 @@ import math
 
 from ..doc import heading, table
 from .comparison import PROPOSAL, SEEDS, WIDTH_CLOAD, WIDTH_LOAD, SMALL_CB, SMALL_WORD_LINE, STARTUP_OHMS, Comparison, checks
+from .allowance import Allowance
 from .core import PROFILES
 from .loop import Network
 from .offset import DIVIDER, GROUPS
@@ -227,8 +228,9 @@ def _recovery(prediction: Prediction) -> list[str]:
 
     lines += ["Wiring at node B adds to CB and slows the recovery at no load. The capacitance that node B may "
               "gain before the recovery at no load reaches the row is given below, found by the same step "
-              f"model with Cb raised. It is searched up to {ALLOWANCE_HIGH * 1e15:g} fF. The smallest of them "
-              "bounds the wiring that the layout may add at node B before cbyp is trimmed.", ""]
+              f"model with Cb raised. It is searched up to {ALLOWANCE_HIGH * 1e15:g} fF. It spends the whole "
+              "recovery row with no reserve, so the layout is held to the budget of Section 9, which the "
+              "schematic's own runs give.", ""]
     rows = [[c.corner.name, f"{c.allowance * 1e15:.0f}"] for c in prediction.corners]
     lines += table(["Corner", "Allowance at node B (fF)"], [20, 24], rows)
     return lines
@@ -236,16 +238,20 @@ def _recovery(prediction: Prediction) -> list[str]:
 
 def _supply(prediction: Prediction) -> list[str]:
     lines = [f"At {PSRR_HZ / 1e6:g} MHz the loop gain at no load is below one, so VOUT follows VIN through MP as "
-             "far as node B does not. The closed loop of nodes A, B and OUT is solved with 1 V on VIN. Node B is "
-             "tied to VIN by Cb, the gates of MP and MPR and the cascode M9C, whose gate and mirror follow VIN, "
-             "and to ground by the drain of M13. The share of node B's capacitance that leads to VIN and VOUT "
-             "over VIN are given below at CL 50 pF. The row holds at no load, and the figure at 1 mA is printed "
-             "only.", ""]
+             "far as node B does not. The closed loop of nodes A, B, OUT and Vcn is solved with 1 V on VIN. "
+             "Node B is tied to VIN by Cb, the gates of MP and MPR and the cascode M9C, whose gate and mirror "
+             "follow VIN, and to ground by the drain of M13. Vcn is held by Cvcn, the gates on it and the "
+             "diode stack, and the gate overlaps of M13 from node B and of M14 from node C, which follows VIN, "
+             "move it, so M13 drives node B with gm13 times the ripple of Vcn. The share of node B's "
+             "capacitance that leads to VIN, the ripple of Vcn and VOUT over VIN are given below at CL 50 pF. "
+             "The row holds at no load, and the figure at 1 mA is printed only.", ""]
     rows = []
     for c in prediction.corners:
         idle, loaded = c.supplies["0 mA"], c.supplies["1 mA"]
-        rows.append([c.corner.name, f"{idle.share:.3f}", f"{idle.decibels:.1f}", f"{loaded.decibels:.1f}"])
-    lines += table(["Corner", "Share to VIN", "No load (dB)", "1 mA (dB)"], [20, 14, 14, 14], rows)
+        rows.append([c.corner.name, f"{idle.share:.3f}", f"{20 * math.log10(abs(idle.vcn)):.1f}",
+                     f"{idle.decibels:.1f}", f"{loaded.decibels:.1f}"])
+    lines += table(["Corner", "Share to VIN", "Vcn at no load (dB)", "No load (dB)", "1 mA (dB)"],
+                   [20, 14, 14, 14, 14], rows)
 
     names = [group for group, _, _ in GROUPS] + [DIVIDER]
     lines += ["The random offset of VOUT follows from the kit's mismatch parameters, the threshold and current "
@@ -444,12 +450,39 @@ def _budgets(prediction: Prediction) -> list[str]:
 
     parts = list(prediction.corners[0].node_b())
     lines += ["The capacitance at node B, which bounds the recovery from above and the phase margin at 1 mA and "
-              "20 pF from below, is given below in fF at no load. Wiring that the layout adds at node B is "
-              "taken from cbyp, so that the total stays at this sized value. Section 7 gives how much the "
-              "recovery row allows without that trim.", ""]
+              "20 pF from below, is given below in fF at no load.", ""]
     rows = [[name] + [f"{c.node_b()[name] * 1e15:.1f}" for c in prediction.corners] for name in parts]
     rows.append(["Total"] + [f"{sum(c.node_b().values()) * 1e15:.1f}" for c in prediction.corners])
     lines += table(["Part"] + _corners(prediction), [20] + [13] * len(prediction.corners), rows)
+    if prediction.wiring is not None:
+        lines += _wiring(prediction.wiring)
+    return lines
+
+
+def _wiring(wiring: Allowance) -> list[str]:
+    probe = wiring.probe * 1e15
+    lines = [f"The layout's wiring at node B is held to one budget. The recovery, phase margin and psrr rows were "
+             f"run on the schematic of wlreg at every corner of the configuration and every point of the row, "
+             f"bare and with {probe:g} fF drawn from node B to VSS and to VIN. Coupling to A, C, Vcn, FB and "
+             "VOUT counts as to VSS, because those nets hold still at 20 MHz. Each row keeps a reserve for the "
+             "rest of the extraction, and its bound is the place where the margin less the reserve buys the "
+             "least wiring to VSS. The bounds are given below, with how far each fF moves the row toward its "
+             "limit.", ""]
+    units = {"recovery": "ns", "phase_margin": "deg", "psrr": "dB"}
+    rows = []
+    for bound in wiring.bounds:
+        unit = units.get(bound.row, "")
+        allowed = "none" if math.isinf(bound.femtofarads) else f"{bound.femtofarads:.0f}"
+        rows.append([bound.row, f"{bound.corner}, {bound.where}", f"{bound.value:.2f} {unit}",
+                     f"{bound.margin:.2f} {unit}", f"{bound.reserve:g} {unit}", f"{bound.per_ff['VSS']:.4f}",
+                     f"{bound.per_ff['VIN']:.4f}", allowed])
+    lines += table(["Row", "Where", "Figure", "Margin", "Reserve", "Per fF to VSS", "Per fF to VIN", "Allowance (fF)"],
+                   [12, 26, 10, 10, 9, 10, 10, 10], rows)
+    binding = wiring.binding
+    lines += [f"The layout may therefore add {wiring.femtofarads:.0f} fF at node B to VSS and the nets that count "
+              f"as VSS, set by {binding.row} at {binding.corner}. Wiring to VIN enters each row by its own "
+              "slope, and the extracted layout is held to every bound at once. cbyp may give up only the part "
+              "of the extracted wiring that goes to VIN.", ""]
     return lines
 
 

@@ -37,11 +37,11 @@ its own guard ring, and every branch names its drain, gate and source (Section 4
 | mirror_top  | M10 (drain D10) and M9 (drain D9), sg13_hv_pmos 6 x 10/2 um each, gate C, in ring_n | drc, lvs, lef, pex, rebuilt |
 | cascode_top | M10C (D10 to node C) and M9C (D9 to node B), sg13_hv_pmos 6 x 10/1 um each, gate VCP | drc, lvs, lef, pex, rebuilt |
 | bias_n      | beta multiplier diode MB1 on NBN and MB2 of 4 units from NBP to NRB, sg13_hv_nmos 2/4 um | drc, lvs, lef, pex, rebuilt |
-| bias_p      | beta multiplier diode MB3 on NBP, MB4 (drain NBN), MFN of 2 units (drain VBN) and MFC (drain VCN), sg13_hv_pmos 2/4 um, gate NBP | drc, lvs, lef, pex, rebuilt |
+| bias_p      | beta multiplier diode MB3 on NBP, MB4 (drain NBN), MFN of 2 units (drain VBN) and MFC of 2 units (drain VCN), sg13_hv_pmos 2/4 um, gate NBP | drc, lvs, lef, pex, rebuilt |
 | startup_n   | pull-down MS3 of node X, 4 units on gate NBN, and the injector MS2 from NBP, one unit on gate X, sg13_hv_nmos 4/4 um | drc, lvs, lef, pex, rebuilt |
 | startup_p   | pull-up MS1 of node X, sg13_hv_pmos 0.3/10 um, gate VCN | drc, lvs, lef, pex, rebuilt |
 | floor_ff    | floors MA1 (drain VIN, source A) and MA2 (source A2) on gate VCN, and the antiparallel diodes MD1 (NFF to FB) and MD2 (FB to NFF), sg13_hv_nmos 1/1 um | drc, lvs, lef, pex, rebuilt |
-| stack_vcn   | diode MC1 on VCN over diode MC1B on NC1, sg13_hv_nmos 1/5.5 um | drc, lvs, lef, pex, rebuilt |
+| stack_vcn   | diode MC1 of 2 units on VCN over diode MC1B of 2 units on NC1, sg13_hv_nmos 1/5.5 um | drc, lvs, lef, pex, rebuilt |
 | stack_vcp   | diode MC2 on VCP, sg13_hv_pmos 3.2/2.4 um | drc, lvs, lef, pex, rebuilt |
 | ring_n      | ntap ring to VIN of mirror_top, n-well inside | drc, lef, pex, rebuilt; lvs open |
 | ring_p      | ptap ring to VSS of mirror_fold               | drc, lef, pex, rebuilt; lvs open |
@@ -49,7 +49,7 @@ its own guard ring, and every branch names its drain, gate and source (Section 4
 | rbias       | RB of 12 rppd units of the same size from NRB to VSS and the replica limit RREP of 6 units from RR to VBN, in a ptap ring | drc, lvs, lef, pex, rebuilt |
 | ccomp       | Cc of 2 x 2 cap_cmim units of 20 x 20 um (603.80 fF each, 2.4152 pF in total by the PCell formula), top plate A, bottom plate SENSE | drc, lvs, lef, pex, rebuilt |
 | cbyp        | Cb of 1 x 2 cap_cmim units of 9.935 x 9.935 um (149.95 fF each, 299.89 fF in total), top plate B, bottom plate VIN | drc, lvs, lef, pex, rebuilt |
-| cvcn        | Cvcn of 1 x 2 cap_cmim units of 18.195 x 18.195 um (500.05 fF each, 1.0001 pF in total), top plate VCN, bottom plate VSS | drc, lvs, lef, pex, rebuilt |
+| cvcn        | Cvcn of 2 x 2 cap_cmim units of 18.195 x 18.195 um (500.05 fF each, 2.0002 pF in total), top plate VCN, bottom plate VSS | drc, lvs, lef, pex, rebuilt |
 | cff         | Cff of 2 x 2 cap_cmim units of the ccomp unit (2.4152 pF), top plate NFF, bottom plate SENSE | drc, lvs, lef, pex, rebuilt |
 
 Seventeen more cells are not part of wlreg. They take the generators to the
