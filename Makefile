@@ -16,7 +16,7 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all build layouts views netlists sizing mc crossings test unit checks signoff clean
+.PHONY: all build layouts views netlists sizing transfer mc crossings test unit checks signoff clean
 
 all: views signoff
 
@@ -62,6 +62,10 @@ netlists: $(VENV)/installed
 sizing: $(VENV)/installed
 	$(PYTHON) -m lumploadreg.sizing build/doc/sizing.rst
 	cp build/doc/sizing.rst doc/
+
+# committed doc/transfer.rst, VIN to every net of wlreg and of the sized core at 20 MHz
+transfer: $(VENV)/installed
+	$(PYTHON) -m lumploadreg.sizing.transfer report doc/transfer.rst
 
 # 300 mismatch samples of dc at every corner and load, outside CI, and their report
 mc: $(VENV)/installed

@@ -4,7 +4,7 @@ Corner Crossings
 1 Run
 -----
 
-Every bench of wlreg was run once at each crossing by ``make crossings``, which calls ``signoff sim signoff/crossings.toml dc iq dropout linestep startup vinramp vindip wlstep psrr loop --schematic --samples 0 --corner CROSSINGS``, on the schematic of wlreg at commit 1004979, on 2026-12-25. The mismatch rows are left out. The crossings are the corners of signoff/crossings.toml and of signoff/wlreg.toml, which it includes, that the locked specification does not name. They are given below.
+Every bench of wlreg was run once at each crossing by ``make crossings``, which calls ``signoff sim signoff/crossings.toml dc iq dropout linestep startup vinramp vindip wlstep psrr loop --schematic --samples 0 --corner CROSSINGS``, on the schematic of wlreg at commit 8050750, on 2026-12-25. The mismatch rows are left out. The crossings are the corners of signoff/crossings.toml and of signoff/wlreg.toml, which it includes, that the locked specification does not name. They are given below.
 
 .. list-table::
    :header-rows: 1
@@ -125,167 +125,167 @@ The worst figure of each row at every crossing is given below, over the row's lo
      - Line step (mV)
      - VOUT (V)
    * - ss_hot_highvin_bcs
-     - 51.03
-     - 43.2
-     - 10.8
-     - 58.89
-     - -40.52
-     - 260.57
-     - 12.92
+     - 52.23
+     - 39.2
+     - 10.4
+     - 60.94
+     - -42.54
+     - 261.00
+     - 9.59
      - 2.4982
    * - tt_hot_lowvin_bcs
-     - 49.74
-     - 42.8
-     - 11.4
-     - 58.93
-     - -40.29
-     - 205.58
-     - 12.70
+     - 50.89
+     - 38.4
+     - 11.0
+     - 61.06
+     - -42.27
+     - 205.96
+     - 9.42
      - 2.4976
    * - tt_hot_highvin_bcs
-     - 50.47
-     - 41.2
-     - 9.8
-     - 59.05
-     - -40.46
-     - 205.58
-     - 12.77
+     - 51.65
+     - 37.2
+     - 9.6
+     - 61.13
+     - -42.51
+     - 205.95
+     - 9.42
      - 2.4984
    * - ss_hot_lowvin_bcs
-     - 50.39
-     - 44.8
-     - 13.0
-     - 58.78
-     - -40.43
-     - 260.57
-     - 12.85
+     - 51.57
+     - 40.4
+     - 12.8
+     - 60.89
+     - -42.35
+     - 261.00
+     - 9.59
      - 2.4971
    * - ff_hot_lowvin_bcs
-     - 49.10
-     - 41.2
-     - 10.4
-     - 58.92
-     - -40.28
-     - 165.12
-     - 12.56
+     - 50.23
+     - 37.0
+     - 10.0
+     - 61.05
+     - -42.30
+     - 165.43
+     - 9.29
      - 2.4979
    * - ff_hot_highvin_bcs
-     - 49.94
-     - 39.6
-     - 9.2
-     - 59.00
-     - -40.52
-     - 165.22
-     - 12.62
+     - 51.09
+     - 35.8
+     - 8.8
+     - 61.07
+     - -42.60
+     - 165.43
+     - 9.29
      - 2.4986
    * - sf_hot_lowvin_bcs
-     - 50.13
-     - 42.0
-     - 10.8
-     - 58.63
-     - -40.28
-     - 198.43
-     - 12.63
+     - 51.29
+     - 37.8
+     - 10.6
+     - 60.74
+     - -42.25
+     - 198.81
+     - 9.39
      - 2.4977
    * - sf_hot_highvin_bcs
-     - 50.86
-     - 40.6
-     - 9.6
-     - 58.71
-     - -40.44
-     - 198.56
-     - 12.70
+     - 52.04
+     - 36.6
+     - 9.2
+     - 60.76
+     - -42.48
+     - 198.93
+     - 9.38
      - 2.4985
    * - fs_hot_lowvin_bcs
-     - 49.34
-     - 43.6
-     - 11.8
-     - 59.18
-     - -40.32
-     - 212.47
-     - 12.77
+     - 50.48
+     - 39.2
+     - 11.4
+     - 61.34
+     - -42.31
+     - 212.84
+     - 9.46
      - 2.4975
    * - fs_hot_highvin_bcs
-     - 50.08
-     - 42.0
-     - 10.2
-     - 59.33
-     - -40.52
-     - 212.47
-     - 12.84
+     - 51.24
+     - 37.8
+     - 10.0
+     - 61.43
+     - -42.57
+     - 212.84
+     - 9.46
      - 2.4983
    * - fs_hot_highvin
-     - 43.58
-     - 40.8
-     - 10.0
-     - 62.59
-     - -42.09
-     - 198.04
-     - 14.22
+     - 44.57
+     - 37.0
+     - 9.6
+     - 61.29
+     - -43.99
+     - 198.38
+     - 10.50
      - 2.4978
    * - ff_hot_lowvin
-     - 42.69
-     - 39.8
-     - 10.0
-     - 63.02
-     - -41.80
-     - 155.38
-     - 13.89
+     - 43.66
+     - 36.0
+     - 9.8
+     - 64.99
+     - -43.67
+     - 155.57
+     - 10.31
      - 2.4975
    * - ff_hot_lowvin_wcs
-     - 37.69
-     - 38.8
-     - 9.8
-     - 66.32
-     - -43.29
-     - 148.09
-     - 15.28
+     - 38.53
+     - 35.4
+     - 9.6
+     - 64.77
+     - -44.98
+     - 148.37
+     - 11.38
      - 2.4971
    * - sf_cold_lowvin
-     - 35.34
-     - 23.1
-     - 7.8
-     - 66.63
-     - -38.10
-     - 129.22
-     - 11.70
+     - 36.03
+     - 21.3
+     - 7.4
+     - 65.27
+     - -40.24
+     - 129.52
+     - 8.58
      - 2.4985
    * - ss_cold_lowvin
-     - 35.44
-     - 25.4
-     - 8.8
-     - 68.28
-     - -38.45
-     - 172.45
-     - 11.93
+     - 36.14
+     - 23.4
+     - 8.6
+     - 66.89
+     - -40.52
+     - 172.83
+     - 8.76
      - 2.4981
    * - ss_cold_lowvin_wcs
-     - 31.37
-     - 24.6
-     - 8.6
-     - 65.14
-     - -39.82
-     - 163.79
-     - 13.20
+     - 31.98
+     - 23.0
+     - 8.4
+     - 63.74
+     - -41.75
+     - 164.16
+     - 9.75
      - 2.4979
    * - ss_cold_highvin_bcs
-     - 41.34
-     - 25.6
-     - 8.2
-     - 66.43
-     - -36.98
-     - 184.36
-     - 10.78
+     - 42.18
+     - 23.4
+     - 7.8
+     - 66.54
+     - -39.28
+     - 184.75
+     - 7.86
      - 2.4992
    * - ff_cold_highvin_wcs
-     - 32.00
-     - 21.1
-     - 6.5
-     - 61.74
-     - -39.60
-     - 104.02
-     - 12.95
-     - 2.4992
+     - 32.60
+     - 19.7
+     - 6.1
+     - 60.61
+     - -41.69
+     - 104.28
+     - 9.55
+     - 2.4991
 
 3 Every Row
 -----------
@@ -303,7 +303,7 @@ The worst figure of every row over all crossings is given below, with its place.
      - Status
    * - dip_peak
      - at most 2.575 V
-     - 2.5693
+     - 2.5645
      - ff_hot_highvin_bcs
      - met
    * - dip_settled
@@ -313,52 +313,52 @@ The worst figure of every row over all crossings is given below, with its place.
      - met
    * - dropout
      - at most 300 mV
-     - 260.57
+     - 261.00
      - ss_hot_lowvin_bcs
      - met
    * - iq
      - at most 60 uA
-     - 51.03
+     - 52.23
      - ss_hot_highvin_bcs
      - met
    * - line_step
      - at most 75 mV
-     - 15.28
+     - 11.38
      - ff_hot_lowvin_wcs
      - met
    * - line_step_load
      - at most 75 mV
-     - 6.88
+     - 5.54
      - ss_hot_highvin_bcs
      - met
    * - phase_margin
      - at least 50 deg
-     - 58.63
-     - sf_hot_lowvin_bcs
+     - 60.61
+     - ff_cold_highvin_wcs
      - met
    * - psrr
      - at most -35 dB
-     - -36.98
+     - -39.28
      - ss_cold_highvin_bcs
      - met
    * - psrr_load
      - at most -35 dB
-     - **-13.79**
+     - **-15.02**
      - ss_hot_lowvin_bcs
      - missed (stretch)
    * - psrr_stretch
      - at most -50 dB
-     - **-36.98**
+     - **-39.28**
      - ss_cold_highvin_bcs
      - missed (stretch)
    * - quiet
      - at most 0.5 mV
-     - 0.37
+     - 0.36
      - ff_hot_lowvin_wcs
      - met
    * - ramp_peak
      - at most 2.575 V
-     - 2.5477
+     - 2.5469
      - ff_hot_lowvin_wcs
      - met
    * - ramp_settled
@@ -368,7 +368,7 @@ The worst figure of every row over all crossings is given below, with its place.
      - met
    * - recovery
      - at most 50 ns
-     - 44.8
+     - 40.4
      - ss_hot_lowvin_bcs
      - met
    * - recovery_cl20
@@ -378,17 +378,17 @@ The worst figure of every row over all crossings is given below, with its place.
      - missed (stretch)
    * - recovery_cl80
      - at most 50 ns
-     - **58.4**
+     - **53.6**
      - ss_hot_lowvin_bcs
      - missed (stretch)
    * - recovery_load
      - at most 50 ns
-     - 13.0
+     - 12.8
      - ss_hot_lowvin_bcs
      - met
    * - startup_peak
      - at most 2.575 V
-     - 2.5707
+     - 2.5675
      - sf_hot_highvin_bcs
      - met
    * - startup_peak_load

@@ -606,9 +606,11 @@ fceaf46, on the committed views unless a cell says otherwise.
      - Minor
      - The missing term found and added to the three-node network, with eq. (4) kept as the
        paper writes it.
-     - tests/test_loop_proofs.py, a listed miss (strict xfail). The zero (0.795 against
-       0.752 MHz) and the margin (68.40 against 74.11 deg; 53.25 against 63.17 deg at 1 mA
-       and 20 pF, 0.08 deg inside the 10 deg bound) hold.
+     - tests/test_loop_proofs.py, a listed miss until Cvcn took 2 pF
+       (Section 11): the block now crosses at 2.279 MHz and eq. (4) lies 32 % over it, so
+       the case passes (its run with ``pytest -s`` at 8050750). The same file fits the
+       swept loop gain and holds eq. (4) against the fitted P2 (3.008 against 2.456 MHz)
+       and the hand crossover against the bench's (3.036 against 2.279 MHz).
    * - LP2
      - At ff_cold_highvin and fs_cold_lowvin with no load, and in wlstep at tt with 1 mA,
        ngspice's gmin and source stepping fail and the operating point comes from its
@@ -632,7 +634,7 @@ fceaf46, on the committed views unless a cell says otherwise.
      - Moderate
      - The path from VIN studied on the block against the core, whose bias currents are
        ideal, before the layout adds its wiring at node B.
-     - psrr at every locked corner; not studied further.
+     - Found and mended in Section 11: Vcn's ripple through M13.
 
 10 Corner Crossings
 ===================
@@ -682,3 +684,66 @@ CI at 1004979 and from ``make crossings`` at that commit (doc/crossings.rst).
        tests/test_sizing_bias.py holds the sizing's quiescent budget at ss_hot_highvin_bcs
        within 5 % of the iq bench there (50.85 against 51.03 uA in its run with ``pytest -s``
        on the tree of 1004979).
+
+11 Node B Before the Layout
+===========================
+
+The layout's wiring at node B spends the margins of the recovery, phase_margin and psrr
+rows at once, so they were won back on the schematic and made one budget before any route
+is drawn. The cases below are LP3 of Section 9 and LR2 of the wlreg design review. The
+study figures come from the transfer script (``python -m lumploadreg.sizing.transfer``) on
+copies of views/wlreg.spice at eeb47f8 with one part changed, and the attempts from
+``signoff sim`` of iq, wlstep, loop, psrr, startup and vindip on copies of that tree with
+the design changed (study runs, not committed). The fix comes from the signoff run in CI
+at 8050750 and doc/transfer.rst of that commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - LP3
+     - At ff_cold_highvin and no load MP's gate-source ripple was at -9.6 dB of VIN and
+       Vcn at -22.1 dB. The drains of M13 and M14 couple VIN into Vcn through their gate
+       overlap, 31 fF each, against 1 pF of Cvcn, and Vcn's ripple drives a current
+       through M13 into node B. The sizing's supply model held Vcn still, which is the 5
+       dB between it and the block: with 100 pF on Vcn the block read -42.5 dB against
+       -36.7 dB. The block's Vcn rippled 3.7 dB more than the core's, 0.6 dB of PSRR from
+       the gate of MS1 and 0.4 dB from the cvcn cell against an ideal 1 pF, under 0.1 dB
+       from MFC and MFN.
+     - Moderate
+     - Cvcn of 2 pF, four units of the cvcn cell, on a Vcn stack of two units of MFC and
+       two of each diode MC1 and MC1B, so Vcn keeps its level and charges as fast at
+       power-up. Attempt 1, Cvcn of 2 pF alone, reached -39.02 dB, 39.2 ns and 60.09 deg
+       but took startup_peak to 2.587 V at sf_hot_highvin (2.582 at ss_hot_lowvin), past
+       2.575 V, because Vcn rose half as fast. Attempt 2, the fix, reads -39.03 dB at
+       ff_cold_highvin and -39.0 dB or better at every corner, recovery at most 39.2 ns
+       and phase margin at least 60.08 deg. Studied and not taken: Cvcn of 3 and 4 pF
+       (-40.2 and -40.8 dB) and M14's gates on a net of their own behind 200 kOhm (-38.8
+       dB). The supply model solves Vcn as a node and reads -38.65 dB there. The doubled
+       stack costs 1.2 uA of quiescent current, 52.23 uA at ss_hot_highvin_bcs against
+       51.03 uA, the dropout there rose by 0.4 mV to 261.0 mV and the own row quiet by 0.2
+       uV to 0.372 mV; every other gating row gained or held its margin. Of the stretch
+       rows, which were missed before and are missed now, recovery_cl20 is slower at the
+       three hot corners that recover inside the window (60.8 against 39.4 ns at best).
+     - doc/transfer.rst; psrr at every corner; tests/test_transfer.py (an RC divider by
+       hand within 0.1 dB and 1 deg, a missing net and a failed operating point) and
+       tests/test_sizing_compare.py, the model against the core at tt at no load and 1 mA.
+   * - LR2
+     - With cbyp trimmed against 40 fF of wiring to VSS, PSRR at ff_cold_highvin would have
+       moved from -36.33 to about -34.9 dB, and the recovery at ss_hot_lowvin of 42.6 ns
+       left 0.4 ns for the rest of the extraction.
+     - Serious
+     - One budget of wiring at node B in the sizing, from the margins of the recovery,
+       phase_margin and psrr rows at every corner and point, each less a reserve of 3 ns,
+       2 deg and 1 dB, with the slopes of 40 fF drawn to VSS and to VIN on the schematic.
+       cbyp gives up only wiring that goes to VIN. With LP3 mended node B may gain 74 fF
+       to VSS, bound by the recovery at ss_hot_highvin_bcs (39.2 ns, 0.105 ns per fF);
+       psrr allows 80 fF (0.038 dB per fF) and phase_margin 182 fF.
+     - doc/sizing.rst, Section 9, and the check node_b_wiring of at least 40 fF;
+       tests/test_allowance.py, with psrr at ff_cold_highvin against 40 fF drawn into a
+       copy of the netlist and a listed miss at 80 fF (0.22 dB, on the safe side).

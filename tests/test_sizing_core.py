@@ -61,10 +61,10 @@ def test_netlist_bias_currents_divider_replica_and_capacitors(tt):
     design = wlreg()
     text = core.netlist(design, tt, PASSIVES)
 
-    # MFN is twice MB3's aspect, MFC equal to it
+    # MFN and MFC are each twice MB3's aspect
     feed, stack = _lines(text, "IFN")[0].split(), _lines(text, "IFC")[0].split()
     assert feed[1:3] == ["VIN", "VBN"] and float(feed[-1]) == pytest.approx(2 * PASSIVES.return_current, rel=1e-8)
-    assert stack[1:3] == ["VIN", "VCN"] and float(stack[-1]) == pytest.approx(PASSIVES.return_current, rel=1e-8)
+    assert stack[1:3] == ["VIN", "VCN"] and float(stack[-1]) == pytest.approx(2 * PASSIVES.return_current, rel=1e-8)
 
     assert _lines(text, "XDIV") == ["XDIV SENSE FB VSS rdiv"]
     assert _lines(text, "VVSS") == ["VVSS VSS 0 0"] and _lines(text, "VSENSE") == ["VSENSE SENSE VOUT 0"]

@@ -92,7 +92,9 @@ def _regulating(title: str, vout: float) -> None:
 def block(corner: Corner, load: float, bench: Path = BENCH) -> Transfer:
     """wlreg in the psrr bench at the corner and load, started from the bench's own nodeset."""
     text = at_corner(bench, corner, {"vdd": f"{corner.vdd:g}", "iload": f"{load:g}"})
-    body = CONTROL.sub("", text).splitlines()[2:]
+
+    # the title and the corner's header go, because deck() writes them again
+    body = CONTROL.sub("", text).splitlines()[1 + len(corner.header().splitlines()):]
     body = [line for line in body if line.strip().lower() != ".end"]
     probes = {GATE_SOURCE: "v(xdut.b) - v(vin)"}
     probes |= {net: "v(vout)" if net == "VOUT" else f"v(xdut.{net.lower()})" for net in NODES}

@@ -15,10 +15,13 @@ run on that netlist, loop on views/wlreg_probe.spice, the same block with its se
 point on a SENSE port. Every gating row of the specification and every own row that
 gates is met on the schematic at every corner of the configuration, the five locked corners
 and ss_hot_highvin_bcs, a corner crossing that the project keeps (signoff run in CI
-at 1004979). The crossings are run outside CI by `make crossings` (Section 2), and
-doc/crossings.rst gives every row at each of them; with RB of 12 units the quiescent
-current is at most 51.03 uA there and at every crossing (design review CX1). The
-stretch rows psrr_stretch, recovery_cl20, recovery_cl80 and psrr_load are missed.
+at 8050750). Cvcn of 2 pF on a Vcn stack of two units holds the PSRR at 20 MHz to
+-39.0 dB or better, the no-load recovery to 39.2 ns or less and the phase margin to
+60.08 deg or more, and the sizing gives the layout a wiring budget of 74 fF at node B
+(design review, Section 11). The crossings are run outside CI by `make crossings`
+(Section 2), and doc/crossings.rst gives every row at each of them; with RB of 12
+units the quiescent current is at most 52.23 uA there and at every crossing (design
+review CX1, and `make crossings` at 8050750). The stretch rows psrr_stretch, recovery_cl20, recovery_cl80 and psrr_load are missed.
 The planted faults cc_to_b and m13_quarter_pm are caught; m13_quarter is not (design
 review WS2). The other benches, the layout of the whole block and every other row, cell and fault of the
 specification are open and listed in signoff/pending, with their reasons.
@@ -163,15 +166,18 @@ both loads through `signoff sim`, outside CI, and writes doc/monte_carlo.rst fro
 the figures that signoff printed. Its run at 9d8f11a took 15 minutes on 6 cores, the
 install of .venv included.
 
+`make transfer` writes doc/transfer.rst, the transfer from VIN to every net of wlreg
+at 20 MHz in the psrr bench's operating point at tt and ff_cold_highvin, no load and
+1 mA, beside the sized core's (Section 7). It takes a few seconds.
+
 `make crossings` runs every bench once at the corner crossings through `signoff
 sim`, outside CI, on the schematic, and writes doc/crossings.rst with every row's
 worst figure at each crossing. signoff/crossings.toml includes signoff/wlreg.toml and
 adds the crossings as corners: every transistor corner with the bcs passives at
 125 C and both supplies, fast and hot at 2.9 V, slow and cold, and passives against
 transistors at both ends of the temperature range. CROSSING_JOBS sets the cores
-(2 unless given). The mismatch rows are left out. Its run at 1004979, 504 ngspice
-runs at 18 crossings, took 9.7 minutes on 6 cores with CROSSING_JOBS=6, the
-install of .venv included.
+(2 unless given). The mismatch rows are left out. Its run at 8050750, 504 ngspice
+runs at 18 crossings, took 7.6 minutes on 6 cores with CROSSING_JOBS=6.
 
 doc/ci_budget.rst gives the time of `.ci/run` by step, bench and fault, measured on
 a clean clone pinned to two cores: 28 min 39 s at 1004979 with the kept crossing as a
@@ -351,7 +357,8 @@ crossover of the three-node return ratio at SENSE for CL 20, 50 and 80 pF with M
 at W and W/4, the recovery time constant and the word-line step at every corner,
 load, CL and M13 width, the wiring that node B may gain, the rejection of VIN, the
 offset, the quiescent current of every branch, the current that MP carries at 300
-mV, the capacitance at node B, the core's figures beside the predictions, every row
+mV, the capacitance at node B with the wiring budget of the layout, the core's
+figures beside the predictions, every row
 of the specification with its worst predicted place, and every check of the sizing
 with its worst place. The checks and their bounds are given in the table below.
 Every bound named by a row is read from the locked specification.
@@ -368,6 +375,7 @@ Every bound named by a row is read from the locked specification.
 | vcn_coupling | share of a step at nodes A and B that reaches Vcn through M13 at most 0.25 |
 | recovery | step model at CL 50 pF, M13 at W, no load and 1 mA, at most the recovery row |
 | psrr | supply model at no load, at most the psrr row |
+| node_b_wiring | wiring at node B that the recovery, phase_margin and psrr rows allow on the schematic, each less its reserve, at least 40 fF |
 | vout_mismatch_low, vout_mismatch_high | 2.5 V less and plus the offset at three sigma, inside the vout_mismatch row |
 | regulating, vout_low, vout_high | core at the end of the VIN ramp, regulating and inside the vout row |
 | startup_peak | core power-up, at most the startup_peak row |
@@ -382,10 +390,11 @@ operating point of the sized bias network at tt in tests/test_sizing_bias.py.
 tests/test_sizing_recovery.py compares the step model's recovery with the core's
 word-line step at tt, and the hand time constant with the core at Cb of 1 pF.
 tests/test_sizing_compare.py compares the rejection of VIN at no load and the offset
-with the core at tt, the offset against 40 mismatch seeds. At 1 mA the supply model
-gives -25.3 dB at 20 MHz against -20.1 dB on the core (doc/sizing.rst), more than
-the 4 dB that the test allows, because it leaves out node C and the replica's path.
-That case stays in the test as a listed miss.
+with the core at tt, the offset against 40 mismatch seeds. The supply model solves
+Vcn as a fourth node beside A, B and OUT. While it held Vcn still it gave -25.3 dB at
+1 mA against -20.1 dB on the core, past the 4 dB that the test allows, a listed miss;
+with Vcn it gives -22.0 against -22.4 dB, and -41.9 against -43.7 dB at no load
+(doc/sizing.rst at 8050750, Section 10).
 tests/test_sizing_numerics.py compares every figure of the sizing at tt with the
 values that the sizing gave before its fits, roots and integration moved onto scipy
 (tests/cases/sizing/tt.json, written at commit e5348cc by make_tt.py beside it),
@@ -547,7 +556,7 @@ V in 1 ns. The driver belongs to the benches, not to wlreg, and every bench that
 selects a line includes it. The run starts from an operating point led by
 benches/regulating.inc (see below the table). VOUT at the edge outside
 2.425 to 2.575 V, or VOUT still 25 mV or more from it at the end of the window,
-prints the window length of 500 ns. The figures of the signoff run in CI at 1004979
+prints the window length of 500 ns. The figures of the signoff run in CI at 8050750
 are given below, as t_recover (ns) / drop (mV) / overshoot (mV), at every corner of
 the configuration. An earlier run at 0c04a57, with RB of 10 units, reached the
 operating point at ff_cold_highvin and fs_cold_lowvin, and at tt with 1 mA, only by
@@ -557,12 +566,12 @@ repair, after which every recovery moved by at most 2 ns (signoff run in CI at
 
 | Corner | CL 50 pF, no load | CL 50 pF, 1 mA | CL 20 pF, no load | CL 80 pF, no load |
 |--------|-------------------|----------------|-------------------|-------------------|
-| tt | 28.9 / 87.1 / 7.2 | 8.3 / 53.1 / 3.8 | 500 / 165.2 / 108.5 | 41.5 / 57.9 / 8.2 |
-| ss_hot_lowvin | 42.6 / 87.3 / 7.7 | 11.8 / 54.4 / 3.7 | 147.8 / 168.2 / 69.9 | 60.2 / 57.9 / 8.4 |
-| ff_cold_highvin | 22.5 / 87.2 / 7.2 | 6.7 / 55.4 / 4.2 | 500 / 164.9 / 128.5 | 32.3 / 58.0 / 8.3 |
-| fs_cold_lowvin | 24.4 / 85.6 / 6.6 | 8.4 / 53.9 / 4.4 | 500 / 158.0 / 129.0 | 35.0 / 57.4 / 7.8 |
-| sf_hot_highvin | 39.4 / 88.6 / 8.3 | 9.2 / 54.9 / 3.6 | 126.8 / 173.9 / 66.0 | 55.2 / 58.4 / 9.1 |
-| ss_hot_highvin_bcs | 43.2 / 85.7 / 9.4 | 10.8 / 50.0 / 4.5 | 39.4 / 162.8 / 27.8 | 57.0 / 57.2 / 10.0 |
+| tt | 26.5 / 86.7 / 6.2 | 7.9 / 52.0 / 3.5 | 500 / 162.6 / 125.1 | 38.1 / 57.8 / 7.5 |
+| ss_hot_lowvin | 38.8 / 86.9 / 6.8 | 11.6 / 53.7 / 3.5 | 175.8 / 166.0 / 82.0 | 55.2 / 57.8 / 7.7 |
+| ff_cold_highvin | 20.5 / 86.6 / 6.1 | 6.5 / 54.3 / 3.9 | 500 / 161.9 / 148.0 | 29.5 / 57.8 / 7.4 |
+| fs_cold_lowvin | 22.4 / 85.1 / 5.6 | 8.2 / 52.9 / 4.1 | 500 / 155.1 / 145.5 | 32.2 / 57.2 / 7.0 |
+| sf_hot_highvin | 35.8 / 88.2 / 7.3 | 9 / 53.9 / 3.3 | 155 / 171.7 / 79.3 | 50.6 / 58.3 / 8.3 |
+| ss_hot_highvin_bcs | 39.2 / 85.2 / 8.3 | 10.4 / 48.9 / 4.1 | 60.8 / 160.3 / 37.5 | 52.2 / 57.0 / 9.1 |
 
 recovery and recovery_load are met at every corner of the configuration. The
 operating point does not reach every state of the powered-up block (the feed-forward
@@ -572,8 +581,11 @@ after the ramp), so the same bench was also run then as a study with VIN ramped 
 table moved by at most 1.4 ns, 0.05 mV of drop and 0.07 mV of overshoot. At 20 pF MP
 cannot sink
 the overshoot, which falls back only with the divider current, so the stretch row
-recovery_cl20 reads 39.4 ns to the whole window; at 80 pF the slower loop leaves
+recovery_cl20 reads 60.8 ns to the whole window; at 80 pF the slower loop leaves
 ss_hot_lowvin, sf_hot_highvin and ss_hot_highvin_bcs over 50 ns. Both gate nothing.
+With Cvcn of 2 pF (Section 6) the recovery at CL 50 pF fell by 2.0 to 4.0 ns and at
+80 pF by 2.8 to 5.0 ns, and at 20 pF it rose by 21 to 28 ns at the three hot corners
+that recover inside the window (signoff run in CI at 1004979 against 8050750).
 
 The benches that start from an operating point (wlstep, loop and psrr) include
 benches/regulating.inc. Up to commit dc1e443 it held a nodeset of the sizing's
@@ -607,7 +619,7 @@ corner. psrr reads the circuit again with alterparam before its point at 1 mA, s
 nodeset follows the load. Every operating point of wlstep, loop and psrr at every
 corner of the configuration and point then converges by Newton from the nodeset
 alone, without gmin or source stepping: no log of these benches in the signoff run
-in CI at 1004979 holds a warning, and sign-off notes no fallback. At the crossings
+in CI at 8050750 holds a warning, and sign-off notes no fallback. At the crossings
 that the plane was not fitted to, ss at -40 C with typical or bcs passives, some of
 these operating points need gmin stepping, though none takes the transient fallback
 (doc/crossings.rst).
@@ -647,7 +659,8 @@ The planted fault m13_quarter cuts M13 to 30 um in three fingers in the device
 table (tests/faults/m13_quarter.patch), rebuilt by make netlists; tests/test_fault_views.py
 shows that over every rebuilt view only the units of M13 change, 12 to 3. The fault
 is not caught and stays a listed miss in signoff/pending: with M13 at a quarter the
-no-load step recovers in 18.3 to 34.4 ns, faster than with M13 whole. Sign-off does
+no-load step recovers in 18.3 to 34.4 ns, faster than the 20.5 to 39.2 ns with M13
+whole (study run of wlstep on a patched copy at 8050750). Sign-off does
 not run the fault at all while spec:recovery fails for want of the layout of wlreg,
 so these figures are study runs of wlstep on a patched copy; design review WS2 gives
 the three runs.
@@ -660,26 +673,62 @@ Like wlreg it has no layout until build step 6. loop prints 0 deg and 0 MHz when
 VOUT at the operating point lies outside 2.425 to 2.575 V or |T| never crosses one;
 its crossover and zero measures are listed in may_fail, so a missing crossing reads
 0 instead of voiding the run. psrr prints 0 dB when VOUT lies outside the band. The
-figures of the signoff run in CI at 1004979 are given below: the phase margin (deg)
+figures of the signoff run in CI at 8050750 are given below: the phase margin (deg)
 at CL 20 / 50 / 80 pF, and the PSRR at 20 MHz.
 
 | Corner | PM no load | PM 1 mA | Crossover no load, 50 pF (MHz) | PSRR no load (dB) | PSRR 1 mA (dB) |
 |--------|------------|---------|--------------------------------|-------------------|----------------|
-| tt | 72.6 / 76.6 / 67.9 | 63.0 / 75.8 / 79.8 | 2.11 | -39.9 | -18.2 |
-| ss_hot_lowvin | 73.6 / 75.1 / 66.1 | 68.9 / 82.0 / 86.5 | 1.53 | -43.4 | -14.7 |
-| ff_cold_highvin | 72.4 / 76.2 / 67.4 | 67.5 / 74.5 / 75.3 | 2.71 | -36.7 | -16.8 |
-| fs_cold_lowvin | 72.0 / 78.8 / 71.0 | 68.6 / 80.7 / 84.5 | 2.49 | -38.2 | -15.5 |
-| sf_hot_highvin | 73.7 / 72.4 / 62.7 | 61.3 / 74.7 / 78.9 | 1.66 | -42.0 | -19.2 |
-| ss_hot_highvin_bcs | 73.9 / 68.9 / 58.9 | 65.2 / 77.0 / 80.2 | 1.75 | -40.5 | -18.6 |
+| tt | 71.1 / 77.0 / 69.8 | 61.7 / 74.8 / 79.0 | 2.28 | -41.9 | -20.9 |
+| ss_hot_lowvin | 72.4 / 75.8 / 67.9 | 67.3 / 80.7 / 85.6 | 1.63 | -45.0 | -15.9 |
+| ff_cold_highvin | 71.0 / 76.5 / 69.6 | 66.5 / 73.6 / 74.0 | 2.94 | -39.0 | -19.5 |
+| fs_cold_lowvin | 70.4 / 78.7 / 73.1 | 67.2 / 79.6 / 83.7 | 2.70 | -40.4 | -17.4 |
+| sf_hot_highvin | 72.6 / 73.2 / 64.6 | 60.1 / 73.8 / 78.2 | 1.78 | -43.9 | -22.0 |
+| ss_hot_highvin_bcs | 73.1 / 70.1 / 60.9 | 64.0 / 76.2 / 79.6 | 1.86 | -42.5 | -21.4 |
 
 phase_margin and psrr are met at every corner of the configuration; the stretch row psrr_stretch
 (-50 dB) is not. The own stretch row psrr_load holds the figure at 1 mA to the same
 -35 dB, so the sign-off table shows it beside the row at no load; it gates nothing,
-and at 1 mA, where gmp is 17 times its value at no load, it reads -14.7 to -19.2 dB.
-With RB of 10 units the PSRR at no load lay 4.9 to 5.3 dB above the sized core's
-(doc/sizing.rst, Section 8, against `signoff sim` of loop and psrr at the tree of
-fceaf46), 1.3 dB inside the row at ff_cold_highvin, where it is 1.7 dB inside now;
-the cause was not studied. In that run
+and at 1 mA, where gmp is 17 times its value at no load, it reads -15.9 to -22.0 dB.
+
+VIN reaches VOUT at 20 MHz where node B does not follow it, through MP's gate-source
+ripple. `python -m lumploadreg.sizing.transfer table` prints the transfer from VIN to
+every net of wlreg in the psrr bench's operating point at every corner, no load and
+1 mA, beside the sized core's with ideal bias, and doc/transfer.rst gives it at tt
+and ff_cold_highvin (its run at 8050750). With Cvcn of 1 pF (eeb47f8) node B lay at
+-3.4 dB at ff_cold_highvin and no load, its gate-source ripple at -9.6 dB, and Vcn
+and node A at -22.1 and -22.9 dB. The drains of M13 and M14 follow VIN and couple it
+into Vcn through their gate overlap (31 fF each at 120 um), and the current that
+Vcn's ripple drives through M13 into node B pulls B away from VIN. That is the
+difference of 5 dB between the block and the sizing's supply model, which then held
+Vcn still: with 100 pF on Vcn in a copy of the netlist, the block read -42.5 dB at
+ff_cold_highvin against -36.7 dB, and the model -41.7 dB. The block's Vcn rippled 3.7
+dB more than the core's, of which the gate of the start-up pull-up MS1 gave 0.6 dB of
+PSRR and the cvcn cell against an ideal 1 pF 0.4 dB; MFC and MFN as ideal currents
+moved it by under 0.1 dB, and about 1 dB remained between block and core. These are
+study runs of the transfer script on copies of views/wlreg.spice at eeb47f8, not
+committed. Cvcn of 2 pF on a Vcn stack of two units (Section 6) takes Vcn to -26.9 dB
+and the PSRR at no load to -39.0 dB or better; the design review (Section 11) gives
+the attempts. At 1 mA a node B tied to VIN by 100 pF takes the PSRR from -20.9 to
+-36.3 dB at tt and from -19.5 to -41.4 dB at ff_cold_highvin, so there psrr_load is
+set by MP's gate-source ripple into the output impedance; at ss_hot_lowvin it moves
+only from -15.9 to -17.5 dB, because MP, with 400 mV across it, works near triode and
+passes VIN through its own gds (study runs at 8050750).
+
+The layout's wiring at node B is held to one budget, which the sizing measures on
+the schematic and doc/sizing.rst (Section 9) prints: the recovery, phase_margin and
+psrr rows at every corner and every point of the row, bare and with 40 fF from node B
+to VSS and to VIN, each row less a reserve of 3 ns, 2 deg and 1 dB for the rest of
+the extraction. Coupling to A, C, Vcn, FB and VOUT counts as to VSS. In its run in CI
+at 8050750 the recovery binds at ss_hot_highvin_bcs, 39.2 ns and 0.105 ns per fF, so
+node B may gain 74 fF to VSS; the psrr row at ff_cold_highvin allows 80 fF (-39.03
+dB, 0.038 dB per fF to VSS and -0.014 dB per fF to VIN) and phase_margin 182 fF.
+Wiring to VIN counts by its own slope, and cbyp may give up only the part of the
+extracted wiring that goes to VIN. tests/test_allowance.py checks the budget by hand
+just inside and past each reserve and in both orders, and the slope of psrr at
+ff_cold_highvin against 40 fF drawn into a copy of the netlist; with 80 fF the slope
+over-predicts the row by 0.22 dB, on the safe side, a listed miss of the 0.2 dB bound.
+
+With Cvcn of 1 pF and RB of 10 units, before the repair of the operating points,
 ngspice reached the operating point at the cold corners and no load only by its
 transient fallback, and the loop gain under 10 kHz depended on the state it stopped
 in: 88 to 135 dB at 1 Hz where the hot corners read the same at every CL, and at
@@ -699,21 +748,42 @@ within 3 %, and 0 deg for a loop that never crosses or rests outside the band.
 tests/test_psrr_measure.py runs the psrr deck on a resistive divider with CL:
 -16.151 dB against -16.151 dB by hand. tests/test_loop_proofs.py holds the hand
 figures of the sizing's three-node network at tt, gm from the sizing's operating
-point, against loop (its run with `pytest -s` at 1004979, against that commit's
-sign-off runs): the main-loop zero beta gm1 / (2 pi Cc) 0.687 MHz against 0.631
-MHz, and the three-node margin 68.26 deg against 76.62 deg at no load and 50 pF and
-53.04 deg against 62.99 deg at 1 mA and 20 pF, inside 10 deg by 0.05 deg. Hand P2
-of eq. (4), 3.007 MHz, lies 42 % over the 2.113 MHz crossover and misses the 40 %
-bound, a listed miss: at fceaf46 the sized core crossed at 2.30 MHz and the
-three-node model at 3.18 MHz, and the term that lowers the crossing was not found.
+point, against loop (its run with `pytest -s` at 8050750, against that commit's
+sign-off runs): the main-loop zero beta gm1 / (2 pi Cc) 0.687 MHz against 0.609
+MHz, and the three-node margin 68.26 deg against 77.02 deg at no load and 50 pF and
+53.04 deg against 61.72 deg at 1 mA and 20 pF, inside 10 deg by 1.2 deg. Hand P2 of eq. (4), 3.007 MHz, lies
+32 % over the 2.279 MHz crossover, inside the 40 % bound; with Cvcn of 1 pF the
+block crossed at 2.113 MHz and it lay 42 % over, a listed miss that Vcn's ripple
+through M13 caused in part.
+
+tests/test_loop_fit.py holds the fit of `lumploadreg.sizing.loopfit`, a least-squares
+fit of T(s) = A0 (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)(1 + s/wp3)) over the band from
+four decades under the sweep's crossover to one decade over it. It recovers loops of
+known poles and zero within 5 % and fails on a garbled sweep, on one that is too short
+and just past each limit of the band. tests/test_loop_proofs.py runs the loop deck at
+tt with T written out and fits it (its run with `pytest -s` at 8050750). The probe
+at SENSE opens the fast path together with the main loop, so the fitted poles are
+those of node B, OUT
+and node A, 0.96 kHz, 22.3 kHz and 22.7 MHz at no load and 50 pF with the zero at
+0.602 MHz and a residual of 0.095. P2 is the second pole of the main loop once the
+fast path is closed. Eq. (4) with CB from the total of node B gives 3.008 MHz against
+the fitted P2 of 2.456 MHz at no load and 50 pF, and 111.15 MHz against 113.06 MHz at
+1 mA and 20 pF, where P2 and the higher pole (156.7 MHz) form a complex pair. The fast
+path alone crosses at 2.170 and 80.88 MHz, so eq. (4) lies 39 % and 37 % over the gain
+that the fast path has in the block. The hand crossover, where gmp sqrt((beta gm1)^2 +
+(w Cc)^2 / (1 + (w/wA)^2)) = w^2 CB CL' with wA the pole of node A, is 3.036 MHz
+against the 2.279 MHz that the bench crosses at with no load and 88.21 MHz against
+77.80 MHz at 1 mA, 33 % and 13 % over and inside the 40 % bound. At eeb47f8 itself,
+with Cvcn at 1 pF, the bench crossed at 2.113 and 74.98 MHz, the fitted P2 was 2.270
+and 111.05 MHz, and the hand crossover lay 44 % and 18 % over the crossings.
 
 The planted fault cc_to_b moves the inner plate of Cc from node A to node B in the
 Regulator (tests/faults/cc_to_b.patch): psrr reads -29.2 to -33.5 dB at no load, over
 the -35 dB row at every corner, so it is caught. m13_quarter_pm applies the
-m13_quarter patch on phase_margin: 49.73 deg at sf_hot_highvin, 1 mA and 20 pF, 0.27
-deg under the row, 50.96 deg at tt there and 53.39 deg or more elsewhere, so it is
+m13_quarter patch on phase_margin: 49.41 deg at sf_hot_highvin, 1 mA and 20 pF, 0.59
+deg under the row, 50.61 deg at tt there and 53.04 deg or more elsewhere, so it is
 caught at sf_hot_highvin alone, as the sizing predicts. Both figures are from the
-faults of the signoff run in CI at 1004979.
+faults of the signoff run in CI at 8050750.
 
 In CI the row vout_mismatch runs 40 samples at every locked corner and both loads,
 each powering up from the ramp. doc/monte_carlo.rst gives the run of 300 samples at
