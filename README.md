@@ -180,7 +180,8 @@ transistors at both ends of the temperature range. CROSSING_JOBS sets the cores
 runs at 18 crossings, took 7.6 minutes on 6 cores with CROSSING_JOBS=6.
 
 doc/ci_budget.rst gives the time of `.ci/run` by step, bench and fault, measured on
-a clean clone pinned to two cores: 28 min 39 s at 1004979 with the kept crossing as a
+a clean clone pinned to two cores: 25 min 1 s at c09969e with Cvcn of 2 pF and the
+node-B allowance in the sizing, 28 min 39 s at 1004979 with the kept crossing as a
 sixth corner, 25 min 25 s at 200be48, and 52 min 50 s at dc1e443 on the same machine,
 so that the benches on the extracted block can fit under the 45-minute target.
 
@@ -583,7 +584,7 @@ cannot sink
 the overshoot, which falls back only with the divider current, so the stretch row
 recovery_cl20 reads 60.8 ns to the whole window; at 80 pF the slower loop leaves
 ss_hot_lowvin, sf_hot_highvin and ss_hot_highvin_bcs over 50 ns. Both gate nothing.
-With Cvcn of 2 pF (Section 6) the recovery at CL 50 pF fell by 2.0 to 4.0 ns and at
+With Cvcn of 2 pF (design review, Section 11) the recovery at CL 50 pF fell by 2.0 to 4.0 ns and at
 80 pF by 2.8 to 5.0 ns, and at 20 pF it rose by 21 to 28 ns at the three hot corners
 that recover inside the window (signoff run in CI at 1004979 against 8050750).
 
@@ -706,9 +707,9 @@ dB more than the core's, of which the gate of the start-up pull-up MS1 gave 0.6 
 PSRR and the cvcn cell against an ideal 1 pF 0.4 dB; MFC and MFN as ideal currents
 moved it by under 0.1 dB, and about 1 dB remained between block and core. These are
 study runs of the transfer script on copies of views/wlreg.spice at eeb47f8, not
-committed. Cvcn of 2 pF on a Vcn stack of two units (Section 6) takes Vcn to -26.9 dB
-and the PSRR at no load to -39.0 dB or better; the design review (Section 11) gives
-the attempts. At 1 mA a node B tied to VIN by 100 pF takes the PSRR from -20.9 to
+committed. Cvcn of 2 pF on a Vcn stack of two units takes Vcn to -26.9 dB and the
+PSRR at no load to -39.0 dB or better; the design review (Section 11) gives the
+attempts. At 1 mA a node B tied to VIN by 100 pF takes the PSRR from -20.9 to
 -36.3 dB at tt and from -19.5 to -41.4 dB at ff_cold_highvin, so there psrr_load is
 set by MP's gate-source ripple into the output impedance; at ss_hot_lowvin it moves
 only from -15.9 to -17.5 dB, because MP, with 400 mV across it, works near triode and
