@@ -7,8 +7,8 @@ import shutil
 
 import pytest
 
-from lumploadreg.sizing.allowance import (PROBE_FARADS, AllowanceError, Point, Row, budget, figure, rows,
-                                          wired)
+from lumploadreg.sizing.allowance import (PROBE_FARADS, AllowanceError, Point, Row, benches, budget, figure,
+                                          rows, wired)
 from lumploadreg.sizing.spice import ROOT, corners
 
 PSRR = Row("psrr", "psrr", "psrr_20meg_db", None, -35.0, ({},), 1.0)
@@ -47,6 +47,17 @@ def test_a_garbled_specification_fails(tmp_path):
         rows(limits)
     with pytest.raises(AllowanceError):
         rows(tmp_path / "missing.toml")
+
+
+def test_the_benches_follow_the_configuration(tmp_path):
+    found = benches()
+    assert found["loop"][1] == ("ugf", "fzero") and found["psrr"][0] == ROOT / "benches" / "psrr.sp"
+    config = tmp_path / "config.toml"
+    config.write_text('[[corner]]\nname = "tt"\n')
+    with pytest.raises(AllowanceError, match="no bench"):
+        benches(config)
+    with pytest.raises(AllowanceError):
+        benches(tmp_path / "missing.toml")
 
 
 # ------------------------------------------------------------------------------

@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..measure import at_corner
-from .spice import CONFIG, LIMITS, ROOT, Corner, SpiceError, corners, run
+from .spice import CONFIG, LIMITS, ROOT, Corner, SpiceError, configuration, corners, run
 
 # rows that node B sets, with the reserve kept for the rest of the extraction
 RESERVES = {"recovery": 3.0, "phase_margin": 2.0, "psrr": 1.0}
@@ -138,12 +138,14 @@ def rows(path: Path = LIMITS) -> tuple[Row, ...]:
 
 
 def benches(path: Path = CONFIG) -> dict[str, tuple[Path, tuple[str, ...]]]:
-    """Deck and may_fail of every bench of the configuration."""
+    """Deck and may_fail of every bench of the configuration and the files it includes."""
     try:
-        table = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise AllowanceError(f"{path}: the configuration cannot be read ({error})") from None
-    return {bench["name"]: (ROOT / bench["deck"], tuple(bench.get("may_fail", ()))) for bench in table["bench"]}
+        found = [bench for table in configuration(path) for bench in table.get("bench", [])]
+    except SpiceError as error:
+        raise AllowanceError(str(error)) from None
+    if not found or any("name" not in bench or "deck" not in bench for bench in found):
+        raise AllowanceError(f"{path}: no bench, or a bench without a name or a deck")
+    return {bench["name"]: (ROOT / bench["deck"], tuple(bench.get("may_fail", ()))) for bench in found}
 
 
 # ------------------------------------------------------------------------------

@@ -18,7 +18,7 @@ and ss_hot_highvin_bcs, a corner crossing that the project keeps (signoff run in
 at 8050750). Cvcn of 2 pF on a Vcn stack of two units holds the PSRR at 20 MHz to
 -39.0 dB or better, the no-load recovery to 39.2 ns or less and the phase margin to
 60.08 deg or more, and the sizing gives the layout a wiring budget of 74 fF at node B
-(design review, Section 11). The crossings are run outside CI by `make crossings`
+(doc/sizing.rst at 8050750; design review, Section 11). The crossings are run outside CI by `make crossings`
 (Section 2), and doc/crossings.rst gives every row at each of them; with RB of 12
 units the quiescent current is at most 52.23 uA there and at every crossing (design
 review CX1, and `make crossings` at 8050750). The stretch rows psrr_stretch, recovery_cl20, recovery_cl80 and psrr_load are missed.
@@ -698,7 +698,8 @@ every net of wlreg in the psrr bench's operating point at every corner, no load 
 and ff_cold_highvin (its run at 8050750). With Cvcn of 1 pF (eeb47f8) node B lay at
 -3.4 dB at ff_cold_highvin and no load, its gate-source ripple at -9.6 dB, and Vcn
 and node A at -22.1 and -22.9 dB. The drains of M13 and M14 follow VIN and couple it
-into Vcn through their gate overlap (31 fF each at 120 um), and the current that
+into Vcn through their gate overlap (31 fF each at 120 um in the sizing's operating
+point at ff_cold_highvin), and the current that
 Vcn's ripple drives through M13 into node B pulls B away from VIN. That is the
 difference of 5 dB between the block and the sizing's supply model, which then held
 Vcn still: with 100 pF on Vcn in a copy of the netlist, the block read -42.5 dB at
