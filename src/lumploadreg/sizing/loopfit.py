@@ -8,6 +8,8 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq, least_squares
 
+from .core import crossings
+from .spice import SpiceError
 from .loop import Network
 
 # The band runs from four decades under the sweep's crossover to one decade
@@ -100,18 +102,21 @@ def _residuals(parameters: np.ndarray, hertz: np.ndarray, values: np.ndarray) ->
 # ------------------------------------------------------------------------------
 
 def crossing(frequencies, values) -> float:
-    """The first fall of |T| through one, interpolated in log |T| against log frequency, in Hz."""
+    """The first fall of |T| through one, placed by the sizing's own crossing search, in Hz."""
     frequencies, values = sweep(frequencies, values)
     magnitude = np.abs(values)
     if magnitude[0] <= 1:
         raise LoopFitError(f"|T| = {magnitude[0]:.3g} at {frequencies[0]:.3g} Hz, the sweep starts under one")
-    below = np.flatnonzero(magnitude <= 1)
-    if not below.size:
+    if not np.any(magnitude <= 1):
         raise LoopFitError(f"|T| stays over one up to {frequencies[-1]:.3g} Hz, the sweep does not cross")
-    k = below[0]
-    low, high = np.log(frequencies[k - 1:k + 1])
-    before, after = np.log(magnitude[k - 1:k + 1])
-    return float(np.exp(low + (high - low) * before / (before - after)))
+
+    # the search wants |T| under one at the sweep's end, so the sweep stops
+    # at the first point under one
+    last = int(np.flatnonzero(magnitude <= 1)[0]) + 1
+    try:
+        return float(crossings(list(frequencies[:last]), list(values[:last])).crossings[0][0])
+    except SpiceError as error:
+        raise LoopFitError(str(error)) from None
 
 
 def sweep(frequencies, values) -> tuple[np.ndarray, np.ndarray]:
