@@ -453,7 +453,7 @@ level their row names (2.9 V and 3.3 V) by 12 us, the same at every corner.
 | benches/iq.sp | iq_ua, the mean VIN current over 15 to 16 us, no external load | iq |
 | benches/dropout.sp | dropout_mv, VIN minus VOUT at the first sample at which VOUT lies 25 mV under its value at 20 us, while VIN falls from 3.3 V at 20 us to 2.2 V at 75 us, 1 mA load | dropout |
 | benches/linestep.sp | dev_mv, the largest excursion of VOUT over 20 to 30 us from its value at 20 us, VIN stepped from 2.9 to 3.6 V at 20 us and back at 25 us with 1 us edges | line_step at no load, line_step_load at 1 mA |
-| benches/startup.sp | vout_peak, vout_end at 20 us and t_settle_us, VIN ramped from 0 V to the corner's supply in 10 us with VREF at 1.2 V x VIN / 1.5 V up to 1.2 V; and the windup while VIN lies between 2.0 and 2.5 V: a_low_v and b_low_v, the lowest voltages of nodes A and B, a_gap_v, the largest drop from Vcn to node A, and t_lift_us, the last sample after VIN passes 2.0 V at which node B lies within 0.2 V of node A | startup_peak at no load, startup_peak_load at 2.5 kOhm, startup_settled at both; the windup figures are printed only |
+| benches/startup.sp | vout_peak, vout_end at 20 us and t_settle_us, VIN ramped from 0 V to the corner's supply in 10 us from a discharged block with VREF at 1.2 V x VIN / 1.5 V up to 1.2 V; and the windup while VIN lies between 2.0 and 2.5 V: a_low_v and b_low_v, the lowest voltages of nodes A and B, a_gap_v, the largest drop from Vcn to node A, and t_lift_us, the last sample after VIN passes 2.0 V at which node B lies within 0.2 V of node A | startup_peak at no load, startup_peak_load at 2.5 kOhm, startup_settled at both; the windup figures are printed only |
 | benches/vinramp.sp | ramp_peak and ramp_end, VIN ramped as in startup in tramp, 40 or 400 us, the run ending 20 us after the ramp | ramp_peak and ramp_settled, both ramps, no load and 2.5 kOhm |
 | benches/wlstep.sp | t_recover_ns, drop_mv and overshoot_mv: from an operating point led by the nodeset of the regulating state (benches/regulating.inc), the word-line driver selects a discharged 2 pF line from VOUT at 200 ns, CL 50 pF unless cload says otherwise, and the 500 ns after the edge are read | recovery at no load, recovery_load at 1 mA, the stretch rows recovery_cl20 and recovery_cl80 at no load |
 | benches/loop.sp | pm_deg, ugf_mhz and gain_db of the loop gain of wlreg_probe broken between VOUT and SENSE by Tian's double injection, 1 Hz to 1 GHz at 10 points a decade, from the operating point led by regulating.inc, and fzero_mhz, where the phase comes back up through -135 deg, at no load only | phase_margin at CL 20, 50 and 80 pF, no load and 1 mA |
@@ -484,6 +484,9 @@ for startup). The peak without the change (commit f10216d) stands beside.
 | sf_hot_highvin | 180.6 | 11.63 / 5.81 | 2.564 / 2.498 | 2.666 / 2.591 | 2.4995 / 2.4980 | 6.74 / 7.23 |
 
 Every start-up run ends in the regulating state, with VOUT inside the vout row.
+The start-up figures are for a ramp from a discharged block. A ramp that restarts the
+block soon after a power-down, while CL still holds charge, overshoots and fails
+startup_peak.
 Without the change VOUT followed VIN past its target at every corner (the windup of
 design review SZ1), 0.6 to 3.1 mV above the sized core's peaks (doc/sizing.rst,
 Section 10). The change is two parts, drawn in floor_ff and cff. MA1 and MA2, 1/1
